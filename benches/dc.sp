@@ -1,0 +1,32 @@
+quillct dc: triangular-window bitstream mean at a DC input (transistors)
+* The whole modulator (qct_top, every block on transistors) with a DC input of
+* din FS units (signoff runs din = -0.4 and +0.4). The bitstream is read at the
+* rising clock edges by benches/dc_post.py, which prints
+*   err = abs(triangular-window mean over 256 cycles after 64 - din)
+* Integrators start at vcm (x = 0) and the latches in a defined state (.ic).
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
+.param din=0.4 amp=0 fin=1
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* leaf cells (signoff supplies its own copies and drops these lines)
+.include ip/qct_bias.sp
+.include ip/qct_ota.sp
+.include ip/qct_cmfb.sp
+.include ip/qct_dac.sp
+.include ip/qct_cmp.sp
+.include ip/qct_ff.sp
+.include ip/qct_obuf.sp
+.include ip/qct_clk.sp
+.include ip/qct_sum.sp
+.include benches/fixture.inc
+.include benches/start.inc
+.options method=trap reltol=1e-3 klu
+.save v(out) v(outb) v(dinref) i(vdd)
+.control
+* 64 + 256 cycles read, plus 8 cycles of margin: 328 T after tck0
+tran 250p 8.21u 0 1n
+let vo = v(out) - v(outb)
+wrdata out.txt vo v(dinref)
+.endc
+.end

@@ -1,0 +1,91 @@
+quillct offset: first-integrator input offset, referred to the modulator input
+* Holds qct_int1 with qct_bias; the DAC bit d toggles at 40 MHz (50 % duty, 100 ps
+* edges) from a source through 50 ohm, so the DAC averages to zero. Two transients
+* with differential inputs of -5 mV and +5 mV (about vcm, through 50 ohm) measure the
+* mean slope of x1 = v(fp)-v(fn) over 10 clock periods after 3.6 periods of settling,
+* from states started at x1 = 0 (.ic); the input that nulls the mean slope is found
+* by linear interpolation between the two runs:
+*   offset_mv = abs(u1 - s1 (u2 - u1)/(s2 - s1)) in mV (untrimmed, code 3).
+* The figure is refused if the two slopes do not differ or have the same sign
+* (null outside the bracket). Mismatch: signoff sets the mismatch sections and the
+* seed; by hand, `.lib cornerMOSlv.lib mos_tt_mismatch` and `.option seed=N`.
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
+.param uin=-0.005
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ip/qct_bias.sp
+.include ip/qct_ota.sp
+.include ip/qct_cmfb.sp
+.include ip/qct_dac.sp
+.include ip/qct_int1.sp
+Vdd vdd 0 {vdd}
+Vrp nrp 0 {vrefp}
+Rrp nrp vrefp 50
+Vrn nrn 0 {vrefn}
+Rrn nrn vrefn 50
+Vcm ncm 0 {vcm}
+Rcm ncm vcm 50
+Vip nip 0 {vcm + uin/2}
+Rip nip ip 50
+Vin nin 0 {vcm - uin/2}
+Rin nin in 50
+* DAC bit at 40 MHz, and its inverse; the first edge comes a quarter period after
+* the start, so that x1, started at 0 with no charge on C1, ramps 6.25 ns one way and
+* then swings symmetrically about 0 (mean x1 = 0)
+Vd nd 0 PULSE(0 {vdd} 6.2n 100p 100p 12.4n 25n)
+Rd nd d 50
+Vdb ndb 0 PULSE({vdd} 0 6.2n 100p 100p 12.4n 25n)
+Rdb ndb db 50
+* trim code 3 (nominal): t0 t1 high, t2 low
+Vt0 nt0 0 {vdd}
+Rt0 nt0 t0 50
+Vt1 nt1 0 {vdd}
+Rt1 nt1 t1 50
+Vt2 nt2 0 0
+Rt2 nt2 t2 50
+xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
+xi1 ip in d db vrefp vrefn vcm t0 t1 t2 fp fn fp fn ib1 ib2 vdd 0 qct_int1
+* the next stage's load: int2's input resistors to a virtual ground at vcm (R21)
+Rl1 fp vcm 21.9k
+Rl2 fn vcm 21.9k
+* start state: outputs and the OTA's inputs at vcm, so C1 holds no charge. The
+* operating point is solved with these nodes held; the DAC's current at that instant
+* flows into the holding sources and not into C1. (Held only at the outputs, the
+* operating point put the DAC's whole 0.25 V across C1 through the OTA's input
+* nodes, x1 then sat near -0.33 V, and the OTA's finite gain (x1/A at its inputs,
+* doubled by Rin1 = Rd1) read as a 0.65 mV offset that the circuit does not have
+* at x1 = 0.)
+.ic v(fp)={vcm} v(fn)={vcm} v(xi1.gp)={vcm} v(xi1.gn)={vcm}
+.options method=gear reltol=1e-4
+.save v(fp) v(fn)
+.control
+let sl = vector(2)
+let uu = vector(2)
+let uu[0] = -0.005
+let uu[1] = 0.005
+let k = 0
+foreach u -0.005 0.005
+  alterparam uin = $u
+  reset
+  tran 20p 340n 0 100p
+  let x = v(fp) - v(fn)
+  meas tran xa find x at=90n
+  meas tran xb find x at=340n
+  meas tran xm avg x from=90n to=340n
+  echo "input $u V: mean x1 over the window $&xm V (kept near 0: x1/A leaks)"
+  let sl[k] = (xb - xa)/250e-9
+  let k = k + 1
+end
+let s1 = sl[0]
+let s2 = sl[1]
+echo "slopes: $&s1 V/s at -5 mV, $&s2 V/s at +5 mV"
+if s1*s2 >= 0
+  echo "Error: slopes do not bracket the null: no figure"
+  quit 1
+end
+let un = uu[0] - s1*(uu[1] - uu[0])/(s2 - s1)
+let om = abs(un)*1000
+echo "offset_mv = $&om"
+.endc
+.end

@@ -1,0 +1,46 @@
+quillct sine: SNDR and power of the whole modulator (transistors, typical)
+* qct_top with a -6 dBFS sine (amp 0.5 FS) at bin 9 of a 4096-point record
+* (87.89 kHz; its third harmonic, 263.7 kHz, falls in the 312.5 kHz band).
+* 256 cycles of settling, then 4096 cycles read at the rising clock edges by
+* benches/sine_post.py (Hann window), which prints sndr_db and ideal_db (the
+* ideal loop of tools/loop.py with the same input). The devices are silent in
+* a transient: this SNDR holds quantisation noise and distortion, no noise.
+* power_mw: supply power plus the power drawn from each reference source
+* (absolute value of each mean), averaged over the 4096 cycles read.
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
+.param din=0 amp=0.5 fin=87890.625
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* leaf cells (signoff supplies its own copies and drops these lines)
+.include ip/qct_bias.sp
+.include ip/qct_ota.sp
+.include ip/qct_cmfb.sp
+.include ip/qct_dac.sp
+.include ip/qct_cmp.sp
+.include ip/qct_ff.sp
+.include ip/qct_obuf.sp
+.include ip/qct_clk.sp
+.include ip/qct_sum.sp
+.include benches/fixture.inc
+.include benches/start.inc
+.options method=trap reltol=1e-3 klu
+.save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
+.control
+* 256 + 4096 cycles read, plus 8 cycles of margin, after tck0
+tran 250p 109.01u 0 1n
+let vo = v(out) - v(outb)
+wrdata out.txt vo
+* the record read: rising edges 256 .. 4351
+meas tran idd avg i(vdd) from=6.41u to=108.81u
+meas tran irp avg i(vrp) from=6.41u to=108.81u
+meas tran irn avg i(vrn) from=6.41u to=108.81u
+meas tran icm avg i(vcm) from=6.41u to=108.81u
+let pvdd = -idd*v(vdd)[0]
+let supply_mw = 1000*pvdd
+let pref = abs(irp*v(nrp)[0]) + abs(irn*v(nrn)[0]) + abs(icm*v(ncm)[0])
+let power_mw = 1000*(pvdd + pref)
+echo "power_mw = $&power_mw"
+echo "supply_mw = $&supply_mw"
+.endc
+.end

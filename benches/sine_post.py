@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""quillct sine bench, post script: SNDR of the transistor modulator's bitstream.
+
+Reads the deck's `wrdata out.txt vo` (vo = v(out) - v(outb)) from the run folder
+($SIGNOFF_DIR, else the current folder, or --file), reads the bits at the rising
+edges t0 + k T for k = skip .. skip + n - 1 (tools/bitwave.py: an undecided bit
+fails the run), and prints
+
+    sndr_db = SNDR of those bits (tools/sndr.py: Hann window, 312.5 kHz band)
+    ideal_db = the same figure for the ideal loop (tools/loop.py) driven by the
+               same input, amp sin(2 pi fin t), read over the same edges
+
+The transient is noiseless (ngspice devices are silent in a transient): sndr_db
+holds quantisation noise and distortion only. Any failure exits non-zero.
+
+    sine_post.py --t0 10e-9 --T 25e-9 --skip 256 --n 4096 --fin 87890.625 --amp 0.5
+                 [--swing V (default $SIGNOFF_VDD)] [--file out.txt]
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import bitwave  # noqa: E402
+import loop  # noqa: E402
+import sndr  # noqa: E402
+
+
+def default_file():
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="sine bench: SNDR of the bitstream")
+    ap.add_argument("--t0", type=float, required=True, help="first rising clock edge, s")
+    ap.add_argument("--T", type=float, required=True, help="clock period, s")
+    ap.add_argument("--skip", type=int, required=True, help="cycles of settling before the record")
+    ap.add_argument("--n", type=int, required=True, help="record length, cycles")
+    ap.add_argument("--fin", type=float, required=True, help="input frequency, Hz")
+    ap.add_argument("--amp", type=float, required=True, help="input amplitude, FS units")
+    ap.add_argument("--osr", type=int, default=sndr.OSR)
+    ap.add_argument("--swing", type=float, default=None,
+                    help="differential swing of a settled bit, V (default $SIGNOFF_VDD)")
+    ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing")
+    ap.add_argument("--file", default=None)
+    a = ap.parse_args(argv)
+    path = a.file or default_file()
+    try:
+        swing = a.swing
+        if swing is None:
+            if "SIGNOFF_VDD" not in os.environ:
+                raise bitwave.WaveError("no --swing and no SIGNOFF_VDD: the undecided threshold is unknown")
+            swing = float(os.environ["SIGNOFF_VDD"])
+        bits = bitwave.read_bits(path, a.t0, a.T, a.skip, a.n, swing, a.frac, nvec=1)
+        fs = 1.0 / a.T
+        s = sndr.sndr_db(bits, a.fin, fs, a.osr)
+        ideal = sndr.sndr_db(sndr.ideal_bits(a.amp, a.fin, a.skip, a.n, a.T, a.t0),
+                             a.fin, fs, a.osr)
+    except (bitwave.WaveError, sndr.SndrError, loop.LoopError, ValueError) as e:
+        print("sine_post.py: error: %s" % e, file=sys.stderr)
+        return 1
+    print("sndr_db = %.3f" % s)
+    print("ideal_db = %.3f" % ideal)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+"""Tests of tools/loop.py: the ideal loop, its simulation, the state scaling and
+the per-path coefficient fit."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import loop  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_pulse_response_is_0_2_3_4():
+    l = loop.pulse_response(9)
+    assert np.allclose(l, [0, 2, 3, 4, 5, 6, 7, 8, 9, 10], atol=1e-12)
+    # l[1] = k0 + k1 (1 - tau) + k2 (1 - tau)^2 / 2
+    assert loop.K0 + loop.K1 * 0.5 + loop.K2 * 0.125 == 2.0
+
+
+def test_pulse_response_moves_with_tau():
+    # the delay is what the direct path fixes: at tau = 0.6 the same k give l[1] < 2
+    l = loop.pulse_response(3, tau=0.6)
+    assert l[1] == pytest.approx(0.875 + 2 * 0.4 + 0.5 * 0.16)
+    assert l[2] == pytest.approx(0.5 * (1.4 ** 2 - 0.4 ** 2) + 2.0)
+
+
+def fine_step(u, ncycles, sub=400, k0=loop.K0, k1=loop.K1, k2=loop.K2, tau=loop.TAU, bprev=1.0):
+    """Independent check: midpoint integration of the continuous-time loop on
+    `sub` steps a period (tau on the grid), comparator at each edge."""
+    h = 1.0 / sub
+    jt = int(round(tau * sub))
+    x1 = x2 = 0.0
+    bp = bprev
+    bits, ys = [], []
+    for n in range(ncycles):
+        y = x2 - k0 * bp
+        b = 1.0 if y >= 0 else -1.0
+        bits.append(b)
+        ys.append(y)
+        for j in range(sub):
+            v = bp if j < jt else b
+            um = u(n + (j + 0.5) * h)
+            x1m = x1 + 0.5 * h * (um - v) + 0.0
+            x2 += h * (k2 * x1m - k1 * v)
+            x1 += h * (um - v)
+        bp = b
+    return np.array(bits), np.array(ys)
+
+
+@pytest.mark.parametrize("bprev", [1.0, -1.0])
+def test_exact_discretisation_matches_fine_steps(bprev):
+    amp, f = 0.5, 87890.625
+    inp = loop.SineInput(amp, f, T=25e-9, t0=3e-9)
+    w, ph = 2 * math.pi * f * 25e-9, 2 * math.pi * f * 3e-9
+    r = loop.simulate(inp, 150, bprev=bprev)
+    b, y = fine_step(lambda s: amp * math.sin(w * s + ph), 150, bprev=bprev)
+    assert np.max(np.abs(r.y - y)) < 1e-4
+    assert np.array_equal(r.b, b)
+
+
+def test_sampled_input_matches_dc_and_sine():
+    n = 300
+    r1 = loop.simulate(loop.SineInput(0.0, 1.0, dc=0.3), n)
+    r2 = loop.simulate(loop.SampledInput(np.full(n + 1, 0.3)), n)
+    assert np.array_equal(r1.b, r2.b)
+    assert np.allclose(r1.y, r2.y, atol=1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.simulate(loop.SampledInput(np.zeros(10)), 10)
+
+
+def test_loop_equation_in_z_holds():
+    """y[n] = (u through both integrators)[n] - sum_m l[n - m] b[m] - (start bit's
+    half pulse): the simulated loop is L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2."""
+    N = 400
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9)
+    bprev = -1.0
+    r = loop.simulate(inp, N, bprev=bprev)
+    du1, du2 = inp.integrals(np.arange(N), np.ones(N))
+    x1u = np.concatenate(([0.0], np.cumsum(du1)))
+    x2u = np.concatenate(([0.0], np.cumsum(x1u[:-1] + du2)))
+    l = loop.pulse_response(N)
+    tau = loop.TAU
+    for n in range(N):
+        fb = sum(l[n - m] * r.b[m] for m in range(n))
+        start = loop.K0 if n == 0 else loop.K1 * tau + loop.K2 * (tau * n - tau * tau / 2)
+        assert r.y[n] == pytest.approx(x2u[n] - fb - bprev * start, abs=1e-9)
+    # and (1 - z^-1)^2 of the quantisation error plus the input part gives the bits
+    q = r.b - r.y
+    lhs = r.b + np.array([sum(l[n - m] * r.b[m] for m in range(n)) for n in range(N)])
+    assert np.allclose(lhs - q, x2u[:N] - bprev * np.array(
+        [loop.K0 if n == 0 else loop.K1 * tau + loop.K2 * (tau * n - tau * tau / 2)
+         for n in range(N)]), atol=1e-9)
+
+
+def test_noise_shaping_is_second_order():
+    # in-band quantisation noise of the bits falls about 15 dB for each halving
+    # of the band (40 dB/decade NTF: 2^5 in power); first order would give 9 dB
+    N = 65536
+    r = loop.simulate(loop.SineInput(0.5, 40e6 * 144 / N, T=25e-9), N + 256)
+    b = r.b[256:]
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(N) / N)
+    p = np.abs(np.fft.rfft(b * w)) ** 2
+    p[141:148] = 0.0      # the tone
+    lo = p[3:257].sum()   # 0 .. fB/2
+    hi = p[257:513].sum()  # fB/2 .. fB
+    assert 11.0 < 10 * np.log10(hi / lo) < 17.0
+
+
+def test_fine_states_hit_the_edges():
+    r = loop.simulate(loop.SineInput(0.5, 87890.625, T=25e-9), 200)
+    x1, x2 = r.fine_states(32)
+    assert np.allclose(x1[:, 0], r.x1[:200])
+    assert np.allclose(x2[:, 0], r.x2[:200])
+    # the comparator input is x2 - k0 b_prev at each edge
+    bp = np.concatenate(([1.0], r.b[:-1]))
+    assert np.allclose(x2[:, 0] - loop.K0 * bp, r.y)
+
+
+def test_scale_known_answer():
+    v = loop.scale(2.5, 5.0)
+    assert v["C1"] == pytest.approx(3.90625e-12, rel=1e-12)
+    assert v["R21"] == pytest.approx(25e3, rel=1e-12)
+    assert v["Rd2"] == pytest.approx(39062.5, rel=1e-12)
+    assert v["Ra"] == pytest.approx(40e3 * 0.14 / 1.14, rel=1e-12)
+    assert v["Rb"] == pytest.approx(40e3 / 1.14, rel=1e-12)
+    # the circuit's ratios are the loop's
+    k2, k1, k0 = v["g2"] * v["c1"] * v["a1"], v["g2"] * v["a2"], v["g0"]
+    assert k1 / k2 == pytest.approx(2.0) and k0 / k2 == pytest.approx(0.875)
+    # each state peaks at 0.4 V differential
+    assert 0.5 * v["a1"] * 2.5 == pytest.approx(0.4)
+    assert 0.5 * v["a1"] * v["c1"] * 5.0 == pytest.approx(0.4)
+    with pytest.raises(loop.LoopError):
+        loop.scale(0.0, 5.0)
+
+
+def test_state_peaks_take_the_worst_in_both_orders():
+    # the two start bits at +0.4 FS give unequal peaks (x2n 4.0 and 2.575)
+    a = ("dc", 0.4, 1)
+    b = ("dc", 0.4, -1)
+    c = ("sine", 0.5, 87890.625, -1)
+    for cases in ([a, b, c], [c, b, a], [b, a], [a, b]):
+        P1, P2, per = loop.state_peaks(cases, ncycles=3000)
+        assert P1 == max(p[1] for p in per) and P2 == max(p[2] for p in per)
+    P1ab, P2ab, _ = loop.state_peaks([a, b], ncycles=3000)
+    P1ba, P2ba, _ = loop.state_peaks([b, a], ncycles=3000)
+    assert (P1ab, P2ab) == (P1ba, P2ba)
+    assert P2ab == pytest.approx(4.0, abs=1e-9)
+    assert loop.state_peaks([b], ncycles=3000)[1] == pytest.approx(2.575, abs=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.state_peaks([("dc", 0.4, 0)], ncycles=10)
+
+
+def paths(tau2, tau1, tau0=loop.TAU, k1=2.0, k0=0.875):
+    n = np.arange(1, 7)
+    return (loop.path_pulse(n, 2, tau2), k1 * loop.path_pulse(n, 1, tau1),
+            k0 * loop.path_pulse(n, 0, tau0))
+
+
+def test_fit_recovers_known_resistors():
+    # the ideal paths measured with Rd2 30 % high and Ra/Rb off: h2 is 1/1.3 of
+    # its ideal, and g0/g2 is 0.14/0.86 instead of the loop's 0.875 g2 c1 a1
+    h1, h2, h0 = paths(0.5, 0.5)
+    rd2_true, ra, rb = 39e3, 5.6e3, 34.4e3
+    g2o, g0o = rb / 40e3, ra / 40e3
+    # the true design: g0/g2 = 0.14 / 0.86 with the same c1 a1 scale as measured
+    g2t, g0t = 0.86, 0.14
+    H1 = h1 * g2o / g2t
+    H2 = h2 * (g2o / g2t) / 1.3
+    H0 = h0 * g0o / g0t
+    r = loop.fit_paths(H1, H2, H0, 1.3 * rd2_true, ra, rb)
+    assert r["rd2"] == pytest.approx(rd2_true, rel=1e-9)
+    assert r["ra"] == pytest.approx(0.14 * 40e3, rel=1e-9)
+    assert r["rb"] == pytest.approx(0.86 * 40e3, rel=1e-9)
+    assert r["err_pct"] < 1e-9
+
+
+def test_fit_absorbs_ota_lag_exactly():
+    # int2 late by 0.11 T and int1 + int2 by 0.22 T (design review R2): the k1
+    # path needs 2.22 in place of 2 and the direct path 1.095 in place of 0.875
+    h1, h2, h0 = paths(0.72, 0.61)
+    l = h1 + h2 + h0
+    assert l[0] == pytest.approx(1.6942, abs=1e-4)
+    r = loop.fit_paths(h1, h2, h0, 40e3, 5e3, 35e3)
+    assert r["rd2"] == pytest.approx(40e3 / 1.11, rel=1e-9)
+    ratio = (1.095 / 0.875) * (5.0 / 35.0)
+    assert r["ra"] == pytest.approx(40e3 * ratio / (1 + ratio), rel=1e-9)
+    assert r["err_pct"] < 1e-9
+
+
+def test_fit_rejects_a_flipped_path_and_garbage():
+    h1, h2, h0 = paths(0.5, 0.5)
+    with pytest.raises(loop.LoopError, match="no physical"):
+        loop.fit_paths(h1, h2, -h0, 40e3, 5e3, 35e3)
+    with pytest.raises(loop.LoopError):
+        loop.fit_paths(h1[:5], h2, h0, 40e3, 5e3, 35e3)
+    bad = h1.copy()
+    bad[2] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.fit_paths(bad, h2, h0, 40e3, 5e3, 35e3)
+    with pytest.raises(loop.LoopError):
+        loop.fit_paths(h1, h2, h0, -40e3, 5e3, 35e3)
+
+
+def test_fit_cli(capsys):
+    f = os.path.join(CASES, "paths_lagged.txt")
+    assert loop.main(["fit", f, "--rd2", "40e3", "--ra", "5e3", "--rb", "35e3"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(out["rd2_ohm"]) == pytest.approx(40e3 / 1.11, rel=1e-4)
+    for name in ("paths_garbled.txt", "paths_missing_row.txt", "no_such_file.txt"):
+        assert loop.main(["fit", os.path.join(CASES, name), "--rd2", "40e3", "--ra", "5e3",
+                          "--rb", "35e3"]) == 1
+
+
+def test_pulse_cli(capsys):
+    assert loop.main(["pulse", "--n", "3"]) == 0
+    assert capsys.readouterr().out.split("\n")[1] == "l[1] = 2"

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Loop-response bench (signoff command bench `impulse`; architecture.md, Loop).
+
+At the corner under test (signoff's header and netlist), with the DAC
+references reduced symmetrically about vcm so that every stage stays linear:
+  1. the trim search again, at 27 C and 1.2 V with this corner's models
+     (tools/trim.py); a code that differs from benches/trim.inc for this
+     corner's trimset, or an end code with the target beyond the bank, fails;
+  2. two transients of the open loop that differ in one bit: the retiming
+     flip-flop's input is driven with a bit pattern (as the comparator would
+     drive it, just after each rising edge), the flip-flop drives the three
+     DAC slices and the output buffer (1 pF on out and outb), and the
+     comparator sits at the summing node as its load. y = v(yp) - v(yn) is
+     sampled 50 ps before each rising edge after the flipped decision;
+     l[n] = -(y1 - y0)[n] / (2 x DAC step), n = 1..6, and tools/loopresp.py
+     gives the rms error against 2,3,4,5,6,7 after one fitted gain >= 0;
+  3. the same at the table's code (err_pct) and at the nominal code 3
+     (untrimmed_pct).
+Prints err_pct, untrimmed_pct, code1, code2, and l[1..6] at the table's code.
+
+With --paths (make fit) each DAC slice gets a flip-flop of its own and one
+path at a time is flipped: the per-path responses h1 (DAC1 through both
+integrators), h2 (DAC2 through int2) and h0 (direct path) that tools/loop.py
+fits (design review R2).
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import spicerun as sr
+import trim
+import loopresp
+
+T = 25e-9
+TCK0 = 10e-9          # first rising clock edge
+M_FLIP = 25           # the decision (rising edge index) whose bit is flipped: 0 in the
+                      # base pattern, 1 in the flipped run (y1 is the run with the bit high)
+N_AFTER = 6
+DELTA = 0.025         # reduced reference: vcm +- 25 mV, DAC step +-50 mV differential
+T_CMP = 0.3e-9        # the pattern moves this long after each rising edge
+
+
+def pattern(flip_at=None, n=M_FLIP + N_AFTER + 2):
+    """Decisions 1,0,0,1 repeated, one of them flipped. Its running sum is
+    1,0,-1,0: the first integrator swings about zero with no mean, so the
+    second integrator does not ramp away during the run."""
+    b = [(1, 0, 0, 1)[k % 4] for k in range(n)]
+    if flip_at is not None:
+        b[flip_at] ^= 1
+    return b
+
+
+def pwl(bits, vdd_expr="{vdd}"):
+    pts = ["0 0"]
+    level = 0
+    for k, bit in enumerate(bits):
+        t = TCK0 + k * T + T_CMP
+        if bit != level:
+            pts.append(f"{t:.4e} {'0' if level == 0 else vdd_expr}")
+            pts.append(f"{t + 100e-12:.4e} {vdd_expr if bit else '0'}")
+            level = bit
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def deck(header, code1, code2, bits, paths=None, own_leaves=False):
+    """paths: None (one flip-flop drives all three DACs) or a dict of patterns
+    for 'd1', 'd2', 'd0', each with its own flip-flop."""
+    b1, b2 = trim.bits(code1), trim.bits(code2)
+    inc = "".join(f".include ip/{c}.sp\n" for c in
+                  ["qct_bias", "qct_ota", "qct_cmfb", "qct_dac", "qct_cmp",
+                   "qct_ff", "qct_obuf", "qct_clk", "qct_sum"]) if own_leaves else ""
+    tstop = TCK0 + (M_FLIP + N_AFTER + 1) * T
+    src = []
+    if paths is None:
+        src.append(f"Vpat npat 0 {pwl(bits)}\nRpat npat dd 50")
+        src.append("xff dd clk q qb vdd 0 qct_ff")
+        d1, d2, d0 = ("q", "qb"), ("qb", "q"), ("qb", "q")
+        ob = "q"
+    else:
+        for key in ("d1", "d2", "d0"):
+            src.append(f"Vp{key} np{key} 0 {pwl(paths[key])}\nRp{key} np{key} dd{key} 50")
+            src.append(f"xff{key} dd{key} clk q{key} qb{key} vdd 0 qct_ff")
+        d1, d2, d0 = ("qd1", "qbd1"), ("qbd2", "qd2"), ("qbd0", "qd0")
+        ob = "qd1"
+    ffs = ["xff"] if paths is None else ["xffd1", "xffd2", "xffd0"]
+    ff_ic = ".ic " + " ".join(f"v({f}.m)=0 v({f}.s)=0" for f in ffs)
+    samples = "\n".join(
+        f"meas tran y{n} find ydiff at={TCK0 + (M_FLIP + n) * T - 50e-12:.6e}"
+        for n in range(1, N_AFTER + 1))
+    echoes = "\n".join(f'echo "y{n} = $&y{n}"' for n in range(1, N_AFTER + 1))
+    return f"""loop response: open loop, one bit pattern
+{header}{inc}.include ip/qct_int1.sp
+.include ip/qct_int2.sp
+.param vcm=0.6
+.options method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vcm ncm 0 {{vcm}}
+Rcm ncm vcm 50
+* references reduced to vcm +- {DELTA*1e3:g} mV so that every stage stays linear
+Vrp nrp 0 {{vcm+{DELTA}}}
+Rrp nrp vrefp 50
+Vrn nrn 0 {{vcm-{DELTA}}}
+Rrn nrn vrefn 50
+* modulator input at vcm through 50 ohm
+Vip nip 0 {{vcm}}
+Rip nip inp 50
+Vin nin 0 {{vcm}}
+Rin nin inn 50
+Vck nck 0 PULSE(0 {{vdd}} {TCK0 - 50e-12:.4e} 100p 100p {T/2 - 100e-12:.4e} {T:.4e})
+Rck nck ck 50
+xclk ck clk vdd 0 qct_clk
+Vt10 nt10 0 {{vdd*{b1[0]}}}
+Rt10 nt10 t10 50
+Vt11 nt11 0 {{vdd*{b1[1]}}}
+Rt11 nt11 t11 50
+Vt12 nt12 0 {{vdd*{b1[2]}}}
+Rt12 nt12 t12 50
+Vt20 nt20 0 {{vdd*{b2[0]}}}
+Rt20 nt20 t20 50
+Vt21 nt21 0 {{vdd*{b2[1]}}}
+Rt21 nt21 t21 50
+Vt22 nt22 0 {{vdd*{b2[2]}}}
+Rt22 nt22 t22 50
+xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
+{chr(10).join(src)}
+xi1 inp inn {d1[0]} {d1[1]} vrefp vrefn vcm t10 t11 t12 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+xi2 x1p x1n {d2[0]} {d2[1]} vrefp vrefn vcm t20 t21 t22 x2p x2n x2p x2n ib3 ib4 vdd 0 qct_int2
+xd0 {d0[0]} {d0[1]} vrefp vrefn v0p v0n vdd 0 qct_dac
+xsum x2p x2n v0p v0n yp yn 0 qct_sum
+* the comparator as the summing node's load, clocked as in the modulator
+xcmp yp yn clk c cb vdd 0 qct_cmp
+xob {ob} out outb vdd 0 qct_obuf
+Cout out 0 1p
+Coutb outb 0 1p
+* defined start (R8): integrator outputs and virtual grounds at vcm, so the
+* integrating capacitors start discharged; flip-flops' master and slave low
+.ic v(x1p)={{vcm}} v(x1n)={{vcm}} v(x2p)={{vcm}} v(x2n)={{vcm}}
+.ic v(xi1.gp)={{vcm}} v(xi1.gn)={{vcm}} v(xi2.gp)={{vcm}} v(xi2.gn)={{vcm}}
+{ff_ic}
+.save v(yp) v(yn)
+.control
+tran 20p {tstop:.6e} 0 100p
+let ydiff = v(yp) - v(yn)
+{samples}
+{echoes}
+.endc
+.end
+"""
+
+
+def response(header, folder, code1, code2, own_leaves=False, tag=""):
+    y = {}
+    for name, flip in (("0", None), ("1", M_FLIP)):
+        log = sr.run(deck(header, code1, code2, pattern(flip), own_leaves=own_leaves),
+                     folder, f"loop{tag}_{code1}{code2}_{name}")
+        f = sr.figures(log, [f"y{n}" for n in range(1, N_AFTER + 1)])
+        y[name] = np.array([f[f"y{n}"] for n in range(1, N_AFTER + 1)])
+    return y["0"], y["1"]
+
+
+def path_responses(header, folder, code1, code2, own_leaves=False):
+    """h1, h2, h0 at n = 1..6, each -(y1 - y0)/(2 step) for one path flipped."""
+    out = {}
+    base = pattern(None)
+    for key in ("d1", "d2", "d0"):
+        ys = []
+        for flip in (None, M_FLIP):
+            pats = {k: base for k in ("d1", "d2", "d0")}
+            pats[key] = pattern(flip)
+            log = sr.run(deck(header, code1, code2, None, paths=pats, own_leaves=own_leaves),
+                         folder, f"path_{key}_{'1' if flip else '0'}")
+            f = sr.figures(log, [f"y{n}" for n in range(1, N_AFTER + 1)])
+            ys.append(np.array([f[f"y{n}"] for n in range(1, N_AFTER + 1)]))
+        out[key] = -(ys[1] - ys[0]) / (2 * 2 * DELTA)
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description="loop-response bench")
+    ap.add_argument("--paths", action="store_true", help="per-path responses for the fit (make fit)")
+    ap.add_argument("--corner", default="tt", help="outside signoff: process (tt, ss, ff)")
+    ap.add_argument("--out", default=None, help="with --paths: the file written")
+    a = ap.parse_args()
+    under_signoff = "SIGNOFF_DIR" in os.environ
+    if under_signoff:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        trimset = int(float(os.environ["SIGNOFF_TRIMSET"]))
+        hdr_corner = sr.signoff_header()
+        hdr_trim = sr.signoff_header(temp=27, vdd=1.2)
+    else:
+        folder = sr.ROOT / "build" / "impulse" / a.corner
+        proc, res, cap = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"),
+                          "ff": ("ff", "bcs", "bcs")}[a.corner]
+        trimset = {"tt": 0, "ss": 1, "ff": 2}[a.corner]
+        hdr_corner = sr.corner_header(proc, res, cap)
+        hdr_trim = hdr_corner
+    own = not under_signoff
+    table = trim.read_table(sr.ROOT / "benches" / "trim.inc")
+    if trimset not in table:
+        raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
+    code1, code2 = table[trimset]
+
+    if a.paths:
+        h = path_responses(hdr_corner, folder, code1, code2, own_leaves=own)
+        out = Path(a.out) if a.out else folder / "paths.txt"
+        lines = ["# per-path sampled pulse responses at the comparator input, written by",
+                 f"# tools/impulse.py --paths at {a.corner}, codes {code1} {code2}: n h1 h2 h0"]
+        lines += [f"{n} {h['d1'][n-1]:.6f} {h['d2'][n-1]:.6f} {h['d0'][n-1]:.6f}"
+                  for n in range(1, N_AFTER + 1)]
+        out.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return
+
+    s1, s2, e1, e2 = trim.search(hdr_trim, folder / "trim", own_leaves=own)
+    print(f"search: code1 {s1} ({e1[s1]*100:+.1f}%), code2 {s2} ({e2[s2]*100:+.1f}%); "
+          f"table: {code1} {code2}")
+    if (s1, s2) != (code1, code2):
+        raise ValueError(f"the trim search gives codes {s1} {s2}, the table {code1} {code2}")
+
+    step = 2 * DELTA
+    y0, y1 = response(hdr_corner, folder, code1, code2, own_leaves=own)
+    l = loopresp.response(y0, y1, step)
+    g, err = loopresp.fit(l)
+    if (code1, code2) == (3, 3):
+        err_u = err
+    else:
+        u0, u1 = response(hdr_corner, folder, 3, 3, own_leaves=own, tag="u")
+        err_u = loopresp.err_pct(u0, u1, step)
+    print("loop response l[1..6]: " + " ".join(f"{v:.4f}" for v in l) + f"  (fitted gain {g:.4f})")
+    print(f"err_pct = {err:.4f}")
+    print(f"untrimmed_pct = {err_u:.4f}")
+    print(f"code1 = {code1}")
+    print(f"code2 = {code2}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sr.SpiceError, ValueError) as exc:
+        print(f"impulse: {exc}", file=sys.stderr)
+        sys.exit(1)

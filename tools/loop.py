@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""quillct loop: the ideal loop, the state scaling of the circuit, and the
+coefficient fit from per-path pulse responses.
+
+Normalised to the clock period T (time s in periods, rising edges at s = n):
+
+    L(s) = -(k0 + k1/(sT) + k2/(sT)^2),  k0 = 0.875, k1 = 2.0, k2 = 1,
+
+driven by an NRZ DAC whose pulse for the bit decided at edge n spans
+[n + tau, n + 1 + tau), tau = 0.5 (comparator at the rising edge, flip-flop
+retiming at the falling edge). The sampled pulse response is
+l = 0, 2, 3, 4, 5, 6, 7 ... = (2z - 1)/(z - 1)^2, so NTF = (1 - z^-1)^2.
+
+The 1-bit modulator in the same units (u, v and the bit b in FS units, v = +-1):
+
+    dx1/ds = u - v,   dx2/ds = k2 x1 - k1 v,   y = x2 - k0 v,   b[n] = sign(y(n))
+
+is simulated by its exact discrete-time equivalent: between edges v takes two
+constant values (the previous bit until tau, the new one after), and the input
+enters through its exact single and double integrals over the interval
+(analytic for a sine, piecewise-linear for a sequence of samples).
+
+Circuit (differential volts, v and v0 the DACs' +-0.5 V, 1 FS unit = 0.5 V):
+
+    dx1/dt = -(u - v)/(Rin1 C1)           a1 = T/(Rin1 C1)
+    dx2/dt = -(x1/R21 + v/Rd2)/C2         c1 = T/(R21 C2),  a2 = T/(Rd2 C2)
+    y = g2 x2 - g0 v0                     g2 = Rb/(Ra+Rb),  g0 = Ra/(Ra+Rb)
+    k2 : k1 : k0 = g2 c1 a1 : g2 a2 : g0
+
+so x1 = -0.5 a1 x1n and x2 = 0.5 a1 c1 x2n in terms of the normalised states.
+
+Commands:
+    loop.py pulse [--n 8]                  sampled pulse response of the ideal loop
+    loop.py scale [--cycles 65536 ...]     state peaks and C1, R21, Rd2, Ra, Rb
+    loop.py fit FILE --rd2 R --ra R --rb R per-path fit (FILE: n h1 h2 h0, n = 1..6)
+"""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+K0, K1, K2, TAU = 0.875, 2.0, 1.0, 0.5
+TARGET = np.array([2.0, 3.0, 4.0, 5.0, 6.0, 7.0])   # l[1..6] of the ideal loop
+
+
+class LoopError(ValueError):
+    """An input the loop tools cannot use."""
+
+
+# ---------------------------------------------------------------- pulse response
+
+def path_pulse(n, order, tau=TAU):
+    """Sampled response at s = n of one unit DAC pulse on [tau, tau + 1) through
+    1 (order 0), 1/s (order 1) or 1/s^2 (order 2), normalised time."""
+    n = np.asarray(n, dtype=float)
+    a = np.clip(n - tau, 0.0, None)            # time since the pulse started
+    b = np.clip(n - tau - 1.0, 0.0, None)      # time since it ended
+    if order == 0:
+        return ((n >= tau) & (n < tau + 1.0)).astype(float)
+    if order == 1:
+        return a - b
+    if order == 2:
+        return (a * a - b * b) / 2.0
+    raise LoopError("order must be 0, 1 or 2")
+
+
+def pulse_response(nmax=7, k0=K0, k1=K1, k2=K2, tau=TAU):
+    """l[0..nmax]: minus the comparator input at edge n after one unit DAC pulse
+    (the bit decided at edge 0)."""
+    n = np.arange(nmax + 1)
+    return k2 * path_pulse(n, 2, tau) + k1 * path_pulse(n, 1, tau) + k0 * path_pulse(n, 0, tau)
+
+
+# ---------------------------------------------------------------- inputs
+
+class SineInput:
+    """u(t) = dc + amp sin(2 pi f t) in FS units, edge n at t = t0 + n T."""
+
+    def __init__(self, amp, f, T=25e-9, t0=0.0, dc=0.0):
+        if not (math.isfinite(amp) and math.isfinite(f) and math.isfinite(dc)):
+            raise LoopError("sine input: amplitude, frequency and offset must be finite")
+        if f <= 0 and amp != 0:
+            raise LoopError("sine input: frequency must be positive")
+        self.amp, self.dc = float(amp), float(dc)
+        self.w = 2.0 * math.pi * f * T              # radians per period
+        self.ph = 2.0 * math.pi * f * t0
+
+    def integrals(self, n, s):
+        """Single and double integral of u over [n, n + s] (s in periods)."""
+        n = np.asarray(n, dtype=float)
+        s = np.asarray(s, dtype=float)
+        u1 = self.dc * s
+        u2 = self.dc * s * s / 2.0
+        if self.amp != 0.0:
+            w, A = self.w, self.amp
+            p0 = w * n + self.ph
+            p1 = p0 + w * s
+            c0 = np.cos(p0)
+            u1 = u1 + A / w * (c0 - np.cos(p1))
+            u2 = u2 + A / w * (s * c0 - (np.sin(p1) - np.sin(p0)) / w)
+        return u1, u2
+
+
+class SampledInput:
+    """u given at the edges (FS units), linear in between."""
+
+    def __init__(self, u):
+        u = np.asarray(u, dtype=float)
+        if u.ndim != 1 or len(u) < 2 or not np.all(np.isfinite(u)):
+            raise LoopError("sampled input: need a finite 1-D sequence of at least 2 samples")
+        self.u = u
+
+    def integrals(self, n, s):
+        n = np.asarray(n)
+        if np.max(n) + 1 > len(self.u) - 1:
+            raise LoopError("sampled input: %d samples cover only %d periods"
+                            % (len(self.u), len(self.u) - 1))
+        s = np.asarray(s, dtype=float)
+        u0 = self.u[n]
+        d = self.u[n + 1] - u0
+        return u0 * s + d * s * s / 2.0, u0 * s * s / 2.0 + d * s ** 3 / 6.0
+
+
+# ---------------------------------------------------------------- modulator
+
+class Run:
+    """Result of simulate(): bits b[n] decided at edges n = 0..N-1, comparator
+    input y[n], states x1, x2 at edges 0..N."""
+
+    def __init__(self, b, y, x1, x2, bprev, inp, k, tau):
+        self.b, self.y, self.x1, self.x2 = b, y, x1, x2
+        self.bprev, self.inp, self.k, self.tau = bprev, inp, k, tau
+
+    def fine_states(self, sub=32, skip=0):
+        """x1, x2 on `sub` points per period (tau on the grid when sub*tau is an
+        integer), exact for the piecewise-constant DAC and the input's integrals.
+        Rows are periods skip..N-1, columns s = j/sub."""
+        k0, k1, k2 = self.k
+        tau = self.tau
+        N = len(self.b)
+        n = np.arange(skip, N)
+        s = np.arange(sub) / sub
+        if not np.isclose(sub * tau, round(sub * tau)):
+            s = np.union1d(s, [tau])
+        bn = self.b[n][:, None]
+        bp = np.concatenate(([self.bprev], self.b[:-1]))[n][:, None]
+        S = s[None, :]
+        v1 = bp * np.minimum(S, tau) + bn * np.clip(S - tau, 0.0, None)
+        v2 = bp * np.where(S <= tau, S * S / 2.0, tau * S - tau * tau / 2.0) \
+            + bn * np.clip(S - tau, 0.0, None) ** 2 / 2.0
+        u1, u2 = self.inp.integrals(n[:, None], S)
+        x1 = self.x1[n][:, None] + u1 - v1
+        x2 = self.x2[n][:, None] + k2 * (self.x1[n][:, None] * S + u2 - v2) - k1 * v1
+        return x1, x2
+
+
+def simulate(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x0=(0.0, 0.0)):
+    """Simulate the ideal 1-bit loop for ncycles edges (exact discrete-time
+    equivalent). inp: SineInput or SampledInput. Returns a Run."""
+    if not (0.0 < tau < 1.0):
+        raise LoopError("tau must lie between 0 and 1 period")
+    ncycles = int(ncycles)
+    if ncycles < 1:
+        raise LoopError("ncycles must be at least 1")
+    n = np.arange(ncycles)
+    du1, du2 = inp.integrals(n, np.ones(ncycles))
+    du1 = du1.tolist()
+    du2 = du2.tolist()
+    # DAC integrals over one period: previous bit on [0, tau), new bit on [tau, 1)
+    pa, pb = tau, 1.0 - tau                       # single integral weights
+    qa, qb = tau - tau * tau / 2.0, (1.0 - tau) ** 2 / 2.0   # double integral weights
+    b = [0.0] * ncycles
+    y = [0.0] * ncycles
+    x1s = [0.0] * (ncycles + 1)
+    x2s = [0.0] * (ncycles + 1)
+    x1, x2 = float(x0[0]), float(x0[1])
+    bp = float(bprev)
+    x1s[0], x2s[0] = x1, x2
+    for i in range(ncycles):
+        yi = x2 - k0 * bp                          # previous bit still drives the DAC
+        bi = 1.0 if yi >= 0.0 else -1.0
+        v1 = pa * bp + pb * bi
+        v2 = qa * bp + qb * bi
+        x2 = x2 + k2 * (x1 + du2[i] - v2) - k1 * v1
+        x1 = x1 + du1[i] - v1
+        b[i], y[i] = bi, yi
+        x1s[i + 1], x2s[i + 1] = x1, x2
+        bp = bi
+    return Run(np.array(b), np.array(y), np.array(x1s), np.array(x2s), float(bprev), inp,
+               (k0, k1, k2), tau)
+
+
+# ---------------------------------------------------------------- state scaling
+
+def state_peaks(cases, ncycles=65536, sub=32, T=25e-9):
+    """Peak |x1n| and |x2n| (normalised states, FS units) of the ideal loop from
+    a zero state, over the whole record on `sub` points a period; the worst
+    (largest) over the cases. A case is ('sine', amp, f, bprev) or
+    ('dc', din, bprev), bprev the bit on the DAC at the start (+1 or -1).
+    Returns (P1, P2, [(case, p1, p2), ...])."""
+    per = []
+    for c in cases:
+        if c[0] == "sine" and len(c) == 4:
+            inp, bp = SineInput(c[1], c[2], T=T), c[3]
+        elif c[0] == "dc" and len(c) == 3:
+            inp, bp = SineInput(0.0, 1.0, T=T, dc=c[1]), c[2]
+        else:
+            raise LoopError("unknown case %r" % (c,))
+        if bp not in (1, -1):
+            raise LoopError("start bit must be +1 or -1 in %r" % (c,))
+        r = simulate(inp, ncycles, bprev=float(bp))
+        x1, x2 = r.fine_states(sub)
+        per.append((c, float(np.max(np.abs(x1))), float(np.max(np.abs(x2)))))
+    if not per:
+        raise LoopError("no cases")
+    P1 = max(p[1] for p in per)
+    P2 = max(p[2] for p in per)
+    return P1, P2, per
+
+
+def default_cases(amp=0.5, din=0.4, fins=(29296.875, 87890.625, 302734.375)):
+    """-6 dBFS sines at bins 3, 9 and 31 of a 4096-point record (low, the sine
+    bench's, band edge) and DC +-din, each from both start bits."""
+    cases = []
+    for f in fins:
+        for bp in (1, -1):
+            cases.append(("sine", amp, f, bp))
+    for d in (din, -din):
+        for bp in (1, -1):
+            cases.append(("dc", d, bp))
+    return cases
+
+
+def scale(P1, P2, rin1=20e3, c2=2e-12, T=25e-9, xmax=0.4, rsum=40e3,
+          k0=K0, k1=K1, k2=K2, fs_volts=0.5):
+    """Component values that put the peak of each state at xmax (differential
+    volts). P1, P2: peaks of the normalised states (FS units)."""
+    if not (P1 > 0 and P2 > 0):
+        raise LoopError("state peaks must be positive")
+    a1 = xmax / (fs_volts * P1)                  # x1 = -0.5 a1 x1n
+    a1c1 = xmax / (fs_volts * P2) * k2           # x2 = 0.5 (a1 c1 / k2) x2n
+    c1 = a1c1 / a1
+    a2 = k1 / k2 * a1c1                          # k1/k2 = a2 / (c1 a1)
+    r = k0 / k2 * a1c1                           # g0 / g2
+    g2 = 1.0 / (1.0 + r)
+    g0 = r / (1.0 + r)
+    return {
+        "a1": a1, "c1": c1, "a2": a2, "g2": g2, "g0": g0,
+        "C1": T / (rin1 * a1), "R21": T / (c1 * c2), "Rd2": T / (a2 * c2),
+        "Ra": g0 * rsum, "Rb": g2 * rsum,
+    }
+
+
+# ---------------------------------------------------------------- per-path fit
+
+def fit_paths(h1, h2, h0, rd2, ra, rb, target=TARGET):
+    """Least-squares fit (relative weights 1/t) of p1 h1 + p2 h2 + p0 h0 to the
+    target shape, for the loop's three paths measured at Rd2, Ra, Rb:
+    h1 DAC1 through both integrators (scales as g2), h2 DAC2 through int2
+    (scales as g2/Rd2), h0 the direct path (scales as g0). Ra + Rb is kept.
+    Returns dict with rd2, ra, rb, gain (overall, free), err_pct (residual)."""
+    H = [np.asarray(h, dtype=float) for h in (h1, h2, h0)]
+    t = np.asarray(target, dtype=float)
+    for h in H:
+        if h.shape != t.shape or not np.all(np.isfinite(h)):
+            raise LoopError("each path needs %d finite samples (n = 1..%d)" % (len(t), len(t)))
+    for name, val in (("rd2", rd2), ("ra", ra), ("rb", rb)):
+        if not (math.isfinite(val) and val > 0):
+            raise LoopError("%s must be a positive resistance" % name)
+    A = np.column_stack([h / t for h in H])
+    p, *_ = np.linalg.lstsq(A, np.ones_like(t), rcond=None)
+    p1, p2, p0 = (float(v) for v in p)
+    if not (p1 > 0 and p2 > 0 and p0 > 0):
+        raise LoopError("no physical solution: path weights %.4g %.4g %.4g (all must be > 0); "
+                        "a path has the wrong sign or no signal" % (p1, p2, p0))
+    g2o = rb / (ra + rb)
+    g0o = ra / (ra + rb)
+    ratio = (p0 / p1) * (g0o / g2o)              # new g0/g2
+    g2n = 1.0 / (1.0 + ratio)
+    g0n = ratio / (1.0 + ratio)
+    alpha = g2n / g2o                            # h1 and h2 scale by g2
+    gain = p1 / alpha
+    rd2n = rd2 * p1 / p2                         # h2 / h1 scales as 1/Rd2
+    resid = A @ p - 1.0
+    return {"rd2": rd2n, "ra": g0n * (ra + rb), "rb": g2n * (ra + rb), "gain": gain,
+            "weights": (p1, p2, p0), "err_pct": 100.0 * math.sqrt(float(np.mean(resid ** 2)))}
+
+
+def read_paths(path):
+    """FILE: lines 'n h1 h2 h0' for n = 1..6 in order; '#' starts a comment line."""
+    import loopresp
+    h1, h2, h0 = loopresp.read_rows(path, ("n", "h1", "h2", "h0"), LoopError)
+    return h1, h2, h0
+
+
+# ---------------------------------------------------------------- CLI
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="quillct loop tools")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("pulse", help="sampled pulse response of the ideal loop")
+    p.add_argument("--n", type=int, default=8)
+    s = sub.add_parser("scale", help="state peaks and component values")
+    s.add_argument("--cycles", type=int, default=65536)
+    s.add_argument("--amp", type=float, default=0.5, help="sine amplitude, FS (0.5 = -6 dBFS)")
+    s.add_argument("--fin", type=float, nargs="+", default=[29296.875, 87890.625, 302734.375],
+                   help="sine frequencies, Hz (default bins 3, 9, 31 of 4096 at 40 MHz)")
+    s.add_argument("--din", type=float, default=0.4, help="DC cases +-din, FS")
+    s.add_argument("--rin1", type=float, default=20e3)
+    s.add_argument("--c2", type=float, default=2e-12)
+    s.add_argument("--xmax", type=float, default=0.4, help="state limit, differential volts")
+    s.add_argument("--rsum", type=float, default=40e3, help="Ra + Rb")
+    f = sub.add_parser("fit", help="fit Rd2 and Ra/Rb to per-path pulse responses")
+    f.add_argument("file")
+    f.add_argument("--rd2", type=float, required=True)
+    f.add_argument("--ra", type=float, required=True)
+    f.add_argument("--rb", type=float, required=True)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "pulse":
+            l = pulse_response(a.n)
+            for i, v in enumerate(l):
+                print("l[%d] = %.6g" % (i, v))
+        elif a.cmd == "scale":
+            cases = default_cases(a.amp, a.din, a.fin)
+            P1, P2, per = state_peaks(cases, a.cycles)
+            for c, p1, p2 in per:
+                print("# %s: peak x1n %.4f, x2n %.4f (FS units, normalised)" % (c, p1, p2))
+            v = scale(P1, P2, a.rin1, a.c2, xmax=a.xmax, rsum=a.rsum)
+            print("x1n_peak = %.4f" % P1)
+            print("x2n_peak = %.4f" % P2)
+            print("C1_pF = %.4f" % (v["C1"] * 1e12))
+            print("R21_kohm = %.4f" % (v["R21"] / 1e3))
+            print("Rd2_kohm = %.4f" % (v["Rd2"] / 1e3))
+            print("Ra_kohm = %.4f" % (v["Ra"] / 1e3))
+            print("Rb_kohm = %.4f" % (v["Rb"] / 1e3))
+        else:
+            h1, h2, h0 = read_paths(a.file)
+            r = fit_paths(h1, h2, h0, a.rd2, a.ra, a.rb)
+            print("rd2_ohm = %.6g" % r["rd2"])
+            print("ra_ohm = %.6g" % r["ra"])
+            print("rb_ohm = %.6g" % r["rb"])
+            print("fit_err_pct = %.4f" % r["err_pct"])
+    except LoopError as e:
+        print("loop.py: error: %s" % e, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""quillct SNDR of a bitstream.
+
+Hann window (periodic) over the record of N samples; the input tone must be
+coherent (an integer number of cycles in the record, within 0.001 bin). Signal:
+bins k_in - 2 .. k_in + 2 (the Hann main lobe, with one bin of margin). Noise and
+distortion: every other bin from 3 up to floor(N / (2 OSR)) (fs/(2 OSR), the band
+edge, included); bins 0..2 hold the window's DC and are left out.
+
+    sndr.py BITS --fin HZ [--fs 40e6 --osr 64]    BITS: one +1 or -1 a line
+    sndr.py --ideal --amp 0.5 --fin HZ [--skip 256 --n 65536]
+            the ideal loop (tools/loop.py) with that input, read over the same range
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
+
+FS = 40e6
+OSR = 64
+SIG_HALF = 2      # signal bins k_in - 2 .. k_in + 2
+DC_BINS = 3       # bins 0, 1, 2 left out
+COHERENT_TOL = 1e-3
+
+
+class SndrError(ValueError):
+    """An input the SNDR measurement cannot use."""
+
+
+def check_bits(bits):
+    b = np.asarray(bits, dtype=float)
+    if b.ndim != 1:
+        raise SndrError("bitstream must be one-dimensional")
+    if not np.all(np.isfinite(b)):
+        raise SndrError("bitstream holds a NaN or infinite value")
+    bad = np.flatnonzero(np.abs(b) != 1.0)
+    if len(bad):
+        raise SndrError("bitstream value %r at index %d is not +1 or -1" % (b[bad[0]], bad[0]))
+    return b
+
+
+def sndr_parts(x, fin, fs=FS, osr=OSR):
+    """SNDR of any finite real record x (Hann window). Returns a dict with
+    sndr_db, signal and noise (in-band powers, same arbitrary units), k_in and
+    k_band (bin numbers)."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise SndrError("record must be a finite one-dimensional sequence")
+    N = len(x)
+    if not (math.isfinite(fin) and math.isfinite(fs) and fs > 0 and osr >= 1):
+        raise SndrError("fin, fs and osr must be finite and positive")
+    kb = N // (2 * int(osr))
+    if kb < DC_BINS + 2 * SIG_HALF + 2:
+        raise SndrError("record of %d samples too short: the band holds only %d bins" % (N, kb))
+    kf = fin * N / fs
+    kin = int(round(kf))
+    if abs(kf - kin) > COHERENT_TOL:
+        raise SndrError("input at %.4f bins is not coherent with the %d-sample record; "
+                        "use fin = k fs / N" % (kf, N))
+    if kin - SIG_HALF < DC_BINS or kin + SIG_HALF > kb:
+        raise SndrError("input bin %d must lie in %d..%d (clear of DC and inside the band)"
+                        % (kin, DC_BINS + SIG_HALF, kb - SIG_HALF))
+    w = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(N) / N)
+    p = np.abs(np.fft.rfft(x * w)) ** 2
+    sig = np.zeros(len(p), dtype=bool)
+    sig[kin - SIG_HALF: kin + SIG_HALF + 1] = True
+    band = np.zeros(len(p), dtype=bool)
+    band[DC_BINS: kb + 1] = True
+    ps = float(np.sum(p[sig]))
+    pn = float(np.sum(p[band & ~sig]))
+    if ps <= 0.0:
+        raise SndrError("no signal at bin %d" % kin)
+    if pn <= 1e-20 * ps:
+        raise SndrError("no in-band noise (below 1e-20 of the signal): not a quantised record")
+    return {"sndr_db": 10.0 * math.log10(ps / pn), "signal": ps, "noise": pn,
+            "k_in": kin, "k_band": kb}
+
+
+def sndr_db(bits, fin, fs=FS, osr=OSR):
+    """SNDR in dB of a +-1 bitstream (see module doc)."""
+    return sndr_parts(check_bits(bits), fin, fs, osr)["sndr_db"]
+
+
+def ideal_bits(amp, fin, skip, n, T=1.0 / FS, t0=0.0, dc=0.0):
+    """Bits of the ideal loop (tools/loop.py) for u = dc + amp sin(2 pi fin t),
+    edge k at t0 + k T, returned for edges skip .. skip + n - 1."""
+    r = loop.simulate(loop.SineInput(amp, fin, T=T, t0=t0, dc=dc), skip + n)
+    return r.b[skip:skip + n]
+
+
+def ideal_sndr_db(amp, fin, skip=256, n=65536, T=1.0 / FS, t0=0.0, osr=OSR):
+    return sndr_db(ideal_bits(amp, fin, skip, n, T, t0), fin, 1.0 / T, osr)
+
+
+def read_bits(path):
+    try:
+        with open(path) as f:
+            lines = f.read().split()
+    except OSError as e:
+        raise SndrError("cannot read %s: %s" % (path, e))
+    try:
+        return check_bits([float(s) for s in lines])
+    except ValueError as e:
+        raise SndrError("%s: %s" % (path, e))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="SNDR of a +-1 bitstream (Hann window)")
+    ap.add_argument("bits", nargs="?", help="file with one bit (+1/-1) a line")
+    ap.add_argument("--fin", type=float, required=True, help="input frequency, Hz")
+    ap.add_argument("--fs", type=float, default=FS)
+    ap.add_argument("--osr", type=int, default=OSR)
+    ap.add_argument("--ideal", action="store_true", help="the ideal loop instead of a file")
+    ap.add_argument("--amp", type=float, default=0.5, help="ideal loop: amplitude, FS")
+    ap.add_argument("--skip", type=int, default=256, help="ideal loop: cycles before the record")
+    ap.add_argument("--n", type=int, default=65536, help="ideal loop: record length")
+    a = ap.parse_args(argv)
+    try:
+        if a.ideal:
+            if a.bits:
+                raise SndrError("give a bits file or --ideal, not both")
+            v = ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, 0.0, a.osr)
+            print("ideal_db = %.3f" % v)
+        else:
+            if not a.bits:
+                raise SndrError("no bits file given")
+            print("sndr_db = %.3f" % sndr_db(read_bits(a.bits), a.fin, a.fs, a.osr))
+    except (SndrError, loop.LoopError) as e:
+        print("sndr.py: error: %s" % e, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+# Loop coefficients: scaling and fit
+
+## Ideal loop and state scaling (model)
+
+`python3 tools/loop.py pulse` gives the ideal loop's sampled pulse response
+l = 0, 2, 3, 4, 5, 6, 7 for tau = 0.5 (k0 = 0.875, k1 = 2.0, k2 = 1).
+`python3 tools/loop.py scale` (ideal loop, exact discrete-time equivalent,
+65,536 cycles; -6 dBFS sines at bins 3, 9 and 31 of 4096 and DC +-0.4 FS, each
+from both start bits) gives the normalised state peaks x1 2.737 and x2 5.067
+and, for x1 and x2 held to +-0.4 V differential (+-0.2 V a side) with
+Rin1 = Rd1 = 20 kOhm, C2 = 2 pF, Ra + Rb = 40 kOhm:
+C1 4.276 pF, R21 23.14 kOhm, Rd2 39.58 kOhm, Ra 4.856 kOhm, Rb 35.14 kOhm.
+The circuit was first sized from a quicker estimate of the same scaling
+(C1 4.46 pF, R21 21.9 kOhm, Rd2 39.1 kOhm, Ra 4.9 kOhm, Rb 35.1 kOhm); C1 and
+R21 were kept, and the trim search and the fit below take up the difference.
+
+The ideal loop's SNDR at -6 dBFS, bin 9 of 4096 (87.89 kHz), 256 cycles
+skipped (tools/sndr.py on tools/loop.py's bitstream, model): 69.6 dB over
+65,536 cycles and 71.7 dB over 4,096 cycles with the sine bench's clock phase;
+68.2 to 73.4 dB over 4,096 cycles across 20 start phases.
+
+## Fit of the per-path responses (schematic, design review R2)
+
+The OTAs delay the k1 and k2 paths and not the direct path, so no single tau
+absorbs them. `make fit` runs `tools/impulse.py --paths` at tt (27 C, 1.2 V,
+trim codes of trimset 0): each DAC slice gets a flip-flop of its own, one path
+at a time is flipped, and the comparator input is sampled 50 ps before each
+rising edge; `tools/loop.py fit` then solves Rd2 and Ra/Rb (Ra + Rb kept) by
+least squares so that h1 + h2 + h0 is proportional to 2, 3, 4, 5, 6, 7.
+
+Run of this record: `make fit RD2=39.03e3` at tt, schematic, trim codes 3 and
+3, with the blocks of this revision (OTA loop unity gain about 109 MHz at tt);
+per unit DAC step at the comparator input:
+
+| n | h1 (DAC1, both integrators) | h2 (DAC2, int2) | h0 (direct) |
+|---|---|---|---|
+| 1 | 0.005160 | 0.095680 | 0.158920 |
+| 2 | 0.102490 | 0.265340 | -0.002150 |
+| 3 | 0.230600 | 0.265380 | -0.002820 |
+| 4 | 0.358720 | 0.265450 | -0.003490 |
+| 5 | 0.486900 | 0.265590 | -0.004170 |
+| 6 | 0.615150 | 0.265760 | -0.004860 |
+
+Result: Rd2 36.67 kOhm (from 39.03), Ra 6.08 kOhm, Rb 33.92 kOhm (from 6.45
+and 33.55), residual of the fit 0.011 % rms. Those values are in
+ip/qct_int2.sp and ip/qct_sum.sp. Against the ideal loop's paths (h1 = 0.125,
+1.125, 2.125 ... times k2; h2 = 0.5, 1, 1 ... times k1; h0 = k0 at n = 1), the
+transistor paths arrive late: h1[1] is a third of its ideal share and h2[1]
+0.36 of its steady value against 0.5, which is the OTA lag that the fit
+absorbs. A first fit on the first-cut OTA (85 MHz) gave Rd2 34.6 kOhm,
+Ra 6.45 kOhm, Rb 33.55 kOhm.
