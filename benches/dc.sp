@@ -21,11 +21,13 @@ quillct dc: triangular-window bitstream mean at a DC input (transistors)
 .include ip/qct_sum.sp
 .include benches/fixture.inc
 .include benches/start.inc
-.options method=trap reltol=1e-3 klu
+* 100 ps largest step: a larger one let the comparator's latch flip within one
+* step, where the PSP devices found no Newton solution (docs/failures.md)
+.options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) v(dinref) i(vdd)
 .control
 * 64 + 256 cycles read, plus 8 cycles of margin: 328 T after tck0
-tran 250p 8.21u 0 1n
+tran 100p 8.21u 0 100p
 let vo = v(out) - v(outb)
 wrdata out.txt vo v(dinref)
 .endc

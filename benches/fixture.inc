@@ -3,8 +3,11 @@
 * din (DC input, FS units) and amp/fin (sine, FS units and Hz).
 * Full scale is 1 V peak-to-peak differential: 1 FS unit = 0.5 V differential,
 * so each input side moves by 0.25 V per FS unit about vcm.
-* Every signal and clock comes through 50 ohm; the clock is a 40 MHz square
-* with 100 ps edges, rising edges at tck0 + n T; out and outb carry 1 pF.
+* Every signal and clock comes through 50 ohm into 1 pF of pad and package
+* capacitance at the pin, and the references and vcm have the board's 100 pF
+* decoupling capacitor at their pins, as on a board; the clock is a
+* 40 MHz square with 100 ps edges, rising edges at tck0 + n T; out and outb
+* carry 1 pF.
 .param tper=25n tck0=10n
 .include ip/qct_int1.sp
 .include ip/qct_int2.sp
@@ -41,6 +44,14 @@ Vt21 nt21 0 {vdd*t2b1}
 Rt21 nt21 t2_1 50
 Vt22 nt22 0 {vdd*t2b2}
 Rt22 nt22 t2_2 50
+* pad and package capacitance at each driven pin; the references and vcm
+* also carry the board's 100 pF decoupling capacitor at their pins
+Cpvrp vrefp 0 100p
+Cpvrn vrefn 0 100p
+Cpvcm vcm 0 100p
+Cpck ck 0 1p
+Cpip inp 0 1p
+Cpin inn 0 1p
 xtop inp inn vrefp vrefn vcm ck t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 out outb vdd 0 qct_top
 Cout out 0 1p
 Coutb outb 0 1p

@@ -24,11 +24,13 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 .include ip/qct_sum.sp
 .include benches/fixture.inc
 .include benches/start.inc
-.options method=trap reltol=1e-3 klu
+* 100 ps largest step: a larger one let the comparator's latch flip within one
+* step, where the PSP devices found no Newton solution (docs/failures.md)
+.options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
 .control
 * 256 + 4096 cycles read, plus 8 cycles of margin, after tck0
-tran 250p 109.01u 0 1n
+tran 100p 109.01u 0 100p
 let vo = v(out) - v(outb)
 wrdata out.txt vo
 * the record read: rising edges 256 .. 4351

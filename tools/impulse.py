@@ -111,6 +111,14 @@ Vin nin 0 {{vcm}}
 Rin nin inn 50
 Vck nck 0 PULSE(0 {{vdd}} {TCK0 - 50e-12:.4e} 100p 100p {T/2 - 100e-12:.4e} {T:.4e})
 Rck nck ck 50
+* pad and package capacitance at the driven pins and the references' 100 pF
+* decoupling, as in benches/fixture.inc
+Cpvrp vrefp 0 100p
+Cpvrn vrefn 0 100p
+Cpvcm vcm 0 100p
+Cpck ck 0 1p
+Cpip inp 0 1p
+Cpin inn 0 1p
 xclk ck clk vdd 0 qct_clk
 Vt10 nt10 0 {{vdd*{b1[0]}}}
 Rt10 nt10 t10 50

@@ -32,6 +32,26 @@ are from schematic-level ngspice runs unless a line says otherwise.
 - **Dead operating point at ss, -40 C** (outputs at 0.15 V). Cause: the
   cascode-bias source hung on cmc, so cmc at vdd also turned the cascodes off, a
   second stable state. Fix: that source has its own PMOS diode.
+- **Common-mode sensing pole at the common-mode unity gain.** 54 fF across
+  60 kOhm put the sensing pole-zero pair at 30/49 MHz (the comment said 50 kHz),
+  costing 14 deg at tt. Fix: 160 fF bypass: the pair at 14 to 16 MHz.
+- **Slow cmc node.** A half-size CMFB diode at 25 uA drove both OTA loads. Fix:
+  a full-size diode at 50 uA on a 100 uA CMFB tail: +3 deg, about +8 deg at
+  ff, -40 C.
+- **A 0.65 mV nominal offset came from the offset bench, not the circuit.** With
+  only the outputs held at the start, 0.25 V sat across C1, x1 started at
+  -0.33 V and x1/A (doubled) read as offset. Fix: the bench holds the OTA
+  inputs too and delays the first DAC edge: 0.018 mV nominal.
+- **Load mismatch dominated the offset** (2.2 mV spread over 20 seeds). Cause:
+  PMOS loads at gm/ID 11 and L = 0.5u. Fix: 12u/1u loads and a 144 um2 input
+  pair: 1.35 mV spread, 3.18 mV worst of the 20 seeds at tt.
+- **The tail was no finger ratio** (64u/2u on a 4u/1u diode): 78 uA against the
+  loads' 72 uA at ss, -40 C, and the output common mode 46 mV high. Fix: every
+  mirror at L = 2u, the tail 11 times the diode: common-mode error <= 26 mV.
+- **OTA DC gain 47 to 50 dB at ss, 125 C.** Cause: the first-stage output sat at
+  vdd - VSG(M2) = 0.53 V at 1.08 V and squeezed the cascodes to VDS 0.07 V.
+  Fix: second stage 216u (VSG 0.43 V): 59.7 dB unloaded, still 0.3 dB under the
+  60 dB budget there (a budget, not a locked row).
 - **First-crossing phase-margin logic failed on integrator loops.** Cause: the
   loop gain's magnitude starts under 1 at low frequency (the bench's DC path).
   Fix: take the last falling unity crossing and require a peak above 1.
@@ -70,10 +90,39 @@ are from schematic-level ngspice runs unless a line says otherwise.
 - **The dc bench cost about 1.2 s a clock cycle** (gear, reltol 1e-4, 250 ps
   largest step: 200 time points a cycle; 0.5 us took 24 s). Cause: the time step
   was held by the tolerance, not by the circuit. Fix: trapezoidal integration,
-  reltol 1e-3, 1 ns largest step and the KLU solver: 0.38 s a cycle (the same
-  0.5 us in 7.7 s); the dc run at tt takes 2 min 13 s.
+  reltol 1e-3 and a 1 ns largest step (with KLU 0.38 s a cycle); the
+  convergence failures below then set a 100 ps largest step again.
+- **'Timestep too small' (named at vrefp, vrefn or ck)** in two to five of the
+  eight dc runs and in the sine at 44 us, always about 1 ns after a rising
+  clock edge. A run saved up to the failure showed the comparator's SR latch
+  and the flip-flop's master flipping within one time step of about 0.3 ns:
+  the PSP devices (through OSDI, with no voltage limiting) then find no
+  Newton solution at any step. Tried one at a time: gear or trapezoidal
+  integration, reltol 1e-3 or 5e-4, more iterations, tighter abstol and
+  vntol, a shunt on every node, gmin 1e-10, with and without KLU, pad
+  capacitance and 100 pF decoupling at the reference pins: each passed some
+  runs and failed others. Fix: the largest time step is 100 ps in the dc and
+  sine decks (gear, reltol 1e-3, vntol 50 uV, rshunt 1e9 ohm, gmin 1e-10,
+  no KLU): all eight dc runs passed. Cost: about 1 s a clock cycle, so the
+  sine takes most of CI's time. The pad capacitance and the references'
+  decoupling stay, as a packaged part on a board has them.
 - **The integrators' RC read 4.4 % (int1) and 5.4 % (int2) above design at code 3, tt**
   (make trim). Cause: the finite loop gain-bandwidth of the OTA adds about
   2/omega_u (3.7 ns at 85 MHz) to the effective RC of an integrator whose DAC
   resistor also loads the virtual ground. Consequence: the bank's range, meant
-  for the R and C corners alone, falls short at ff with bcs passives.
+  for the R and C corners alone, falls short (int2 at ss with wcs passives
+  would need a code below 0). Fix: after the OTA reached 109 MHz (int1 +2.1 %
+  at code 3), C2's nominal value was cut by the 5.0 % of int2 (1.904 pF), so
+  that code 3 is nominal at tt and every trimset finds a code inside the bank
+  (make trim: residuals within 3.1 %).
+- **First loop-response run read 100 %.** Two causes: the open-loop bench started
+  with the integrating capacitors charged by the operating point (x1 at
+  95 mV, x2 ramped to the rail), and the flipped bit went from 1 to 0, the
+  opposite of l[n]'s definition. Fix: .ic on the virtual grounds as well as the
+  outputs, a 1,0,0,1 base pattern whose running sum has no mean, and the flipped
+  decision 0 in the base run and 1 in the other.
+- **Loop response 15 % off with the ideal-loop coefficients** (l = 0.23, 0.40,
+  0.55 ... per unit: too much k2 against k0). Cause: the OTAs' lag delays the
+  k1 and k2 paths and not the direct path (design review R2). Fix: the per-path
+  fit (make fit, docs/loop.md): Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm;
+  0.18 % at tt after it.
