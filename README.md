@@ -39,12 +39,29 @@ Loop equations (differential volts; v = +-0.5 V is the bit on the DACs):
 
 All figures below are schematic-level ngspice runs of the transistor circuits
 (no block is drawn yet), made by `signoff run signoff/quillct.toml` in the CI
-run of RUN_NAME; the model rows are not built yet. Noise: the devices are
+run of commit ff0a099 on a clean clone (22 to 23 December 2026); the model rows are not built yet. Noise: the devices are
 silent in a transient, so the transistor SNDR holds quantisation noise and
 distortion only; the noise budget is a .noise estimate that comes with the
 model.
 
-CI_TABLE
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0020 FS | ss, -40 C, din -0.4 (all 8 runs 0.00056..0.0020) | schematic, CI run |
+| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 2.68 % | ss, -40 C (tt 0.17, ss 125 C 0.87, ff -40 C 0.51) | schematic, CI run |
+| impulse_untrimmed (code 3, stretch, printed) | - | 7.75 % | ss, 125 C | schematic, CI run |
+| offset: first integrator, modulator-input-referred, 20 seeds | <= 6 mV | 3.18 mV | tt, seed 17 | schematic, CI run |
+| pm_ota1 / pm_cm1 | >= 55 deg | 66.3 / 65.6 deg | ff, -40 C | schematic, CI run |
+| pm_ota2 / pm_cm2 | >= 55 deg | 79.1 / 68.4 deg | ff, -40 C | schematic, CI run |
+| startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | schematic, CI run |
+| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | see below | tt | schematic |
+| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | see below | tt | schematic |
+| sndr_model, model_agree, sndr_model_typ | 68 dB, 0.005 FS, 72 dB | not built | - | model (pending) |
+
+The sine bench of the CI run above was still running when this table was
+written; its figures are printed by `make typical` and by CI. An earlier
+sine run at tt (`signoff sim signoff/quillct.toml sine --corner tt`, first-cut
+OTA, before the loop fit, schematic) read 67.1 dB SNDR (the ideal loop 71.7 dB
+on the same record) and 2.00 mW.
 
 Other records (schematic, outside CI): loop-response fit at tt, residual
 0.011 % (`make fit`, docs/loop.md); comparator decision at ss, -40 C,
@@ -56,7 +73,7 @@ benches/trim.inc (`make trim`). What stays open is in signoff/pending.
 ## Set-up on a fresh machine
 
 Two commands, from the repository's root (ngspice 45, the IHP SG13G2 kit under
-$PDK_ROOT and `signoff` are on the machine; Python's pytest and matplotlib are
+$PDK_ROOT and `signoff` are on the machine; Python's pytest and numpy are
 installed by the first):
 
     bash .ci/run          # installs what the project uses, then passes the tests: make test
@@ -65,9 +82,11 @@ installed by the first):
 `make test` is the test command: the measurement, loop and trim scripts'
 tests (pytest), then `signoff run` on each configuration in signoff/, whole,
 after printing signoff/pending. CI (`.ci/run`) runs exactly that; its wall
-time on 8 cores was CI_TIME (the sine, about 4,360 clock cycles of the whole
-modulator, is its longest run at SINE_TIME; a dc run of 330 cycles takes about
-DC_TIME, about 0.5 s a clock cycle).
+time on 8 cores exceeds 100 minutes: the sine, about 4,360 clock cycles of
+the whole modulator at a 100 ps largest step, is its longest run (over 95
+minutes; the other benches finish within about 17 minutes beside it); a dc
+run of 330 cycles takes 5 to 8 minutes, about 1 to 1.4 s a clock cycle.
+The aim of 30 minutes is not met (docs/failures.md, 'Timestep too small').
 
 ## Layout of the repository
 
