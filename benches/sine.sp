@@ -1,7 +1,7 @@
 quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * qct_top with a -6 dBFS sine (amp 0.5 FS) at bin 9 of a 4096-point record
 * (87.89 kHz; its third harmonic, 263.7 kHz, falls in the 312.5 kHz band).
-* 256 cycles of settling, then 4096 cycles read at the rising clock edges by
+* 64 cycles of settling, then 4096 cycles read at the rising clock edges by
 * benches/sine_post.py (Hann window), which prints sndr_db and ideal_db (the
 * ideal loop of tools/loop.py with the same input). The devices are silent in
 * a transient: this SNDR holds quantisation noise and distortion, no noise.
@@ -24,20 +24,21 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 .include ip/qct_sum.sp
 .include benches/fixture.inc
 .include benches/start.inc
-* 100 ps largest step: a larger one let the comparator's latch flip within one
-* step, where the PSP devices found no Newton solution (docs/failures.md)
+* 200 ps largest step (the dc bench has 100 ps): at 1 ns the comparator's latch
+* flipped within one step, where the PSP devices found no Newton solution
+* (docs/failures.md); 200 ps keeps the 4,232-cycle run inside CI's time
 .options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
 .control
-* 256 + 4096 cycles read, plus 8 cycles of margin, after tck0
-tran 100p 109.01u 0 100p
+* 64 + 4096 cycles read, plus 8 cycles of margin, after tck0
+tran 100p 104.21u 0 200p
 let vo = v(out) - v(outb)
 wrdata out.txt vo
-* the record read: rising edges 256 .. 4351
-meas tran idd avg i(vdd) from=6.41u to=108.81u
-meas tran irp avg i(vrp) from=6.41u to=108.81u
-meas tran irn avg i(vrn) from=6.41u to=108.81u
-meas tran icm avg i(vcm) from=6.41u to=108.81u
+* the record read: rising edges 64 .. 4159
+meas tran idd avg i(vdd) from=1.61u to=104.01u
+meas tran irp avg i(vrp) from=1.61u to=104.01u
+meas tran irn avg i(vrn) from=1.61u to=104.01u
+meas tran icm avg i(vcm) from=1.61u to=104.01u
 let pvdd = -idd*v(vdd)[0]
 let supply_mw = 1000*pvdd
 let pref = abs(irp*v(nrp)[0]) + abs(irn*v(nrn)[0]) + abs(icm*v(ncm)[0])

@@ -82,9 +82,9 @@ installed by the first):
 `make test` is the test command: the measurement, loop and trim scripts'
 tests (pytest), then `signoff run` on each configuration in signoff/, whole,
 after printing signoff/pending. CI (`.ci/run`) runs exactly that; its wall
-time on 8 cores exceeds 100 minutes: the sine, about 4,360 clock cycles of
-the whole modulator at a 100 ps largest step, is its longest run (over 95
-minutes; the other benches finish within about 17 minutes beside it); a dc
+time on 8 cores exceeds 100 minutes: the sine at a 100 ps largest step, 4,360 clock cycles of the whole
+modulator, was its longest run (over 95 minutes; the sine deck now takes
+4,232 cycles at a 200 ps largest step to fit CI's time; the other benches finish within about 17 minutes beside it); a dc
 run of 330 cycles takes 5 to 8 minutes, about 1 to 1.4 s a clock cycle.
 The aim of 30 minutes is not met (docs/failures.md, 'Timestep too small').
 

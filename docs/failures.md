@@ -103,8 +103,11 @@ are from schematic-level ngspice runs unless a line says otherwise.
   capacitance and 100 pF decoupling at the reference pins: each passed some
   runs and failed others. Fix: the largest time step is 100 ps in the dc and
   sine decks (gear, reltol 1e-3, vntol 50 uV, rshunt 1e9 ohm, gmin 1e-10,
-  no KLU): all eight dc runs passed. Cost: about 1 s a clock cycle, so the
-  sine takes most of CI's time. The pad capacitance and the references'
+  no KLU): all eight dc runs passed. Cost: about 1 s a clock cycle; the
+  sine at 100 ps ran past 95 minutes in a clean-clone CI run, against CI's
+  120, so the sine deck takes a 200 ps largest step (which passed the worst
+  failing dc case over 1.5 us) and 64 cycles of settling: not yet proven over
+  a whole sine record in CI. The pad capacitance and the references'
   decoupling stay, as a packaged part on a board has them.
 - **The integrators' RC read 4.4 % (int1) and 5.4 % (int2) above design at code 3, tt**
   (make trim). Cause: the finite loop gain-bandwidth of the OTA adds about
