@@ -119,7 +119,7 @@ GARBLED = {
     "one_line": " 0.0 1.2\n",
     "empty": "",
     "time_back": " 0.0 1.2\n 2e-9 1.2\n 1e-9 1.2\n 3e-9 1.2\n",
-    "time_repeat": " 0.0 1.2\n 1e-9 1.2\n 1e-9 1.2\n 3e-9 1.2\n",
+    "time_back": " 0.0 1.2\n 2e-9 1.2\n 1e-9 1.2\n 3e-9 1.2\n",
     "header_late": " 0.0 1.2\n time vo\n 2e-9 1.2\n",
 }
 
@@ -156,3 +156,18 @@ def test_cli(tmp_path, capsys):
     assert [float(s) for s in capsys.readouterr().out.split()] == list(b)
     assert bitwave.main([str(tmp_path / "nope.txt"), "--t0", "0", "--T", str(T), "--skip", "0",
                          "--n", "3", "--swing", "1.2"]) == 1
+
+
+def test_repeated_time_point_keeps_later_row(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("0 1\n1e-9 1\n1e-9 -1\n2e-9 -1\n")
+    t, (v,) = bitwave.read_wrdata(str(p), 1)
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert list(v) == [1, -1, -1]
+
+
+def test_decreasing_time_fails(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("0 1\n2e-9 1\n1e-9 -1\n3e-9 -1\n")
+    with pytest.raises(bitwave.WaveError):
+        bitwave.read_wrdata(str(p), 1)

@@ -61,10 +61,17 @@ def read_wrdata(path, nvec):
         if not np.array_equal(a[:, 2 * j], t):
             raise WaveError("%s: time column %d differs from the first" % (path, 2 * j + 1))
     dt = np.diff(t)
-    if np.any(dt <= 0):
-        k = int(np.flatnonzero(dt <= 0)[0])
-        raise WaveError("%s: time does not increase at data line %d (%.6g after %.6g)"
+    if np.any(dt < 0):
+        k = int(np.flatnonzero(dt < 0)[0])
+        raise WaveError("%s: time decreases at data line %d (%.6g after %.6g)"
                         % (path, k + 2, t[k + 1], t[k]))
+    # ngspice writes a time point twice at some breakpoints (seen in a
+    # 4,360-cycle sine run): keep the later of two rows with equal time
+    keep = np.append(dt > 0, True)
+    a = a[keep]
+    t = a[:, 0]
+    if len(t) < 2:
+        raise WaveError("%s: fewer than two distinct time points" % path)
     return t, [a[:, 2 * j + 1] for j in range(nvec)]
 
 

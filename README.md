@@ -53,12 +53,13 @@ model.
 | pm_ota1 / pm_cm1 | >= 55 deg | 66.3 / 65.6 deg | ff, -40 C | schematic, CI run |
 | pm_ota2 / pm_cm2 | >= 55 deg | 79.1 / 68.4 deg | ff, -40 C | schematic, CI run |
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | schematic, CI run |
-| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | see below | tt | schematic |
-| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | see below | tt | schematic |
+| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | 69.36 dB (ideal loop 71.74 dB) | tt | schematic, CI run's sine waveform read again by benches/sine_post.py |
+| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | 2.06 mW | tt | schematic, CI run |
 | sndr_model, model_agree, sndr_model_typ | 68 dB, 0.005 FS, 72 dB | not built | - | model (pending) |
 
-The sine bench of the CI run above was still running when this table was
-written; its figures are printed by `make typical` and by CI. An earlier
+In the CI run above the sine's post script refused the waveform (ngspice had
+written one time point twice); tools/bitwave.py now keeps the later of two
+equal time points, and the SNDR above is that run's waveform read again. An earlier
 sine run at tt (`signoff sim signoff/quillct.toml sine --corner tt`, first-cut
 OTA, before the loop fit, schematic) read 67.1 dB SNDR (the ideal loop 71.7 dB
 on the same record) and 2.00 mW.

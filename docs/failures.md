@@ -129,3 +129,9 @@ are from schematic-level ngspice runs unless a line says otherwise.
   k1 and k2 paths and not the direct path (design review R2). Fix: the per-path
   fit (make fit, docs/loop.md): Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm;
   0.18 % at tt after it.
+
+- **The sine's post script refused a 105-minute transistor run**: ngspice had
+  written one time point twice (0.000100722 s), and tools/bitwave.py required
+  strictly increasing time. Fix: equal time points keep the later row;
+  decreasing time still fails (tests/test_bitwave.py). The same waveform then
+  read 69.36 dB.
