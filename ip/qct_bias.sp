@@ -27,7 +27,7 @@ XM5 ib1 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XM6 ib2 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XM7 ib3 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XM8 ib4 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* start-up
+* start-up (MS1 .op, drain at vss: 0.54 uA tt, 0.29 ss_hot, 0.42 ss_cold, 0.90 ff_cold)
 * MS1: gate on vss, w/l 0.3u/20u: 0.3..0.9 uA over corners (under a tenth of the
 * 10 uA that MS2 sinks once the core runs), enough to lift su in nanoseconds
 XMS1 su vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1
@@ -36,4 +36,6 @@ XMS2 su vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
 * MS3: on while su is high, passes current from vbp into vbn (pulls the PMOS gate
 * down and the NMOS gate up at once); off with su low (vgs = -vbn)
 XMS3 vbp su vbn vss sg13_lv_nmos w=1u l=0.5u ng=1
+* MS3 1u/0.5u: a small switch, it only has to tip the core out of its zero-current
+* state (no table entry)
 .ends qct_bias

@@ -8,7 +8,7 @@
 * p = 2 n in both stages: tables/delay_inv_*.csv give equal rise and fall at that
 * ratio (n 4u, 50 fF: 55 / 57 ps tt, 88 / 90 ps ss_cold). Measured ck -> clk with
 * 40 fF: rise / fall 103 / 106 ps tt, 149 / 155 ss_cold, 148 / 152 ss_hot,
-* 80 / 75 ff_cold: duty error under 6 ps (0.0003 T)
+* 80 / 75 ff_cold: duty error at most 6 ps (0.00024 T)
 * first stage: n 1u / p 2u, a small load on the pin
 XI1N ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XI1P ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2

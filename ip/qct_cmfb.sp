@@ -26,7 +26,8 @@ XRS5 sn rs5 vss rppd w=1u l=58.1u b=0
 XRS6 rs5 rs6 vss rppd w=1u l=58.1u b=0
 XRS7 rs6 rs7 vss rppd w=1u l=58.1u b=0
 XRS8 rs7 vs vss rppd w=1u l=58.1u b=0
-* bypass 160 fF (cmim 10.3u x 10.3u) across each half of the sensing: vs sees the
+* bypass 160 fF (cmim 10.3u x 10.3u: 1.5 fF/um2 x 106 um2 + 0.04 fF/um x 41 um = 161 fF)
+* across each half of the sensing: vs sees the
 * resistive divide (1) at low frequencies and the capacitive one, 320 fF against
 * about 60 fF of MC1's gate and the resistors, near 0.85 at high frequencies; the
 * zero 1/(2 pi 30k 320f) and pole 1/(2 pi 30k 380f) sit near 16 and 14 MHz, well
@@ -35,7 +36,8 @@ XRS8 rs7 vs vss rppd w=1u l=58.1u b=0
 * near the unity gain, tt.)
 XCS1 sp vs cap_cmim w=10.3u l=10.3u
 XCS2 sn vs cap_cmim w=10.3u l=10.3u
-* ib diode: gm/ID 14 at L=1u VDS 0.3 tt: ID/W 2.2 uA/um -> 4u (VGS 0.36 tt)
+* ib diode: gm/ID 13.3 at L=1u VDS 0.3 tt: ID/W 2.5 uA/um -> 4u (VGS 0.35 tt), the
+* density of the tail's fingers
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1
 * tail 100 uA = 10 x MB0 (4u/1u fingers; gm/ID 13.3 at L=1u VDS 0.3 tt: ID/W 2.5);
 * VDS 0.21 V tt, 0.17 V ss -40 C under the pair's sources

@@ -11,14 +11,18 @@ XC1N ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC1P ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XC2N cki ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC2P cki ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* clock inverters n 0.5u / p 1u, the delay table's smallest row: they drive only the
+* TGs' gates
 * input inverter: a = not d (light load on the comparator's latch)
 XI1N a d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI1P a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* master TG (on while clk high): a -> m; minimum-size 0.5u (d is static near
+* master TG (on while clk high): a -> m; 0.5u, the delay table's smallest width (d is static near
 * the falling edge: the comparator's latch changes only after the rising edge)
 XT1N a cki m vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XT1P a ckb m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* master forward inverter m -> mb and keeper mb -> mk -> (TG on while clk low) -> m
+* master forward inverter m -> mb and keeper mb -> mk -> (TG on while clk low) -> m;
+* inverter n 0.5u / p 1u (smallest delay-table row); keeper 0.3u, weak: its TG is off
+* whenever the master TG writes m, so it only holds
 XI2N mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI2P mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI3N mk mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -32,7 +36,8 @@ XT2P mk cki m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT3N mb ckb s vss sg13_lv_nmos w=1u l=0.13u ng=1
 XT3P mb clk s vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * slave forward inverter s -> sb and keeper sb -> sk -> (TG on while clk high) -> s;
-* the keeper's NMOS takes clk too, so it stops holding s low as the slave opens
+* the keeper's NMOS takes clk too, so it stops holding s low as the slave opens;
+* inverter n 0.5u / p 1u, keeper 0.3u as in the master
 XI4N sb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI4P sb s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI5N sk sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -109,7 +109,8 @@ XSN2n u2n t2 gp vss sg13_lv_nmos w=64u l=0.5u ng=8
 XSP2n u2n t2b gp vdd sg13_lv_pmos w=64u l=0.5u ng=8
 XKN2n u2n t2b fn vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP2n u2n t2 fn vdd sg13_lv_pmos w=1u l=0.5u ng=1
-* trim-bit inverters (static): minimum-size, L=0.13u
+* trim-bit inverters (static, speed irrelevant): n 1u / p 2u, L=0.13u, the delay
+* table's 1u/2u row
 XIN0 t0b t0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XIP0 t0b t0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIN1 t1b t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -63,7 +63,7 @@ XCFn12 gp fn cap_cmim w=9.147u l=9.147u
 * trim units: t0 1 unit, t1 2, t2 4; each group switched at the 0.6 V input node
 * by a transmission gate, L=0.5u; a small gate (XK*, 1u/0.5u) shorts an unused group's
 * capacitors onto fp/fn, so that no node floats and an unused group loads nothing
-* (int2: W 8u a unit, Ron 2 kOhm at ss -40 C 1.08 V: zero 1/(2 pi Ron Cu) 600 MHz >= 5 GBW)
+* (int2: W 8u a unit, Ron 2 kOhm at ss -40 C 1.08 V: zero 1/(2 pi Ron Cu) 630 MHz >= 5 GBW)
 XCT0p1 u0p fp cap_cmim w=9.147u l=9.147u
 XSN0p u0p t0 gn vss sg13_lv_nmos w=8u l=0.5u ng=2
 XSP0p u0p t0b gn vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -102,7 +102,8 @@ XSN2n u2n t2 gp vss sg13_lv_nmos w=32u l=0.5u ng=8
 XSP2n u2n t2b gp vdd sg13_lv_pmos w=32u l=0.5u ng=8
 XKN2n u2n t2b fn vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP2n u2n t2 fn vdd sg13_lv_pmos w=1u l=0.5u ng=1
-* trim-bit inverters (static): minimum-size, L=0.13u
+* trim-bit inverters (static, speed irrelevant): n 1u / p 2u, L=0.13u, the delay
+* table's 1u/2u row
 XIN0 t0b t0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XIP0 t0b t0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIN1 t1b t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -30,7 +30,8 @@ XMB0 ib ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 * (0.16 V tt) above s, tracking the input common mode; the 10 uA returns through the
 * tail. MB3 does not hang on cmc: with it there, cmc at vdd (no common-mode drive)
 * turned the cascodes off too, a second, dead operating point (seen at ss -40 C).
-* MB2/MB3: gm/ID 11.5 at L=0.5u VDS 0.6 tt: ID/W 2.1 -> 4.8u
+* MB2/MB3: gm/ID 11.0 at L=0.5u VDS 0.6 tt: ID/W 2.1 -> 4.8u (VSG 0.51 tt;
+* gm/ID 11.5 would be ID/W 1.8 -> 5.5u)
 XMB1 vbp ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 XMB2 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=1
 XMB3 vbc vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=1
@@ -80,7 +81,8 @@ XM2b on o1b vdd vdd sg13_lv_pmos w=216u l=0.25u ng=24
 XM3a op ib vss vss sg13_lv_nmos w=100u l=2u ng=25
 XM3b on ib vss vss sg13_lv_nmos w=100u l=2u ng=25
 * --- compensation -----------------------------------------------------------------
-* Cc 0.8 pF (cmim 23u x 23u): loop unity gain gm1 beta / (2 pi Cc) about 100 MHz at
+* Cc 0.8 pF (cmim 23u x 23u: 1.5 fF/um2 x 529 um2 + 0.04 fF/um x 92 um = 0.797 pF):
+* loop unity gain gm1 beta / (2 pi Cc) about 100 MHz at
 * tt with the integrator's load; Rz 1.2 kOhm (256.9 ohm/um x 4.40u + 70 ohm): the
 * zero 1/(2 pi Cc (Rz - 1/gm2)), about 200 MHz in the left half plane, sits near the
 * output pole and adds phase at both loops' unity gain (600 ohm left the common-mode

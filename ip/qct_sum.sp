@@ -18,7 +18,7 @@
 * Ra: 6.08 kOhm = 256.9 x 23.40u + 70
 XRap xp yp vss rppd w=1u l=23.40u b=0
 XRan xn yn vss rppd w=1u l=23.40u b=0
-* Rb: 33.92 kOhm = 4 x (256.9 x 32.73u + 70)
+* Rb: 33.92 kOhm (the fit): 4 x (256.9 x 32.73u + 70) = 33.91 kOhm
 XRbp1 v0p rbp1 vss rppd w=1u l=32.73u b=0
 XRbp2 rbp1 rbp2 vss rppd w=1u l=32.73u b=0
 XRbp3 rbp2 rbp3 vss rppd w=1u l=32.73u b=0

@@ -123,11 +123,13 @@ def test_committed_tables_read():
 
 
 def test_committed_entries_cited_in_ip():
-    # entries that ip/qct_ota.sp and ip/qct_cmfb.sp cite: the bias diode
-    # (NMOS gm/ID 14, L=1u, VDS 0.3: 2.2 uA/um) and the first-stage loads (PMOS
-    # gm/ID 6.0, L=1u, VDS 0.6: 4.2 uA/um); an NMOS read as a PMOS is 2 to 4 times off
+    # entries that ip/qct_cmfb.sp and ip/qct_ota.sp cite: the CMFB's bias diode and
+    # tail (NMOS gm/ID 13.3, L=1u, VDS 0.3: 2.5 uA/um), its neighbour at gm/ID 14
+    # (2.2 uA/um), and the first-stage loads (PMOS gm/ID 6.0, L=1u, VDS 0.6:
+    # 4.2 uA/um); an NMOS read as a PMOS is 2 to 4 times off
     n = gmid.read_table(os.path.join(ROOT, "tables", "gmid_nmos_tt.csv"))
     p = gmid.read_table(os.path.join(ROOT, "tables", "gmid_pmos_tt.csv"))
+    assert gmid.lookup(n, 1.0, 0.3, 13.3)["id_w_uA_um"] == pytest.approx(2.5, rel=0.05)
     assert gmid.lookup(n, 1.0, 0.3, 14.0)["id_w_uA_um"] == pytest.approx(2.2, rel=0.05)
     assert gmid.lookup(p, 1.0, 0.6, 6.0)["id_w_uA_um"] == pytest.approx(4.2, rel=0.05)
     assert gmid.lookup(p, 1.0, 0.3, 14.0)["id_w_uA_um"] != pytest.approx(2.2, rel=0.5)

@@ -7,7 +7,8 @@ copies of the cell under test side by side:
 
   delay_cmp_<corner>.csv  qct_cmp decision time against the input difference:
       each copy has its own qct_clk (pin through 50 ohm, 100 ps edges) and its
-      input through 4.3 kOhm a side (the summing network's Ra||Rb) at vcm 0.6 V;
+      input through 5.2 kOhm a side (the summing network's Ra||Rb, 6.08
+      and 33.92 kOhm) at vcm 0.6 V;
       time from clk rising through vdd/2 to q rising through vdd/2.
   delay_ff_<corner>.csv   qct_ff clock-to-q against the data lead: d comes from
       an inverter LEAD ps before clk falls (both at vdd/2); the flip-flop drives
@@ -66,7 +67,7 @@ def cmp_deck(c):
         lines += [f"Rck{k} nck ck{k} 50",
                   f"xclk{k} ck{k} clk{k} vdd 0 qct_clk",
                   f"Vp{k} sp{k} ncm {dv / 2:g}", f"Vn{k} sn{k} ncm {-dv / 2:g}",
-                  f"Rp{k} sp{k} inp{k} 4.3k", f"Rn{k} sn{k} inn{k} 4.3k",
+                  f"Rp{k} sp{k} inp{k} 5.2k", f"Rn{k} sn{k} inn{k} 5.2k",
                   f"xc{k} inp{k} inn{k} clk{k} q{k} qb{k} vdd 0 qct_cmp"]
         saves += [f"v(clk{k})", f"v(q{k})"]
         ics += [f"v(q{k})=0", f"v(qb{k})={{vdd}}"]
@@ -231,7 +232,7 @@ def main(argv=None):
         write(out / f"delay_cmp_{corner}.csv",
               ["dv_V,tdec_ns"] + [f"{dv:g},{f[f'td{k}'] * 1e9:.4f}" for k, dv in enumerate(DVS)],
               corner, "qct_cmp decision time, clk rising (vdd/2) to q rising (vdd/2), "
-              "input through 4.3 kOhm a side at 0.6 V")
+              "input through 5.2 kOhm a side at 0.6 V")
         spicerun.run(ff_deck(c), run, "ff")
         data = spicerun.read_columns(run / "ff.txt", 8 * len(LEADS))
         rows, setup = ff_table(data, c["vdd"])
