@@ -24,14 +24,16 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 .include ip/qct_sum.sp
 .include benches/fixture.inc
 .include benches/start.inc
-* 200 ps largest step (the dc bench has 100 ps): at 1 ns the comparator's latch
-* flipped within one step, where the PSP devices found no Newton solution
-* (docs/failures.md); 200 ps keeps the 4,232-cycle run inside CI's time
-.options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
+* reltol 1e-4 and a 1 ns largest step. The PSP devices (through OSDI, no
+* voltage limiting) stopped with 'timestep too small' at reltol 1e-3 with a
+* 1 ns or a 200 ps largest step (the latter 72 us into this record), at 3e-4
+* with 1 ns (13 us in) and at 1e-4 with 2.5 ns (docs/failures.md); 1e-4 at
+* 1 ns takes about 176 time points a cycle
+.options method=gear reltol=1e-4 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
 .control
 * 64 + 4096 cycles read, plus 8 cycles of margin, after tck0
-tran 100p 104.21u 0 200p
+tran 100p 104.21u 0 1n
 let vo = v(out) - v(outb)
 wrdata out.txt vo
 * the record read: rising edges 64 .. 4159

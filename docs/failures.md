@@ -101,14 +101,28 @@ are from schematic-level ngspice runs unless a line says otherwise.
   integration, reltol 1e-3 or 5e-4, more iterations, tighter abstol and
   vntol, a shunt on every node, gmin 1e-10, with and without KLU, pad
   capacitance and 100 pF decoupling at the reference pins: each passed some
-  runs and failed others. Fix: the largest time step is 100 ps in the dc and
-  sine decks (gear, reltol 1e-3, vntol 50 uV, rshunt 1e9 ohm, gmin 1e-10,
-  no KLU): all eight dc runs passed. Cost: about 1 s a clock cycle; the
-  sine at 100 ps ran past 95 minutes in a clean-clone CI run, against CI's
-  120, so the sine deck takes a 200 ps largest step (which passed the worst
-  failing dc case over 1.5 us) and 64 cycles of settling: not yet proven over
-  a whole sine record in CI. The pad capacitance and the references'
-  decoupling stay, as a packaged part on a board has them.
+  runs and failed others. Fix: the largest time step is 100 ps in the dc deck
+  (gear, reltol 1e-3, vntol 50 uV, rshunt 1e9 ohm, gmin 1e-10, no KLU): all
+  eight dc runs passed in two clean-clone CI runs. The pad capacitance and the
+  references' decoupling stay, as a packaged part on a board has them.
+- **The sine stopped with 'timestep too small' 72 us into its record** (CI run
+  of commit f811f06, reltol 1e-3, 200 ps largest step, named at vrefp). The
+  same deck at 100 ps had run past 95 minutes in CI. Two runs saved up to a
+  failure (ss -40 C din +0.4 at a 1 ns step; tt din -0.4 at reltol 1e-4 and
+  2.5 ns) showed the last accepted point once in the comparator's
+  regeneration (after a 194 ps step) and once in a quiet state, at the start
+  of the clock's rising edge. The first, started again from its last accepted
+  state (uic, every node set), ran on: the state has a solution, and the stop
+  depends on the step history. More Newton iterations (itl4 100) failed at
+  the same time point. Tried over the dc deck's 8 corner and input runs,
+  648 cycles each: reltol 1e-3 at a 1 ns step failed 3 of 8; at 200 ps it
+  failed 1 of the 5 runs that finished; reltol 1e-4 at 2.5 ns failed the first run to
+  finish (the others were stopped); reltol 3e-4 at 1 ns passed 4 of 4, then
+  stopped 13 us into the sine at tt; reltol 1e-4 at 1 ns passed 8 of 8 (with
+  KLU, 6 of 6 and no faster), and six 24 us sine runs at tt with the tone's
+  phase moved by 60 degrees each (about 5,800 cycles). Fix: the sine deck
+  takes reltol 1e-4 and a 1 ns largest step: about 180 time points a cycle,
+  of which about 155 fall within 2 ns of a clock edge.
 - **The integrators' RC read 4.4 % (int1) and 5.4 % (int2) above design at code 3, tt**
   (make trim). Cause: the finite loop gain-bandwidth of the OTA adds about
   2/omega_u (3.7 ns at 85 MHz) to the effective RC of an integrator whose DAC
