@@ -39,10 +39,11 @@ Loop equations (differential volts; v = +-0.5 V is the bit on the DACs):
 
 All figures below are schematic-level ngspice runs of the transistor circuits
 (no block is drawn yet), made by `signoff run signoff/quillct.toml` in the CI
-run of commit ff0a099 on a clean clone (22 to 23 December 2026); the model rows are not built yet. Noise: the devices are
-silent in a transient, so the transistor SNDR holds quantisation noise and
-distortion only; the noise budget is a .noise estimate that comes with the
-model.
+run of commit 20716ec on a clean clone (23 December 2026, `bash .ci/run`,
+exit 0, verdict SIGNOFF OPEN: what failed is on signoff/pending); the model
+rows are not built yet. Noise: the devices are silent in a transient, so the
+transistor SNDR holds quantisation noise and distortion only; the noise
+budget is a .noise estimate that comes with the model.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -53,16 +54,14 @@ model.
 | pm_ota1 / pm_cm1 | >= 55 deg | 66.3 / 65.6 deg | ff, -40 C | schematic, CI run |
 | pm_ota2 / pm_cm2 | >= 55 deg | 79.1 / 68.4 deg | ff, -40 C | schematic, CI run |
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | schematic, CI run |
-| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | 69.36 dB (ideal loop 71.74 dB) | tt | schematic, CI run's sine waveform read again by benches/sine_post.py |
-| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | 2.06 mW | tt | schematic, CI run |
+| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | 68.26 dB (ideal loop 71.29 dB on the same input) | tt | schematic, CI run |
+| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | 2.06 mW (supply 2.03 mW) | tt | schematic, CI run |
 | sndr_model, model_agree, sndr_model_typ | 68 dB, 0.005 FS, 72 dB | not built | - | model (pending) |
 
-In the CI run above the sine's post script refused the waveform (ngspice had
-written one time point twice); tools/bitwave.py now keeps the later of two
-equal time points, and the SNDR above is that run's waveform read again. An earlier
-sine run at tt (`signoff sim signoff/quillct.toml sine --corner tt`, first-cut
-OTA, before the loop fit, schematic) read 67.1 dB SNDR (the ideal loop 71.7 dB
-on the same record) and 2.00 mW.
+Earlier sine records at tt (schematic): the CI run of commit ff0a099
+(reltol 1e-3, 100 ps largest step, 256 cycles of settling) read 69.36 dB
+against 71.74 dB for the ideal loop, 2.06 mW; a `signoff sim` run before the
+loop fit, 67.1 dB and 2.00 mW.
 
 Other records (schematic, outside CI): loop-response fit at tt, residual
 0.011 % (`make fit`, docs/loop.md); comparator decision at ss, -40 C,
@@ -82,12 +81,14 @@ installed by the first):
 
 `make test` is the test command: the measurement, loop and trim scripts'
 tests (pytest), then `signoff run` on each configuration in signoff/, whole,
-after printing signoff/pending. CI (`.ci/run`) runs exactly that; its wall
-time on 8 cores exceeds 100 minutes: the sine at a 100 ps largest step, 4,360 clock cycles of the whole
-modulator, was its longest run (over 95 minutes; the sine deck now takes
-4,232 cycles at a 200 ps largest step to fit CI's time; the other benches finish within about 17 minutes beside it); a dc
-run of 330 cycles takes 5 to 8 minutes, about 1 to 1.4 s a clock cycle.
-The aim of 30 minutes is not met (docs/failures.md, 'Timestep too small').
+after printing signoff/pending. CI (`.ci/run`) runs exactly that. Its wall
+time in the clean-clone run of commit 20716ec on this 8-core machine was
+5,303 s (88 minutes): the sine (4,232 clock cycles of the whole modulator at
+reltol 1e-4 and a 1 ns largest step, about 180 time points a cycle) ran
+74 minutes, from 10 minutes in (behind the dc runs); the other benches were
+done 15 minutes in; the planted faults took 276 s after the sine. A dc run of 330 cycles (100 ps largest step) takes 5 to
+8 minutes, about 1 to 1.4 s a clock cycle. The aim of 30 minutes is not met
+(docs/failures.md, 'Timestep too small' and 'The sine stopped').
 
 ## Layout of the repository
 
