@@ -28,7 +28,7 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * voltage limiting) stopped with 'timestep too small' at reltol 1e-3 with a
 * 1 ns or a 200 ps largest step (the latter 72 us into this record), at 3e-4
 * with 1 ns (13 us in) and at 1e-4 with 2.5 ns (docs/failures.md); 1e-4 at
-* 1 ns takes about 176 time points a cycle
+* 1 ns takes about 180 time points a cycle
 .options method=gear reltol=1e-4 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
 .control

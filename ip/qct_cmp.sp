@@ -9,7 +9,7 @@
 * SR latch holds the last bit until the next rising edge.
 .subckt qct_cmp inp inn clk q qb vdd vss
 * tail: w 2u sets the evaluation current (decision time, tables/delay_cmp_*.csv:
-* 0.61 ns at 1 mV tt, 1.70 ns ss_cold, inside the 12.5 ns half period)
+* 0.61 ns at 1 mV tt, 1.70 ns ss_cold, inside the 11.33 ns budget before the falling edge)
 XMT tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * input pair: 2u/0.13u; larger would add kickback (Cgd into Ra||Rb) for little
 * gain in resolution time (tables/delay_cmp_*.csv: 1 mV at ss_cold well inside budget)

@@ -114,15 +114,18 @@ are from schematic-level ngspice runs unless a line says otherwise.
   of the clock's rising edge. The first, started again from its last accepted
   state (uic, every node set), ran on: the state has a solution, and the stop
   depends on the step history. More Newton iterations (itl4 100) failed at
-  the same time point. Tried over the dc deck's 8 corner and input runs,
-  648 cycles each: reltol 1e-3 at a 1 ns step failed 3 of 8; at 200 ps it
+  the same time point. Tried in hand runs of the decks that signoff writes
+  (options and step changed only), over the dc deck's 8 corner and input
+  runs, 648 cycles each: reltol 1e-3 at a 1 ns step failed 3 of 8; at 200 ps it
   failed 1 of the 5 runs that finished; reltol 1e-4 at 2.5 ns failed the first run to
   finish (the others were stopped); reltol 3e-4 at 1 ns passed 4 of 4, then
   stopped 13 us into the sine at tt; reltol 1e-4 at 1 ns passed 8 of 8 (with
   KLU, 6 of 6 and no faster), and six 24 us sine runs at tt with the tone's
   phase moved by 60 degrees each (about 5,800 cycles). Fix: the sine deck
   takes reltol 1e-4 and a 1 ns largest step: about 180 time points a cycle,
-  of which about 155 fall within 2 ns of a clock edge.
+  of which about 155 fall within 2 ns of a clock edge. The whole 4,232-cycle
+  sine then ran through in `signoff sim signoff/quillct.toml sine --corner tt`
+  and in the clean-clone CI run of commit 20716ec (68.26 dB, 2.06 mW).
 - **The integrators' RC read 4.4 % (int1) and 5.4 % (int2) above design at code 3, tt**
   (make trim). Cause: the finite loop gain-bandwidth of the OTA adds about
   2/omega_u (3.7 ns at 85 MHz) to the effective RC of an integrator whose DAC
