@@ -28,11 +28,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the two configurations run at once: int1 on two cores, the modulator (whose
+# sine is the long pole) on the rest; each log is printed when both are done
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending
-	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "=== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build && rm -f build/signoff_*.rc build/signoff_*.log
+	@set -e; pids=""; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 2 || echo 6); \
+	  echo "=== $(SIGNOFF) run -j $$j $$c (log build/signoff_$$n.log)"; \
+	  ( $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
+	done; wait $$pids; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  n=$$(basename $$c .toml); echo "=== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
+	  r=$$(cat build/signoff_$$n.rc 2>/dev/null || echo 1); [ "$$r" = 0 ] || rc=1; done; exit $$rc
 
 tables:
 	$(PYTHON) tools/gmid.py

@@ -22,7 +22,7 @@ quillct dc: triangular-window bitstream mean at a DC input (transistors)
 .include benches/fixture.inc
 .include benches/start.inc
 * 100 ps largest step: a larger one let the comparator's latch flip within one
-* step, where the PSP devices found no Newton solution (docs/failures.md)
+* step, where the PSP devices found no Newton solution (doc/failures.md)
 .options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) v(dinref) i(vdd)
 .control

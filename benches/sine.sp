@@ -27,7 +27,7 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * reltol 1e-4 and a 1 ns largest step. The PSP devices (through OSDI, no
 * voltage limiting) stopped with 'timestep too small' at reltol 1e-3 with a
 * 1 ns or a 200 ps largest step (the latter 72 us into this record), at 3e-4
-* with 1 ns (13 us in) and at 1e-4 with 2.5 ns (docs/failures.md); 1e-4 at
+* with 1 ns (13 us in) and at 1e-4 with 2.5 ns (doc/failures.md); 1e-4 at
 * 1 ns takes about 180 time points a cycle
 .options method=gear reltol=1e-4 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)

@@ -3,7 +3,7 @@ Second review of the plan
 
 Three cases found by reading the plan and the specification, each checked
 here with the shortest run that shows it. The first design review's findings
-(R1 to R12) and their tests are in docs/review.md.
+(R1 to R12) and their tests are in doc/review.md.
 
 S1. Distortion missing from the SNDR model
 ------------------------------------------

@@ -6,7 +6,7 @@
 *   adds to the integrator's effective R21 C2 (make trim at tt, 27 C, 1.2 V: +5.0 % at code 3
 *   with 2.0 pF), so that code 3 is nominal at tt and the bank reaches ss/wcs and ff/bcs.
 *   The top level feeds d with the inverted bit. Rd2 comes from the fit of the per-path
-*   pulse responses simulated on transistors at tt (make fit; docs/loop.md), which absorbs
+*   pulse responses simulated on transistors at tt (make fit; doc/loop.md), which absorbs
 *   the OTAs' lag (the ideal-loop scaling alone gave 39.1 kOhm); two equal segments.
 * Ports: as qct_int1 (ip in are the first integrator's outputs).
 * The DAC slice's switch Ron is part of Rd2: 82 ohm nominal (qct_dac at tt, 27 C: 102 ohm

@@ -4,7 +4,7 @@
 * direct path enters as y = g2 x2 - g0 v (architecture.md, Loop).
 * Ra/Rb = g0/g2 = 0.179 from the fit of the per-path pulse responses simulated
 * on transistors at tt (make fit: tools/impulse.py --paths, tools/loop.py fit;
-* docs/loop.md), which absorbs the OTAs' lag; the ideal-loop scaling alone
+* doc/loop.md), which absorbs the OTAs' lag; the ideal-loop scaling alone
 * gave 0.140 (g0/g2 = 2 G2 k0/k2, G2 = 0.08 V per unit).
 * Ra + Rb = 40 kOhm per side: it loads OTA2 lightly (40 k against the
 * integrating capacitor's 2 pF at 40 MHz) and keeps the comparator's source

@@ -144,7 +144,7 @@ are from schematic-level ngspice runs unless a line says otherwise.
 - **Loop response 15 % off with the ideal-loop coefficients** (l = 0.23, 0.40,
   0.55 ... per unit: too much k2 against k0). Cause: the OTAs' lag delays the
   k1 and k2 paths and not the direct path (design review R2). Fix: the per-path
-  fit (make fit, docs/loop.md): Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm;
+  fit (make fit, doc/loop.md): Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm;
   0.18 % at tt after it.
 
 - **The sine's post script refused a 105-minute transistor run**: ngspice had
