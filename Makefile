@@ -13,9 +13,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/quillct.toml
 # present values of the fitted resistors (ip/qct_int2.sp, ip/qct_sum.sp), ohm
-RD2 ?= 36.67e3
-RA ?= 6.08e3
-RB ?= 33.92e3
+RD2 ?= 33.51e3
+RA ?= 6.39e3
+RB ?= 33.61e3
 
 .PHONY: typical test pytest signoff tables trim fit cmpff switches lock clean
 
@@ -59,6 +59,11 @@ cmpff:
 
 switches:
 	tools/ngrun benches/switches.sp build/switches | grep -E '^(ron|r_)'
+
+# layout/ is a folder, so the target must be phony
+.PHONY: layout
+layout:
+	$(PYTHON) layout/qct_int1.py
 
 lock:
 	$(SIGNOFF) lock

@@ -12,7 +12,9 @@ quillct dc: triangular-window bitstream mean at a DC input (transistors)
 * leaf cells (signoff supplies its own copies and drops these lines)
 .include ip/qct_bias.sp
 .include ip/qct_ota.sp
+.include ip/qct_ota1.sp
 .include ip/qct_cmfb.sp
+.include ip/qct_cmfb1.sp
 .include ip/qct_dac.sp
 .include ip/qct_cmp.sp
 .include ip/qct_ff.sp

@@ -16,7 +16,9 @@ quillct offset: first-integrator input offset, referred to the modulator input
 .lib cornerCAP.lib cap_typ
 .include ip/qct_bias.sp
 .include ip/qct_ota.sp
+.include ip/qct_ota1.sp
 .include ip/qct_cmfb.sp
+.include ip/qct_cmfb1.sp
 .include ip/qct_dac.sp
 .include ip/qct_int1.sp
 Vdd vdd 0 {vdd}

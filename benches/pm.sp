@@ -1,35 +1,15 @@
-quillct pm: OTA differential and common-mode loop phase margins with the real load
-* Holds the first and second integrators joined as in the modulator (int1's fp/fn
-* into int2's ip/in), the summing network with its direct-path DAC slice, the
-* comparator as load (clock held low), the bias, and the wire loads of qct_top on
-* the inter-block nets. References and vcm come from sources through 50 ohm.
-* Probe: a voltage source in each op->fp and on->fn break (v(fp) = v(op) + vx) and a
-* current source into fp/fn; injected as a pair, antisymmetric for the differential
-* loop and in phase for the common-mode loop. Middlebrook's double injection:
-*   Tv = -(v(op) + s v(on)) / (v(fp) + s v(fn))       (voltage injection)
-*   Ti = (i(vxp) + s i(vxn)) / (2 - i(vxp) - s i(vxn))  (unit current injection)
-*   T  = (Tv Ti - 1) / (Tv + Ti + 2),  s = -1 differential, +1 common mode
-* PM = 180 + phase(T) at the last fall of |T| through 1 (at low frequencies the
-* integrating capacitor's feedback factor grows with frequency, so |T| may start under 1); each figure is the worst of
-* trim codes 0 and 7 (both integrators' banks at the same code).
-* The integrators have no DC path, so the bench adds one that is open at loop
-* frequencies: a servo through a 1e9 s low-pass (ideal, bench only) sets each
-* integrator's DAC references about vcm (vp - vn = -20 x, d high), so that only the
-* OTA offsets are servoed and every DAC switch conducts at vcm (the highest Ron).
-* The input sits at vcm through 50 ohm; the direct-path DAC uses the references.
-* Node sets start the operating point near the balanced state (a guess only).
-* The operating point is checked first: no figure is printed unless
-* |v(op)-v(on)| < 20 mV and |common mode - vcm| < 50 mV for each OTA at each code (a
-* failed .op would leave them railed), and every .ac must return its full sweep.
-* Prints ota1_deg, cm1_deg, ota2_deg, cm2_deg (and the loops' unity-gain
-* frequencies in MHz, for the record).
+quillct pm: OTA differential and common-mode loop phase margins with the integrators' load
+* int1 feeding int2 as in the modulator, the summing network with its direct-path
+* DAC, the comparator as load (clock low), the bias and qct_top's wire loads
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ip/qct_bias.sp
 .include ip/qct_ota.sp
+.include ip/qct_ota1.sp
 .include ip/qct_cmfb.sp
+.include ip/qct_cmfb1.sp
 .include ip/qct_dac.sp
 .include ip/qct_cmp.sp
 .include ip/qct_sum.sp
@@ -58,8 +38,11 @@ Vt2 nt2 0 {vdd*tcode/7}
 Rt2 nt2 t2 50
 * bias
 xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
-* first integrator: input from vcm through 50 ohm (the input source at zero input);
-* DAC references from the servo about vcm through 50 ohm
+* first integrator, input at vcm
+* The integrators have no DC path, so an ideal servo (bench only, a 1e9 s
+* low-pass) moves each DAC's references about vcm, gain 20 on the output.
+* Only the OTA offset is servoed, and the DAC switches sit at vcm, their
+* highest Ron.
 xi1 ip1 in1 d1 db1 vr1p vr1n vcm t0 t1 t2 op1 on1 fp1 fn1 ib1 ib2 vdd 0 qct_int1
 Rip ncm ip1 50
 Rin ncm in1 50
@@ -70,6 +53,7 @@ Bv1p sv1p 0 V = {vcm} - 10*v(lx1)
 Rv1p sv1p vr1p 50
 Bv1n sv1n 0 V = {vcm} + 10*v(lx1)
 Rv1n sv1n vr1n 50
+
 * second integrator, input joined to int1's fp/fn as in the modulator; its DAC
 * references from the servo about vcm through 50 ohm
 xi2 fp1 fn1 d1 db1 vr2p vr2n vcm t0 t1 t2 op2 on2 fp2 fn2 ib3 ib4 vdd 0 qct_int2
@@ -95,7 +79,12 @@ cwyp yp 0 5f
 cwyn yn 0 5f
 cw0p v0p 0 5f
 cw0n v0n 0 5f
-* loop-break probes
+* Middlebrook's double injection at each loop break, a voltage source in op->fp
+* and on->fn and a current into fp/fn, driven as a pair: s = -1 differential,
+* +1 common mode. With unit injection
+*   Tv = -(v(op) + s v(on)) / (v(fp) + s v(fn))
+*   Ti = (i(vxp) + s i(vxn)) / (2 - i(vxp) - s i(vxn))
+*   T  = (Tv Ti - 1) / (Tv + Ti + 2)
 Vxp1 fp1 op1 dc 0 ac 0
 Vxn1 fn1 on1 dc 0 ac 0
 Ixp1 0 fp1 dc 0 ac 0
@@ -104,28 +93,29 @@ Vxp2 fp2 op2 dc 0 ac 0
 Vxn2 fn2 on2 dc 0 ac 0
 Ixp2 0 fp2 dc 0 ac 0
 Ixn2 0 fn2 dc 0 ac 0
+
 .options method=gear reltol=1e-4
+* node sets on the bench's own nets only: a drawn int1 is extracted with its
+* inner nodes renamed
 .nodeset v(op1)=0.6 v(on1)=0.6 v(fp1)=0.6 v(fn1)=0.6 v(op2)=0.6 v(on2)=0.6 v(fp2)=0.6 v(fn2)=0.6
-.nodeset v(xi1.gp)=0.6 v(xi1.gn)=0.6 v(xi2.gp)=0.6 v(xi2.gn)=0.6
-.nodeset v(xi1.xota.o1a)=0.7 v(xi1.xota.o1b)=0.7 v(xi2.xota.o1a)=0.7 v(xi2.xota.o1b)=0.7
-.nodeset v(xi1.cmc)=0.65 v(xi2.cmc)=0.65
+
 .control
 set noaskquit
-let worst = vector(4)
-let ugf = vector(4)
-let worst[0] = 999
-let worst[1] = 999
-let worst[2] = 999
-let worst[3] = 999
+* margins and unity-gain frequencies, index 4 x (code index) + 2 x (OTA - 1) + mode
+let pmv = vector(8)
+let ugv = vector(8)
 let nfail = 0
 * scratch vectors kept in the constant plot (seen from every analysis plot)
 let sv = 0
 let idx = 0
 let pm = 0
+let ci = 0
 foreach code 0 7
   alterparam tcode = $code
   reset
   op
+
+* a failed .op leaves the outputs railed or off vcm
   foreach k 1 2
     let dd = abs(v(op$k) - v(on$k))
     let cmo = abs((v(op$k) + v(on$k))/2 - v(vcm))
@@ -134,7 +124,7 @@ foreach code 0 7
       echo "Error: OTA$k output not balanced at code $code: no figure"
       let nfail = nfail + 1
     end
-    if cmo >= 0.05
+    if cmo >= 0.02
       echo "Error: OTA$k output common mode off vcm at code $code: no figure"
       let nfail = nfail + 1
     end
@@ -142,11 +132,11 @@ foreach code 0 7
   if nfail > 0
     break
   end
+
   foreach k 1 2
     foreach m 0 1
-* m = 0 differential (s = -1), m = 1 common mode (s = +1)
       let sv = 2*$m - 1
-      let idx = 2*($k - 1) + $m
+      let idx = 4*ci + 2*($k - 1) + $m
       alter vxp$k acmag = 1
       alter vxn$k acmag = $&sv
       ac dec 40 10k 10g
@@ -178,6 +168,8 @@ foreach code 0 7
         let nfail = nfail + 1
         break
       end
+* the capacitor's feedback grows with frequency, so |T| can start under 1:
+* the margin is taken at the last fall through 1
       meas ac fu when tmag=1 fall=last
       if length(fu) < 1
         echo "Error: loop $k mode $m code $code: no unity crossing"
@@ -187,32 +179,39 @@ foreach code 0 7
       meas ac phu find tph at=fu
       let pm = 180 + phu
       echo "loop OTA$k mode $m code $code: |T| 10 kHz $&t0mag, peak $&tpk, unity at $&fu Hz, PM $&pm deg"
-      if pm < worst[idx]
-        let worst[idx] = pm
-        let ugf[idx] = fu/1e6
-      end
+      let pmv[idx] = pm
+      let ugv[idx] = fu/1e6
     end
   end
+  let ci = ci + 1
 end
 if nfail > 0
   echo "Error: pm bench failed ($&nfail checks): no figures"
   quit 1
 end
-let w0 = worst[0]
-let w1 = worst[1]
-let w2 = worst[2]
-let w3 = worst[3]
-let u0 = ugf[0]
-let u1 = ugf[1]
-let u2 = ugf[2]
-let u3 = ugf[3]
-echo "ota1_deg = $&w0"
-echo "cm1_deg = $&w1"
-echo "ota2_deg = $&w2"
-echo "cm2_deg = $&w3"
-echo "ota1_ugf_mhz = $&u0"
-echo "cm1_ugf_mhz = $&u1"
-echo "ota2_ugf_mhz = $&u2"
-echo "cm2_ugf_mhz = $&u3"
+
+* each code's figures under the row's name, every one judged
+let ci = 0
+foreach code 0 7
+  let j = 4*ci
+  let w0 = pmv[j]
+  let w1 = pmv[j + 1]
+  let w2 = pmv[j + 2]
+  let w3 = pmv[j + 3]
+  let u0 = ugv[j]
+  let u1 = ugv[j + 1]
+  let u2 = ugv[j + 2]
+  let u3 = ugv[j + 3]
+  echo "pm at trim code $code"
+  echo "ota1_deg = $&w0"
+  echo "cm1_deg = $&w1"
+  echo "ota2_deg = $&w2"
+  echo "cm2_deg = $&w3"
+  echo "ota1_ugf_mhz = $&u0"
+  echo "cm1_ugf_mhz = $&u1"
+  echo "ota2_ugf_mhz = $&u2"
+  echo "cm2_ugf_mhz = $&u3"
+  let ci = ci + 1
+end
 .endc
 .end

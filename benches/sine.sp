@@ -15,7 +15,9 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * leaf cells (signoff supplies its own copies and drops these lines)
 .include ip/qct_bias.sp
 .include ip/qct_ota.sp
+.include ip/qct_ota1.sp
 .include ip/qct_cmfb.sp
+.include ip/qct_cmfb1.sp
 .include ip/qct_dac.sp
 .include ip/qct_cmp.sp
 .include ip/qct_ff.sp

@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
 """quillct sine bench, post script: SNDR of the transistor modulator's bitstream.
 
-Reads the deck's `wrdata out.txt vo` (vo = v(out) - v(outb)) from the run folder
-($SIGNOFF_DIR, else the current folder, or --file), reads the bits at the rising
-edges t0 + k T for k = skip .. skip + n - 1 (tools/bitwave.py: an undecided bit
-fails the run), and prints
+Reads the deck's `wrdata out.txt vo` from $SIGNOFF_DIR (or --file), takes the
+bits at the rising edges t0 + k T for k = skip .. skip + n - 1 and prints
+sndr_db and ideal_db, the ideal loop's figure on the same input and record.
+The transient is noiseless, so sndr_db holds quantisation noise and
+distortion only.
 
-    sndr_db = SNDR of those bits (tools/sndr.py: Hann window, 312.5 kHz band)
-    ideal_db = the same figure for the ideal loop (tools/loop.py) driven by the
-               same input, amp sin(2 pi fin t), read over the same edges
-
-The transient is noiseless (ngspice devices are silent in a transient): sndr_db
-holds quantisation noise and distortion only. Any failure exits non-zero.
-
-    sine_post.py --t0 10e-9 --T 25e-9 --skip 256 --n 4096 --fin 87890.625 --amp 0.5
-                 [--swing V (default $SIGNOFF_VDD)] [--file out.txt]
+    sine_post.py --t0 10e-9 --T 25e-9 --skip 64 --n 4096 --fin 87890.625 --amp 0.5
 """
 import argparse
 import os

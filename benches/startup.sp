@@ -1,35 +1,20 @@
-quillct startup: constant-gm bias start-up inside the whole modulator (transistors)
-* Four copies of qct_top, each with its own supply, in one transient:
-*   xtopf  supply ramp 0 -> vdd in 0.1 us (ramp ends at 0.1 us)
-*   xtops  supply ramp 0 -> vdd in 10 us (ramp ends at 10 us)
-*   xtopz  supply up from t = 0, bias forced to its zero-current state by .ic
-*          (vbp at vdd, vbn, ns and the start-up node su at 0); "ramp end" is t = 0
-*   xtopl  supply up from t = 0, bias started from a live state by .ic: its
-*          final current is the corner's live bias current
-* The bias current is read from the voltage across the bias's rppd Rs, between
-* node xbias.ns and vss (the current is v(ns)/Rs; the band is relative, so the
-* voltage itself is compared): v(xtopf.xbias.ns), v(xtops.xbias.ns),
-* v(xtopz.xbias.ns) and v(xtopl.xbias.ns).
-* Figure: t_us = max over the three runs of max(0, last time outside a 2 % band
-* about the live value - ramp end), in us. A run whose final value lies outside
-* the band, or a live value under 10 mV (under about 1.3 uA), prints no t_us and
-* echoes the reason, so a bias that never starts cannot read 0 us.
-* The transient starts from the .ic values with every other node at 0 (uic):
-* the copies that ramp start from an unpowered circuit, and no operating point
-* of four modulators has to be found first.
-* References, vcm and the inputs ramp with each copy's supply (through 50 ohm);
-* the trim pins follow the corner's trim code (benches/trim.inc). The clock pin
-* is held low through 50 ohm: the bias start-up does not depend on it, and a
-* running clock in four modulators would not fit the time of one corner.
-* The transient ends 3 us after the slow ramp (13 us), so a late settling
-* prints a failing figure above the 2 us limit.
+quillct startup: constant-gm bias start-up inside the whole modulator
+* Four copies of qct_top, each on its own supply: a 0.1 us ramp, a 10 us ramp,
+* supply up with the bias forced into its zero-current state, and supply up
+* with the bias started live. The live copy's final current centres the 2 %
+* band (benches/startup_post.py), so a bias that never starts cannot read 0 us.
+* The current is read as the voltage across Rs (xbias.ns).
+* The clock pin is held low: the start-up does not depend on it, and four
+* running modulators would not fit one corner's time.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ip/qct_bias.sp
 .include ip/qct_ota.sp
+.include ip/qct_ota1.sp
 .include ip/qct_cmfb.sp
+.include ip/qct_cmfb1.sp
 .include ip/qct_dac.sp
 .include ip/qct_cmp.sp
 .include ip/qct_ff.sp
@@ -41,11 +26,10 @@ quillct startup: constant-gm bias start-up inside the whole modulator (transisto
 .include ip/qct_top.sp
 .include benches/trim.inc
 .options method=gear reltol=1e-4
+* ramp ends, given again to benches/startup_post.py
 .param tf=0.1u ts=10u
-.csparam tf={tf}
-.csparam ts={ts}
 
-* --- copy f: supply ramp 0.1 us
+* copy f, 0.1 us supply ramp
 Vddf vddf 0 PWL(0 0 {tf} {vdd})
 Vrpf nrpf 0 PWL(0 0 {tf} {vrefp})
 Rrpf nrpf vrefpf 50
@@ -72,7 +56,7 @@ xtopf inpf innf vrefpf vrefnf vcmf ckf t1_0f t1_1f t1_2f t2_0f t2_1f t2_2f outf 
 Coutf outf 0 1p
 Coutbf outbf 0 1p
 
-* --- copy s: supply ramp 10 us
+* copy s, 10 us supply ramp
 Vdds vdds 0 PWL(0 0 {ts} {vdd})
 Vrps nrps 0 PWL(0 0 {ts} {vrefp})
 Rrps nrps vrefps 50
@@ -99,7 +83,7 @@ xtops inps inns vrefps vrefns vcms cks t1_0s t1_1s t1_2s t2_0s t2_1s t2_2s outs 
 Couts outs 0 1p
 Coutbs outbs 0 1p
 
-* --- copy z: supply up from t = 0, forced zero-current start
+* copy z, supply up, bias forced to zero current
 Vddz vddz 0 PWL(0 {vdd} 1u {vdd})
 Vrpz nrpz 0 PWL(0 {vrefp} 1u {vrefp})
 Rrpz nrpz vrefpz 50
@@ -126,7 +110,7 @@ xtopz inpz innz vrefpz vrefnz vcmz ckz t1_0z t1_1z t1_2z t2_0z t2_1z t2_2z outz 
 Coutz outz 0 1p
 Coutbz outbz 0 1p
 
-* --- copy l: supply up from t = 0, live start (reference current)
+* copy l, supply up, bias live
 Vddl vddl 0 PWL(0 {vdd} 1u {vdd})
 Vrpl nrpl 0 PWL(0 {vrefp} 1u {vrefp})
 Rrpl nrpl vrefpl 50
@@ -153,70 +137,15 @@ xtopl inpl innl vrefpl vrefnl vcml ckl t1_0l t1_1l t1_2l t2_0l t2_1l t2_2l outl 
 Coutl outl 0 1p
 Coutbl outbl 0 1p
 
-* forced zero-current state and live state of the bias (node names in qct_bias)
+* forced zero-current state and live state of the bias
 .ic v(xtopz.xbias.vbp)={vdd} v(xtopz.xbias.vbn)=0 v(xtopz.xbias.ns)=0 v(xtopz.xbias.su)=0
 .ic v(xtopl.xbias.vbp)={vdd-0.6} v(xtopl.xbias.vbn)=0.42 v(xtopl.xbias.ns)=0.08 v(xtopl.xbias.su)=0
 .save v(xtopf.xbias.ns) v(xtops.xbias.ns) v(xtopz.xbias.ns) v(xtopl.xbias.ns)
+
 .control
-* failing defaults: if the transient or a vector is missing, these stand and
-* the bench prints its reason and no t_us
-let live = 0
-let ef = 1
-let es = 1
-let ez = 1
-let lf = 1
-let ls = 1
-let lz = 1
+* uic: the ramped copies start unpowered, and no operating point of four
+* modulators has to be found; 3 us past the slow ramp shows a late settling
 tran 2n 13u 0 10n uic
-let n = length(time) - 1
-let vf = v(xtopf.xbias.ns)
-let vs = v(xtops.xbias.ns)
-let vz = v(xtopz.xbias.ns)
-let vl = v(xtopl.xbias.ns)
-let live = vl[n]
-let tol = 0.02 * live
-let tfe = tf
-let tse = ts
-* last time outside the band: the largest sample time at which the run is out
-let of = time * (abs(vf - live) gt tol)
-let os = time * (abs(vs - live) gt tol)
-let oz = time * (abs(vz - live) gt tol)
-let lf = vecmax(of) - tfe
-let ls = vecmax(os) - tse
-let lz = vecmax(oz)
-let tw = 0
-if lf gt tw
-  let tw = lf
-end
-if ls gt tw
-  let tw = ls
-end
-if lz gt tw
-  let tw = lz
-end
-let ef = abs(vf[n] - live) / live
-let es = abs(vs[n] - live) / live
-let ez = abs(vz[n] - live) / live
-let t_us = tw * 1e6
-echo startup: live v(ns) = $&live V
-echo startup: final deviation from live, ramp 0.1 us / 10 us / forced zero = $&ef $&es $&ez
-echo startup: last exit after ramp end (s) = $&lf $&ls $&lz
-if live lt 0.01
-  echo startup: FAIL the live bias current is under 10 mV across Rs: no t_us
-else
-  if ef gt 0.02
-    echo startup: FAIL the 0.1 us ramp ends outside the 2 % band: no t_us
-  else
-    if es gt 0.02
-      echo startup: FAIL the 10 us ramp ends outside the 2 % band: no t_us
-    else
-      if ez gt 0.02
-        echo startup: FAIL the forced zero-current start ends outside the 2 % band: no t_us
-      else
-        print t_us
-      end
-    end
-  end
-end
+wrdata startup.txt v(xtopf.xbias.ns) v(xtops.xbias.ns) v(xtopz.xbias.ns) v(xtopl.xbias.ns)
 .endc
 .end

@@ -1,55 +1,332 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Three cases found by reading the plan and the specification, each checked
-here with the shortest run that shows it. The first design review's findings
-(R1 to R12) and their tests are in doc/review.md.
+quillct was reviewed three times: the plan before any circuit (R1 to R12), the
+plan against the specification once more (S1 to S3), and the plan after the
+first circuit met every transistor row at the first four corners (N1 to N10).
+Each finding is listed with the case that fails without its fix, the fix, the
+test or run that shows it and its result. No limit of the specification was
+eased by any fix.
 
-S1. Distortion missing from the SNDR model
-------------------------------------------
+A finding is of high severity when the circuit would miss the specification
+or a row would judge it wrongly with nothing to show it, of medium severity
+when a budget, a margin or the reach of a check falls short, and of low
+severity when it costs time only.
 
-The model's parameters (RC, OTA gain, GBW, lag, offsets, delays, DAC levels,
-noise) hold no large-signal term: no OTA compression, clipping, slewing or
-nonlinear input path. A third harmonic at -66 dBc at a cold slow corner would
-take 68.8 dB from the model to 64.2 dB in silicon, and no transistor row sees
-it: the transistor sine runs at tt alone, and a cubic term moves the +-0.4 FS
-DC mean by only about 0.0005.
+Runs are schematic-level ngspice unless a result says otherwise. "CI run of
+20716ec" is ``make test`` on a clean clone of commit 20716ec (``bash .ci/run``),
+whose figures the README's results table holds. ``signoff sim`` runs are
+``signoff sim signoff/quillct.toml BENCH --corner CORNER``.
 
-Status: not built yet (the model comes later), and listed in signoff/pending
-as ``distortion_corners``. Rule for the model: at every corner, the
-integrators' large-signal transfer on transistors (input path, OTA
-compression, clipping, slewing) is measured with a tone below 104 kHz, so that
-its third harmonic falls in band, and carried into the model. The transistor
-sine bench already uses a tone at 87.9 kHz (bin 9 of 4096), whose third
-harmonic (263.7 kHz) lies in the band.
+Findings
+--------
 
-S2. An always-on switch in series with Rin1
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 20 6 20 18 20
 
-The plan matched the DAC's switch with an always-on switch at the input end
-of Rin1. That switch follows the input, 0.475 to 0.725 V per side at -6 dBFS,
-where a transmission gate has least overdrive at 1.08 V, slow, -40 C.
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - Pin load sets tau
+     - qct_ff drives the pins and the DACs: 0.5 pF on out adds about 0.08 T and
+       l[1] drops 10 %.
+     - high
+     - qct_obuf isolates the pins. The flip-flop drives only the three DAC
+       slices and the buffer.
+     - impulse bench with qct_obuf and 1 pF on out and outb; dc and sine load
+       out and outb with 1 pF.
+     - impulse row met at the four corners of the CI run of 20716ec. Flip-flop
+       clock-to-q 178/179 ps at tt and 288/291 ps at ss, -40 C
+       (tables/delay_ff_*.csv).
+   * - R2
+     - OTA lag is not one tau
+     - At 100 MHz GBW each integrator lags about 0.11 T, so the k2 path
+       arrives 0.22 T late and k1 0.11 T: l = 1.73, 2.8, 3.8 ..., 4.5 % rms
+       before trim.
+     - high
+     - Rd2 and Ra/Rb from a least-squares fit of the per-path pulse responses
+       simulated on transistors (tools/loop.py fit).
+     - ``make fit`` at tt, recorded in doc/loop.md; impulse row at every
+       corner.
+     - Fit residual 0.011 %: Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm. CI
+       run of 20716ec: 0.17 % tt, 0.87 % ss_hot, 2.68 % ss_cold, 0.51 %
+       ff_cold.
+   * - R3
+     - Loop-response sign and pulse undefined
+     - A loop flipped in polarity fits a negative gain at 0 % error, and q/qb
+       have no zero state.
+     - high
+     - l[n] = -(y1 - y0)/2 per unit DAC step from two runs that differ in one
+       bit, sampled 50 ps before each rising edge, gain held at 0 or above,
+       references reduced symmetrically about vcm.
+     - tests/test_loopresp.py (known response, doubled amplitude, flipped
+       sign, garbled, short, missing and gapped files) and tests/test_impulse.py
+       (pattern, PWL, sample times).
+     - Tests pass. A flipped loop reads 100 %. A flipped bit direction read
+       100 % on transistors before it was mended (doc/failures.md).
+   * - R4
+     - Offset not referred to the modulator input
+     - Rin1 = Rd1 doubles the OTA offset at the input. Sized as the OTA's own
+       1.5 mV sigma, the 20-seed maximum is 6 to 7 mV and the row fails 61 %
+       of draws.
+     - high
+     - offset_mv is the input that nulls x1's mean slope with the DAC
+       toggling. OTA1's sigma at most 0.75 mV.
+     - benches/offset.sp, offset row over 20 seeds.
+     - CI run of 20716ec at tt: worst 3.18 mV (seed 17).
+   * - R5
+     - Switches without overdrive at ss, -40 C, 1.08 V
+     - DAC NMOS at 0.35 V has about 60 mV of overdrive (2.5 kOhm, 5 % of Rd).
+       Trim switches at 0.6 V need Vtn + abs(Vtp) of 1.22 V, more than the
+       supply.
+     - high
+     - Longer-L transmission gates. DAC Ron at most 1 % of Rd, trim-switch
+       zero at 5 GBW or more.
+     - ``make switches`` (benches/switches.sp) at ss, -40 C, 1.08 V; dc and
+       impulse rows at ss_cold.
+     - On the circuit of commit 5ac0b47: DAC switch 126 ohm at 0.85 V and
+       83 ohm at 0.35 V, trim gate 866 ohm at 0.6 V (a zero at 619 MHz with
+       the 297 fF unit). dc and impulse rows met at ss_cold in the CI run of
+       20716ec.
+   * - R6
+     - Comparator and flip-flop share the falling edge
+     - 1 mV resolved in 12.5 ns uses the whole half period, and a near-zero
+       input reaches the flip-flop at mid-rail with a variable delay.
+     - high
+     - Budget: 1 mV latched by T/2 - (setup + 1 ns) = 11.33 ns at ss_cold. A
+       10 uV input must never leave the flip-flop at mid-rail.
+     - ``make cmpff`` (benches/cmpff.sp) at ss, -40 C, 1.08 V with 1 mV and
+       10 uV inputs.
+     - Decision 1.62 ns at 1 mV and 2.66 ns at 10 uV against 11.33 ns; q
+       within 0.03 mV of a rail 1 ns after each falling edge; no wrong bit.
+       cmpff times the first latch output to cross. The comparator's delay
+       table (tables/delay_cmp_ss_cold.csv) reads 1.70 ns at 1 mV because it
+       times q rising, which follows qb's fall.
+   * - R7
+     - Figures that fail a working circuit
+     - A signed dc error fails a lone max by its sign. A 10 us ramp settles
+       before its end, so the time is negative or the measurement finds
+       nothing.
+     - high
+     - Print abs(err), abs(Vos) and max(0, last exit - ramp end) after the
+       final value is found in its band.
+     - tests/test_winmean.py, tests/test_posts.py,
+       tests/test_startup_post.py (worst run in each position),
+       tests/test_trim.py.
+     - Tests pass. CI run of 20716ec: startup worst 0.072 us (ss_cold).
+   * - R8
+     - Undefined starting state
+     - Integrators have no DC path, so .op rails an OTA and .ac finds no
+       crossing. Latches can settle at mid-rail. A failed .op silently becomes
+       a transient.
+     - high
+     - .ic on latches and integrator outputs (benches/start.inc). The pm bench
+       adds a DC path open at loop frequencies and prints nothing unless
+       abs(op - on) < 20 mV and the common mode is within 20 mV of vcm.
+       Startup runs from a forced zero-current state.
+     - pm bench's operating-point check; startup's forced run; the
+       overload-recovery run from saturated integrators.
+     - pm's checks pass at tt, ss_hot and ff_hot in ``signoff sim`` runs on
+       the OTA1 redesign (common mode within 9 mV of vcm). Startup's forced
+       run met at the four corners of the CI run of 20716ec. The
+       overload-recovery run: not run yet (signoff/pending, crossings).
+   * - R9
+     - The trim code reaches no other bench
+     - dc, sine and pm run ss and ff at one code. At ff_cold an RC of 0.80
+       pushes x2 56 % over its swing.
+     - high
+     - benches/trim.inc, generated by ``make trim`` and read through the
+       corner param trimset. The impulse bench runs the search again and fails
+       on another code or on an end code with the error still falling.
+     - impulse bench's cross-check (tools/impulse.py, tested in
+       tests/test_impulse.py with made-up search results); trim table header.
+     - The search agreed with the table at the four corners of the CI run of
+       20716ec. Residuals within 3.1 % (benches/trim.inc).
+   * - R10
+     - SNDR budget cannot reach 68 dB
+     - The ideal loop's quantisation noise alone gives 70 dB at -6 dBFS. With
+       a 50 uV thermal budget the total is 67.5 dB.
+     - high
+     - A lower noise budget, carried into the model (see N1, N2).
+     - Model SNDR row at every corner with .noise-estimated noise.
+     - Not built yet (the model and the noise estimate).
+   * - R11
+     - RC trim steps and drift
+     - 0.78 to 1.24 in 8 codes is 8.4 % steps at the low end. With +2.05 %
+       drift to 125 C the error reaches 6.2 %, about 5.5 % rms at ss_hot.
+     - medium
+     - Bank 0.80 to 1.27 with code 3 nominal, drift from 27 C booked, OTA lag
+       fitted (R2).
+     - impulse row at ss_hot; trim table.
+     - Codes 3/3 tt, 1/0 ss, 6/7 ff. CI run of 20716ec at ss_hot: 0.87 %
+       trimmed, 7.75 % at code 3.
+   * - R12
+     - Simulation time
+     - The model bench would re-run block and transistor DC runs, about
+       9 minutes a corner and 190 core-minutes for CI.
+     - low
+     - Model split into SNDR and agreement benches, the sine started first,
+       the dc run's cost per cycle measured.
+     - CI wall time in the README; sine row at 4,096 cycles, limit 64 dB.
+     - dc about 1 to 1.4 s a cycle at a 100 ps largest step. The sine runs
+       4,168 cycles (64 + 4,096 + 8, benches/sine.sp's 104.21 us stop) at
+       reltol 1e-4 and a 1 ns largest step: 74 minutes in the CI run of
+       20716ec, whose wall time was 88 minutes. The 30-minute aim is not met.
+   * - S1
+     - Distortion missing from the SNDR model
+     - The model holds no OTA compression, clipping or slewing. A third
+       harmonic at -66 dBc at a cold slow corner would take 68.8 dB to
+       64.2 dB, and only the tt sine sees distortion.
+     - high
+     - At every corner the integrators' large-signal transfer is measured on
+       transistors with a tone below 104 kHz and carried into the model.
+     - Model bench.
+     - Not built yet (signoff/pending, distortion_corners). The transistor
+       sine's tone (87.9 kHz) puts its third harmonic in band.
+   * - S2
+     - An always-on switch in series with Rin1
+     - The switch follows the input, 0.475 to 0.725 V a side at -6 dBFS, where
+       a transmission gate has least overdrive: about -44 dBc third harmonic.
+     - high
+     - No switch in Rin1. Rin1 is lengthened by the DAC switch's nominal Ron.
+     - ``make switches`` at ss, -40 C, 1.08 V.
+     - On the circuit of commit 5ac0b47 a replica of the DAC's two main
+       devices, gates on, changes from 176 to 682 ohm over that range, against
+       13 ohm for -76 dBc. qct_int1 has no switch in Rin1.
+   * - S3
+     - A bias that never starts can print 0 us
+     - With the band centred on the bias's own final current, a dead bias sits
+       inside its band.
+     - high
+     - The 2 % band is centred on a live copy's final current at the same
+       corner, and a run that ends outside it prints no t_us
+       (benches/startup_post.py).
+     - Planted fault tests/faults/startup_slip.patch; tests/test_startup_post.py.
+     - The fault was caught in the CI run of 20716ec. With the post script the
+       patched copy prints no t_us at ss_cold (``signoff sim``), and the tests
+       pass.
+   * - N1
+     - In-band noise far over budget
+     - .noise at ss, 125 C, 1.08 V: 47 uV from 100 Hz, OTA1's PMOS loads
+       38 uV (nearly all flicker). With quantisation at 60 uV the model row
+       reads about 66.6 dB.
+     - high
+     - Noise budget 16 uV at the worst corner, flicker included: Rin1 = Rd1
+       near 6 kOhm, C1 near 15 pF a side, OTA1 at 7 uV or less.
+     - Noise bench at every corner, after one MOS's and one bare rppd's noise
+       densities were checked by hand.
+     - Not run yet.
+   * - N2
+     - The SNDR budget did not close
+     - The ideal loop reads 69.35 dB at the sine's tone and 68.3 dB with the
+       RC 3 % off. 28 uV of noise with -80 dBc distortion gives 67.4 to
+       68.2 dB.
+     - high
+     - Fixed tone (87.890625 kHz), 65,536 cycles, seeded noise, four seeds
+       with averaged spectra. Noise 16 uV, distortion -86 dBc.
+     - Model row at every corner, each seed's figure printed.
+     - Not built yet (the model).
+   * - N3
+     - Headroom lost when hot
+     - At ss_hot and at ff, 125 C, 1.08 V the bias runs at 11.7 and 16.3 uA.
+       OTA cascodes, the CMFB pair and the cascode-bias source fall into
+       triode, OTA1's gain drops to 49 dB and pm stops at its operating-point
+       check.
+     - high
+     - Fifth locked corner ff_hot. VDS - VDSAT of 50 mV or more everywhere at
+       0 and +-0.4 V outputs.
+     - Headroom deck at every corner; pm at ff_hot.
+     - ff_hot is a locked corner. Headroom deck: not run yet. pm at ff_hot
+       passes its operating-point check in a ``signoff sim`` run on the OTA1
+       redesign; its margins come with the next CI run.
+   * - N4
+     - A headroom print in pm would void the pm rows
+     - Device parameters fail on an extracted int1, whose devices are
+       renumbered, and any ngspice error voids a run.
+     - high
+     - Headroom in its own deck on the leaf cells. pm free of device and inner
+       node references.
+     - Headroom deck; pm rows on the extracted int1.
+     - benches/pm.sp reads only its own nets: its node sets on int1's inner
+       nodes were dropped, and hand runs of the deck with and without them at
+       tt, ss_hot and ff_hot reached the same operating point and margins.
+       Headroom deck and pm on the extracted int1: not run yet.
+   * - N5
+     - Both model-against-transistor checks are blind
+     - An ideal model agrees with the transistor DC runs to 0.002 FS, k0 at
+       0.6 times moves the DC mean by under 0.0002 FS, and a 4,096-cycle third
+       harmonic is buried in quantisation noise.
+     - high
+     - The agreement bench also compares l[1..6] (1 % rms) and replays one
+       recorded bitstream open-loop into the transistor integrators and the
+       model (states within 2 % of swing).
+     - Agreement bench at every corner.
+     - Not built yet (the model).
+   * - N6
+     - The decimator's reference was wrong and a dead design passed
+     - Sinc-cubed weights are a boxcar convolved three times, not a triangle.
+       valid stuck at 0 gave no failures and no unknown outputs.
+     - high
+     - Boxcar-cubed reference; missing and extra words counted; words checked
+       printed; codes 5 to 7 defined.
+     - Decimator bench at every ratio code; a logic fault aimed at valid's
+       timing or the comb.
+     - Not built yet (the decimator).
+   * - N7
+     - The offset row cannot see layout matching
+     - The kit's mismatch draws carry no position and extraction is C only, so
+       an AABB pair or a one-sided trim unit extracts like a matched one and
+       passes DRC, LVS and offset.
+     - high
+     - A project test on the GDS checks each matched group's centroids and
+       dummies.
+     - The layout fault, a matching slip, caught by that test.
+     - Not built yet (qct_int1 is not drawn yet).
+   * - N8
+     - CI would pass 120 minutes
+     - Faults and int1.toml run serially around the 74-minute sine: about 92
+       to 100 minutes before the extracted int1 slows the sine.
+     - medium
+     - Sine listed first, both configurations at once, the extracted sine
+       timed once at tt before the layout lands.
+     - CI wall time recorded with its parts.
+     - The sine is listed first in signoff/quillct.toml and ``make signoff``
+       runs both configurations at once. CI wall time with these changes: not
+       run yet.
+   * - N9
+     - The measurement tests miss a window slip
+     - Removing the Hann window left every test passing while the sine's ideal
+       figure moved from 71.29 to 69.02 dB.
+     - medium
+     - A known answer that depends on the window (a tone between bins), and
+       tests of the impulse bench's pattern, PWL, sample times and trim-table
+       comparison.
+     - tests/test_sndr.py, tests/test_posts.py, tests/test_impulse.py,
+       tests/test_trim.py.
+     - With the window removed from tools/sndr.py in a copy, three tests fail:
+       the between-bin case, the ideal loop on the sine bench's record and the
+       sine post's known answer.
+   * - N10
+     - The transistor sine record is a lottery
+     - Over 200 start cycles the ideal loop reads 66.1 to 72.0 dB on 4,096
+       cycles (median 68.1).
+     - medium
+     - The row (64 dB at tt) stays. The figure is always printed beside the
+       ideal loop's on the same record.
+     - sine bench (benches/sine_post.py prints ideal_db).
+     - CI run of 20716ec: 68.26 dB against the ideal loop's 71.29 dB.
 
-Run: ``make switches`` (benches/switches.sp, schematic, ss, -40 C, 1.08 V): a
-replica of the DAC's two main devices with gates on changes from 176 to
-682 ohm over that range, 506 ohm against the 13 ohm that -76 dBc allows
-(third harmonic about dRon/(4 Rin1), here about -44 dBc).
+Also handled
+------------
 
-Status: fixed. qct_int1 has no switch in Rin1; Rin1 is lengthened by the DAC
-switch's nominal Ron instead (82 ohm at tt, the mean of the two switches of
-qct_dac). The DAC's own switches see fixed references only (126 ohm at
-0.85 V, 83 ohm at 0.35 V in the same run).
-
-S3. A bias that never starts can print 0 us
--------------------------------------------
-
-With the band taken about the bias's own final current, a bias that falls
-back to its zero-current state sits inside its own band and prints 0 us.
-
-Status: fixed in benches/startup.sp: the 2 % band is centred on the live
-bias current found by a separate run at the same corner (the supply already
-up, a live initial state), and a run whose final current lies outside that
-band prints no t_us, so the row fails. Run: the planted fault
-tests/faults/startup_slip.patch (start-up sense device on the supply) leaves
-the forced zero-current run dead at ss, -40 C, 1.08 V; the bench then prints
-no figure and the startup row fails there.
+The pm bench covers both ends of the trim bank (codes 0 and 7) and prints each
+code's margins under the row's name, so every one is judged. The dc deck starts
+from x1 = x2 = 0 with the capacitors discharged, a state the loop passes
+through. The output buffer's supply current is part of the power figure, as
+every block shares one supply.

@@ -15,25 +15,25 @@
 * n 4u / p 8u, fan-out about 8 into the switches' gates (about 200 fF a net:
 * 118 / 114 ps tt, 180 / 173 ps ss_cold at 200 fF, tables/delay_inv_*.csv; equal
 * rise and fall at p = 2 n)
-XD1N da d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD1P da d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XD2N dd da vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XD2P dd da vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XE1N ea db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XE1P ea db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XE2N ddb ea vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XE2P ddb ea vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XD1N da d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XD1P da d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XD2N dd da vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+XD2P dd da vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XE1N ea db vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XE1P ea db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XE2N ddb ea vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+XE2P ddb ea vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 * vrefp switches (on: PMOS gate low): PMOS 40u/0.13u is about 130 ohm at
 * ss -40 C (vsg 0.85 V); NMOS 2u/0.3u completes the gate at high supply
-XSPP vrefp ddb vp vdd sg13_lv_pmos w=40u l=0.13u ng=8
-XSPN vrefp dd vp vss sg13_lv_nmos w=2u l=0.3u ng=1
-XSNP vrefp dd vn vdd sg13_lv_pmos w=40u l=0.13u ng=8
-XSNN vrefp ddb vn vss sg13_lv_nmos w=2u l=0.3u ng=1
+XSPP vrefp ddb vp vdd sg13_lv_pmos w=120u l=0.13u ng=24
+XSPN vrefp dd vp vss sg13_lv_nmos w=6u l=0.3u ng=1
+XSNP vrefp dd vn vdd sg13_lv_pmos w=120u l=0.13u ng=24
+XSNN vrefp ddb vn vss sg13_lv_nmos w=6u l=0.3u ng=1
 * vrefn switches: NMOS 28u/0.3u: 20u measured 125 ohm at ss -40 C and 185 ohm
 * at ss 125 C (vgs 0.73 V), too near 200; 28u leaves margin at both;
 * PMOS 4u/0.13u completes the gate
-XRPN vrefn ddb vp vss sg13_lv_nmos w=28u l=0.3u ng=4
-XRPP vrefn dd vp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XRNN vrefn dd vn vss sg13_lv_nmos w=28u l=0.3u ng=4
-XRNP vrefn ddb vn vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XRPN vrefn ddb vp vss sg13_lv_nmos w=84u l=0.3u ng=12
+XRPP vrefn dd vp vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XRNN vrefn dd vn vss sg13_lv_nmos w=84u l=0.3u ng=12
+XRNP vrefn ddb vn vdd sg13_lv_pmos w=12u l=0.13u ng=3
 .ends qct_dac

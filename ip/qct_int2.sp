@@ -28,10 +28,10 @@ XRIn3 rin2 rin3 vss rppd w=1u l=21.04u b=0
 XRIn4 rin3 gp vss rppd w=1u l=21.04u b=0
 * Rd2 resistor = 36.59 kOhm: 2 segments of 18294 ohm (256.9 ohm/um x 70.94u + 70 ohm); with
 * the DAC's 82 ohm Ron the arm is the fitted 36.67 kOhm
-XRDp1 vp rdp1 vss rppd w=1u l=70.94u b=0
-XRDp2 rdp1 gp vss rppd w=1u l=70.94u b=0
-XRDn1 vn rdn1 vss rppd w=1u l=70.94u b=0
-XRDn2 rdn1 gn vss rppd w=1u l=70.94u b=0
+XRDp1 vp rdp1 vss rppd w=1u l=64.88u b=0
+XRDp2 rdp1 gp vss rppd w=1u l=64.88u b=0
+XRDn1 vn rdn1 vss rppd w=1u l=64.88u b=0
+XRDn2 rdn1 gn vss rppd w=1u l=64.88u b=0
 * capacitor bank, C = Cnom (0.80 + code/15), Cnom 1.904 pF, unit Cu = Cnom/15 =
 * 126.96 fF: cmim 9.147u x 9.147u (1.5 fF/um2 x area + 0.04 fF/um x perimeter).
 * Top plate (PLUS) on the OTA input side, bottom plate on the output fp/fn.

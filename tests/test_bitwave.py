@@ -119,7 +119,6 @@ GARBLED = {
     "one_line": " 0.0 1.2\n",
     "empty": "",
     "time_back": " 0.0 1.2\n 2e-9 1.2\n 1e-9 1.2\n 3e-9 1.2\n",
-    "time_back": " 0.0 1.2\n 2e-9 1.2\n 1e-9 1.2\n 3e-9 1.2\n",
     "header_late": " 0.0 1.2\n time vo\n 2e-9 1.2\n",
 }
 

@@ -115,7 +115,9 @@ def test_write_refuses_short_row(tmp_path):
 
 def test_committed_tables_read():
     paths = sorted(glob.glob(os.path.join(ROOT, "tables", "gmid_*.csv")))
-    assert len(paths) == 8
+    want = sorted(os.path.join(ROOT, "tables", "gmid_%s_%s.csv" % (d, c))
+                  for d in gmid.DEVS for c in gmid.CORNERS)
+    assert paths == want
     for p in paths:
         t = gmid.read_table(p)
         curves = {(L, v) for L, v in zip(t["L_um"], t["VDS_V"])}

@@ -78,7 +78,8 @@ def test_gain_constraint_in_both_orders():
 
 
 @pytest.mark.parametrize("name", ["loopresp_garbled.txt", "loopresp_short.txt",
-                                  "loopresp_columns.txt", "no_such_file.txt"])
+                                  "loopresp_columns.txt", "loopresp_gap.txt",
+                                  "no_such_file.txt"])
 def test_garbled_or_missing_input_fails(name, capsys):
     assert run(name) == 1
     assert capsys.readouterr().out == ""
@@ -94,3 +95,14 @@ def test_bad_arrays_fail():
         loopresp.response(np.zeros(5), np.zeros(5), 0.25)
     with pytest.raises(loopresp.LoopRespError):
         loopresp.response(np.zeros(6), np.array([0, 0, np.inf, 0, 0, 0]), 0.25)
+
+
+def test_gap_in_n_fails_though_its_values_are_ideal():
+    # loopresp_gap.txt holds loopresp_ideal.txt's six rows numbered 1, 2, 3, 5, 6, 7
+    gap = [line.split()[1:] for line in open(os.path.join(CASES, "loopresp_gap.txt"))
+           if line.strip() and not line.startswith("#")]
+    ideal = [line.split()[1:] for line in open(os.path.join(CASES, "loopresp_ideal.txt"))
+             if line.strip() and not line.startswith("#")]
+    assert gap == ideal
+    with pytest.raises(loopresp.LoopRespError, match="n = 1..6"):
+        loopresp.read_file(os.path.join(CASES, "loopresp_gap.txt"))

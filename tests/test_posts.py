@@ -22,7 +22,7 @@ from test_bitwave import D, TR, write_wave  # noqa: E402
 T = 25e-9
 T0 = 10e-9
 FIN = 87890.625
-SKIP, NREC = 256, 4096
+SKIP, NREC = 64, 4096
 
 
 def circuit_bits(inp, ncycles):
@@ -57,7 +57,21 @@ def test_sine_known_answer(sine_wave, capsys):
     assert set(f) == {"sndr_db", "ideal_db"}
     assert f["sndr_db"] == pytest.approx(sndr.sndr_db(b[SKIP:SKIP + NREC], FIN), abs=1e-3)
     assert f["ideal_db"] == pytest.approx(sndr.ideal_sndr_db(0.5, FIN, SKIP, NREC, T, T0), abs=1e-3)
+    assert f["ideal_db"] == pytest.approx(71.286, abs=0.005)
     assert 67.0 < f["sndr_db"] < 72.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: one edge late moves this record's figure "
+                   "by 0.0025 dB only; the 1e-3 dB known answer above and the bit-level "
+                   "shifted-stream test of tests/test_bitwave.py hold the edge")
+def test_sine_record_one_edge_late_reads_another_figure(sine_wave, capsys):
+    # the circuit's bits lag the ideal loop's by one edge: reading one edge
+    # late must not reproduce the figure of the record read
+    path, b = sine_wave
+    assert sine_post.main(sine_args(path, **{"--skip": SKIP + 1})) == 0
+    late = figures(capsys)["sndr_db"]
+    assert late == pytest.approx(sndr.sndr_db(b[SKIP + 1:SKIP + 1 + NREC], FIN), abs=1e-3)
+    assert abs(late - sndr.sndr_db(b[SKIP:SKIP + NREC], FIN)) > 0.01
 
 
 def test_sine_doubled_amplitude(tmp_path, capsys, sine_wave):

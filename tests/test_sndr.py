@@ -45,23 +45,35 @@ def test_band_edge_and_dc():
 
 
 def test_ideal_loop_known_figures():
-    # the ideal loop at -6 dBFS over 65,536 cycles after 256: about 70 dB
-    # (the design review, finding R10); half the amplitude reads 6 dB less signal
+    # the ideal loop at -6 dBFS over 65,536 cycles after 256 (doc/loop.md);
+    # half the amplitude reads 6 dB less signal
     b1 = sndr.ideal_bits(0.5, K9, 256, 65536)
     b2 = sndr.ideal_bits(0.25, K9, 256, 65536)
     p1 = sndr.sndr_parts(b1, K9)
     p2 = sndr.sndr_parts(b2, K9)
-    assert 68.0 < p1["sndr_db"] < 72.0
+    assert p1["sndr_db"] == pytest.approx(69.348, abs=0.005)
     assert 10 * math.log10(p1["signal"] / p2["signal"]) == pytest.approx(6.02, abs=0.1)
     # a sign-inverted bitstream has the same SNDR
     assert sndr.sndr_db(-b1, K9) == pytest.approx(p1["sndr_db"], abs=1e-9)
     assert sndr.ideal_sndr_db(0.5, K9, 256, 65536) == pytest.approx(p1["sndr_db"])
 
 
-def test_ideal_loop_short_record_range():
-    # the 4096-cycle record the transistor sine bench uses reads 67..72.5 dB
-    v = sndr.ideal_sndr_db(0.5, K9, 256, 4096)
-    assert 67.0 < v < 72.5
+def test_tone_between_bins_needs_the_window():
+    # a large tone at bin 100.5, out of band and between bins, beside the 60 dB
+    # case: the Hann window keeps its leakage out of the band; a rectangular
+    # window lets about 31 dB of it in
+    x = tone(9, 0.5) + tone(20, 0.5e-3, ph=1.1) + tone(100.5, 0.5, ph=0.7)
+    assert sndr.sndr_parts(x, K9)["sndr_db"] == pytest.approx(60.0, abs=1e-3)
+    p = np.abs(np.fft.rfft(x)) ** 2
+    signal = p[7:12].sum()
+    assert 10 * math.log10(signal / (p[3:33].sum() - signal)) < 40.0
+
+
+def test_ideal_loop_on_the_sine_bench_record():
+    # the sine bench's record: 4096 edges after 64, first rising edge at 10 ns;
+    # 71.29 dB with the Hann window, 69.02 dB without it
+    v = sndr.ideal_sndr_db(0.5, K9, 64, 4096, 25e-9, 10e-9)
+    assert v == pytest.approx(71.286, abs=0.005)
 
 
 @pytest.mark.parametrize("bad", [0.0, 0.5, np.nan, np.inf, 2.0])
@@ -102,3 +114,7 @@ def test_cli(tmp_path, capsys):
     assert sndr.main(["--fin", str(K9)]) == 1
     assert sndr.main(["--ideal", "--fin", str(K9), "--n", "4096"]) == 0
     assert capsys.readouterr().out.startswith("ideal_db = ")
+    # the sine bench's record
+    assert sndr.main(["--ideal", "--fin", str(K9), "--skip", "64", "--n", "4096",
+                      "--t0", "10e-9"]) == 0
+    assert capsys.readouterr().out.strip() == "ideal_db = 71.286"

@@ -70,3 +70,60 @@ def test_table_without_rows_fails(tmp_path):
     out.write_text("* hand-written\n.param t1code = 3\n")
     with pytest.raises(ValueError):
         trim.read_table(out)
+
+
+RC = 89.29e-9
+FALL = trim.STEP * (trim.T_B - trim.T_A) / RC    # output fall of an RC of 89.29 ns
+
+
+def test_rc_from_step_known_answer():
+    assert trim.rc_from_step(0.01, 0.01 - FALL, "int1") == pytest.approx(RC, rel=1e-12)
+    # half the fall is twice the RC
+    assert trim.rc_from_step(0.0, -FALL / 2, "int1") == pytest.approx(2 * RC, rel=1e-12)
+
+
+@pytest.mark.parametrize("xa, xb", [
+    (0.01 - FALL, 0.01),          # the output rose: the integrator is not inverting
+    (0.01, 0.01),                 # no slope
+    (float("nan"), 0.0),
+    (0.0, float("inf")),
+])
+def test_rc_from_step_wrong_direction_fails(xa, xb):
+    with pytest.raises(trim.sr.SpiceError):
+        trim.rc_from_step(xa, xb, "int1")
+
+
+def fake_run(direction):
+    """A stand-in for spicerun.run that logs x1/x2 samples: int1 falls by FALL at
+    every code, int2 by FALL x (1 + code/10), signed by DIRECTION[code]."""
+    def run(text, folder, name):
+        code = int(name[len("trim"):])
+        d1, d2 = direction[code]
+        f2 = FALL * (1 + code / 10)
+        return ("x1a = 0.02\nx1b = %r\nx2a = -0.01\nx2b = %r\n"
+                % (0.02 - d1 * FALL, -0.01 - d2 * f2))
+    return run
+
+
+def test_measure_reads_each_code(monkeypatch):
+    monkeypatch.setattr(trim.sr, "run", fake_run({c: (1, 1) for c in range(8)}))
+    rc = trim.measure("* header\n", "unused", False)
+    assert sorted(rc) == list(range(8))
+    for c in range(8):
+        assert rc[c][0] == pytest.approx(RC, rel=1e-9)
+        assert rc[c][1] == pytest.approx(RC / (1 + c / 10), rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [(0, (-1, 1)), (5, (1, -1)), (7, (-1, -1))])
+def test_measure_fails_on_one_wrong_direction(monkeypatch, bad):
+    direction = {c: (1, 1) for c in range(8)}
+    direction[bad[0]] = bad[1]
+    monkeypatch.setattr(trim.sr, "run", fake_run(direction))
+    with pytest.raises(trim.sr.SpiceError, match="code %d" % bad[0]):
+        trim.measure("* header\n", "unused", False)
+
+
+def test_measure_fails_on_a_missing_sample(monkeypatch):
+    monkeypatch.setattr(trim.sr, "run", lambda text, folder, name: "x1a = 0.02\nx1b = 0.01\n")
+    with pytest.raises(trim.sr.SpiceError):
+        trim.measure("* header\n", "unused", False)

@@ -2,7 +2,7 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps.
 
 For each device and corner one ngspice deck sweeps VGS from 0 to 1.2 V on ten
-devices at once (L = 0.13, 0.25, 0.5, 1, 2 um; |VDS| = 0.3 and 0.6 V; W = 10 um
+devices at once (L = 0.13, 0.25, 0.5, 1, 2, 4 um; |VDS| = 0.3 and 0.6 V; W = 10 um
 in 2 fingers; source and body at 0) and saves each device's ids, gm, gds and cgg
 from the PSP operating point. The table gives, per point:
     L (um), VDS (V), VGS (V), gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz) = gm/(2 pi Cgg)
@@ -11,7 +11,7 @@ PMOS values are magnitudes (|VGS|, |VDS|, |ID|).
     python3 tools/gmid.py [--out tables] [--run build/gmid]
 
 writes tables/gmid_<nmos|pmos>_<corner>.csv, corners tt (27 C), ss_cold (ss, -40 C),
-ss_hot (ss, 125 C), ff_cold (ff, -40 C). Exits non-zero if ngspice fails or any
+ss_hot (ss, 125 C), ff_cold (ff, -40 C), ff_hot (ff, 125 C). Exits non-zero if ngspice fails or any
 curve comes back missing or not finite. read_table() reads a table back and
 lookup() gives ID/W, VGS, gm/gds and fT at a gm/ID on one (L, VDS) curve: the
 entries that the devices' comments in ip/ cite.
@@ -25,12 +25,13 @@ import sys
 
 import numpy as np
 
-LS = [0.13, 0.25, 0.5, 1.0, 2.0]
+LS = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0]
 VDSS = [0.3, 0.6]
 W = 10.0  # um, ng = 2
 NG = 2
 CORNERS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -40),
-           "ss_hot": ("mos_ss", 125), "ff_cold": ("mos_ff", -40)}
+           "ss_hot": ("mos_ss", 125), "ff_cold": ("mos_ff", -40),
+           "ff_hot": ("mos_ff", 125)}
 DEVS = {"nmos": ("sg13_lv_nmos", 1.0), "pmos": ("sg13_lv_pmos", -1.0)}
 VGS_STEP = 0.01
 VGS_MAX = 1.2

@@ -1,27 +1,14 @@
 #!/usr/bin/env python3
-"""Loop-response bench (signoff command bench `impulse`; architecture.md, Loop).
+"""Loop-response bench (signoff command bench `impulse`).
 
-At the corner under test (signoff's header and netlist), with the DAC
-references reduced symmetrically about vcm so that every stage stays linear:
-  1. the trim search again, at 27 C and 1.2 V with this corner's models
-     (tools/trim.py); a code that differs from benches/trim.inc for this
-     corner's trimset, or an end code with the target beyond the bank, fails;
-  2. two transients of the open loop that differ in one bit: the retiming
-     flip-flop's input is driven with a bit pattern (as the comparator would
-     drive it, just after each rising edge), the flip-flop drives the three
-     DAC slices and the output buffer (1 pF on out and outb), and the
-     comparator sits at the summing node as its load. y = v(yp) - v(yn) is
-     sampled 50 ps before each rising edge after the flipped decision;
-     l[n] = -(y1 - y0)[n] / (2 x DAC step), n = 1..6, and tools/loopresp.py
-     gives the rms error against 2,3,4,5,6,7 after one fitted gain >= 0;
-  3. the same at the table's code (err_pct) and at the nominal code 3
-     (untrimmed_pct).
-Prints err_pct, untrimmed_pct, code1, code2, and l[1..6] at the table's code.
+Two open-loop transients differ in one retimed bit. The comparator input is
+sampled 50 ps before each rising edge after that bit, and tools/loopresp.py
+turns the difference into l[1..6] and its error against 2, 3, 4, 5, 6, 7.
+The trim search runs first, at 27 C and 1.2 V with this corner's models, and
+its codes must equal those of benches/trim.inc for the corner's trimset.
 
-With --paths (make fit) each DAC slice gets a flip-flop of its own and one
-path at a time is flipped: the per-path responses h1 (DAC1 through both
-integrators), h2 (DAC2 through int2) and h0 (direct path) that tools/loop.py
-fits (design review R2).
+With --paths (make fit) one DAC path at a time is flipped, each slice with a
+flip-flop of its own, for the coefficient fit of tools/loop.py.
 """
 import argparse
 import os
@@ -39,6 +26,7 @@ TCK0 = 10e-9          # first rising clock edge
 M_FLIP = 25           # the decision (rising edge index) whose bit is flipped: 0 in the
                       # base pattern, 1 in the flipped run (y1 is the run with the bit high)
 N_AFTER = 6
+T_EARLY = 50e-12      # samples ahead of the rising edge and the comparator's kickback
 DELTA = 0.025         # reduced reference: vcm +- 25 mV, DAC step +-50 mV differential
 T_CMP = 0.3e-9        # the pattern moves this long after each rising edge
 
@@ -51,6 +39,22 @@ def pattern(flip_at=None, n=M_FLIP + N_AFTER + 2):
     if flip_at is not None:
         b[flip_at] ^= 1
     return b
+
+
+def sample_times():
+    """Times of y[1..6]: 50 ps before rising edges M_FLIP + 1 .. M_FLIP + 6."""
+    return [TCK0 + (M_FLIP + n) * T - T_EARLY for n in range(1, N_AFTER + 1)]
+
+
+def check_codes(found, table, trimset):
+    """The search's (code1, code2) must equal the table's for this trimset."""
+    if trimset not in table:
+        raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
+    want = tuple(table[trimset])
+    if tuple(found) != want:
+        raise ValueError(f"the trim search gives codes {found[0]} {found[1]}, "
+                         f"benches/trim.inc {want[0]} {want[1]} for trimset {trimset}")
+    return want
 
 
 def pwl(bits, vdd_expr="{vdd}"):
@@ -70,7 +74,7 @@ def deck(header, code1, code2, bits, paths=None, own_leaves=False):
     for 'd1', 'd2', 'd0', each with its own flip-flop."""
     b1, b2 = trim.bits(code1), trim.bits(code2)
     inc = "".join(f".include ip/{c}.sp\n" for c in
-                  ["qct_bias", "qct_ota", "qct_cmfb", "qct_dac", "qct_cmp",
+                  ["qct_bias", "qct_ota", "qct_ota1", "qct_cmfb", "qct_cmfb1", "qct_dac", "qct_cmp",
                    "qct_ff", "qct_obuf", "qct_clk", "qct_sum"]) if own_leaves else ""
     tstop = TCK0 + (M_FLIP + N_AFTER + 1) * T
     src = []
@@ -87,9 +91,8 @@ def deck(header, code1, code2, bits, paths=None, own_leaves=False):
         ob = "qd1"
     ffs = ["xff"] if paths is None else ["xffd1", "xffd2", "xffd0"]
     ff_ic = ".ic " + " ".join(f"v({f}.m)=0 v({f}.s)=0" for f in ffs)
-    samples = "\n".join(
-        f"meas tran y{n} find ydiff at={TCK0 + (M_FLIP + n) * T - 50e-12:.6e}"
-        for n in range(1, N_AFTER + 1))
+    samples = "\n".join(f"meas tran y{n} find ydiff at={t:.6e}"
+                        for n, t in enumerate(sample_times(), 1))
     echoes = "\n".join(f'echo "y{n} = $&y{n}"' for n in range(1, N_AFTER + 1))
     return f"""loop response: open loop, one bit pattern
 {header}{inc}.include ip/qct_int1.sp
@@ -225,8 +228,7 @@ def main():
     s1, s2, e1, e2 = trim.search(hdr_trim, folder / "trim", own_leaves=own)
     print(f"search: code1 {s1} ({e1[s1]*100:+.1f}%), code2 {s2} ({e2[s2]*100:+.1f}%); "
           f"table: {code1} {code2}")
-    if (s1, s2) != (code1, code2):
-        raise ValueError(f"the trim search gives codes {s1} {s2}, the table {code1} {code2}")
+    check_codes((s1, s2), table, trimset)
 
     step = 2 * DELTA
     y0, y1 = response(hdr_corner, folder, code1, code2, own_leaves=own)

@@ -8,7 +8,7 @@ distortion: every other bin from 3 up to floor(N / (2 OSR)) (fs/(2 OSR), the ban
 edge, included); bins 0..2 hold the window's DC and are left out.
 
     sndr.py BITS --fin HZ [--fs 40e6 --osr 64]    BITS: one +1 or -1 a line
-    sndr.py --ideal --amp 0.5 --fin HZ [--skip 256 --n 65536]
+    sndr.py --ideal --amp 0.5 --fin HZ [--skip 256 --n 65536 --t0 0]
             the ideal loop (tools/loop.py) with that input, read over the same range
 """
 import argparse
@@ -119,12 +119,13 @@ def main(argv=None):
     ap.add_argument("--amp", type=float, default=0.5, help="ideal loop: amplitude, FS")
     ap.add_argument("--skip", type=int, default=256, help="ideal loop: cycles before the record")
     ap.add_argument("--n", type=int, default=65536, help="ideal loop: record length")
+    ap.add_argument("--t0", type=float, default=0.0, help="ideal loop: first rising edge, s")
     a = ap.parse_args(argv)
     try:
         if a.ideal:
             if a.bits:
                 raise SndrError("give a bits file or --ideal, not both")
-            v = ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, 0.0, a.osr)
+            v = ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, a.t0, a.osr)
             print("ideal_db = %.3f" % v)
         else:
             if not a.bits:

@@ -1,22 +1,15 @@
 #!/usr/bin/env python3
-"""RC trim search of the two integrators (architecture.md, Trim).
+"""RC trim search of the two integrators.
 
-For each code 0..7 one short transient applies a 40 mV differential input
-step to each integrator (the DAC references held at vcm, so the DAC adds
-nothing) and reads the output slope; the integrator's RC is the input over
-the slope. The code whose RC lies nearest the design value wins. The design
-values come from the loop's state scaling (tools/loop.py): Rin1 C1 = T/a1,
-R21 C2 = T/c1.
-
-  make trim     runs the search at 27 C and 1.2 V for every trimset and
-                writes benches/trim.inc (generated; its header says so)
-
-tools/impulse.py runs the same search at the corner under test (again at
-27 C and 1.2 V, with signoff's models of that corner) and fails when its code
-differs from the table, or when the best code is an end code with the target
-outside the bank's range.
+Each code 0..7 gets one short transient: a 40 mV differential input step into
+each integrator, the DAC references held at vcm so that the DACs add nothing.
+The integrator's RC is the step over the output slope, and the code whose RC
+lies nearest the design value wins. `make trim` runs the search at 27 C and
+1.2 V for every trimset and writes benches/trim.inc (generated).
+tools/impulse.py runs the same search at the corner under test.
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -37,7 +30,7 @@ TRIMSETS = {
     4: ("ff", "wcs", "wcs"),
 }
 
-LEAVES = ["qct_bias", "qct_ota", "qct_cmfb", "qct_dac", "qct_sum"]
+LEAVES = ["qct_bias", "qct_ota", "qct_ota1", "qct_cmfb", "qct_cmfb1", "qct_dac", "qct_sum"]
 
 
 def bits(code):
@@ -92,17 +85,25 @@ meas tran x1a find x1 at={T_A}
 meas tran x1b find x1 at={T_B}
 meas tran x2a find x2 at={T_A}
 meas tran x2b find x2 at={T_B}
-let rc1 = {STEP}*({T_B}-{T_A})/abs(x1b-x1a)
-let rc2 = {STEP}*({T_B}-{T_A})/abs(x2b-x2a)
-let s1 = (x1a-x1b)/abs(x1a-x1b)
-let s2 = (x2a-x2b)/abs(x2a-x2b)
-echo "rc1 = $&rc1"
-echo "rc2 = $&rc2"
-echo "sign1 = $&s1"
-echo "sign2 = $&s2"
+echo "x1a = $&x1a"
+echo "x1b = $&x1b"
+echo "x2a = $&x2a"
+echo "x2b = $&x2b"
 .endc
 .end
 """
+
+
+def rc_from_step(xa, xb, what):
+    """RC from the output at T_A and T_B after the positive input step. An
+    inverting integrator's output must fall: a rise or no change fails."""
+    if not (math.isfinite(xa) and math.isfinite(xb)):
+        raise sr.SpiceError(f"{what}: output sample is not a number")
+    fall = xa - xb
+    if fall <= 0:
+        raise sr.SpiceError(f"{what}: integrator output moved the wrong way "
+                            f"({xa:.4g} V at {T_A:g} s, {xb:.4g} V at {T_B:g} s)")
+    return STEP * (T_B - T_A) / fall
 
 
 def measure(header, folder, own_leaves):
@@ -110,11 +111,9 @@ def measure(header, folder, own_leaves):
     out = {}
     for code in range(8):
         log = sr.run(deck(code, header, own_leaves), folder, f"trim{code}")
-        f = sr.figures(log, ["rc1", "rc2", "sign1", "sign2"])
-        # a positive step must drive an inverting integrator's output down
-        if f["sign1"] <= 0 or f["sign2"] <= 0:
-            raise sr.SpiceError(f"code {code}: integrator output moved the wrong way")
-        out[code] = (f["rc1"], f["rc2"])
+        f = sr.figures(log, ["x1a", "x1b", "x2a", "x2b"])
+        out[code] = (rc_from_step(f["x1a"], f["x1b"], f"code {code}, int1"),
+                     rc_from_step(f["x2a"], f["x2b"], f"code {code}, int2"))
     return out
 
 

@@ -14,10 +14,12 @@ The circuit was first sized from a quicker estimate of the same scaling
 (C1 4.46 pF, R21 21.9 kOhm, Rd2 39.1 kOhm, Ra 4.9 kOhm, Rb 35.1 kOhm); C1 and
 R21 were kept, and the trim search and the fit below take up the difference.
 
-The ideal loop's SNDR at -6 dBFS, bin 9 of 4096 (87.89 kHz), 256 cycles
-skipped (tools/sndr.py on tools/loop.py's bitstream, model): 69.6 dB over
-65,536 cycles and 71.7 dB over 4,096 cycles with the sine bench's clock phase;
-68.2 to 73.4 dB over 4,096 cycles across 20 start phases.
+The ideal loop's SNDR at -6 dBFS and 87.890625 kHz (model, `tools/sndr.py
+--ideal --amp 0.5 --fin 87890.625`) is 69.35 dB over 65,536 cycles after 256
+(`--skip 256 --n 65536`) and 71.29 dB on the sine bench's own record, 4,096
+cycles after 64 with the first rising edge at 10 ns (`--skip 64 --n 4096
+--t0 10e-9`). A 4,096-cycle figure depends on the cycle at which the record
+starts, which is why the transistor sine prints it beside the ideal loop's.
 
 ## Fit of the per-path responses (schematic, design review R2)
 
@@ -29,8 +31,9 @@ rising edge; `tools/loop.py fit` then solves Rd2 and Ra/Rb (Ra + Rb kept) by
 least squares so that h1 + h2 + h0 is proportional to 2, 3, 4, 5, 6, 7.
 
 Run of this record: `make fit RD2=39.03e3` at tt, schematic, trim codes 3 and
-3, with the blocks of this revision (OTA loop unity gain about 109 MHz at tt);
-per unit DAC step at the comparator input:
+3, on the blocks of commit ff5d4dd with Rd2, Ra and Rb at their values before
+this fit (39.03, 6.45 and 33.55 kOhm). Per unit DAC step at the comparator
+input:
 
 | n | h1 (DAC1, both integrators) | h2 (DAC2, int2) | h0 (direct) |
 |---|---|---|---|
