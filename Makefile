@@ -9,6 +9,7 @@
 #   make fit         per-path loop responses at tt and the coefficient fit
 #   make cmpff       comparator and flip-flop bench at ss, -40 C, 1.08 V
 #   make switches    DAC, trim and (rejected) series switches' Ron at ss, -40 C, 1.08 V
+#   make crossings   short benches at the crossings, dc at one, overload recovery
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/quillct.toml
@@ -17,13 +18,13 @@ RD2 ?= 33.51e3
 RA ?= 6.39e3
 RB ?= 33.61e3
 
-.PHONY: typical test pytest signoff tables trim fit cmpff switches lock clean
+.PHONY: typical test pytest signoff tables trim fit cmpff switches crossings lock clean
 
 typical:
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +45,7 @@ signoff:
 
 tables:
 	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/flicker.py
 	$(PYTHON) tools/delays.py
 
 trim:
@@ -60,10 +62,35 @@ cmpff:
 switches:
 	tools/ngrun benches/switches.sp build/switches | grep -E '^(ron|r_)'
 
+# crossings: outside CI, from benches/crossings.toml (which CI never reads)
+CROSS := benches/crossings.toml
+CROSS_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,ff_cold_low,tt_low,tt_high
+CROSS_DC := ss_bcs_hot
+CROSS_JOBS ?= 2
+
+crossings:
+	@mkdir -p build/crossings
+	@rc=0; \
+	run() { name=$$1; shift; \
+	  echo "=== $(SIGNOFF) sim $(CROSS) $$* -j $(CROSS_JOBS) (log build/crossings/$$name.log)"; \
+	  $(SIGNOFF) sim $(CROSS) "$$@" -j $(CROSS_JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+	  r=$$?; echo $$r > build/crossings/$$name.rc; [ $$r = 0 ] || rc=1; }; \
+	for b in pm headroom noise impulse startup; do run $$b $$b --corner $(CROSS_CORNERS); done; \
+	run offset offset --corner $(CROSS_CORNERS) --samples 0; \
+	run dc dc --corner $(CROSS_DC); \
+	run overload overload --corner ss_cold,ff_hot; \
+	echo "--- crossings: figures and rows ---"; \
+	for n in pm headroom noise impulse startup offset dc overload; do \
+	  echo "$$n: signoff sim exit $$(cat build/crossings/$$n.rc)"; \
+	  grep -E "^(row |$$n )" build/crossings/$$n.log || { echo "$$n: no figures"; rc=1; }; \
+	done; exit $$rc
+
 # layout/ is a folder, so the target must be phony
 .PHONY: layout
 layout:
 	$(PYTHON) layout/qct_int1.py
+	$(SIGNOFF) extract layout/extract.toml qct_int1
+	$(PYTHON) tools/merge_fingers.py build/extracted/qct_int1.spice build/extracted/qct_int1_merged.spice
 
 lock:
 	$(SIGNOFF) lock

@@ -1,15 +1,13 @@
 quillct switches: on-resistance of the DAC and trim switches (make switches)
-* Outside CI: the design review's R5 crossing run and the second review's case
-* on an always-on switch in series with Rin1. Run at ss, -40 C, 1.08 V with wcs
-* passives (the corner with least overdrive); `make switches` also runs tt.
+* Outside CI, at ss, -40 C, 1.08 V, the corner with least overdrive.
 * Each switch is probed with a 10 mV drop held across it by the bench
 * (Ron = 10 mV / I) while its signal side sweeps 0.3 .. 0.9 V.
 *  - qct_dac itself, d high: vrefp to vp (PMOS-weighted gate, used at 0.85 V)
 *    and, d low, vrefn to vp (NMOS-weighted gate, used at 0.35 V);
-*  - the always-on switch that the plan put in series with Rin1 (a replica of
-*    the DAC's two main devices, gates tied on), over the input's range at
-*    -6 dBFS, 0.475 .. 0.725 V per side: not in the design, measured to show why;
-*  - a trim transmission gate of qct_int1 (16u/0.5u each side) at 0.6 V.
+*  - an always-on switch in series with Rin1 (the first cut's DAC devices,
+*    40u/0.13u and 28u/0.3u, gates tied on), over the input's range at -6 dBFS,
+*    0.475 .. 0.725 V per side: not in the design, measured to show why;
+*  - one unit of a qct_int1 trim transmission gate (48u/0.5u each side) at 0.6 V.
 .param vdd=1.08
 .lib cornerMOSlv.lib mos_ss
 .temp -40
@@ -40,8 +38,8 @@ XAN sig vdd va 0 sg13_lv_nmos w=28u l=0.3u ng=4
 * trim transmission gate of qct_int1, on
 Bt vtx 0 V = v(sig) - 0.01
 Vt vtx vt 0
-XTN sig vdd vt 0 sg13_lv_nmos w=16u l=0.5u ng=2
-XTP sig 0 vt vdd sg13_lv_pmos w=16u l=0.5u ng=2
+XTN sig vdd vt 0 sg13_lv_nmos w=48u l=0.5u ng=6
+XTP sig 0 vt vdd sg13_lv_pmos w=48u l=0.5u ng=6
 .control
 dc Vs 0.3 0.9 0.005
 let r_dacp = 0.01/abs(i(vp1))

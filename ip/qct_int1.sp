@@ -14,15 +14,15 @@ XRIn1 in rin1 vss rppd w=1u l=5.177u b=0
 XRIn2 rin1 rin2 vss rppd w=1u l=5.177u b=0
 XRIn3 rin2 rin3 vss rppd w=1u l=5.177u b=0
 XRIn4 rin3 gp vss rppd w=1u l=5.177u b=0
-* Rd1 is Rin1 less the DAC switch's 36 ohm at tt, so that the two arms match
-XRDp1 vp rdp1 vss rppd w=1u l=5.142u b=0
-XRDp2 rdp1 rdp2 vss rppd w=1u l=5.142u b=0
-XRDp3 rdp2 rdp3 vss rppd w=1u l=5.142u b=0
-XRDp4 rdp3 gp vss rppd w=1u l=5.142u b=0
-XRDn1 vn rdn1 vss rppd w=1u l=5.142u b=0
-XRDn2 rdn1 rdn2 vss rppd w=1u l=5.142u b=0
-XRDn3 rdn2 rdn3 vss rppd w=1u l=5.142u b=0
-XRDn4 rdn3 gn vss rppd w=1u l=5.142u b=0
+* Rd1 is Rin1 less the DAC switch's 28 ohm at tt, so that the two arms match
+XRDp1 vp rdp1 vss rppd w=1u l=5.150u b=0
+XRDp2 rdp1 rdp2 vss rppd w=1u l=5.150u b=0
+XRDp3 rdp2 rdp3 vss rppd w=1u l=5.150u b=0
+XRDp4 rdp3 gp vss rppd w=1u l=5.150u b=0
+XRDn1 vn rdn1 vss rppd w=1u l=5.150u b=0
+XRDn2 rdn1 rdn2 vss rppd w=1u l=5.150u b=0
+XRDn3 rdn2 rdn3 vss rppd w=1u l=5.150u b=0
+XRDn4 rdn3 gn vss rppd w=1u l=5.150u b=0
 
 * C1 bank: 11 fixed and 7 trim units of 1.035 pF (26.21u square cmim), so that
 * codes 0 and 7 reach ss with wcs and ff with bcs passives; top plate on the
@@ -51,7 +51,7 @@ XCFn10 gp fn cap_cmim w=26.21u l=26.21u
 XCFn11 gp fn cap_cmim w=26.21u l=26.21u
 
 * trim groups of 1, 2 and 4 units, each on a transmission gate at the virtual ground
-* (48u a unit: about 330 ohm at ss, -40 C, 1.08 V, a zero near 450 MHz); a keeper
+* (48u a unit: 290 ohm at ss, -40 C, 1.08 V, a zero near 530 MHz); a keeper
 * gate ties an unused group to the output so that no node floats
 XCT0p1 u0p fp cap_cmim w=26.21u l=26.21u
 XSN0p u0p t0 gn vss sg13_lv_nmos w=48u l=0.5u ng=6
@@ -100,12 +100,4 @@ XIP1 t1b t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIN2 t2b t2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XIP2 t2b t2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* estimated wire loads, 0.15 fF/um over the floorplan's net lengths
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwfp fp vss 15f
-cwfn fn vss 15f
-cwvp vp vss 5f
-cwvn vn vss 5f
-cwcmc cmc vss 5f
 .ends qct_int1

@@ -28,9 +28,15 @@ XM2b on o1b vdd vdd sg13_lv_pmos w=320u l=0.25u ng=32
 XM3a op ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 XM3b on ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 
-* compensation: 6 pF for a loop unity gain near 60 MHz with the pair's 3.7 mS
-XCca o1a za cap_cmim w=77.4u l=77.4u
-XCcb o1b zb cap_cmim w=77.4u l=77.4u
+* compensation: 9 pF a side, four squares since one MIM may not exceed 5625 um2
+XCca1 o1a za cap_cmim w=38.7u l=38.7u
+XCca2 o1a za cap_cmim w=38.7u l=38.7u
+XCca3 o1a za cap_cmim w=38.7u l=38.7u
+XCca4 o1a za cap_cmim w=38.7u l=38.7u
+XCcb1 o1b zb cap_cmim w=38.7u l=38.7u
+XCcb2 o1b zb cap_cmim w=38.7u l=38.7u
+XCcb3 o1b zb cap_cmim w=38.7u l=38.7u
+XCcb4 o1b zb cap_cmim w=38.7u l=38.7u
 XRza za op vss rppd w=1u l=1.67u b=0
 XRzb zb on vss rppd w=1u l=1.67u b=0
 .ends qct_ota1

@@ -1,15 +1,15 @@
 * qct_sum: passive sum at the comparator input, y = g2 x2 + g0 v0
 .subckt qct_sum xp xn v0p v0n yp yn vss
-* Ra/Rb = g0/g2 = 0.179 comes from the fit of the per-path responses on
+* Ra/Rb = g0/g2 = 0.190 comes from the fit of the per-path responses on
 * transistors at tt (make fit, doc/loop.md), which absorbs the OTAs' lag.
-* Ra + Rb = 40 kohm a side loads OTA2 lightly, and Ra||Rb = 5.2 kohm lets the
+* Ra + Rb = 40 kohm a side loads OTA2 lightly, and Ra||Rb = 5.4 kohm lets the
 * comparator's kickback settle.
 
-* Ra 6.08 kohm (256.9 ohm/um x l + 70 ohm)
+* Ra 6.39 kohm (256.9 ohm/um x l + 70 ohm)
 XRap xp yp vss rppd w=1u l=24.60u b=0
 XRan xn yn vss rppd w=1u l=24.60u b=0
 
-* Rb 33.92 kohm in four segments, to interleave with Ra
+* Rb 33.61 kohm in four segments, to interleave with Ra
 XRbp1 v0p rbp1 vss rppd w=1u l=32.43u b=0
 XRbp2 rbp1 rbp2 vss rppd w=1u l=32.43u b=0
 XRbp3 rbp2 rbp3 vss rppd w=1u l=32.43u b=0

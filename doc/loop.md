@@ -30,25 +30,26 @@ at a time is flipped, and the comparator input is sampled 50 ps before each
 rising edge; `tools/loop.py fit` then solves Rd2 and Ra/Rb (Ra + Rb kept) by
 least squares so that h1 + h2 + h0 is proportional to 2, 3, 4, 5, 6, 7.
 
-Run of this record: `make fit RD2=39.03e3` at tt, schematic, trim codes 3 and
-3, on the blocks of commit ff5d4dd with Rd2, Ra and Rb at their values before
-this fit (39.03, 6.45 and 33.55 kOhm). Per unit DAC step at the comparator
-input:
+Run of this record: `make fit RD2=36.67e3 RA=6.08e3 RB=33.92e3` at tt,
+schematic, trim codes 3 and 3, on the blocks of commit 5ebc5ed (the quiet first
+integrator, Rin1 = Rd1 = 5.6 kOhm) with Rd2, Ra and Rb at their values before
+this fit. Per unit DAC step at the comparator input:
 
 | n | h1 (DAC1, both integrators) | h2 (DAC2, int2) | h0 (direct) |
 |---|---|---|---|
-| 1 | 0.005160 | 0.095680 | 0.158920 |
-| 2 | 0.102490 | 0.265340 | -0.002150 |
-| 3 | 0.230600 | 0.265380 | -0.002820 |
-| 4 | 0.358720 | 0.265450 | -0.003490 |
-| 5 | 0.486900 | 0.265590 | -0.004170 |
-| 6 | 0.615150 | 0.265760 | -0.004860 |
+| 1 | 0.003040 | 0.097800 | 0.148470 |
+| 2 | 0.097870 | 0.279300 | -0.002030 |
+| 3 | 0.232490 | 0.279000 | -0.002760 |
+| 4 | 0.367490 | 0.278750 | -0.003440 |
+| 5 | 0.502220 | 0.278500 | -0.004120 |
+| 6 | 0.636850 | 0.278350 | -0.004810 |
 
-Result: Rd2 36.67 kOhm (from 39.03), Ra 6.08 kOhm, Rb 33.92 kOhm (from 6.45
-and 33.55), residual of the fit 0.011 % rms. Those values are in
-ip/qct_int2.sp and ip/qct_sum.sp. Against the ideal loop's paths (h1 = 0.125,
-1.125, 2.125 ... times k2; h2 = 0.5, 1, 1 ... times k1; h0 = k0 at n = 1), the
-transistor paths arrive late: h1[1] is a third of its ideal share and h2[1]
-0.36 of its steady value against 0.5, which is the OTA lag that the fit
-absorbs. A first fit on the first-cut OTA (85 MHz) gave Rd2 34.6 kOhm,
-Ra 6.45 kOhm, Rb 33.55 kOhm.
+Result: Rd2 33.51 kOhm, Ra 6.39 kOhm, Rb 33.61 kOhm (from 36.67, 6.08 and
+33.92), residual of the fit 0.016 % rms. Those values, less the DAC switch's
+28 ohm in Rd2, are in ip/qct_int2.sp and ip/qct_sum.sp. Against the ideal
+loop's paths (h1 = 0.125, 1.125, 2.125 ... times k2; h2 = 0.5, 1, 1 ... times
+k1; h0 = k0 at n = 1), the transistor paths arrive late: h1[1] is under a fifth of
+its ideal share and h2[1] 0.35 of its steady value against 0.5, which is the OTA
+lag that the fit absorbs. Earlier fits: Rd2 36.67, Ra 6.08, Rb 33.92 kOhm on
+the first cut (commit ff5d4dd), and Rd2 34.6, Ra 6.45, Rb 33.55 kOhm on its
+first OTA.
