@@ -1,15 +1,3 @@
-# quillct: make targets. Every simulation runs ngspice on one thread.
-#   make typical     the whole modulator at typical: the sine (SNDR, power) and
-#                    dc (+-0.4 FS) benches under signoff, figures printed
-#   make test        the project's own tests, then `signoff run` whole (CI)
-#   make pytest      the measurement and loop scripts' tests alone
-#   make signoff     `signoff run` on each configuration in signoff/, whole
-#   make tables      gm/ID and delay tables from ngspice sweeps (tables/)
-#   make trim        the trim search for every trimset -> benches/trim.inc
-#   make fit         per-path loop responses at tt and the coefficient fit
-#   make cmpff       comparator and flip-flop bench at ss, -40 C, 1.08 V
-#   make switches    DAC, trim and (rejected) series switches' Ron at ss, -40 C, 1.08 V
-#   make crossings   short benches at the crossings, dc at one, overload recovery
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/quillct.toml

@@ -15,8 +15,10 @@ severity when it costs time only.
 
 Runs are schematic-level ngspice unless a result says otherwise. "CI run of
 20716ec" is ``make test`` on a clean clone of commit 20716ec (``bash .ci/run``),
-whose figures the README's results table holds. ``signoff sim`` runs are
-``signoff sim signoff/quillct.toml BENCH --corner CORNER``.
+whose figures the README's results table held before the first integrator was
+redesigned. "Runs of 5a9ff9c" are ``signoff sim signoff/quillct.toml BENCH``
+at the five locked corners on commit 5a9ff9c, with the first integrator
+extracted from its layout.
 
 Findings
 --------
@@ -54,9 +56,9 @@ Findings
        simulated on transistors (tools/loop.py fit).
      - ``make fit`` at tt, recorded in doc/loop.md; impulse row at every
        corner.
-     - Fit residual 0.011 %: Rd2 36.67 kOhm, Ra 6.08 kOhm, Rb 33.92 kOhm. CI
-       run of 20716ec: 0.17 % tt, 0.87 % ss_hot, 2.68 % ss_cold, 0.51 %
-       ff_cold.
+     - ``make fit`` on the redesigned first integrator: Rd2 33.51 kOhm, Ra
+       6.39 kOhm, Rb 33.61 kOhm, residual 0.016 %. Runs of 5a9ff9c: 0.12 % tt,
+       1.55 % ss_hot, 3.64 % ss_cold, 0.84 % ff_cold, 1.59 % ff_hot.
    * - R3
      - Loop-response sign and pulse undefined
      - A loop flipped in polarity fits a negative gain at 0 % error, and q/qb
@@ -79,7 +81,8 @@ Findings
      - offset_mv is the input that nulls x1's mean slope with the DAC
        toggling. OTA1's sigma at most 0.75 mV.
      - benches/offset.sp, offset row over 20 seeds.
-     - CI run of 20716ec at tt: worst 3.18 mV (seed 17).
+     - Runs of 5a9ff9c, 20 seeds at tt: worst 0.80 mV (sample 3). The
+       first cut read 3.18 mV (CI run of 20716ec).
    * - R5
      - Switches without overdrive at ss, -40 C, 1.08 V
      - DAC NMOS at 0.35 V has about 60 mV of overdrive (2.5 kOhm, 5 % of Rd).
@@ -90,10 +93,10 @@ Findings
        zero at 5 GBW or more.
      - ``make switches`` (benches/switches.sp) at ss, -40 C, 1.08 V; dc and
        impulse rows at ss_cold.
-     - On the circuit of commit 5ac0b47: DAC switch 126 ohm at 0.85 V and
-       83 ohm at 0.35 V, trim gate 866 ohm at 0.6 V (a zero at 619 MHz with
-       the 297 fF unit). dc and impulse rows met at ss_cold in the CI run of
-       20716ec.
+     - On the redesigned DAC and first integrator: DAC switch 42 ohm at
+       0.85 V and 28 ohm at 0.35 V (under 1 % of Rd1's 5.57 kOhm), one trim
+       unit's gate 289 ohm at 0.6 V (a zero at 530 MHz with the 1.035 pF
+       unit). dc and impulse rows met at ss_cold in runs of 5a9ff9c.
    * - R6
      - Comparator and flip-flop share the falling edge
      - 1 mV resolved in 12.5 ns uses the whole half period, and a near-zero
@@ -146,8 +149,8 @@ Findings
        on another code or on an end code with the error still falling.
      - impulse bench's cross-check (tools/impulse.py, tested in
        tests/test_impulse.py with made-up search results); trim table header.
-     - The search agreed with the table at the four corners of the CI run of
-       20716ec. Residuals within 3.1 % (benches/trim.inc).
+     - The search agreed with the table at the five corners in runs of
+       5a9ff9c. Residuals within 2.6 % (benches/trim.inc).
    * - R10
      - SNDR budget cannot reach 68 dB
      - The ideal loop's quantisation noise alone gives 70 dB at -6 dBFS. With
@@ -164,8 +167,8 @@ Findings
      - Bank 0.80 to 1.27 with code 3 nominal, drift from 27 C booked, OTA lag
        fitted (R2).
      - impulse row at ss_hot; trim table.
-     - Codes 3/3 tt, 1/0 ss, 6/7 ff. CI run of 20716ec at ss_hot: 0.87 %
-       trimmed, 7.75 % at code 3.
+     - Codes 3/3 tt, 0/0 ss, 7/6 ff (11 fixed units in C1 since the redesign).
+       Runs of 5a9ff9c at ss_hot: 1.55 % trimmed, 8.08 % at code 3.
    * - R12
      - Simulation time
      - The model bench would re-run block and transistor DC runs, about
@@ -219,9 +222,12 @@ Findings
      - high
      - Noise budget 16 uV at the worst corner, flicker included: Rin1 = Rd1
        near 6 kOhm, C1 near 15 pF a side, OTA1 at 7 uV or less.
-     - Noise bench at every corner, after one MOS's and one bare rppd's noise
-       densities were checked by hand.
-     - Not run yet.
+     - Noise bench at every corner (a project row, 16 uV), after one MOS's
+       and one bare rppd's noise densities were checked by hand
+       (doc/failures.md).
+     - Runs of 5a9ff9c, .noise estimate: 11.9 uV tt, 14.6 uV ss_hot, 10.8 uV
+       ss_cold, 9.8 uV ff_cold, 13.3 uV ff_hot. At ss_hot OTA1 gives 6.0 uV
+       and the four input arms 12.9 uV.
    * - N2
      - The SNDR budget did not close
      - The ideal loop reads 69.35 dB at the sine's tone and 68.3 dB with the
@@ -242,9 +248,9 @@ Findings
      - Fifth locked corner ff_hot. VDS - VDSAT of 50 mV or more everywhere at
        0 and +-0.4 V outputs.
      - Headroom deck at every corner; pm at ff_hot.
-     - ff_hot is a locked corner. Headroom deck: not run yet. pm at ff_hot
-       passes its operating-point check in a ``signoff sim`` run on the OTA1
-       redesign; its margins come with the next CI run.
+     - ff_hot is a locked corner. Runs of 5a9ff9c: headroom 142 mV tt,
+       85 mV ss_hot, 125 mV ss_cold, 180 mV ff_cold, 73 mV ff_hot (OTA1's
+       loads); pm at ff_hot 90.7 / 61.8 / 95.0 / 66.8 deg.
    * - N4
      - A headroom print in pm would void the pm rows
      - Device parameters fail on an extracted int1, whose devices are
@@ -256,7 +262,8 @@ Findings
      - benches/pm.sp reads only its own nets: its node sets on int1's inner
        nodes were dropped, and hand runs of the deck with and without them at
        tt, ss_hot and ff_hot reached the same operating point and margins.
-       Headroom deck and pm on the extracted int1: not run yet.
+       Runs of 5a9ff9c: pm on the extracted int1 at the five corners, worst
+       84.2 / 61.8 / 95.0 / 64.4 deg.
    * - N5
      - Both model-against-transistor checks are blind
      - An ideal model agrees with the transistor DC runs to 0.002 FS, k0 at
@@ -287,7 +294,10 @@ Findings
      - A project test on the GDS checks each matched group's centroids and
        dummies.
      - The layout fault, a matching slip, caught by that test.
-     - Not built yet (qct_int1 is not drawn yet).
+     - tests/test_layout.py passes on the GDS that layout/qct_int1.py writes;
+       the planted slip (tests/faults/int1_matching_slip.patch, the bank
+       mirrored about one axis) fails it (``signoff run signoff/int1.toml
+       --only faults``).
    * - N8
      - CI would pass 120 minutes
      - Faults and int1.toml run serially around the 74-minute sine: about 92

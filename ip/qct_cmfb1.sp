@@ -21,7 +21,8 @@ XMT sc ib vss vss sg13_lv_nmos w=320u l=2u ng=20
 * pair at gm/ID 16 (L 1u, 1.25 uA/um)
 XMC1 d1 vs sc vss sg13_lv_nmos w=80u l=1u ng=8
 XMC2 cd vcm sc vss sg13_lv_nmos w=80u l=1u ng=8
-* diodes at gm/ID 10 (L 1u), low VSG so that the pair keeps its VDS at ff, 125 C
+* diodes at 0.83 uA/um and L 0.5u: a low VSG keeps the pair's VDS at ff, 125 C, and
+* a short L keeps the pole at cd far above the loop's unity gain
 XMD1 d1 d1 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 XMD2 cd cd vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 

@@ -4,25 +4,25 @@
 * mirror reference: 4u/2u fingers at 2.5 uA/um, gm/ID 10.4 (L 2u, VDS 0.6, tt)
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 
-* tail: all of it from the common-mode control, 36 copies of the qct_cmfb1 output
+* tail: all of it from the common-mode control, 35 copies of the qct_cmfb1 output
 * finger, so that a ratio error of the loads moves the output common mode least
 XMTC s cmc vss vss sg13_lv_nmos w=140u l=2u ng=35
 
-* input pair, 175 uA each: gm/ID 22 (L 2u, tt, 0.24 uA/um); 1440 um2 for flicker
+* input pair, 200 uA each: gm/ID 21 (L 2u, tt, 0.28 uA/um); 1440 um2 for flicker
 * and offset (kf 200..350 uV2um2, tables/flicker_nmos_*); no cascode, which has
 * no room at ff, 125 C, 1.08 V with the inputs at 0.6 V
 XM1a o1a ip s vss sg13_lv_nmos w=720u l=2u ng=24
 XM1b o1b in s vss sg13_lv_nmos w=720u l=2u ng=24
 
-* loads on a fixed gate, 175 uA each: gm/ID 8.5 (L 4u, tt, 0.5 uA/um), so that
+* loads on a fixed gate, 200 uA each: gm/ID 9 (L 4u, tt, 0.44 uA/um), so that
 * gm(load)/gm(pair) stays near 0.4 and the PMOS flicker (kf 700..1050) is
-* divided by 1400 um2; their VDS is VSG of M2
+* divided by 1800 um2; their VDS is VSG of M2
 XMBL vbl ib vss vss sg13_lv_nmos w=20u l=2u ng=5
 XMLD vbl vbl vdd vdd sg13_lv_pmos w=125u l=4u ng=5
 XMLa o1a vbl vdd vdd sg13_lv_pmos w=450u l=4u ng=18
 XMLb o1b vbl vdd vdd sg13_lv_pmos w=450u l=4u ng=18
 
-* second stage, 350 uA: gm/ID 17 (L 0.25u, tt, 1.16 uA/um)
+* second stage, 390 uA: gm/ID 17 (L 0.25u, tt, 1.2 uA/um)
 XM2a op o1a vdd vdd sg13_lv_pmos w=320u l=0.25u ng=32
 XM2b on o1b vdd vdd sg13_lv_pmos w=320u l=0.25u ng=32
 XM3a op ib vss vss sg13_lv_nmos w=140u l=2u ng=35

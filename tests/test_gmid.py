@@ -125,13 +125,15 @@ def test_committed_tables_read():
 
 
 def test_committed_entries_cited_in_ip():
-    # entries that ip/qct_cmfb.sp and ip/qct_ota.sp cite: the CMFB's bias diode and
-    # tail (NMOS gm/ID 13.3, L=1u, VDS 0.3: 2.5 uA/um), its neighbour at gm/ID 14
-    # (2.2 uA/um), and the first-stage loads (PMOS gm/ID 6.0, L=1u, VDS 0.6:
-    # 4.2 uA/um); an NMOS read as a PMOS is 2 to 4 times off
+    # entries that ip/qct_ota1.sp and ip/qct_ota.sp cite: the mirror fingers (NMOS
+    # gm/ID 10.4, L 2u, VDS 0.6: 2.5 uA/um), OTA1's pair (NMOS gm/ID 21, L 2u,
+    # VDS 0.3: 0.3 uA/um), its loads (PMOS gm/ID 9, L 4u, VDS 0.6: 0.44 uA/um)
+    # and the second stages (PMOS gm/ID 17, L 0.25u, VDS 0.6: 1.16 uA/um); an
+    # NMOS read as a PMOS is 2 to 4 times off
     n = gmid.read_table(os.path.join(ROOT, "tables", "gmid_nmos_tt.csv"))
     p = gmid.read_table(os.path.join(ROOT, "tables", "gmid_pmos_tt.csv"))
-    assert gmid.lookup(n, 1.0, 0.3, 13.3)["id_w_uA_um"] == pytest.approx(2.5, rel=0.05)
-    assert gmid.lookup(n, 1.0, 0.3, 14.0)["id_w_uA_um"] == pytest.approx(2.2, rel=0.05)
-    assert gmid.lookup(p, 1.0, 0.6, 6.0)["id_w_uA_um"] == pytest.approx(4.2, rel=0.05)
-    assert gmid.lookup(p, 1.0, 0.3, 14.0)["id_w_uA_um"] != pytest.approx(2.2, rel=0.5)
+    assert gmid.lookup(n, 2.0, 0.6, 10.4)["id_w_uA_um"] == pytest.approx(2.5, rel=0.05)
+    assert gmid.lookup(n, 2.0, 0.3, 21.0)["id_w_uA_um"] == pytest.approx(0.30, rel=0.05)
+    assert gmid.lookup(p, 4.0, 0.6, 9.0)["id_w_uA_um"] == pytest.approx(0.44, rel=0.05)
+    assert gmid.lookup(p, 0.25, 0.6, 17.0)["id_w_uA_um"] == pytest.approx(1.16, rel=0.05)
+    assert gmid.lookup(n, 0.25, 0.6, 17.0)["id_w_uA_um"] != pytest.approx(1.16, rel=0.5)

@@ -11,7 +11,8 @@ at 10 MHz, where flicker is negligible.
     python3 tools/flicker.py [--out tables] [--run build/flicker]
 
 writes tables/flicker_<nmos|pmos>_<corner>.csv. Exits non-zero if ngspice fails or a
-value comes back missing, not finite or not positive.
+value comes back missing, not finite or not positive. Points under 1 nA/um
+are left out: there the current is leakage.
 """
 import argparse
 import math
@@ -31,6 +32,7 @@ DEVS = {"nmos": ("sg13_lv_nmos", 1), "pmos": ("sg13_lv_pmos", -1)}
 COLUMNS = ["L_um", "VGS_V", "gm_id", "id_w_uA_um", "kf_uv2um2", "gamma"]
 COMMAND = "python3 tools/flicker.py --out tables --run build/flicker"
 K_BOLTZMANN = 1.380649e-23
+MIN_ID_W = 1e-3   # uA/um; below it the drain current is leakage, not channel
 
 
 def deck(dev, sign, proc, temp, length, vgs):
@@ -75,6 +77,8 @@ def run(out, rundir):
                             f["sid10m"] ** 2 / (kt4 * f["gm"]))
                     if not all(math.isfinite(v) and v > 0 for v in vals):
                         raise sr.SpiceError(f"{name}: bad values {vals}")
+                    if vals[1] < MIN_ID_W:
+                        continue
                     rows.append((length, vgs) + vals)
             path = Path(out) / f"flicker_{dname}_{corner}.csv"
             with open(path, "w") as fh:

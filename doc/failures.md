@@ -50,8 +50,8 @@ are from schematic-level ngspice runs unless a line says otherwise.
   mirror at L = 2u, the tail 11 times the diode: common-mode error <= 26 mV.
 - **OTA DC gain 47 to 50 dB at ss, 125 C.** Cause: the first-stage output sat at
   vdd - VSG(M2) = 0.53 V at 1.08 V and squeezed the cascodes to VDS 0.07 V.
-  Fix: second stage 216u (VSG 0.43 V): 59.7 dB unloaded, still 0.3 dB under the
-  60 dB budget there (a budget, not a locked row).
+  Fix: second stage 216u (VSG 0.43 V). No committed bench printed the gain that
+  resulted; the cascodes went altogether later (Corners closed, below).
 - **First-crossing phase-margin logic failed on integrator loops.** Cause: the
   loop gain's magnitude starts under 1 at low frequency (the bench's DC path).
   Fix: take the last falling unity crossing and require a peak above 1.
@@ -67,7 +67,7 @@ are from schematic-level ngspice runs unless a line says otherwise.
   inverters behind clk. Fix: both take clk directly: 178/179 ps.
 - **DAC vrefn switch at 185 ohm at ss, 125 C**, close to the 200 ohm (1 % of Rd1)
   budget. Cause: the 20u NMOS loses overdrive when hot. Fix: widened to 28u:
-  128 ohm at ss, 125 C.
+  126 ohm at ss, 125 C (a copy of benches/switches.sp at 125 C on that DAC).
 - **The start-up bench printed t_us = 0 when its operating point failed.** Cause:
   the vectors were undefined, so the control flow fell through to the print.
   Fix: failing defaults set before the transient, which uses uic; a missing
@@ -123,7 +123,7 @@ are from schematic-level ngspice runs unless a line says otherwise.
   KLU, 6 of 6 and no faster), and six 24 us sine runs at tt with the tone's
   phase moved by 60 degrees each (about 5,800 cycles). Fix: the sine deck
   takes reltol 1e-4 and a 1 ns largest step: about 180 time points a cycle,
-  of which about 155 fall within 2 ns of a clock edge. The whole 4,232-cycle
+  of which about 155 fall within 2 ns of a clock edge. The whole 4,168-cycle
   sine then ran through in `signoff sim signoff/quillct.toml sine --corner tt`
   and in the clean-clone CI run of commit 20716ec (68.26 dB, 2.06 mW).
 - **The integrators' RC read 4.4 % (int1) and 5.4 % (int2) above design at code 3, tt**
@@ -152,3 +152,137 @@ are from schematic-level ngspice runs unless a line says otherwise.
   strictly increasing time. Fix: equal time points keep the later row;
   decreasing time still fails (tests/test_bitwave.py). The same waveform then
   read 69.36 dB.
+
+## Corners closed: the quiet first integrator
+
+- **In-band noise 42 uV at ss, 125 C, 1.08 V** against a 16 uV budget (noise
+  bench on the first cut, 1.8 to 312.5 kHz). Cause: OTA1's 12u/1u PMOS loads
+  gave 22 uV each, nearly all flicker (the kit's PMOS flicker coefficient is 3
+  times the NMOS's, tables/flicker_*), and Rin1/Rd1 at 20 kOhm 25 uV. Fix:
+  Rin1 = Rd1 = 5.6 kOhm with C1 near 15 pF; OTA1 with a 720u/2u pair and
+  450u/4u loads on a fixed gate (gm/ID 8.5 against the pair's 22, and 1800 um2
+  each). Noise bench at ss_hot: 14.6 uV,
+  of which OTA1 6.0 uV and the four arms 12.9 uV.
+- **The input cascodes had no room at ff, 125 C, 1.08 V.** Cause: the pair's
+  VGS falls to 0.13 V there, so its source rises to 0.46 V, while the second
+  stage's VSG, which sets the first stage's top, falls to 0.35 V. Loads,
+  cascodes and pair cannot share 0.62 V with 50 mV each to spare. Fix: no
+  cascode in either OTA; the pair at L = 2u and the loads at L = 4u (OTA1) give
+  the gain.
+- **Common mode 117 mV off vcm with the CMFB at the end of its range** (pm
+  bench at tt). Cause: the loads sit on a fixed gate, the common-mode control
+  took a sixth of OTA1's tail, and the loads' mirror (its NMOS at 0.6 V drain
+  against 0.39 V for the reference) gave 7 % more than the ratio. Fix: the
+  whole tail comes from the CMFB's output mirror (35 fingers of its 10), so that
+  a ratio error moves the common mode least: within 12 mV at every corner.
+- **Cross-coupled gain boost in the CMFB loads put the common-mode margin at 6
+  to 35 deg.** Cause: it also lowered the load pole to about 15 MHz, inside the
+  loop. Reverted.
+- **Common-mode margin of OTA1 33 to 50 deg** once the whole tail was under
+  control. Cause: a positive common-mode path (output common mode through C1 to
+  the input and into the large pair's source capacitance, about 6 pF) and the
+  CMFB's inner poles. Fix: sensing bypass 160 to 400 fF, the CMFB's PMOS diodes
+  at L = 0.5u, OTA1's Miller capacitors 6 to 9 pF: 62 to 74 deg.
+- **Headroom 16 mV at ss_hot (the second CMFB's tail) and 45 mV at ff_hot (the
+  first CMFB's pair).** Fix: both CMFB tails at 0.63 uA/um, the second CMFB's
+  pair 40u wide, the first CMFB's diodes wider: 73 mV worst (ff_hot, OTA1
+  loads).
+- **Diodes fail VDS - VDSAT at ff_hot** (9 mV for the CMFB's reference diode in
+  weak inversion), though a diode cannot leave saturation. Fix: the headroom
+  post script sets diode-connected devices apart, as it does the start-up
+  switches.
+- **The C1 bank did not reach ss with wcs passives** once code 3 was centred at
+  tt (best code 0 still +0.6 % high, error falling). Cause: OTA1's slower loop
+  adds to RC at ss. Fix: 11 fixed and 7 trim units of 1.035 pF (codes span 0.79
+  to 1.29 of code 3): make trim finds every code inside the bank, residuals
+  within 2.6 %.
+- **Miller capacitors above the kit's largest MIM** (MIM.g, 77.4 um square, 5,991
+  um2 against 5,625). Fix: four 38.7 um squares a side, in the schematic and the
+  layout.
+
+## Layout and extraction
+
+- **70 latch-up errors (LU.a)** in the first DRC of qct_int1: P+ diffusion in
+  the 25 to 30 um PMOS fingers more than 20 um from an n-tap, with one tap strip
+  a row. Fix: a tap strip on both edges of every transistor row.
+- **Metal spacing where stubs meet (M2.b, M3.b, M4.b)** and **off-grid vias**
+  (V2.a to TV1.a) at the split Miller capacitors. Causes: abutting trunk ranges
+  taken as free, square landing pads on a 0.5 um pitch, and a side of 38.695 um
+  from a floating-point floor. Fix: 0.4 um between trunk ends in a column,
+  0.22 um bars under the trunks, sides and via centres snapped to the 5 nm grid.
+- **Rin1 and Rd1 segments off the grid** (5.177 and 5.150 um): drawn to the
+  nearest 5 nm and centred to one grid step, which tests/test_layout.py allows.
+- **An odd count of fixed C1 units a side (11)** cannot be point-symmetric on
+  its own. The odd unit of each side shares the mirrored pair nearest the
+  centre, so each side's centroid lies 6.3 um from the centre and both together
+  on it; tests/test_layout.py holds the joint centroid for an odd count.
+- **The extracted first integrator simulated 3 to 8 times slower.** Magic writes
+  each gate finger as a device (671 transistors against 70 instances): the
+  offset bench took 97 s against 12 s, and a dc run at tt was still running
+  after 20 minutes against 6. Fix: tools/merge_fingers.py merges fingers with the
+  same gate, bulk and drain-source nets back into one instance, wiring
+  capacitance untouched (make layout), and both configurations name that file
+  as `extracted`; signoff holds it to the layout by LVS. The dc run at tt then
+  took 6 min 17 s.
+
+## Kit models and the noise bench
+
+- **ngspice 45's OSDI noise report was suspected of counting PSP flicker twice.**
+  It does not. One sg13_lv_nmos (10u/1u, VDS 0.6 V) checked by hand at 27 and
+  125 C: its .noise flicker density falls as 1/f and equals the model's own 1 Hz
+  figure; the PSP 103.6 flicker expression with the card's NFALW, NFBLW, LINTNOI
+  and ALPNOI (NFCLW clipped to 0) gives 1.10 and 1.01 times the model's figure.
+  The thermal plateau is 0.77 and 0.79 of 4kT gm (PSP's own sid agrees), 1.16
+  and 1.18 times the long-channel 4kT (2/3) gm. A copy of the card with the
+  flicker coefficients at zero differs from the kit device by exactly the
+  model's flicker figure. SWEDGE is 0 in the card, so the second "flicker" term
+  (the edge transistor's) is zero; with it switched on in a copy, ngspice adds
+  the two same-named terms as powers, which is right. A bare rppd (1u x 20u)
+  reads 4kT/R to five digits at both temperatures. What is wrong: the
+  per-device totals of ngspice's integrated noise plot (5.95e-5 for a device
+  whose total is 1.94e-8), and a lookup by name reaches only one of two
+  same-named vectors. Runs: hand runs of a scratch deck (tools/ngrun, tt,
+  schematic devices).
+- **ngspice's inoise_total depends on the sweep's grid** (45.3, 43.0 and 42.4 uV at
+  20, 50 and 200 points a decade, first cut at ss_hot). Fix: benches/noise_post.py
+  integrates each source's density as a power law between points (exact for
+  white and 1/f), refers it through inoise/onoise, clips the band at 312.5 kHz,
+  and holds its sum over the sweep to ngspice's total within 2 % at 200 points
+  a decade.
+- **The noise bench railed int2.** Cause: its DAC took the inverted bit, which
+  turned the bench's DC servo round. Fix: d high on both integrators, as in the
+  pm bench.
+- **Static DAC.** The noise bench holds the DAC in one state, so each Rd1 arm
+  carries (vrefp - vcm)/Rd1 of DC and its 1/f noise follows that current. The
+  rppd 1/f term is listed as flicker; it reads under 0.01 uV in band.
+
+## Benches and measurement scripts
+
+- **pm read inner nodes of qct_int1**, which an extracted int1 does not have.
+  Fix: node sets on the bench's own nets only (same operating point and margins
+  at tt, ss_hot and ff_hot). Its common-mode check is now 20 mV, not 50.
+- **pm and startup picked their worst inside the deck, untested.** Fix: pm prints
+  each trim code's margins under the row's name; startup writes its bias
+  waveforms and benches/startup_post.py prints each run's settling time and the
+  worst (tests put the worst run in each position).
+- **A Hann-window slip passed every test** (design review N9). Fix: a between-bin
+  tone and the ideal loop on the sine bench's own record (71.29 dB) in
+  tests/test_sndr.py and tests/test_posts.py; with the window removed in a copy,
+  three tests fail.
+- **A one-edge slip in the sine read moves the figure by 0.0025 dB only.** Kept as
+  a listed miss (xfail) in tests/test_posts.py.
+- **The trim search's direction check lived in the deck**, untested. Fix: it is
+  in tools/trim.py (tests/test_trim.py).
+- **The headroom bench's operating point failed at +-0.4 V** with a servo gain
+  of 100. Fix: gain 10 with node sets at the asked state (servo error under
+  0.5 mV at every corner).
+
+## Figures that no committed run made
+
+- "82 ohm at tt" for the DAC switch (an .op into 20 kOhm that no bench holds),
+  "59.7 dB unloaded" for OTA gain, and the clock buffer's delays were taken out.
+- The comparator's 1.70 ns (tables/delay_cmp_ss_cold.csv) and 1.62 ns (make
+  cmpff) at 1 mV, ss_cold, are both runs: the table times q rising, cmpff the
+  first latch output, 0.1 ns earlier.
+- The ideal loop over 65,536 cycles reads 69.35 dB (`tools/sndr.py --ideal --amp
+  0.5 --fin 87890.625 --skip 256 --n 65536`), not 69.6.
