@@ -50,28 +50,38 @@ cmpff:
 switches:
 	tools/ngrun benches/switches.sp build/switches | grep -E '^(ron|r_)'
 
-# crossings: outside CI, from benches/crossings.toml (which CI never reads)
+# crossings: outside CI, from benches/crossings.toml (which CI never reads).
+# Each bench's run is kept in build/crossings until a source changes, so the
+# summary can be printed again without simulating.
 CROSS := benches/crossings.toml
 CROSS_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,ff_cold_low,tt_low,tt_high
-CROSS_DC := ss_bcs_hot
+CROSS_DC := ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
 CROSS_JOBS ?= 2
+CROSS_RUNS := pm headroom noise impulse startup offset dc overload
+CROSS_DEPS := $(CROSS) $(CONFIG) signoff/quillct.limits.toml $(wildcard ip/*.sp benches/*.inc tools/*.py)
 
-crossings:
-	@mkdir -p build/crossings
-	@rc=0; \
-	run() { name=$$1; shift; \
-	  echo "=== $(SIGNOFF) sim $(CROSS) $$* -j $(CROSS_JOBS) (log build/crossings/$$name.log)"; \
-	  $(SIGNOFF) sim $(CROSS) "$$@" -j $(CROSS_JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
-	  r=$$?; echo $$r > build/crossings/$$name.rc; [ $$r = 0 ] || rc=1; }; \
-	for b in pm headroom noise impulse startup; do run $$b $$b --corner $(CROSS_CORNERS); done; \
-	run offset offset --corner $(CROSS_CORNERS) --samples 0; \
-	run dc dc --corner $(CROSS_DC); \
-	run overload overload --corner ss_cold,ff_hot; \
-	echo "--- crossings: figures and rows ---"; \
-	for n in pm headroom noise impulse startup offset dc overload; do \
-	  echo "$$n: signoff sim exit $$(cat build/crossings/$$n.rc)"; \
+crossings: $(CROSS_RUNS:%=build/crossings/%.rc)
+	@echo "--- crossings: figures and rows ---"
+	@rc=0; for n in $(CROSS_RUNS); do \
+	  r=$$(cat build/crossings/$$n.rc); echo "$$n: signoff sim exit $$r (log build/crossings/$$n.log)"; \
+	  [ "$$r" = 0 ] || rc=1; \
 	  grep -E "^(row |$$n )" build/crossings/$$n.log || { echo "$$n: no figures"; rc=1; }; \
 	done; exit $$rc
+
+# the exit status is kept, not passed on, so that every bench runs and the
+# summary above fails for it
+.SECONDEXPANSION:
+build/crossings/%.rc: $(CROSS_DEPS) $$(wildcard benches/$$*.sp benches/$$*_post.py)
+	@mkdir -p build/crossings
+	@case $* in \
+	  offset) a="--corner $(CROSS_CORNERS) --samples 0";; \
+	  dc) a="--corner $(CROSS_DC)";; \
+	  overload) a="--corner ss_cold,ff_hot";; \
+	  *) a="--corner $(CROSS_CORNERS)";; \
+	esac; \
+	echo "=== $(SIGNOFF) sim $(CROSS) $* $$a -j $(CROSS_JOBS) --out build/crossings/$*"; \
+	$(SIGNOFF) sim $(CROSS) $* $$a -j $(CROSS_JOBS) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	echo $$? > $@
 
 # layout/ is a folder, so the target must be phony
 .PHONY: layout

@@ -19,7 +19,9 @@ T = 25e-9
 RC1_TARGET = T / 0.28          # Rin1 C1 at nominal: a1 = 0.28
 RC2_TARGET = 21.9e3 * 2.0e-12  # R21 C2 at nominal: c1 = T/(R21 C2) = 0.571
 STEP = 0.04                    # differential input step, V
-T_STEP, T_A, T_B = 10e-9, 30e-9, 70e-9
+# the step comes 110 ns after the start: the first integrator's common mode, released
+# from its initial condition, takes about 40 ns to settle and bent the slope before
+T_STEP, T_A, T_B = 110e-9, 130e-9, 170e-9
 
 # trimset: (process, res, cap) at 27 C and 1.2 V; 3 and 4 are the crossings
 TRIMSETS = {

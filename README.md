@@ -115,8 +115,8 @@ the clocked loop filter with its DAC held in one state.
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1, runs of 5a9ff9c |
 | noise (project row): in-band, input-referred, 1.8 to 312.5 kHz | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1, runs of 5a9ff9c |
 | headroom (project row): worst VDS - VDSAT, OTAs, CMFBs, bias | >= 50 mV | 73 mV | ff, 125 C, OTA1 loads | schematic leaf cells, runs of 5a9ff9c |
-| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | SINE_TT | tt | extracted int1, SINE_RUN |
-| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | POWER_TT | tt | extracted int1, SINE_RUN |
+| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | 66.26 dB (ideal loop 71.29 dB on the same input; in-band H3 cluster -67.8 dBc against -73.7 for the ideal loop) | tt | extracted int1, run of 5a9ff9c |
+| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | 3.08 mW (supply 3.00 mW) | tt | extracted int1, run of 5a9ff9c |
 | sndr_model, model_agree, sndr_model_typ | 68 dB, 0.005 FS, 72 dB | not built | - | model (pending) |
 
 The drawn first integrator alone (signoff/int1.toml, `signoff run` of

@@ -196,6 +196,15 @@ are from schematic-level ngspice runs unless a line says otherwise.
   adds to RC at ss. Fix: 11 fixed and 7 trim units of 1.035 pF (codes span 0.79
   to 1.29 of code 3): make trim finds every code inside the bank, residuals
   within 2.6 %.
+- **The trim search picked code 4 for C1 at ff with wcs passives**, where code 1
+  is right, and the impulse row missed 5 % at both ff_wcs crossings (6.05 and
+  5.25 %, make crossings). Cause: released from its initial condition, the
+  first integrator's output common mode rose to 1.04 V and took about 40 ns to
+  settle, inside the search's 30 to 70 ns window after a step at 10 ns. Fix:
+  the step at 110 ns and the window 130 to 170 ns (tools/trim.py). make trim
+  then moved trimset 1 (ss, wcs) from code 0 to 1 and trimset 4 (ff, wcs) from
+  4 to 1; the impulse row at ss_hot and ss_cold fell from 1.55 and 3.64 % to
+  0.67 and 2.30 % (extracted int1).
 - **Miller capacitors above the kit's largest MIM** (MIM.g, 77.4 um square, 5,991
   um2 against 5,625). Fix: four 38.7 um squares a side, in the schematic and the
   layout.
@@ -286,3 +295,19 @@ are from schematic-level ngspice runs unless a line says otherwise.
   first latch output, 0.1 ns earlier.
 - The ideal loop over 65,536 cycles reads 69.35 dB (`tools/sndr.py --ideal --amp
   0.5 --fin 87890.625 --skip 256 --n 65536`), not 69.6.
+
+## Whole modulator, after the redesign
+
+- **The transistor sine at tt read 66.26 dB** on the extracted first integrator
+  (`signoff sim signoff/quillct.toml sine --corner tt`, commit 5a9ff9c, 67
+  minutes on one core), against 71.29 dB for the ideal loop on the same input,
+  with the five bins at 3 fin at -67.8 dBc where the ideal loop reads -73.7 dBc.
+  The same bench at ss_hot on the schematic of 5ebc5ed read 70.19 dB and
+  -74.7 dBc. The row (64 dB) is met; whether the third harmonic at tt comes
+  from the circuit or from the record was not settled here. It is the case that
+  the distortion measurement in the model (signoff/pending, distortion_corners)
+  has to resolve.
+- **The sine stopped with 'timestep too small' at 10.6 us** in one run at tt on
+  the schematic first integrator (`--schematic`, named at vrefp), the failure
+  recorded above for the first cut. The extracted run at tt, which CI makes, ran
+  through with the same options.

@@ -1,0 +1,148 @@
+# Crossings and overload recovery
+
+`make crossings` runs each block's shortest bench once at the crossings that
+the specification's ranges allow beside the five locked corners, the dc bench
+at three of them, and the overload-recovery bench at ss_cold and ff_hot. It is
+not part of CI. Every run is a `signoff sim` of benches/crossings.toml, which
+includes signoff/quillct.toml and adds the crossings as corners, so each bench
+sees its models, temperature, supply and trim code exactly as CI would. The
+make target prints every bench's figures and row verdicts and fails while any
+bench fails or gives no figure.
+
+The figures below come from the runs of `make crossings` on ip/ as committed in
+3072546, on 23 December 2026. The first integrator is simulated as its drawn
+layout's extraction (capacitance only, fingers merged,
+build/extracted/qct_int1_merged.spice from `make layout`); every other block is
+its schematic. The headroom bench holds leaf cells only and is schematic
+throughout.
+
+## Crossings
+
+| crossing | process | supply | temperature | passives | trimset | trim codes (C1, C2) |
+|---|---|---|---|---|---|---|
+| ss_bcs_cold | ss | 1.08 V | -40 C | bcs | 3 | 6, 6 |
+| ss_bcs_hot | ss | 1.08 V | 125 C | bcs | 3 | 6, 6 |
+| ff_wcs_hot | ff | 1.08 V | 125 C | wcs | 4 | 4, 0 |
+| ff_wcs_cold | ff | 1.32 V | -40 C | wcs | 4 | 4, 0 |
+| ff_cold_low | ff | 1.08 V | -40 C | bcs | 2 | 7, 6 |
+| tt_low | tt | 1.08 V | 27 C | typ | 0 | 3, 3 |
+| tt_high | tt | 1.32 V | 27 C | typ | 0 | 3, 3 |
+
+The passives are swapped against the transistors in the first four, whose trim
+codes come from benches/trim.inc for trimsets 3 and 4.
+
+## Block benches
+
+Each bench ran as `signoff sim benches/crossings.toml BENCH --corner
+ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,ff_cold_low,tt_low,tt_high`
+(offset with `--samples 0`), its log in build/crossings/BENCH.log. The phase
+margins are the worse of trim codes 0 and 7. The noise figure is a .noise
+estimate of the loop filter with its DAC held in one state. The offset bench
+ran without mismatch, so its figure is the systematic part only, while its
+limit holds over 20 mismatch seeds.
+
+| figure | limit or budget | ss_bcs_cold | ss_bcs_hot | ff_wcs_hot | ff_wcs_cold | ff_cold_low | tt_low | tt_high | met |
+|---|---|---|---|---|---|---|---|---|---|
+| pm.ota1_deg | >= 55 deg | 90.3 | 90.6 | 96.5 | 83.2 | 89.4 | 93.8 | 91.6 | yes |
+| pm.cm1_deg | >= 55 deg | 65.0 | 61.3 | 70.1 | 76.5 | 65.3 | 67.9 | 70.4 | yes |
+| pm.ota2_deg | >= 55 deg | 94.1 | 94.1 | 100.2 | 103.4 | 94.9 | 97.0 | 99.8 | yes |
+| pm.cm2_deg | >= 55 deg | 64.7 | 66.7 | 72.8 | 71.1 | 64.1 | 68.5 | 69.0 | yes |
+| headroom.headroom_mv | >= 50 mV | 108.1 | 56.0 | 75.2 | 197.3 | 162.1 | 138.6 | 138.7 | yes |
+| noise.inband_uv | <= 16 uV | 9.86 | 13.40 | 14.66 | 10.80 | 9.88 | 11.90 | 11.81 | yes |
+| impulse.err_pct | <= 5 % | no figure | no figure | 6.05 | 5.25 | 0.75 | 0.56 | 0.34 | no |
+| impulse.untrimmed_pct | printed | no figure | no figure | 9.24 | 8.07 | 8.03 | 0.56 | 0.34 | - |
+| startup.t_us | <= 2 us | 0.070 | 0.068 | 0.053 | 0.039 | 0.049 | 0.059 | 0.045 | yes |
+| offset.offset_mv, no mismatch | <= 6 mV (20 seeds) | 0.015 | 0.018 | 0.149 | 0.104 | 0.0066 | 0.037 | 0.109 | yes |
+
+The lowest headroom, 56.0 mV at ss_bcs_hot, is OTA2's tail (xo2.xmt); at
+ff_wcs_hot it is OTA1's load (xo1.xmla, 75.2 mV).
+
+The loop response misses its 5 % at both ff_wcs crossings. At ff_wcs_hot the
+sampled response l[1..6] is 0.2677, 0.3788, 0.4814, 0.5842, 0.6868, 0.7893, so
+it grows by 0.38 of l[1] a cycle where the ideal loop grows by 0.5, and the
+path through both integrators is the weak one. The trim search in the same runs
+(build/crossings/impulse/spec/impulse/CROSSING/trim) shows why. The second
+integrator's RC at ff_wcs follows the passives (code 0 reads -17.4 % at tt_low
+and -0.9 % at ff_wcs, where the wcs corner predicts 0 %), while the first
+integrator's does not (code 4 reads +6.3 % at tt_low and -2.6 % at ff_wcs,
+where +28.6 % is predicted). A hand run of the search's code-4 deck at ff with
+wcs passives (schematic first integrator) showed the first integrator's output
+common mode rising to 1.04 V within 1 ns of the release from its initial
+condition and settling only after about 40 ns, inside the search's 30 to 70 ns
+window. With the input step moved to 100 ns the same deck read the same slope
+at ff and at tt with wcs passives. The search therefore picks code 4 where the
+first integrator needs a smaller capacitor, and the trim table and this row
+stay open until the search waits for that transient.
+
+At ss_bcs_cold and ss_bcs_hot the impulse bench gives no figure. Its trim
+search on the extracted first integrator picks code 5 for C1 (-3.2 %, code 6
+reads +4.2 %) where benches/trim.inc holds 6, and the bench refuses codes that
+differ from the table.
+
+## DC input at three crossings
+
+The dc bench (`signoff sim benches/crossings.toml dc --corner
+ff_wcs_hot,ff_wcs_cold,ss_bcs_hot`, build/crossings/dc.log) ran where a block
+bench missed or gave no figure: both ff_wcs crossings, and ss_bcs_hot, which
+also has the lowest headroom and common-mode margin of the crossings. Its
+figure is the triangular-window bitstream mean over 256 cycles after 64 against
+the input, limit 0.02 FS.
+
+| crossing | din = -0.4 FS | din = +0.4 FS | met |
+|---|---|---|---|
+| ff_wcs_hot | 0.00044 | 0.00029 | yes |
+| ff_wcs_cold | 0.00007 | 0.00007 | yes |
+| ss_bcs_hot | 0.0020 | 0.0012 | yes |
+
+## Overload recovery
+
+benches/overload.sp runs the whole modulator (qct_top in benches/fixture.inc)
+from both integrators at full swing of one sign: each p output starts 50 mV
+below vdd and each n output 50 mV above ground (xstart = +1), or the reverse
+(xstart = -1). The OTA inputs settle where the operating point puts them, so
+each integrating capacitor holds the charge of a saturated integrator. The
+DC input is +-0.4 FS. benches/overload_post.py reads 320 bits from the first
+rising edge and prints err, the triangular-window mean over 256 cycles after a
+recovery time of 64 cycles against the input, and recovery_cycles, the first
+cycle from which every 64-cycle triangular-window mean stays within 0.02 FS of
+the input. The deck prints the cycle at which each state first crosses zero.
+The row, err at most 0.02 FS, is one of benches/crossings.toml and not a locked
+row.
+
+Run: `signoff sim benches/crossings.toml overload --corner ss_cold,ff_hot`
+(build/crossings/overload.log), four runs at each corner.
+
+| corner | din | xstart | err (FS) | recovery_cycles | x1 first zero (cycles) | x2 first zero (cycles) | met |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -0.4 | -1 | 0.00056 | 0 | 5.1 | 0.04 | yes |
+| ss_cold | -0.4 | +1 | 0.00056 | 0 | 9.0 | 0.94 | yes |
+| ss_cold | +0.4 | -1 | 0.00005 | 3 | 13.6 | 0.04 | yes |
+| ss_cold | +0.4 | +1 | 0.00029 | 0 | 3.8 | 0.95 | yes |
+| ff_hot | -0.4 | -1 | 0.00080 | 1 | 5.5 | 0.02 | yes |
+| ff_hot | -0.4 | +1 | 0.00092 | 0 | 11.8 | 0.81 | yes |
+| ff_hot | +0.4 | -1 | 0.00032 | 5 | 15.5 | 0.02 | yes |
+| ff_hot | +0.4 | +1 | 0.00032 | 0 | 3.6 | 0.83 | yes |
+
+The first integrator crosses zero within 16 cycles in every run. The second
+crosses zero within one cycle, because its capacitors start with little
+charge. In a hand run of the deck at ss_cold (schematic first integrator,
+xstart = -1) the operating point left 0.6 to 0.7 V across the first
+integrator's capacitors but 0.12 V and 0.07 V across the second's, whose
+virtual grounds sit near its outputs, pulled there by x1 through R21. Note that
+a 64-cycle triangle weights its first and last cycles by 1/1056 of the whole,
+so a disturbance of a few cycles at the start of the record does not reach
+0.02 FS and reads as a recovery of 0 cycles.
+
+## Sine at ss_hot
+
+The transistor sine at ss_hot (`signoff sim signoff/quillct.toml sine --corner
+ss_hot -j 1`, build/crossings/sine_ss_hot, 62 minutes on one core) ran on the
+schematic of commit 5ebc5ed, before the first integrator was drawn, with its
+estimated wire loads. It read 70.19 dB SNDR against 71.29 dB for the ideal
+loop on the same input and record, and 2.96 mW. The second and third
+harmonics, read from the run's out.txt with tools/bitwave.py and the in-band
+power of tools/sndr.py's sndr_parts at 2 fin and 3 fin against fin (five bins
+each), are -77.0 dBc and -74.7 dBc. On the same record the ideal loop itself
+reads -84.6 dBc and -73.7 dBc in those bins, so the third harmonic lies at the
+record's quantisation noise. The transient is noiseless, so the SNDR holds
+quantisation noise and distortion only.
