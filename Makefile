@@ -6,28 +6,34 @@ RD2 ?= 33.51e3
 RA ?= 6.39e3
 RB ?= 33.61e3
 
-.PHONY: typical test pytest signoff tables trim fit cmpff switches crossings lock clean
+.PHONY: typical sine test pytest signoff tables trim fit cmpff switches crossings lock clean
 
-typical:
-	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+# the model with its block runs and the transistor dc runs, at tt
+typical: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
+
+# the transistor sine at tt, about 70 minutes on one core
+sine: layout
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
 test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the two configurations run at once: int1 on two cores, the modulator (whose
-# sine is the long pole) on the rest; each log is printed when both are done
+# the two configurations run at once: int1 on one core, the modulator (whose
+# sine is the long pole) on five, so that the sine keeps a core to itself;
+# each log is printed when both are done, whatever their verdicts
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending
 	@mkdir -p build && rm -f build/signoff_*.rc build/signoff_*.log
 	@set -e; pids=""; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 2 || echo 6); \
+	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 5); \
 	  echo "=== $(SIGNOFF) run -j $$j $$c (log build/signoff_$$n.log)"; \
-	  ( $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
-	done; wait $$pids; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  ( r=0; $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1 || r=$$?; echo $$r > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
+	done; for p in $$pids; do wait $$p || true; done; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  n=$$(basename $$c .toml); echo "=== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
 	  r=$$(cat build/signoff_$$n.rc 2>/dev/null || echo 1); [ "$$r" = 0 ] || rc=1; done; exit $$rc
 

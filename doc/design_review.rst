@@ -138,7 +138,10 @@ Findings
      - pm's checks pass at tt, ss_hot and ff_hot in ``signoff sim`` runs on
        the OTA1 redesign (common mode within 9 mV of vcm). Startup's forced
        run met at the four corners of the CI run of 20716ec. The
-       overload-recovery run: not run yet (signoff/pending, crossings).
+       overload-recovery run (benches/overload.sp, ``make crossings``, ip/ of
+       75ac6f7, extracted int1): both integrators started at full swing of
+       either sign with din = +-0.4 FS, at ss_cold and ff_hot. All eight runs
+       met, worst err 0.00092 FS against 0.02 FS (doc/crossings.md).
    * - R9
      - The trim code reaches no other bench
      - dc, sine and pm run ss and ff at one code. At ff_cold an RC of 0.80

@@ -13,6 +13,7 @@ flip-flop of its own, for the coefficient fit of tools/loop.py.
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -69,9 +70,12 @@ def pwl(bits, vdd_expr="{vdd}"):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def deck(header, code1, code2, bits, paths=None, own_leaves=False):
+def deck(header, code1, code2, bits, paths=None, own_leaves=False, delta=DELTA, din=0.0,
+         control=None):
     """paths: None (one flip-flop drives all three DACs) or a dict of patterns
-    for 'd1', 'd2', 'd0', each with its own flip-flop."""
+    for 'd1', 'd2', 'd0', each with its own flip-flop. delta None keeps the
+    full references; din is a DC input in FS units; control, when given,
+    replaces the deck's own .save and .control lines."""
     b1, b2 = trim.bits(code1), trim.bits(code2)
     inc = "".join(f".include ip/{c}.sp\n" for c in
                   ["qct_bias", "qct_ota", "qct_ota1", "qct_cmfb", "qct_cmfb1", "qct_dac", "qct_cmp",
@@ -94,6 +98,15 @@ def deck(header, code1, code2, bits, paths=None, own_leaves=False):
     samples = "\n".join(f"meas tran y{n} find ydiff at={t:.6e}"
                         for n, t in enumerate(sample_times(), 1))
     echoes = "\n".join(f'echo "y{n} = $&y{n}"' for n in range(1, N_AFTER + 1))
+    if control is None:
+        control = (f".save v(yp) v(yn)\n.control\ntran 20p {tstop:.6e} 0 100p\n"
+                   f"let ydiff = v(yp) - v(yn)\n{samples}\n{echoes}\n.endc")
+    if delta is None:
+        refs = "Vrp nrp 0 {vrefp}\nRrp nrp vrefp 50\nVrn nrn 0 {vrefn}\nRrn nrn vrefn 50"
+    else:
+        refs = (f"* references reduced to vcm +- {delta*1e3:g} mV so that every stage stays linear\n"
+                f"Vrp nrp 0 {{vcm+{delta}}}\nRrp nrp vrefp 50\n"
+                f"Vrn nrn 0 {{vcm-{delta}}}\nRrn nrn vrefn 50")
     return f"""loop response: open loop, one bit pattern
 {header}{inc}.include ip/qct_int1.sp
 .include ip/qct_int2.sp
@@ -102,15 +115,11 @@ def deck(header, code1, code2, bits, paths=None, own_leaves=False):
 Vdd vdd 0 {{vdd}}
 Vcm ncm 0 {{vcm}}
 Rcm ncm vcm 50
-* references reduced to vcm +- {DELTA*1e3:g} mV so that every stage stays linear
-Vrp nrp 0 {{vcm+{DELTA}}}
-Rrp nrp vrefp 50
-Vrn nrn 0 {{vcm-{DELTA}}}
-Rrn nrn vrefn 50
-* modulator input at vcm through 50 ohm
-Vip nip 0 {{vcm}}
+{refs}
+* modulator input through 50 ohm
+Vip nip 0 {{vcm+{din / 4:g}}}
 Rip nip inp 50
-Vin nin 0 {{vcm}}
+Vin nin 0 {{vcm-{din / 4:g}}}
 Rin nin inn 50
 Vck nck 0 PULSE(0 {{vdd}} {TCK0 - 50e-12:.4e} 100p 100p {T/2 - 100e-12:.4e} {T:.4e})
 Rck nck ck 50
@@ -151,25 +160,22 @@ Coutb outb 0 1p
 .ic v(x1p)={{vcm}} v(x1n)={{vcm}} v(x2p)={{vcm}} v(x2n)={{vcm}}
 .ic v(xi1.gp)={{vcm}} v(xi1.gn)={{vcm}} v(xi2.gp)={{vcm}} v(xi2.gn)={{vcm}}
 {ff_ic}
-.save v(yp) v(yn)
-.control
-tran 20p {tstop:.6e} 0 100p
-let ydiff = v(yp) - v(yn)
-{samples}
-{echoes}
-.endc
+{control}
 .end
 """
 
 
 def response(header, folder, code1, code2, own_leaves=False, tag=""):
-    y = {}
-    for name, flip in (("0", None), ("1", M_FLIP)):
+    """y0 and y1, the two runs side by side."""
+    def one(name_flip):
+        name, flip = name_flip
         log = sr.run(deck(header, code1, code2, pattern(flip), own_leaves=own_leaves),
                      folder, f"loop{tag}_{code1}{code2}_{name}")
         f = sr.figures(log, [f"y{n}" for n in range(1, N_AFTER + 1)])
-        y[name] = np.array([f[f"y{n}"] for n in range(1, N_AFTER + 1)])
-    return y["0"], y["1"]
+        return np.array([f[f"y{n}"] for n in range(1, N_AFTER + 1)])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        y0, y1 = pool.map(one, (("0", None), ("1", M_FLIP)))
+    return y0, y1
 
 
 def path_responses(header, folder, code1, code2, own_leaves=False):

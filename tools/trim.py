@@ -11,6 +11,7 @@ tools/impulse.py runs the same search at the corner under test.
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import spicerun as sr
@@ -108,15 +109,16 @@ def rc_from_step(xa, xb, what):
     return STEP * (T_B - T_A) / fall
 
 
-def measure(header, folder, own_leaves):
-    """RC of each integrator for each code: {code: (rc1, rc2)} in seconds."""
-    out = {}
-    for code in range(8):
+def measure(header, folder, own_leaves, jobs=4):
+    """RC of each integrator for each code: {code: (rc1, rc2)} in seconds.
+    The eight runs go JOBS at a time."""
+    def one(code):
         log = sr.run(deck(code, header, own_leaves), folder, f"trim{code}")
         f = sr.figures(log, ["x1a", "x1b", "x2a", "x2b"])
-        out[code] = (rc_from_step(f["x1a"], f["x1b"], f"code {code}, int1"),
-                     rc_from_step(f["x2a"], f["x2b"], f"code {code}, int2"))
-    return out
+        return (rc_from_step(f["x1a"], f["x1b"], f"code {code}, int1"),
+                rc_from_step(f["x2a"], f["x2b"], f"code {code}, int2"))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(zip(range(8), pool.map(one, range(8))))
 
 
 def choose(errors):

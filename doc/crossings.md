@@ -9,21 +9,22 @@ sees its models, temperature, supply and trim code exactly as CI would. The
 make target prints every bench's figures and row verdicts and fails while any
 bench fails or gives no figure.
 
-The figures below come from the runs of `make crossings` on ip/ as committed in
-3072546, on 23 December 2026. The first integrator is simulated as its drawn
-layout's extraction (capacitance only, fingers merged,
-build/extracted/qct_int1_merged.spice from `make layout`); every other block is
-its schematic. The headroom bench holds leaf cells only and is schematic
+The figures below come from one run of `make crossings` (every bench,
+build/crossings) on the circuits, benches and trim table of commit 75ac6f7, on
+23 December 2026. The first integrator is simulated as its drawn layout's
+extraction (capacitance only, fingers merged,
+build/extracted/qct_int1_merged.spice from `make layout`), every other block
+as its schematic. The headroom bench holds leaf cells only and is schematic
 throughout.
 
 ## Crossings
 
 | crossing | process | supply | temperature | passives | trimset | trim codes (C1, C2) |
 |---|---|---|---|---|---|---|
-| ss_bcs_cold | ss | 1.08 V | -40 C | bcs | 3 | 6, 6 |
-| ss_bcs_hot | ss | 1.08 V | 125 C | bcs | 3 | 6, 6 |
-| ff_wcs_hot | ff | 1.08 V | 125 C | wcs | 4 | 4, 0 |
-| ff_wcs_cold | ff | 1.32 V | -40 C | wcs | 4 | 4, 0 |
+| ss_bcs_cold | ss | 1.08 V | -40 C | bcs | 3 | 7, 6 |
+| ss_bcs_hot | ss | 1.08 V | 125 C | bcs | 3 | 7, 6 |
+| ff_wcs_hot | ff | 1.08 V | 125 C | wcs | 4 | 1, 0 |
+| ff_wcs_cold | ff | 1.32 V | -40 C | wcs | 4 | 1, 0 |
 | ff_cold_low | ff | 1.08 V | -40 C | bcs | 2 | 7, 6 |
 | tt_low | tt | 1.08 V | 27 C | typ | 0 | 3, 3 |
 | tt_high | tt | 1.32 V | 27 C | typ | 0 | 3, 3 |
@@ -48,51 +49,37 @@ limit holds over 20 mismatch seeds.
 | pm.ota2_deg | >= 55 deg | 94.1 | 94.1 | 100.2 | 103.4 | 94.9 | 97.0 | 99.8 | yes |
 | pm.cm2_deg | >= 55 deg | 64.7 | 66.7 | 72.8 | 71.1 | 64.1 | 68.5 | 69.0 | yes |
 | headroom.headroom_mv | >= 50 mV | 108.1 | 56.0 | 75.2 | 197.3 | 162.1 | 138.6 | 138.7 | yes |
-| noise.inband_uv | <= 16 uV | 9.86 | 13.40 | 14.66 | 10.80 | 9.88 | 11.90 | 11.81 | yes |
-| impulse.err_pct | <= 5 % | no figure | no figure | 6.05 | 5.25 | 0.75 | 0.56 | 0.34 | no |
-| impulse.untrimmed_pct | printed | no figure | no figure | 9.24 | 8.07 | 8.03 | 0.56 | 0.34 | - |
+| noise.inband_uv | <= 16 uV | 9.88 | 13.42 | 14.52 | 10.71 | 9.88 | 11.90 | 11.81 | yes |
+| impulse.err_pct | <= 5 % | 2.17 | 0.97 | 1.39 | 0.55 | 0.75 | 0.56 | 0.34 | yes |
+| impulse.untrimmed_pct | printed | 9.58 | 7.82 | 9.24 | 8.07 | 8.03 | 0.56 | 0.34 | - |
 | startup.t_us | <= 2 us | 0.070 | 0.068 | 0.053 | 0.039 | 0.049 | 0.059 | 0.045 | yes |
 | offset.offset_mv, no mismatch | <= 6 mV (20 seeds) | 0.015 | 0.018 | 0.149 | 0.104 | 0.0066 | 0.037 | 0.109 | yes |
 
 The lowest headroom, 56.0 mV at ss_bcs_hot, is OTA2's tail (xo2.xmt); at
 ff_wcs_hot it is OTA1's load (xo1.xmla, 75.2 mV).
 
-The loop response misses its 5 % at both ff_wcs crossings. At ff_wcs_hot the
-sampled response l[1..6] is 0.2677, 0.3788, 0.4814, 0.5842, 0.6868, 0.7893, so
-it grows by 0.38 of l[1] a cycle where the ideal loop grows by 0.5, and the
-path through both integrators is the weak one. The trim search in the same runs
-(build/crossings/impulse/spec/impulse/CROSSING/trim) shows why. The second
-integrator's RC at ff_wcs follows the passives (code 0 reads -17.4 % at tt_low
-and -0.9 % at ff_wcs, where the wcs corner predicts 0 %), while the first
-integrator's does not (code 4 reads +6.3 % at tt_low and -2.6 % at ff_wcs,
-where +28.6 % is predicted). A hand run of the search's code-4 deck at ff with
-wcs passives (schematic first integrator) showed the first integrator's output
-common mode rising to 1.04 V within 1 ns of the release from its initial
-condition and settling only after about 40 ns, inside the search's 30 to 70 ns
-window. With the input step moved to 100 ns the same deck read the same slope
-at ff and at tt with wcs passives. The search therefore picks code 4 where the
-first integrator needs a smaller capacitor, and the trim table and this row
-stay open until the search waits for that transient.
-
-At ss_bcs_cold and ss_bcs_hot the impulse bench gives no figure. Its trim
-search on the extracted first integrator picks code 5 for C1 (-3.2 %, code 6
-reads +4.2 %) where benches/trim.inc holds 6, and the bench refuses codes that
-differ from the table.
+Every figure meets its limit. The first run of these benches, with the trim
+table of commit 3072546, missed the loop-response row at both ff_wcs crossings
+(6.05 and 5.25 %), and at ss_bcs the impulse bench's own search on the
+extracted first integrator disagreed with the table, so it gave no figure. The
+search had read the first integrator during its common-mode start transient
+(doc/failures.md). It now steps its input after that transient, and the table
+holds codes 1 and 7 for C1 at trimsets 4 and 3.
 
 ## DC input at three crossings
 
 The dc bench (`signoff sim benches/crossings.toml dc --corner
-ff_wcs_hot,ff_wcs_cold,ss_bcs_hot`, build/crossings/dc.log) ran where a block
-bench missed or gave no figure: both ff_wcs crossings, and ss_bcs_hot, which
-also has the lowest headroom and common-mode margin of the crossings. Its
-figure is the triangular-window bitstream mean over 256 cycles after 64 against
-the input, limit 0.02 FS.
+ff_wcs_hot,ff_wcs_cold,ss_bcs_hot`, build/crossings/dc.log) ran at both ff_wcs
+crossings, where the loop response had missed with the earlier trim table, and
+at ss_bcs_hot, which has the lowest headroom and common-mode margin of the
+crossings. Its figure is the triangular-window bitstream mean over 256 cycles
+after 64 against the input, limit 0.02 FS.
 
 | crossing | din = -0.4 FS | din = +0.4 FS | met |
 |---|---|---|---|
-| ff_wcs_hot | 0.00044 | 0.00029 | yes |
-| ff_wcs_cold | 0.00007 | 0.00007 | yes |
-| ss_bcs_hot | 0.0020 | 0.0012 | yes |
+| ff_wcs_hot | 0.00032 | 0.00029 | yes |
+| ff_wcs_cold | 0.00005 | 0.00005 | yes |
+| ss_bcs_hot | 0.0021 | 0.0014 | yes |
 
 ## Overload recovery
 
@@ -114,10 +101,10 @@ Run: `signoff sim benches/crossings.toml overload --corner ss_cold,ff_hot`
 
 | corner | din | xstart | err (FS) | recovery_cycles | x1 first zero (cycles) | x2 first zero (cycles) | met |
 |---|---|---|---|---|---|---|---|
-| ss_cold | -0.4 | -1 | 0.00056 | 0 | 5.1 | 0.04 | yes |
-| ss_cold | -0.4 | +1 | 0.00056 | 0 | 9.0 | 0.94 | yes |
-| ss_cold | +0.4 | -1 | 0.00005 | 3 | 13.6 | 0.04 | yes |
-| ss_cold | +0.4 | +1 | 0.00029 | 0 | 3.8 | 0.95 | yes |
+| ss_cold | -0.4 | -1 | 0.00068 | 1 | 5.4 | 0.04 | yes |
+| ss_cold | -0.4 | +1 | 0.00056 | 0 | 9.6 | 0.93 | yes |
+| ss_cold | +0.4 | -1 | 0.00017 | 4 | 14.8 | 0.04 | yes |
+| ss_cold | +0.4 | +1 | 0.00017 | 0 | 3.8 | 0.95 | yes |
 | ff_hot | -0.4 | -1 | 0.00080 | 1 | 5.5 | 0.02 | yes |
 | ff_hot | -0.4 | +1 | 0.00092 | 0 | 11.8 | 0.81 | yes |
 | ff_hot | +0.4 | -1 | 0.00032 | 5 | 15.5 | 0.02 | yes |
