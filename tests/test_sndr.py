@@ -118,3 +118,35 @@ def test_cli(tmp_path, capsys):
     assert sndr.main(["--ideal", "--fin", str(K9), "--skip", "64", "--n", "4096",
                       "--t0", "10e-9"]) == 0
     assert capsys.readouterr().out.strip() == "ideal_db = 71.286"
+
+
+# averaged spectra (the model bench's four seeds)
+
+def test_averaged_parts_known_answer():
+    # in-band "noise" a tone at bin 20 of 0.01 in one record, 0.03 in the other
+    r1 = tone(9, 1.0) + tone(20, 0.01, ph=1.1)
+    r2 = tone(9, 1.0) + tone(20, 0.03, ph=0.2)
+    want = 10 * math.log10(1.0 / ((0.01 ** 2 + 0.03 ** 2) / 2))
+    assert sndr.averaged_parts([r1, r2], K9)["sndr_db"] == pytest.approx(want, abs=0.01)
+    assert sndr.averaged_parts([r2, r1], K9)["sndr_db"] == pytest.approx(want, abs=0.01)
+
+
+def test_averaged_parts_third_harmonic():
+    r = tone(9, 1.0) + tone(27, 1e-3) + tone(20, 1e-4)
+    assert sndr.averaged_parts([r], K9)["h3_dbc"] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_averaged_parts_rejects_bad_sets():
+    with pytest.raises(sndr.SndrError):
+        sndr.averaged_parts([], K9)
+    with pytest.raises(sndr.SndrError):
+        sndr.averaged_parts([tone(9, 1.0) + tone(20, 0.01), tone(9, 1.0, n=N // 2)], K9)
+    with pytest.raises(sndr.SndrError):
+        sndr.averaged_parts([np.full(N, np.nan)], K9)
+
+
+def test_harmonic_outside_band_fails():
+    k = 11
+    p = sndr.hann_psd(tone(k, 1.0) + tone(20, 0.01))
+    with pytest.raises(sndr.SndrError):
+        sndr.harmonic_dbc(p, N, k * FS / N, 3)

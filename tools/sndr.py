@@ -65,8 +65,21 @@ def sndr_parts(x, fin, fs=FS, osr=OSR):
     if kin - SIG_HALF < DC_BINS or kin + SIG_HALF > kb:
         raise SndrError("input bin %d must lie in %d..%d (clear of DC and inside the band)"
                         % (kin, DC_BINS + SIG_HALF, kb - SIG_HALF))
+    return parts_from_psd(hann_psd(x), N, fin, fs, osr)
+
+
+def hann_psd(x):
+    """Power spectrum |FFT(x w)|^2 of a record under the periodic Hann window."""
+    x = np.asarray(x, dtype=float)
+    N = len(x)
     w = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(N) / N)
-    p = np.abs(np.fft.rfft(x * w)) ** 2
+    return np.abs(np.fft.rfft(x * w)) ** 2
+
+
+def parts_from_psd(p, N, fin, fs=FS, osr=OSR):
+    """sndr_parts' figures from a spectrum of an N-sample record."""
+    kb = N // (2 * int(osr))
+    kin = int(round(fin * N / fs))
     sig = np.zeros(len(p), dtype=bool)
     sig[kin - SIG_HALF: kin + SIG_HALF + 1] = True
     band = np.zeros(len(p), dtype=bool)
@@ -79,6 +92,37 @@ def sndr_parts(x, fin, fs=FS, osr=OSR):
         raise SndrError("no in-band noise (below 1e-20 of the signal): not a quantised record")
     return {"sndr_db": 10.0 * math.log10(ps / pn), "signal": ps, "noise": pn,
             "k_in": kin, "k_band": kb}
+
+
+def averaged_parts(records, fin, fs=FS, osr=OSR):
+    """SNDR of the mean spectrum of several records of one length (each
+    checked as in sndr_parts), with the third harmonic's in-band power."""
+    if len(records) < 1:
+        raise SndrError("no records to average")
+    n = {len(r) for r in records}
+    if len(n) != 1:
+        raise SndrError("records differ in length: %s" % sorted(n))
+    for r in records:
+        sndr_parts(r, fin, fs, osr)
+    N = n.pop()
+    p = np.mean([hann_psd(r) for r in records], axis=0)
+    out = parts_from_psd(p, N, fin, fs, osr)
+    out["h3_dbc"] = harmonic_dbc(p, N, fin, 3, fs, osr)
+    return out
+
+
+def harmonic_dbc(p, N, fin, order, fs=FS, osr=OSR):
+    """Power of harmonic ORDER (five bins about it) against the signal, dBc;
+    the harmonic must fall in the band."""
+    kin = int(round(fin * N / fs))
+    kh = order * kin
+    if kh + SIG_HALF > N // (2 * int(osr)):
+        raise SndrError("harmonic %d of bin %d lies outside the band" % (order, kin))
+    ps = float(np.sum(p[kin - SIG_HALF: kin + SIG_HALF + 1]))
+    ph = float(np.sum(p[kh - SIG_HALF: kh + SIG_HALF + 1]))
+    if ph <= 0.0 or ps <= 0.0:
+        raise SndrError("no power at bin %d or at its harmonic %d" % (kin, kh))
+    return 10.0 * math.log10(ph / ps)
 
 
 def sndr_db(bits, fin, fs=FS, osr=OSR):

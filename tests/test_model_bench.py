@@ -1,0 +1,87 @@
+"""Tests of tools/model_bench.py without ngspice or Icarus: the OTA fit, the
+path ratios and signs of the step runs, the summing-network gains, the noise
+densities and the noise deck taken from benches/noise.sp."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import model_bench as mb  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+
+def test_fit_ota_known_curve():
+    e = np.arange(-3e-3, 3e-3 + 1e-9, 1e-6)
+    vo = 0.8 * np.tanh(600 * (e - 1e-4) / 0.8)
+    vos, a0, vsat = mb.fit_ota(e, vo)
+    assert vos == pytest.approx(-1e-4, abs=2e-7)
+    assert a0 == pytest.approx(600, rel=0.01)
+    assert vsat == pytest.approx(0.8, abs=0.02)
+
+
+def test_fit_ota_rejects_inverted_or_short_sweeps():
+    e = np.arange(-3e-3, 3e-3 + 1e-9, 1e-6)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_ota(e, -0.8 * np.tanh(600 * e / 0.8))
+    with pytest.raises(sr.SpiceError):
+        mb.fit_ota(e, 0.2 * np.tanh(600 * e / 0.2))
+
+
+def test_path_ratios_known_answer():
+    # int1: 40 mV gives -1e6 V/s; its DAC (0.5 V) +1.25e7 V/s, so 1.0 of the input's
+    # current per volt. int2: -2e6 V/s; DAC -1.25e7 V/s, 0.25 per volt
+    rc, ratio = mb.path_ratios([-1e6, -2e6], [1.25e7, -6.25e6], 0.5)
+    assert rc == pytest.approx([40e-9, 20e-9])
+    assert ratio == pytest.approx([1.0, 0.25])
+
+
+def test_path_ratios_signs():
+    with pytest.raises(sr.SpiceError):
+        mb.path_ratios([1e6, -2e6], [1.25e7, -6.25e6], 0.5)
+    with pytest.raises(sr.SpiceError):
+        mb.path_ratios([-1e6, -2e6], [-1.25e7, -6.25e6], 0.5)
+    with pytest.raises(sr.SpiceError):
+        mb.path_ratios([-1e6, -2e6], [1.25e7, 6.25e6], 0.5)
+
+
+def test_sum_gains():
+    g2, vd0 = mb.sum_gains(0.84, -0.08)
+    assert g2 == 0.84
+    assert vd0 == pytest.approx(0.5)
+    with pytest.raises(sr.SpiceError):
+        mb.sum_gains(0.84, 0.08)
+    with pytest.raises(sr.SpiceError):
+        mb.sum_gains(1.2, -0.08)
+
+
+def test_densities_give_back_the_powers():
+    sw, sf = mb.densities(1e-10, 4e-12)
+    lo, hi = mb.BAND
+    assert sw * (hi - lo) == pytest.approx(1e-10)
+    assert sf * math.log(hi / lo) == pytest.approx(4e-12)
+    assert sf * math.log(hi / lo) != pytest.approx(1e-10)
+
+
+def test_noise_deck_takes_the_corner():
+    hdr = ".include /x/header.spice\n.include /x/netlist.spice\n"
+    deck = mb.noise_deck(hdr, False, 2)
+    assert ".include /x/netlist.spice" in deck
+    assert ".param trimset=2" in deck
+    assert ".lib" not in deck
+    assert ".param vdd=1.2" not in deck
+    assert "ip/qct_ota1.sp" not in deck
+    assert ".include ip/qct_int1.sp" in deck
+    assert "noise v(yp,yn)" in deck
+    assert "ip/qct_ota1.sp" in mb.noise_deck(hdr, True, 0)
+
+
+def test_integrating_c_removes_the_ota_share():
+    # 5.6 kOhm both ways, 72 MHz: the step reads 0.787 pF more than C
+    c = mb.integrating_c(5.6e3 * 15.55e-12, 5.6e3, 5.6e3, 72e6)
+    assert c == pytest.approx(15.55e-12 - 2 / 5.6e3 / (2 * math.pi * 72e6), rel=1e-9)
+    assert c == pytest.approx(14.76e-12, abs=0.01e-12)
+    with pytest.raises(sr.SpiceError):
+        mb.integrating_c(1e-12, 5.6e3, 5.6e3, 1e6)

@@ -1,0 +1,486 @@
+#!/usr/bin/env python3
+"""Model bench (signoff command bench `model`).
+
+Short transistor runs at the corner under test give the real-number model
+(model/qct_model.sv) its parameters: each integrator's step response to its
+input and to its DAC at the corner's trim codes, the summing network's gains,
+each OTA's DC transfer and unity-gain frequency, the comparator's sampling
+delay and decision time at 1 mV, the flip-flop and DAC driver delay, and the
+.noise run of benches/noise.sp. The model then runs in Icarus with a
+-6 dBFS tone at 87.890625 kHz, 65,536 cycles after settling, four fixed
+noise seeds and once without noise.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import spicerun as sr
+import sndr
+import trim
+
+T = 25e-9
+VCM = 0.6
+STEP = 0.04                       # input step, V differential
+T_STEP, T_A, T_B = 400e-9, 430e-9, 470e-9     # after the start transients (doc/failures.md)
+FIN, AMP = 87890.625, 0.5
+SKIP, CYCLES = 256, 65536
+SEEDS = (11, 23, 37, 53)
+BAND = (1.8e3, 312.5e3)
+LEAVES = ["qct_bias", "qct_ota", "qct_ota1", "qct_cmfb", "qct_cmfb1", "qct_dac", "qct_cmp",
+          "qct_ff", "qct_obuf", "qct_clk", "qct_sum"]
+
+
+def leaves(own):
+    return "".join(f".include ip/{c}.sp\n" for c in LEAVES) if own else ""
+
+
+def code_sources(prefix, code):
+    b = trim.bits(code)
+    return "".join(f"V{prefix}{k} n{prefix}{k} 0 {{vdd*{b[k]}}}\nR{prefix}{k} n{prefix}{k} {prefix}{k} 50\n"
+                   for k in range(3))
+
+
+# ---------------------------------------------------------------- integrators
+
+def step_deck(header, own, code1, code2, kind):
+    """kind 'input': a 40 mV step at both integrators' inputs, references at
+    vcm. kind 'dac': inputs at vcm, the references step from vcm to vrefp and
+    vrefn, each DAC set as in the modulator for a +1 bit. kind 'rest': no
+    step, for the drift that both runs share."""
+    if kind == "rest":
+        src = "Vip nip 0 {vcm}\nVin nin 0 {vcm}\nVrp nrp 0 {vcm}\nVrn nrn 0 {vcm}\n"
+    elif kind == "input":
+        src = (f"Vip nip 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP + 0.1e-9} {{vcm+{STEP / 2}}})\n"
+               f"Vin nin 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP + 0.1e-9} {{vcm-{STEP / 2}}})\n"
+               "Vrp nrp 0 {vcm}\nVrn nrn 0 {vcm}\n")
+    else:
+        src = ("Vip nip 0 {vcm}\nVin nin 0 {vcm}\n"
+               f"Vrp nrp 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP + 0.1e-9} {{vrefp}})\n"
+               f"Vrn nrn 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP + 0.1e-9} {{vrefn}})\n")
+    return f"""model bench: integrator step, {kind}
+{header}{leaves(own)}.include ip/qct_int1.sp
+.include ip/qct_int2.sp
+.options method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vcm ncm 0 {{vcm}}
+Rcm ncm vcm 50
+{src}Rip nip ip 50
+Rin nin in 50
+Rrp nrp vrefp 50
+Rrn nrn vrefn 50
+Cpvrp vrefp 0 100p
+Cpvrn vrefn 0 100p
+* the bit +1: q high
+Vq nq 0 {{vdd}}
+Rq nq q 50
+Vqb nqb 0 0
+Rqb nqb qb 50
+{code_sources('t1', code1)}{code_sources('t2', code2)}xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
+* int1, loaded by an int2 as in the modulator
+xi1 ip in q qb vrefp vrefn vcm t10 t11 t12 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+xi2l x1p x1n qb q vrefp vrefn vcm t20 t21 t22 l2p l2n l2p l2n ib3 ib4 vdd 0 qct_int2
+* int2 on its own input, loaded by the summing network and the direct-path DAC
+xbias2 jb1 jb2 jb3 jb4 vdd 0 qct_bias
+xi2 ip in qb q vrefp vrefn vcm t20 t21 t22 x2p x2n x2p x2n jb3 jb4 vdd 0 qct_int2
+xd0 qb q vrefp vrefn v0p v0n vdd 0 qct_dac
+xs x2p x2n v0p v0n yp yn 0 qct_sum
+.ic v(x1p)={{vcm}} v(x1n)={{vcm}} v(x2p)={{vcm}} v(x2n)={{vcm}} v(l2p)={{vcm}} v(l2n)={{vcm}}
+.save v(x1p) v(x1n) v(x2p) v(x2n)
+.control
+tran 50p {T_B + 5e-9} 0 100p
+let x1 = v(x1p) - v(x1n)
+let x2 = v(x2p) - v(x2n)
+meas tran x1a find x1 at={T_A}
+meas tran x1b find x1 at={T_B}
+meas tran x2a find x2 at={T_A}
+meas tran x2b find x2 at={T_B}
+echo "x1a = $&x1a"
+echo "x1b = $&x1b"
+echo "x2a = $&x2a"
+echo "x2b = $&x2b"
+.endc
+.end
+"""
+
+
+def slopes(log, what):
+    f = sr.figures(log, ["x1a", "x1b", "x2a", "x2b"])
+    out = []
+    for k in ("1", "2"):
+        a, b = f[f"x{k}a"], f[f"x{k}b"]
+        if not (math.isfinite(a) and math.isfinite(b)):
+            raise sr.SpiceError(f"{what}: int{k} output is not a number")
+        out.append((b - a) / (T_B - T_A))
+    return out
+
+
+def path_ratios(s_in, s_dac, vref):
+    """RC of each integrator, and each DAC's current against its input's, from
+    the output slopes (V/s) after the input step and after the DAC step. Both
+    integrators invert. For a +1 bit DAC1 pulls x1 against a positive input,
+    and DAC2 pushes x2 with it, since x2 integrates -x1."""
+    rc, ratio = [], []
+    for k, sign in ((0, -1.0), (1, 1.0)):
+        if s_in[k] >= 0:
+            raise sr.SpiceError(f"int{k + 1}: output rose for a positive input step")
+        r = sign * (s_dac[k] / vref) / (s_in[k] / STEP)
+        if r <= 0:
+            raise sr.SpiceError(f"int{k + 1}: the DAC of a +1 bit moves the output the wrong way")
+        rc.append(STEP / -s_in[k])
+        ratio.append(r)
+    return rc, ratio
+
+
+def integrators(header, folder, own, code1, code2, vref):
+    """Slopes after each step less the drift of the run without one, which
+    weighs on the 40 mV input step twelve times more than on the DAC's."""
+    s = {k: slopes(sr.run(step_deck(header, own, code1, code2, k), folder, f"step_{k}"), k)
+         for k in ("rest", "input", "dac")}
+    s_in = [s["input"][k] - s["rest"][k] for k in (0, 1)]
+    s_dac = [s["dac"][k] - s["rest"][k] for k in (0, 1)]
+    return path_ratios(s_in, s_dac, vref)
+
+
+# ---------------------------------------------------------------- summing network
+
+def sum_deck(header, own):
+    return f"""model bench: summing network gains
+{header}{leaves(own)}.options method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vrp nrp 0 {{vrefp}}
+Rrp nrp vrefp 50
+Vrn nrn 0 {{vrefn}}
+Rrn nrn vrefn 50
+Vcm ncm 0 {{vcm}}
+* x2 = 0.1 V differential, the DAC slice's references at vcm
+Vxp xp 0 {{vcm+0.05}}
+Vxn xn 0 {{vcm-0.05}}
+Vq nq 0 {{vdd}}
+Vqb nqb 0 0
+xda nqb nq ncm ncm a0p a0n vdd 0 qct_dac
+xsa xp xn a0p a0n ap an 0 qct_sum
+* x2 = 0, the DAC slice for a +1 bit
+xdb nqb nq vrefp vrefn b0p b0n vdd 0 qct_dac
+xsb ncm ncm b0p b0n bp bn 0 qct_sum
+.control
+op
+let gx = (v(ap) - v(an)) / 0.1
+let yv = v(bp) - v(bn)
+echo "gx = $&gx"
+echo "yv = $&yv"
+.endc
+.end
+"""
+
+
+def sum_gains(gx, yv):
+    """g2 and the direct-path DAC's level from the gain from x2 (gx) and the
+    output for a +1 bit with x2 = 0 (yv, which must be negative)."""
+    if not (0.5 < gx < 1.0) or yv >= 0:
+        raise sr.SpiceError(f"summing network: gain {gx:.4f} from x2, {yv:.4f} V for a +1 bit")
+    return gx, -yv / (1.0 - gx)
+
+
+def summing(header, folder, own):
+    f = sr.figures(sr.run(sum_deck(header, own), folder, "sum"), ["gx", "yv"])
+    return sum_gains(f["gx"], f["yv"])
+
+
+# ---------------------------------------------------------------- OTAs
+
+def ota_deck(header, own, ota, cmfb, rload, analysis, eoff=0.0):
+    """An OTA with its CMFB and bias, each output loaded by rload to vcm, its
+    input driven differentially about vcm: a DC sweep or an .ac run at the
+    input offset eoff."""
+    if analysis == "dc":
+        ctl = ("dc Ve -3m 3m 1u\nlet vo = v(op) - v(on)\nwrdata dc.txt vo")
+    else:
+        ctl = ("ac dec 40 100 10G\nlet g = vdb(op, on)\nmeas ac a0_db find g at=100\n"
+               "let g3 = a0_db - 3\nmeas ac fp when g=$&g3 fall=1\n"
+               "echo \"a0_db = $&a0_db\"\necho \"fp = $&fp\"")
+    return f"""model bench: {ota} {analysis}
+{header}{leaves(own)}.options method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vcm ncm 0 {{vcm}}
+Ve ne 0 dc {eoff:.6e} ac 1
+Eip gp ncm ne 0 0.5
+Ein gn ncm ne 0 -0.5
+xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
+xota gp gn op on cmc ib1 vdd 0 {ota}
+xcmfb op on ncm cmc ib2 vdd 0 {cmfb}
+Rlp op ncm {rload:g}
+Rln on ncm {rload:g}
+.control
+{ctl}
+.endc
+.end
+"""
+
+
+def fit_ota(e, vo):
+    """Offset, DC gain and swing of vo = vsat tanh(a0 (e + vos) / vsat)."""
+    if len(e) < 50 or not (vo.min() < -0.3 and vo.max() > 0.3):
+        raise sr.SpiceError("OTA sweep does not reach +-0.3 V at its output")
+    k = int(np.argmax(vo > 0))
+    if k == 0:
+        raise sr.SpiceError("OTA sweep has no zero crossing")
+    e0 = e[k - 1] - vo[k - 1] * (e[k] - e[k - 1]) / (vo[k] - vo[k - 1])
+    near = np.abs(vo) < 0.05
+    if near.sum() < 2:
+        raise sr.SpiceError("OTA sweep too coarse about its zero crossing")
+    a0 = np.polyfit(e[near], vo[near], 1)[0]
+    use = np.abs(vo) < 0.45
+    best = None
+    for vsat in np.arange(0.40, 5.0, 0.01):
+        err = np.sum((vsat * np.tanh(a0 * (e[use] - e0) / vsat) - vo[use]) ** 2)
+        if best is None or err < best[0]:
+            best = (err, vsat)
+    return -e0, a0, best[1]
+
+
+def ota(header, folder, own, name, cmfb, rload):
+    sr.run(ota_deck(header, own, name, cmfb, rload, "dc"), folder, f"{name}_dc")
+    d = sr.read_columns(Path(folder) / "dc.txt", 2)
+    vos, a0, vsat = fit_ota(d[:, 0], d[:, 1])
+    f = sr.figures(sr.run(ota_deck(header, own, name, cmfb, rload, "ac", -vos), folder,
+                          f"{name}_ac"), ["a0_db", "fp"])
+    a0_ac = 10 ** (f["a0_db"] / 20)
+    if abs(a0_ac / a0 - 1) > 0.1:
+        raise sr.SpiceError(f"{name}: DC gain {a0:.1f} from the sweep, {a0_ac:.1f} from .ac")
+    return {"vos": vos, "a0": a0, "vsat": vsat, "gbw": a0 * f["fp"]}
+
+
+# ---------------------------------------------------------------- comparator and driver
+
+def cmp_deck(header, own):
+    return f"""model bench: comparator and driver at 1 mV
+{header}{leaves(own)}.options method=gear reltol=1e-4
+.param tck0=10n
+Vdd vdd 0 {{vdd}}
+Vck nck 0 PULSE(0 {{vdd}} {{tck0 - 50p}} 100p 100p {T / 2 - 100e-12:.4e} {T:.4e})
+Rck nck ck 50
+Cpck ck 0 1p
+xclk ck clk vdd 0 qct_clk
+* +-1 mV about vcm, the sign alternating every period while the comparator resets
+Bdv ndv 0 V = 1m * (1 - 2 * (floor((time - {{tck0}} + 0.4*{T:.4e}) / {T:.4e}) - 2*floor((time - {{tck0}} + 0.4*{T:.4e}) / (2*{T:.4e}))))
+Vcm ncm 0 {{vcm}}
+Eip sp ncm ndv 0 0.5
+Ein sn ncm ndv 0 -0.5
+Rip sp inp 5.2k
+Rin sn inn 5.2k
+xcmp inp inn clk c cb vdd 0 qct_cmp
+xff c clk q qb vdd 0 qct_ff
+Vrp nrp 0 {{vrefp}}
+Rrp nrp vrefp 50
+Vrn nrn 0 {{vrefn}}
+Rrn nrn vrefn 50
+Cpvrp vrefp 0 100p
+Cpvrn vrefn 0 100p
+xd1 q qb vrefp vrefn v1p v1n vdd 0 qct_dac
+xd2 qb q vrefp vrefn v2p v2n vdd 0 qct_dac
+xd3 qb q vrefp vrefn v3p v3n vdd 0 qct_dac
+R1p v1p ncm 5.6k
+R1n v1n ncm 5.6k
+R2p v2p ncm 33k
+R2n v2n ncm 33k
+R3p v3p ncm 34k
+R3n v3n ncm 34k
+xob q out outb vdd 0 qct_obuf
+Cout out 0 1p
+Coutb outb 0 1p
+.ic v(c)=0 v(cb)={{vdd}} v(xff.s)=0 v(xff.m)={{vdd}}
+.control
+tran 5p 120n 0 20p
+let v1 = v(v1p) - v(v1n)
+let half = v(vdd) / 2
+* the fourth period: ck rising, clk net rising, decision, ck falling, DAC
+meas tran tck when v(ck)=0.5*v(vdd) rise=4
+meas tran tclk when v(clk)=0.5*v(vdd) rise=4
+meas tran tq when v(c)=0.5*v(vdd) cross=1 from=$&tclk
+meas tran tqb when v(cb)=0.5*v(vdd) cross=1 from=$&tclk
+meas tran tckf when v(ck)=0.5*v(vdd) fall=4
+meas tran tdac when v1=0 cross=1 from=$&tckf
+let tsamp = tclk - tck
+let tdec = tq - tclk
+if tqb - tclk lt tdec
+  let tdec = tqb - tclk
+end
+let tdrv = tdac - tckf
+echo "tsamp = $&tsamp"
+echo "tdec = $&tdec"
+echo "tdrv = $&tdrv"
+.endc
+.end
+"""
+
+
+def comparator(header, folder, own):
+    f = sr.figures(sr.run(cmp_deck(header, own), folder, "cmp"), ["tsamp", "tdec", "tdrv"])
+    for k, v in f.items():
+        if not (0 < v < T / 2):
+            raise sr.SpiceError(f"comparator and driver: {k} = {v:.4g} s lies outside 0 .. T/2")
+    return f
+
+
+# ---------------------------------------------------------------- noise
+
+def bench_deck(name, header, own, params):
+    """benches/NAME.sp with this corner's header and PARAMS in place of its
+    own model and parameter lines (and of its leaf cells under signoff)."""
+    text = (sr.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    out = [text[0], header.rstrip("\n")]
+    out += [f".param {k}={v:g}" for k, v in params.items()]
+    leaf = re.compile(r"\.include\s+ip/(%s)\.sp" % "|".join(LEAVES))
+    for line in text[1:]:
+        low = line.strip().lower()
+        if low.startswith(".lib") or low.startswith(".param"):
+            continue
+        if not own and leaf.match(low):
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def noise_deck(header, own, trimset):
+    return bench_deck("noise", header, own, {"trimset": trimset})
+
+
+def noise(header, folder, own, trimset):
+    sys.path.insert(0, str(sr.ROOT / "benches"))
+    import noise_post
+    log = sr.run(noise_deck(header, own, trimset), folder, "noise")
+    names, data = noise_post.read_raw(str(Path(folder) / "noise1.raw"))
+    parts, whole, spectrum = noise_post.split(names, data, BAND)
+    th = sum(p[0] for p in parts.values())
+    fl = sum(p[1] for p in parts.values())
+    if not (np.isfinite(th) and np.isfinite(fl) and th > 0 and fl >= 0):
+        raise sr.SpiceError("noise: in-band powers are not finite and positive")
+    m = re.search(r"^inoise_total\s*=\s*(\S+)", log, re.M)
+    if not m or abs(math.sqrt(whole) / float(m.group(1)) - 1) > 0.02:
+        raise sr.SpiceError("noise: the device sum disagrees with ngspice's inoise_total")
+    return densities(th, fl) + (th, fl)
+
+
+def densities(th, fl, band=BAND):
+    """White density (V^2/Hz) and flicker coefficient (V^2, density sf/f) that
+    give in-band powers th and fl over the band."""
+    return th / (band[1] - band[0]), fl / math.log(band[1] / band[0])
+
+
+# ---------------------------------------------------------------- the model
+
+def compile_model(folder):
+    exe = Path(folder) / "model.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(exe), str(sr.ROOT / "model" / "qct_model.sv"),
+           str(sr.ROOT / "model" / "qct_model_tb.sv")]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise sr.SpiceError("iverilog: " + p.stderr.strip())
+    return exe
+
+
+def run_model(exe, folder, params, name, cycles=CYCLES, amp=AMP, dc=0.0, skip=SKIP):
+    out = Path(folder) / f"{name}.txt"
+    args = [f"+{k}={v:.9g}" if isinstance(v, float) else f"+{k}={v}" for k, v in params.items()]
+    args += [f"+amp={amp}", f"+dc={dc}", f"+fin={FIN}", f"+skip={skip}", f"+cycles={cycles}",
+             f"+out={out}"]
+    p = subprocess.run(["vvp", "-n", str(exe)] + args, capture_output=True, text=True,
+                       timeout=3600)
+    if p.returncode != 0 or f"cycles = {cycles}" not in p.stdout:
+        raise sr.SpiceError(f"model run {name} did not finish: {p.stdout[-300:]} {p.stderr[-300:]}")
+    return sndr.read_bits(out)
+
+
+def integrating_c(rc, r, rd, gbw):
+    """The model's integrating capacitor from the RC that a step response
+    reads. While the output ramps, the OTA holds its virtual ground r/wu off
+    zero and the resistors lose that current, so the step sees
+    C + (1/r + 1/rd)/wu; the model's own OTA adds it back."""
+    c = rc / r - (1.0 / r + 1.0 / rd) / (2 * math.pi * gbw)
+    if not c > 0:
+        raise sr.SpiceError(f"RC {rc:.4g} s is too short for an OTA of {gbw:.4g} Hz")
+    return c
+
+
+def parameters(header, folder, own, code1, code2, vref, trimset):
+    rc, ratio = integrators(header, folder, own, code1, code2, vref)
+    g2, vd0 = summing(header, folder, own)
+    o1 = ota(header, folder, own, "qct_ota1", "qct_cmfb1", 21.9e3)
+    o2 = ota(header, folder, own, "qct_ota", "qct_cmfb", 40e3)
+    c = comparator(header, folder, own)
+    sw, sf, th, fl = noise(header, folder, own, trimset)
+    rin1, r21, rsum = 5.6e3, 21.9e3, 40e3
+    rd1, rd2 = rin1 / ratio[0], r21 / ratio[1]
+    c1 = integrating_c(rc[0], rin1, rd1, o1["gbw"])
+    c2 = integrating_c(rc[1], r21, rd2, o2["gbw"])
+    p = {
+        "rin1": rin1, "c1": c1, "rd1": rd1, "vd1": vref,
+        "a01": o1["a0"], "vsat1": o1["vsat"], "gbw1": o1["gbw"], "vos1": o1["vos"],
+        "r21": r21, "c2": c2, "rd2": rd2, "vd2": vref,
+        "a02": o2["a0"], "vsat2": o2["vsat"], "gbw2": o2["gbw"], "vos2": o2["vos"],
+        "ra": rsum * (1 - g2), "rb": rsum * g2, "vd0": vd0,
+        "tsamp": c["tsamp"], "tcmp0": c["tdec"], "tdac": c["tdrv"],
+        "sw": sw, "sf": sf,
+    }
+    return p, th, fl
+
+
+def main():
+    ap = argparse.ArgumentParser(description="model bench")
+    ap.add_argument("--corner", default="tt", help="outside signoff: tt, ss or ff")
+    ap.add_argument("--cycles", type=int, default=CYCLES)
+    a = ap.parse_args()
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        trimset = int(float(os.environ["SIGNOFF_TRIMSET"]))
+        header = sr.signoff_header()
+        vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+        own = False
+    else:
+        folder = sr.ROOT / "build" / "model" / a.corner
+        proc, res, cap = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"),
+                          "ff": ("ff", "bcs", "bcs")}[a.corner]
+        trimset = {"tt": 0, "ss": 1, "ff": 2}[a.corner]
+        header = sr.corner_header(proc, res, cap, params={"vcm": 0.6, "vrefp": 0.85,
+                                                          "vrefn": 0.35})
+        vref = 0.5
+        own = True
+    folder.mkdir(parents=True, exist_ok=True)
+    table = trim.read_table(sr.ROOT / "benches" / "trim.inc")
+    if trimset not in table:
+        raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
+    code1, code2 = table[trimset]
+
+    p, th, fl = parameters(header, folder, own, code1, code2, vref, trimset)
+    for k, v in p.items():
+        print(f"parameter {k} = {v:.6g}")
+    (folder / "parameters.txt").write_text("".join(f"+{k}={v:.9g}\n" for k, v in p.items()))
+    print(f"noise: .noise estimate, input-referred, {math.sqrt(th) * 1e6:.2f} uV thermal and "
+          f"{math.sqrt(fl) * 1e6:.2f} uV flicker in band, injected as seeded noise of that density")
+
+    exe = compile_model(folder)
+    quiet = dict(p, sw=0.0, sf=0.0)
+    q = sndr.averaged_parts([run_model(exe, folder, quiet, "bits_quiet", a.cycles)], FIN)
+    recs = []
+    for s in SEEDS:
+        b = run_model(exe, folder, dict(p, seed=s), f"bits_{s}", a.cycles)
+        recs.append(b)
+        print(f"seed {s}: sndr_db {sndr.sndr_db(b, FIN):.3f}")
+    m = sndr.averaged_parts(recs, FIN)
+    print(f"quantisation_db = {q['sndr_db']:.4f}")
+    print(f"h3_dbc = {m['h3_dbc']:.3f}")
+    print(f"sndr_db = {m['sndr_db']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sr.SpiceError, sndr.SndrError, ValueError, OSError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)
