@@ -23,14 +23,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the two configurations run at once: int1 on one core, the modulator (whose
-# sine is the long pole) on five, so that the sine keeps a core to itself;
+# sine is the long pole) on six, so that one core of eight stays free;
 # each log is printed when both are done, whatever their verdicts
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending
 	@mkdir -p build && rm -f build/signoff_*.rc build/signoff_*.log
 	@set -e; pids=""; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 5); \
+	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 6); \
 	  echo "=== $(SIGNOFF) run -j $$j $$c (log build/signoff_$$n.log)"; \
 	  ( r=0; $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1 || r=$$?; echo $$r > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
 	done; for p in $$pids; do wait $$p || true; done; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
