@@ -6,7 +6,7 @@ RD2 ?= 33.51e3
 RA ?= 6.39e3
 RB ?= 33.61e3
 
-.PHONY: typical sine test pytest signoff tables trim fit cmpff switches crossings lock clean
+.PHONY: typical sine agree test pytest signoff tables trim fit cmpff switches crossings lock clean
 
 # the model with its block runs and the transistor dc runs, at tt
 typical: layout
@@ -17,20 +17,27 @@ typical: layout
 sine: layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
+# the model against the transistors at the five corners, outside CI
+# (benches/agree.toml; signoff/pending, model_agree)
+agree: layout
+	$(SIGNOFF) sim benches/agree.toml agree --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3
+
 test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the two configurations run at once: int1 on one core, the modulator (whose
-# sine is the long pole) on six, so that one core of eight stays free;
-# each log is printed when both are done, whatever their verdicts
+# the two configurations run at once, int1 on one slot and the modulator on
+# sixteen. signoff starts benches in the order of the locked rows, which puts
+# the model's five runs and the ten dc runs ahead of the sine, and sixteen
+# slots start the sine with them. Each log is printed when both are done,
+# whatever their verdicts.
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending
 	@mkdir -p build && rm -f build/signoff_*.rc build/signoff_*.log
 	@set -e; pids=""; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 6); \
+	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 16); \
 	  echo "=== $(SIGNOFF) run -j $$j $$c (log build/signoff_$$n.log)"; \
 	  ( r=0; $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1 || r=$$?; echo $$r > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
 	done; for p in $$pids; do wait $$p || true; done; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
