@@ -240,7 +240,13 @@ Findings
      - Fixed tone (87.890625 kHz), 65,536 cycles, seeded noise, four seeds
        with averaged spectra. Noise 16 uV, distortion -86 dBc.
      - Model row at every corner, each seed's figure printed.
-     - Not built yet (the model).
+     - model/qct_model.sv with its parameters from block runs at each corner
+       (tools/model_bench.py). ``signoff sim signoff/quillct.toml model`` at
+       the five corners on this release, extracted int1: 69.64 (tt), 69.40
+       (ss_hot), 69.88 (ss_cold), 69.55 (ff_cold) and 69.00 dB (ff_hot),
+       each the SNDR of four seeds' averaged spectra with the .noise
+       estimate injected (11.9 to 14.6 uV in band); third harmonic -76.5 to
+       -80.7 dBc. The stretch of 72 dB at tt is not met.
    * - N3
      - Headroom lost when hot
      - At ss_hot and at ff, 125 C, 1.08 V the bias runs at 11.7 and 16.3 uA.
@@ -277,7 +283,15 @@ Findings
        recorded bitstream open-loop into the transistor integrators and the
        model (states within 2 % of swing).
      - Agreement bench at every corner.
-     - Not built yet (the model).
+     - tools/agree_bench.py, ``make agree`` (``signoff sim benches/agree.toml
+       agree``, outside CI, signoff/pending) at the five corners on this
+       release, extracted int1. DC means agree to
+       0.00024 to 0.0021 FS (row model_agree, 0.005 FS). The loop responses differ
+       by 1.6 to 4.2 % rms (project's row, 1 %), with the model's l[1] high,
+       and the replay's x2 by 49 to 55 % of its swing (project's row,
+       2 %), x1 by 6 to 9 %. Both project rows stay open in signoff/pending
+       with their attempts in doc/failures.md: the comparisons see what the
+       DC mean did not.
    * - N6
      - The decimator's reference was wrong and a dead design passed
      - Sinc-cubed weights are a boxcar convolved three times, not a triangle.
@@ -287,7 +301,13 @@ Findings
        printed; codes 5 to 7 defined.
      - Decimator bench at every ratio code; a logic fault aimed at valid's
        timing or the comb.
-     - Not built yet (the decimator).
+     - tb/qct_sinc3_tb.sv keeps the boxcar-cubed reference over the last
+       3M - 2 bits, counts wrong, missing, extra and unheld words, and
+       checks its reference against the full-scale word M(M+1)(M+2)/6 and
+       then +-M^3. ``signoff sim signoff/quillct.toml decim`` on this
+       release: 596 words over the eight codes, 0 failures, 0 unknown
+       outputs over nine resets. The planted fault (the second comb's
+       subtraction reversed) gave 595 failures in a patched copy.
    * - N7
      - The offset row cannot see layout matching
      - The kit's mismatch draws carry no position and extraction is C only, so

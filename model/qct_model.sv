@@ -1,22 +1,17 @@
 `timescale 1ps/1fs
 
 // quillct real-number model: the loop as its circuit equations, in
-// differential volts (1 FS = the DAC's 0.5 V).
+// differential volts (1 FS = the DAC's 0.5 V)
 //
 //   (u - e1)/Rin1 - (Vd1 v + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
-//   dx1/dt = wp1 (F1(e1 + vos1) - x1),   F(e) = Vsat tanh(A0 e / Vsat)
+//   dw1/dt = wp1 (A01 (e1 + vos1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
 //   (x1 - e2)/R21 - (Vd2 v + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
-//   dx2/dt = wp2 (F2(e2 + vos2) - x2)
+//   dw2/dt = wp2 (A02 (e2 + vos2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
 //   Cy dy/dt = (x2 - y)/Ra - (Vd0 v + y)/Rb
-//   b[n] = y(nT) + vosc > 0,  v = +-1 from the falling edge after it plus tdac
+//   b[n] = y(nT + tsamp) + vosc > 0,  v = +-1 from the falling edge after it plus tdac
 //
 // The states keep the sign of the ideal loop (both integrators count up for
 // a positive input). Rd1, Rd2 and Rb include their DAC switch's resistance.
-// Every value can be set by a plusarg of its lower-case name (+rin1=5.6e3).
-// +bits=FILE opens the loop: the flip-flop takes its bits from FILE, one a
-// line (1 or 0), from the first falling edge; +v0 sets the DAC before it.
-// +states=FILE writes y, x1 and x2 with the circuit's signs at every rising
-// edge, before the decision.
 
 module qct_model (
   input  logic clk,
@@ -128,6 +123,10 @@ module qct_model (
     noise = n_total;
   endtask
 
+  // every value can be set by a plusarg of its lower-case name (+rin1=5.6e3);
+  // +bits=FILE opens the loop with one bit a line from the first falling
+  // edge, +v0 sets the DAC before it, and +states=FILE writes y, x1 and x2
+  // with the circuit's signs at every rising edge, before the decision
   real r;
   integer k;
   initial begin

@@ -13,7 +13,6 @@ flip-flop of its own, for the coefficient fit of tools/loop.py.
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -166,15 +165,14 @@ Coutb outb 0 1p
 
 
 def response(header, folder, code1, code2, own_leaves=False, tag=""):
-    """y0 and y1, the two runs side by side."""
+    """y0 and y1, one run after the other."""
     def one(name_flip):
         name, flip = name_flip
         log = sr.run(deck(header, code1, code2, pattern(flip), own_leaves=own_leaves),
                      folder, f"loop{tag}_{code1}{code2}_{name}")
         f = sr.figures(log, [f"y{n}" for n in range(1, N_AFTER + 1)])
         return np.array([f[f"y{n}"] for n in range(1, N_AFTER + 1)])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        y0, y1 = pool.map(one, (("0", None), ("1", M_FLIP)))
+    y0, y1 = map(one, (("0", None), ("1", M_FLIP)))
     return y0, y1
 
 

@@ -109,9 +109,10 @@ def rc_from_step(xa, xb, what):
     return STEP * (T_B - T_A) / fall
 
 
-def measure(header, folder, own_leaves, jobs=4):
+def measure(header, folder, own_leaves, jobs=1):
     """RC of each integrator for each code: {code: (rc1, rc2)} in seconds.
-    The eight runs go JOBS at a time."""
+    The eight runs go JOBS at a time; one at a time in the benches, which
+    signoff already runs side by side."""
     def one(code):
         log = sr.run(deck(code, header, own_leaves), folder, f"trim{code}")
         f = sr.figures(log, ["x1a", "x1b", "x2a", "x2b"])

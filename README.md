@@ -3,7 +3,10 @@
 quillct is a second-order, single-bit continuous-time delta-sigma modulator
 for IHP SG13G2: 40 MS/s, oversampling ratio 64, a 312.5 kHz band, at least
 68 dB SNDR at -6 dBFS, from -40 to 125 C and 1.08 to 1.32 V, at most 4.4 mW.
-It is the measurement channel of a motor-drive and current-sense chip.
+It is the measurement channel of a motor-drive and current-sense chip. A
+sinc-cubed decimator in synthesisable SystemVerilog turns its bitstream into
+26-bit words, and a real-number model of the loop carries the SNDR figure to
+every corner. The reference manual is doc/datasheet.md.
 
 Its point is the excess loop delay. The comparator decides on the rising
 clock edge and a flip-flop retimes the bit on the falling edge, so the DAC
@@ -27,6 +30,7 @@ L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2.
                +--------------- q/qb ------------------+--------+-- qct_ff <-- qct_cmp
                                                                   (falling)    (rising)
  ck --> qct_clk --> clk (comparator and flip-flop)          q --> qct_obuf --> out/outb (1 pF)
+                                                            out --> qct_sinc3 (rtl/) --> data_out, valid
  qct_bias (constant gm, start-up) --> 10 uA to each OTA and CMFB
 ```
 
@@ -93,53 +97,77 @@ network, the comparator, the flip-flop and the output buffer.
 | | vdd vss | supply | |
 | qct_bias | ib1 ib2 ib3 ib4 | out | bias currents sourced into the NMOS diodes of int1's OTA and CMFB, then int2's |
 | | vdd vss | supply | |
+| qct_sinc3 (rtl/) | clk | in | the modulator's 40 MHz clock; bit_in is read on the rising edge |
+| | rst_n | in | synchronous reset, active low; ratio is taken while it is low |
+| | bit_in | in | the modulator's bit (out), 1 is +1 |
+| | ratio[2:0] | in | M = 16, 32, 64, 128, 256 for codes 0 to 4; codes 5 to 7 act as 4 |
+| | data_out[25:0] | out | signed sinc-cubed sum, +-M^3 at full scale, held between words |
+| | valid | out | high for one clock with each new word |
+| qct_model (model/) | clk | in | the clock; decisions on the rising edge |
+| | din | in (real) | the input in FS units |
+| | q | out | the retimed bit, 1 is +1, changing after each falling edge |
 
 ## Results
 
-The figures below are ngspice runs of the transistor circuits with the first
+Transistor figures come from the clean-clone CI run of commit 75ac6f7
+(`signoff run signoff/quillct.toml`, 23 December 2026), whose circuits,
+benches and trim table are those of this release: ngspice with the first
 integrator extracted from its layout (capacitance only) and every other block
-as schematic: `signoff sim signoff/quillct.toml BENCH` at the five locked
-corners on commit 5a9ff9c ("runs of 5a9ff9c"). The model rows are not built
-yet. The devices are silent in a transient, so the transistor SNDR holds
-quantisation noise and distortion only; the noise row is a .noise estimate of
-the clocked loop filter with its DAC held in one state.
+as schematic, at the five locked corners. Model and decimator figures come
+from `signoff sim signoff/quillct.toml BENCH` at every corner on this
+release's tree, and the agreement figures from `make agree` (outside CI,
+signoff/pending). The devices are silent in a transient, so the transistor
+SNDR holds quantisation noise and distortion only. The noise row is a .noise
+estimate of the clocked loop filter with its DAC held in one state, and the
+model injects that density as seeded noise. Every corner's figure is in
+doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.00078 FS | ss, -40 C, din +0.4 | schematic int1, runs of 5ebc5ed |
-| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 3.64 % | ss, -40 C (tt 0.12, ss 125 C 1.55, ff -40 C 0.84, ff 125 C 1.59) | extracted int1, runs of 5a9ff9c |
-| impulse_untrimmed (code 3, stretch, printed) | - | 8.08 % | ss, 125 C | extracted int1, runs of 5a9ff9c |
-| offset: first integrator, modulator-input-referred, 20 seeds | <= 6 mV | 0.80 mV | tt, sample 3 | extracted int1, runs of 5a9ff9c |
-| pm_ota1 / pm_cm1 | >= 55 deg | 84.2 / 61.8 deg | ff, -40 C / ff, 125 C | extracted int1, runs of 5a9ff9c |
-| pm_ota2 / pm_cm2 | >= 55 deg | 95.0 / 64.4 deg | ff, 125 C / ff, -40 C | extracted int1, runs of 5a9ff9c |
-| startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1, runs of 5a9ff9c |
-| noise (project row): in-band, input-referred, 1.8 to 312.5 kHz | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1, runs of 5a9ff9c |
-| headroom (project row): worst VDS - VDSAT, OTAs, CMFBs, bias | >= 50 mV | 73 mV | ff, 125 C, OTA1 loads | schematic leaf cells, runs of 5a9ff9c |
-| sndr_tran: -6 dBFS, 4096 cycles, tt | >= 64 dB | 66.26 dB (ideal loop 71.29 dB on the same input; in-band H3 cluster -67.8 dBc against -73.7 for the ideal loop) | tt | extracted int1, run of 5a9ff9c |
-| power: supply and references, tt, 1.2 V, 27 C | <= 4.4 mW | 3.08 mW (supply 3.00 mW) | tt | extracted int1, run of 5a9ff9c |
-| sndr_model, model_agree, sndr_model_typ | 68 dB, 0.005 FS, 72 dB | not built | - | model (pending) |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.00 dB | ff, 125 C (tt 69.64) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 69.64 dB | tt | model; not met |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0021 FS | ss, -40 C (tt 0.00024) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
+| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 66.26 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
+| power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
+| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
+| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 2.30 % | ss, -40 C (tt 0.12) | extracted int1 |
+| impulse_untrimmed (code 3, printed) | - | 8.08 % | ss, 125 C | extracted int1 |
+| offset: first integrator, 20 seeds | <= 6 mV | 0.80 mV | tt, seed 3 | extracted int1 |
+| pm_ota1 / pm_cm1 | >= 55 deg | 84.2 / 61.8 deg | ff, -40 C / ff, 125 C | extracted int1 |
+| pm_ota2 / pm_cm2 | >= 55 deg | 95.0 / 64.4 deg | ff, 125 C / ff, -40 C | extracted int1 |
+| startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
+| noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
+| headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 4.19 % | ss, -40 C (tt 2.06, best 1.63 at ff, -40 C) | model against extracted int1, `make agree`; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 54.8 % (x2; x1 6 to 9 %) | ff, 125 C (best 48.9 at ss, 125 C) | model against extracted int1, `make agree`; open |
+| decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
+| decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
+| decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
 
-The drawn first integrator alone (signoff/int1.toml, `signoff run` of
-5a9ff9c): KLayout DRC clean, LVS match, offset 1.08 mV worst over 20 seeds
+The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
+CI run): KLayout DRC clean, LVS match, offset 1.08 mV worst over 20 seeds
 with its bias pins fed through rppd from vdd. Its layout is in
-doc/int1_layout.png (generated by layout/qct_int1_png.py).
+doc/int1_layout.png (generated by layout/qct_int1_png.py), the decimator's in
+doc/decim_layout.png (generated by flow/layout_png.py).
 
-Other records (schematic, outside CI): loop-response fit at tt, residual
-0.016 % (`make fit`, doc/loop.md); comparator decision at ss, -40 C,
+Other records (outside CI): loop-response fit at tt, residual 0.016 %
+(schematic, `make fit`, doc/loop.md); comparator decision at ss, -40 C,
 1.08 V: 1.62 ns at 1 mV and 2.66 ns at 10 uV against an 11.33 ns budget
-(`make cmpff`); DAC switches 42 and 28 ohm, one trim unit's gate 289 ohm at
-ss, -40 C, 1.08 V (`make switches`); trim codes and residuals in
-benches/trim.inc (`make trim`); the crossings in doc/crossings.md (`make
-crossings`). What stays open is in signoff/pending.
+(schematic, `make cmpff`); DAC switches 42 and 28 ohm, one trim unit's gate
+289 ohm at ss, -40 C, 1.08 V (schematic, `make switches`); trim codes and
+residuals in benches/trim.inc (`make trim`); the crossings in
+doc/crossings.md (extracted int1, `make crossings`). What stays open is in
+signoff/pending.
 
 ## Set-up on a fresh machine
 
-Two commands, from the repository's root (ngspice 45, the IHP SG13G2 kit under
-$PDK_ROOT and `signoff` are on the machine; Python's pytest and numpy are
-installed by the first):
+Two commands, from the repository's root (ngspice 45, Icarus Verilog, yosys,
+the OpenROAD flow under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and
+`signoff` are on the machine; Python's pytest, numpy and gdstk are installed
+by the first):
 
     bash .ci/run          # installs what the project uses, then passes the tests: make test
-    make typical          # runs the modulator at typical and prints its figures
+    make typical          # the model and the transistor dc runs at typical, with their figures
 
 `make test` is the test command: the measurement, loop and trim scripts'
 tests (pytest), then `signoff run` on each configuration in signoff/, whole,
@@ -159,17 +187,23 @@ done 15 minutes in; the planted faults took 276 s after the sine. A dc run of 33
 | ip/ | one block a file, hand-written SPICE on sg13_lv_nmos/pmos, rppd and cap_cmim; leaves and the parents qct_int1, qct_int2, qct_top |
 | layout/ | qct_int1.py (gdstk script that draws the first integrator), its PNG generator, the extraction configuration |
 | benches/ | plain ngspice decks (sine, dc, offset, pm, noise, headroom, startup; cmpff, switches, overload and the crossings outside CI), their post scripts, the generated trim table |
-| tools/ | gmid.py, flicker.py and delays.py (tables from ngspice sweeps), loop.py (ideal loop, scaling, fit), trim.py, impulse.py (loop-response command bench), merge_fingers.py, sndr.py, winmean.py, loopresp.py, bitwave.py |
+| tools/ | gmid.py, flicker.py and delays.py (tables from ngspice sweeps), loop.py (ideal loop, scaling, fit), trim.py, impulse.py (loop-response command bench), model_bench.py and agree_bench.py (model command benches), merge_fingers.py, sndr.py, winmean.py, loopresp.py, bitwave.py |
+| model/ | qct_model.sv, the real-number model of the loop, and qct_model_tb.sv, its sine and DC driver (Icarus) |
+| rtl/ | qct_sinc3.sv, the sinc-cubed decimator |
+| tb/ | the decimator's self-checking Icarus testbench around the model, and run_decim.py (command bench `decim`) |
+| flow/ | the decimator through the kit's stock OpenROAD flow (run.py, command bench `decim_flow`), its settings in flow/README.md |
 | tables/ | gm/ID, flicker-noise and delay tables, generated by `make tables` |
 | signoff/ | quillct.toml (kind models) and int1.toml (kind analog), the locked limits' copies, pending |
 | tests/ | pytest tests, tests/cases (inputs the project wrote), tests/faults (planted faults) |
-| doc/ | design review (design_review.rst), design failures (failures.md), loop scaling and fit (loop.md), crossings (crossings.md), layout picture |
+| doc/ | datasheet (datasheet.md), design review (design_review.rst), design failures (failures.md), loop scaling and fit (loop.md), crossings (crossings.md), layout pictures |
 
 ## Make targets
 
 | target | what |
 |---|---|
-| `make typical` | the whole modulator at typical: sine (SNDR, power) and dc (+-0.4 FS) under signoff |
+| `make typical` | at typical, under signoff: the model with its block runs (SNDR) and the transistor dc runs (+-0.4 FS), about 15 minutes |
+| `make sine` | the transistor sine at typical (SNDR, power), about 70 minutes on one core |
+| `make agree` | the model against the transistors at the five corners (benches/agree.toml, outside CI), about 25 minutes a corner |
 | `make test` | the layout and its extraction, the project's tests, then `signoff run` on each configuration (CI) |
 | `make layout` | build/layout/qct_int1.gds, Magic's extraction and its merged-finger netlist |
 | `make pytest` | the tests alone |

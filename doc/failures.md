@@ -311,3 +311,77 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the schematic first integrator (`--schematic`, named at vrefp), the failure
   recorded above for the first cut. The extracted run at tt, which CI makes, ran
   through with the same options.
+
+## CI
+
+- **CI failed after 5,381 s on commit 75ac6f7** with every bench met. The
+  planted fault startup_slip did not apply: its patch still carried the
+  comment lines above MS2 that the house-style rewrite of ip/qct_bias.sp had
+  changed, so the hunk failed and the fault check with it. A clean-clone run
+  of the same commit showed the same. The patch now holds the gate change
+  alone, and each patch in tests/faults was applied with `patch -p1
+  --dry-run` to the tree before the next CI run.
+
+- **The sine started behind the dc runs in every CI run so far.** signoff
+  starts benches in the order of the locked rows (tried on a three-bench
+  configuration of its own: the configuration's order of [[bench]] entries
+  and their `minutes` did not change it), and dc_mean comes before sndr_tran,
+  so the ten dc runs took the first slots and the sine began 7.5 minutes in
+  (the CI run of 75ac6f7). With the model and agreement benches added, whose
+  rows come first of all, a clean-clone CI run started the sine only after
+  the model's and the agreement bench's runs and was stopped. The modulator
+  now runs on sixteen slots, which start the sine with the model's five runs
+  and the ten dc runs, and the agreement bench (25 transistor runs, before
+  the sine in that order) runs outside CI (`make agree`; signoff/pending,
+  model_agree).
+
+## Real-number model
+
+- **The model's summing node sat 0.18 V off ground** in its first form, which
+  compressed the OTA's input (vsat tanh(a0 e / vsat)) before its pole. An
+  integrator's OTA must hold dx/dt = i/C at its output, which needs an input
+  far beyond the compressed range once the pole's state is the output. The
+  pole now acts on an internal state w, and the output is vsat tanh(w / vsat),
+  so that the gain a0 (1 - (x/vsat)^2) falls only with the output swing.
+- **Every seed read -16.6 dB** in the first model bench at tt. The OTA's
+  unity-gain frequency, read where the open-loop .ac gain crosses 0 dB, came
+  out as 2 GHz for OTA1, because the Miller capacitors feed the input through
+  to the output when the OTA is driven from an ideal source. Heun's 0.25 ns
+  step was then unstable on the virtual ground. The bench now takes GBW as the
+  DC gain times the -3 dB frequency (72 MHz for OTA1 at tt), and the model
+  limits its step to 0.25 / (2 pi GBW).
+- **The model's l[1..6] missed the transistors' by 6.9 % rms** at tt in the
+  first agree run (`signoff sim signoff/quillct.toml agree --corner tt`): the
+  model grew by 0.120 a cycle where the transistors grow by 0.135. The step
+  response already holds the OTA's share of the integrating capacitance, and
+  the model's finite GBW added it a second time (a model with ideal OTAs grew
+  by 0.134). The bench now takes that share out of C1 and C2
+  (tools/model_bench.py, integrating_c), and the second run read 1.9 %, with
+  l[1] 10 % high (0.2965 against 0.2695). A single-pole OTA2 answers the DAC
+  step sooner than the transistor one. The row (project's own, 1 %) stays
+  open in signoff/pending.
+- **The open-loop replay read 228 % of x2's swing** in that first run. The
+  model took the record's first line, its start state, as the first decision,
+  and started with the DAC low and its clock 2.5 ns late, where the
+  transistor flip-flop starts high. With the record shifted by one bit, the
+  DAC started high and the first edge at 10 ns, x1 agreed to 3.9 % of its
+  swing and x2 to 41.7 %: the transistors' x2 drifts upwards by about 5 mV a
+  cycle, the integral of a small difference in x1's mean. A third try, made
+  by hand on the second run's transistor record, started the model from the
+  transistors' states at edge 16, after the first
+  integrator's common-mode start, and read 9.9 % and 89.8 %, worse, because
+  the model's first cycle from a rest state moved x1 by 24 mV more than the
+  transistors'. It was not kept. The row (project's own, 2 %) stays open with
+  its best figure.
+- **The model's DC mean missed the transistors' by 0.0058 FS at ss_cold**
+  (limit 0.005) in an agree run at five corners: the model read -0.39499 at
+  din = -0.4 against the transistors' -0.40080. The model bench had taken the
+  step runs' window from the trim search (step at 110 ns, slopes over 130 to
+  170 ns). At ss, -40 C, 1.08 V the first integrator still drifted there by
+  1.1e4 V/s with no step at all (a hand run, schematic first integrator), a
+  quarter of a percent of the DAC step's slope but 2.5 % of the 40 mV input
+  step's, so DAC1 read 1.1 % stronger than it is. The step now comes at 400 ns
+  with the slopes over 430 to 470 ns, and a third run without a step takes
+  the remaining drift (162 V/s) out of both. The same hand run then gave DAC1
+  0.993 of the input's current, against 0.998 implied by the transistors' DC
+  mean.

@@ -1,0 +1,180 @@
+# quillct datasheet
+
+quillct is a second-order, single-bit continuous-time delta-sigma modulator
+for the IHP SG13G2 process. It samples at 40 MS/s with an oversampling ratio
+of 64, so its signal band ends at 312.5 kHz, and it is the measurement channel
+of a motor-drive and current-sense chip. Two active-RC integrators, a passive
+summing network, a clocked comparator and a retiming flip-flop form the loop.
+Three resistive DAC slices feed the bit back. The comparator decides on the
+rising clock edge and the flip-flop passes the bit to the DACs on the falling
+edge, half a clock later at every corner. A direct path around the quantizer
+restores the loop that this delay would otherwise detune. A sinc-cubed
+decimator in synthesisable SystemVerilog turns the bitstream into 26-bit
+words.
+
+```
+ inp/inn --> Rin1 --> OTA1, C1 bank --x1--> R21 --> OTA2, C2 bank --x2--> Ra --+--> comparator (rising edge)
+              ^ DAC1 (Rd1)                   ^ DAC2 (Rd2)     DAC0 --> Rb ----+ y        |
+              |                              |                  ^                       v
+              +------------------------------+------------------+----- flip-flop (falling edge) --> out
+                                                                                                      |
+                                                                          qct_sinc3 (rtl/) <----------+
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn | in | differential input about vcm; full scale (1 FS) is 0.5 V differential peak, 1 V peak-to-peak |
+| vrefp, vrefn | in | DAC references, 0.85 V and 0.35 V |
+| vcm | in | common mode of the input and both integrators, 0.6 V |
+| ck | in | 40 MHz clock, 50 % duty cycle |
+| t1_0, t1_1, t1_2 | in | static trim code of the C1 bank, t1_0 the least significant bit |
+| t2_0, t2_1, t2_2 | in | static trim code of the C2 bank |
+| out, outb | out | the bit and its complement, each for a 1 pF load; out high is +1 |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The decimator's pins are listed under Decimator below.
+
+## Operating conditions
+
+| parameter | min | typical | max |
+|---|---|---|---|
+| supply vdd | 1.08 V | 1.2 V | 1.32 V |
+| junction temperature | -40 C | 27 C | 125 C |
+| clock | | 40 MHz | |
+| input, differential | -1 FS | | +1 FS |
+| trim codes | 0 | 3 | 7 |
+
+The five corners below are those of the specification: tt (1.2 V, 27 C,
+typical passives); ss_hot and ss_cold (slow transistors at 1.08 V, 125 C and
+-40 C, high resistance and capacitance); ff_cold (fast transistors at 1.32 V,
+-40 C, low resistance and capacitance); ff_hot (fast transistors at 1.08 V,
+125 C, low resistance and capacitance). Each corner applies the trim code
+that benches/trim.inc gives for its process and passives.
+
+## Performance
+
+Each figure is an ngspice or Icarus run. Transistor rows come from the
+clean-clone CI run of commit 75ac6f7 (`signoff run signoff/quillct.toml`,
+first integrator extracted from its layout, capacitance only, every other
+block as schematic), whose circuits are those of this release. The model rows
+come from `signoff sim signoff/quillct.toml model` at the five corners, the
+agreement rows from `make agree` (`signoff sim benches/agree.toml agree`,
+outside CI), and the decimator rows from `signoff sim ... decim` and
+`decim_flow`, all on the tree of this release. The devices are silent in a
+transient, so the transistor SNDR holds quantisation noise and distortion
+only. Noise is a .noise estimate of the loop filter with its DAC held in one
+state, and the model injects it as seeded noise of that density.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.64 | 69.40 | 69.88 | 69.55 | 69.00 | model with block runs on the extracted int1 |
+| SNDR, quantisation only, one run (dB) | printed | 69.69 | 70.00 | 70.28 | 68.74 | 68.87 | model |
+| third harmonic, model (dBc) | printed | -77.4 | -76.5 | -80.7 | -76.9 | -76.6 | model |
+| SNDR stretch at tt (dB) | 72, stretch | 69.64 | | | | | model; not met |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
+| power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
+| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00024 | 0.0011 | 0.0021 | 0.0011 | 0.00097 | model and extracted int1, `make agree` |
+| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.12 | 0.67 | 2.30 | 0.84 | 1.59 | extracted int1 |
+| loop response at code 3 (%) | printed | 0.12 | 8.08 | 5.95 | 7.32 | 6.62 | extracted int1 |
+| first-integrator offset, 20 seeds (mV) | <= 6 | 0.80 | | | | | extracted int1, mismatch at tt |
+| phase margin OTA1 / CMFB1 (deg) | >= 55 | 93.4 / 69.2 | 96.9 / 69.3 | 96.9 / 72.5 | 84.2 / 68.0 | 90.7 / 61.8 | extracted int1, worst of codes 0 and 7 |
+| phase margin OTA2 / CMFB2 (deg) | >= 55 | 98.5 / 68.8 | 98.9 / 72.6 | 99.0 / 70.9 | 97.5 / 64.4 | 95.0 / 66.8 | extracted int1 |
+| bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.072 | 0.038 | 0.052 | extracted int1 |
+| in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.6 | 10.8 | 9.8 | 13.3 | .noise estimate, extracted int1 |
+| worst VDS - VDSAT (mV) | >= 50, project's | 141.7 | 85.4 | 125.4 | 180.2 | 72.7 | schematic leaf cells |
+| model l[1..6] against transistors' (%) | <= 1, project's | 2.06 | 2.51 | 4.19 | 1.63 | 1.78 | model and extracted int1, `make agree`; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 50.3 | 48.9 | 53.3 | 49.7 | 54.8 | model and extracted int1, `make agree`; unmet |
+
+The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
+CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
+holds its offset to 1.08 mV over 20 seeds after extraction, with its bias pins
+fed through rppd from vdd. The decimator gives no wrong, missing or extra
+word in 596 words at every ratio code and no unknown output after reset
+(`signoff sim signoff/quillct.toml decim`); routed through the kit's OpenROAD
+flow it has no routing violation and a worst slack of 0.159 ns at the slow
+Liberty corner and 0.112 ns at the fast one, both set by hold
+(`signoff sim signoff/quillct.toml decim_flow`).
+
+## Excess loop delay
+
+The textbook continuous-time loop for a second-order modulator with NRZ
+feedback is L(s) = -(k1/(sT) + k2/(sT)^2), whose sampled pulse response,
+for a DAC pulse that starts at the sampling edge, equals that of the
+discrete-time loop with NTF = (1 - z^-1)^2. Here the DAC pulse starts half a
+clock late. The comparator needs time to resolve, and a decision taken at the
+rising edge and held by a flip-flop until the falling edge gives every corner
+the same delay, so the loop can be designed for it. With the pulse on
+[T/2, 3T/2), the integrators alone no longer give l[n] = 2, 3, 4 ... at the
+sampling instants, and a direct path k0 from the DAC to the comparator input
+restores it:
+
+    L(s) = -(k0 + k1/(sT) + k2/(sT)^2),  k0 = 0.875, k1 = 2.0, k2 = 1
+    l[n] = 0, 2, 3, 4, 5, 6, 7 ...  (the ideal loop's, NTF = (1 - z^-1)^2)
+
+In the circuit (differential volts, the DAC levels +-0.5 V), a1 = T/(Rin1 C1),
+c1 = T/(R21 C2), a2 = T/(Rd2 C2), g2 = Rb/(Ra + Rb) and g0 = Ra/(Ra + Rb), and
+k2 : k1 : k0 = g2 c1 a1 : g2 a2 : g0. The OTAs delay the k1 and k2 paths and
+not the direct one, so Rd2, Ra and Rb are fitted to transistor per-path pulse
+responses at tt (doc/loop.md): Rd2 = 33.51 kOhm, Ra = 6.39 kOhm and
+Rb = 33.61 kOhm, with Rin1 = 5.6 kOhm, Rd1 = Rin1 less the DAC switch's
+28 ohm, and R21 = 21.9 kOhm. The loop-response row above measures the result
+on the transistors at every corner.
+
+## Trim
+
+C1 holds 11 fixed units and C2 12, each plus binary-weighted groups of 1, 2
+and 4 units switched by the trim code (C1 units about 1.03 pF, C2 units about
+0.126 pF). `make trim` (tools/trim.py) finds each integrator's RC from a
+40 mV step response at every code, at 27 C and 1.2 V, and keeps the code
+nearest the design RC (Rin1 C1 = 89.29 ns, R21 C2 = 43.80 ns). The table is
+generated into benches/trim.inc:
+
+| process, passives | C1 code | residual | C2 code | residual |
+|---|---|---|---|---|
+| tt, typical | 3 | -2.5 % | 3 | +2.0 % |
+| ss, high R and C | 1 | +2.3 % | 0 | -0.1 % |
+| ff, low R and C | 7 | +0.8 % | 6 | -1.5 % |
+| ss, low R and C | 7 | +2.0 % | 6 | -1.0 % |
+| ff, high R and C | 1 | +1.0 % | 0 | -0.8 % |
+
+## Decimator
+
+rtl/qct_sinc3.sv holds three integrators at the clock rate and three combs at
+the output rate (Hogenauer), in 26-bit two's-complement registers that wrap.
+It reads the bit on the rising clock edge, after the flip-flop changed it on
+the falling edge.
+
+| port | width | direction | description |
+|---|---|---|---|
+| clk | 1 | in | the modulator's 40 MHz clock |
+| rst_n | 1 | in | synchronous reset, active low |
+| bit_in | 1 | in | the modulator's bit, 1 is +1 and 0 is -1 |
+| ratio | 3 | in | M = 16, 32, 64, 128, 256 for codes 0 to 4 (code 2 is the OSR of 64); codes 5 to 7 act as 4 |
+| data_out | 26 | out | signed sum, +-M^3 at full scale (+-2^24 at M = 256), held between words |
+| valid | 1 | out | high for one clock with each new word |
+
+The ratio is taken while rst_n is low. Counting from the first rising edge
+with rst_n high as edge 0 and b[n] as the bit read at edge n, word k (k = 1,
+2 ...) is the sum over j = 0 .. 3M - 3 of h[j] b[kM - 1 - j], with h the
+length-M boxcar convolved with itself three times and b[n] = 0 for n < 0. It
+reaches data_out at edge kM + 4 and valid is high for the clock after it, so
+the latency from the last bit of a word is five clocks. The first three words
+hold the filter's start-up.
+
+## Layout
+
+The first integrator (layout/qct_int1.py, a gdstk script) is drawn as one
+cell of about 0.22 mm2: the OTA's input pair common-centroid with dummies,
+Rin1 and Rd1 as interleaved rppd segments with end dummies, and each side's C1
+units and each trim group common-centroid inside a ring of dummies.
+
+![first integrator](int1_layout.png)
+
+The decimator, routed by the kit's OpenROAD flow (flow/run.py), holds 2,484
+cells, 250 of them flip-flops, in 34,782 um2 of cells on a 312.6 um square
+die.
+
+![decimator](decim_layout.png)
