@@ -4,7 +4,8 @@
 Reads the deck's `wrdata startup.txt` of the voltage across the bias's Rs in
 four copies of the modulator (0.1 us ramp, 10 us ramp, forced zero-current
 start, live start) and prints each run's settling time and the worst of them
-as t_us.
+as t_us. A run that never settles reads the time from its ramp's end to the
+end of the record, at least 3 us here, so that it fails the 2 us row.
 
     startup_post.py --ramp-end 0.1e-6 10e-6 0 --tstop 13e-6 [--file startup.txt]
 """
@@ -59,8 +60,12 @@ def settling(t, runs, live, ramp_ends, tstop):
             raise StartupError("ramp end %.4g s of run %d lies outside the record" % (end, k + 1))
         dev = abs(float(v[-1]) - centre) / centre
         if dev > BAND:
-            raise StartupError("run %d ends %.1f %% from the live value, outside the %g %% band"
-                               % (k + 1, 100 * dev, 100 * BAND))
+            # not settled within the record: its end bounds the time from below
+            print("# run %d ends %.1f %% from the live value, outside the %g %% band: "
+                  "not settled %.4g s after its ramp" % (k + 1, 100 * dev, 100 * BAND, t[-1] - end),
+                  file=sys.stderr)
+            out.append(float(t[-1]) - end)
+            continue
         out.append(max(0.0, last_exit(t, v, centre, tol) - end))
     return out
 

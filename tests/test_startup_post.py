@@ -90,19 +90,26 @@ def test_settled_before_the_ramp_end_reads_zero():
 
 
 def test_band_is_two_percent():
-    # a run that ends 1.9 % off the live value is in the band, 2.1 % is not
+    # a run that ends 1.9 % off the live value is in the band, 2.1 % is not and
+    # reads as unsettled to the end of the record
     runs = [ramp(0.3e-6), ramp(10.5e-6, start=9e-6), ramp(0.05e-6) * 1.019]
-    startup_post.settling(GRID, runs, np.full(len(GRID), LIVE), ENDS, TSTOP)
+    got = startup_post.settling(GRID, runs, np.full(len(GRID), LIVE), ENDS, TSTOP)
+    assert got[2] < 1e-6
     runs[2] = ramp(0.05e-6) * 1.021
-    with pytest.raises(startup_post.StartupError, match="band"):
-        startup_post.settling(GRID, runs, np.full(len(GRID), LIVE), ENDS, TSTOP)
+    got = startup_post.settling(GRID, runs, np.full(len(GRID), LIVE), ENDS, TSTOP)
+    assert got[2] == pytest.approx(GRID[-1] - ENDS[2])
 
 
-def test_dead_start_prints_nothing(tmp_path, capsys):
-    # the forced run stays at zero current: it sits outside the live band
+def test_dead_start_reads_the_record_length(tmp_path, capsys):
+    # the forced run stays at zero current: it never enters the live band, so
+    # its time runs to the record's end and t_us fails a 2 us limit
     runs = [ramp(0.3e-6), ramp(10.5e-6, start=9e-6), np.zeros(len(GRID))]
-    assert startup_post.main(args(write(tmp_path / "s.txt", runs))) == 1
-    assert capsys.readouterr().out == ""
+    assert startup_post.main(args(write(tmp_path / "s.txt", runs))) == 0
+    out = capsys.readouterr().out
+    want = (GRID[-1] - ENDS[2]) * 1e6
+    assert "t_forced_us = %.4f" % want in out
+    assert "t_us = %.4f" % want in out
+    assert want > 2.0
 
 
 def test_dead_live_run_fails(tmp_path, capsys):
