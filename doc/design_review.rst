@@ -183,7 +183,9 @@ Findings
      - dc about 1 to 1.4 s a cycle at a 100 ps largest step. The sine runs
        4,168 cycles (64 + 4,096 + 8, benches/sine.sp's 104.21 us stop) at
        reltol 1e-4 and a 1 ns largest step: 74 minutes in the CI run of
-       20716ec, whose wall time was 88 minutes. The 30-minute aim is not met.
+       20716ec, whose wall time was 88 minutes, and 87 minutes beside the
+       model and dc runs in the clean-clone run of 02dc8d0 (5,473 s in all).
+       The 30-minute aim is not met.
    * - S1
      - Distortion missing from the SNDR model
      - The model holds no OTA compression, clipping or slewing. A third
@@ -329,9 +331,13 @@ Findings
      - Sine listed first, both configurations at once, the extracted sine
        timed once at tt before the layout lands.
      - CI wall time recorded with its parts.
-     - The sine is listed first in signoff/quillct.toml and ``make signoff``
-       runs both configurations at once. CI wall time with these changes: not
-       run yet.
+     - Both configurations run at once (``make signoff``). signoff starts
+       benches in the order of the locked rows, so listing the sine first did
+       nothing: in the CI run of 75ac6f7 it began behind the ten dc runs.
+       The modulator now runs on sixteen slots, which start the sine with the
+       model's and the dc runs, and the agreement bench runs outside CI
+       (signoff/pending). Clean-clone CI run of 02dc8d0: 5,473 s, the sine
+       87 minutes from the start, the faults 214 s after it.
    * - N9
      - The measurement tests miss a window slip
      - Removing the Hann window left every test passing while the sine's ideal

@@ -169,16 +169,22 @@ by the first):
     bash .ci/run          # installs what the project uses, then passes the tests: make test
     make typical          # the model and the transistor dc runs at typical, with their figures
 
-`make test` is the test command: the measurement, loop and trim scripts'
-tests (pytest), then `signoff run` on each configuration in signoff/, whole,
-after printing signoff/pending. CI (`.ci/run`) runs exactly that. Its wall
-time in the clean-clone run of commit 20716ec on this 8-core machine was
-5,303 s (88 minutes): the sine (4,232 clock cycles of the whole modulator at
+`make test` is the test command: the layout and its extraction, the
+project's tests (pytest), then `signoff run` on each configuration in
+signoff/, whole, after printing signoff/pending. CI (`.ci/run`) runs exactly
+that. signoff starts benches in the order of the locked rows, so the model's
+five runs and the ten dc runs come before the sine, and the modulator runs on
+sixteen slots so that the sine starts with them. The clean-clone run of
+commit 02dc8d0 on this 8-core machine took 5,473 s (91 minutes): 12 s of
+layout and tests, then the sine (4,168 clock cycles of the whole modulator at
 reltol 1e-4 and a 1 ns largest step, about 180 time points a cycle) ran
-74 minutes, from 10 minutes in (behind the dc runs); the other benches were
-done 15 minutes in; the planted faults took 276 s after the sine. A dc run of 330 cycles (100 ps largest step) takes 5 to
-8 minutes, about 1 to 1.4 s a clock cycle. The aim of 30 minutes is not met
-(doc/failures.md, 'Timestep too small' and 'The sine stopped').
+87 minutes from the start, while every other bench was done 27 minutes in;
+the planted faults took 214 s after it, and int1.toml ran beside on one
+slot for 19 minutes. That run failed: two impulse runs stopped because
+parallel trim runs raced on one ngspice start-up file, and the start-up fault
+gave no figure where the bias never started (doc/failures.md, CI); both are
+mended in this release, which runs the trim search one run at a time. The aim
+of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 
 ## Layout of the repository
 

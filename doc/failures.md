@@ -335,6 +335,15 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the sine in that order) runs outside CI (`make agree`; signoff/pending,
   model_agree).
 
+- **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
+  'Could not find include file ip/qct_int1.sp'. The trim search then ran four
+  decks at a time in one folder, and each run rewrote the folder's ngspice
+  start-up file, which holds the search path, while another ngspice read it.
+  The search runs one deck at a time again. In the same run the start-up
+  fault gave no figure at ss_cold, where the patched bias never starts, and
+  started within 2 us elsewhere, so no row went from pass to fail; the post
+  script now reads a run that never settles as the time to the record's end.
+
 ## Real-number model
 
 - **The model's summing node sat 0.18 V off ground** in its first form, which
