@@ -6,7 +6,7 @@ RD2 ?= 33.51e3
 RA ?= 6.39e3
 RB ?= 33.61e3
 
-.PHONY: typical sine agree test pytest signoff tables trim fit cmpff switches crossings lock clean
+.PHONY: typical sine agree test pytest signoff tables trim fit cmpff switches crossings lock clean plots
 
 # the model with its block runs and the transistor dc runs, at tt
 typical: layout
@@ -102,6 +102,12 @@ layout:
 	$(PYTHON) layout/qct_int1.py
 	$(SIGNOFF) extract layout/extract.toml qct_int1
 	$(PYTHON) tools/merge_fingers.py build/extracted/qct_int1.spice build/extracted/qct_int1_merged.spice
+
+# the datasheet's plots from signoff sim runs in build/plots, outside CI;
+# REUSE=1 keeps every run there that finished, so only the drawing is redone
+PLOTS_JOBS ?= 4
+plots:
+	$(PYTHON) tools/plots.py --jobs $(PLOTS_JOBS) --signoff $(SIGNOFF) $(if $(REUSE),--reuse)
 
 lock:
 	$(SIGNOFF) lock

@@ -3,7 +3,7 @@
 // quillct real-number model: the loop as its circuit equations, in
 // differential volts (1 FS = the DAC's 0.5 V)
 //
-//   (u - e1)/Rin1 - (Vd1 v + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
+//   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
 //   dw1/dt = wp1 (A01 (e1 + vos1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
 //   (x1 - e2)/R21 - (Vd2 v + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
 //   dw2/dt = wp2 (A02 (e2 + vos2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
@@ -12,6 +12,9 @@
 //
 // The states keep the sign of the ideal loop (both integrators count up for
 // a positive input). Rd1, Rd2 and Rb include their DAC switch's resistance.
+// K3 is the cubic term of each Rin1 arm's current against the voltage across
+// it, and Cp1, Cp2 the capacitance that each step response's lag implies at
+// the virtual ground.
 
 module qct_model (
   input  logic clk,
@@ -20,7 +23,7 @@ module qct_model (
 );
 
   // first integrator
-  real rin1 = 5.6e3, rd1 = 5.6e3, c1 = 15.94e-12, cp1 = 0.5e-12;
+  real rin1 = 5.6e3, rd1 = 5.6e3, c1 = 15.94e-12, cp1 = 0.5e-12, k3 = 0.0;
   real a01 = 3000.0, vsat1 = 0.4, gbw1 = 100e6, vos1 = 0.0, vd1 = 0.5;
   // second integrator
   real r21 = 22.0e3, rd2 = 39.2e3, c2 = 1.99e-12, cp2 = 0.1e-12;
@@ -37,6 +40,8 @@ module qct_model (
   real hmax = 0.5e-9;
 
   real w1, x1, e1, w2, x2, e2, y, v, t_last, noise, din_last;
+  // largest virtual-ground excursions once running, against the input pairs' range
+  real e1_peak = 0.0, e2_peak = 0.0;
   integer fd_bits = 0, fd_states = 0;
   string path;
   logic b_cmp;
@@ -71,7 +76,8 @@ module qct_model (
     th1 = $tanh(s0 / vsat1);
     th2 = $tanh(s2 / vsat2);
     d0 = wp1 * (a01 * (s1 + vos1) - s0);
-    d1 = ((u - s1) * g_in1 - (vd1 * v + s1) * g_d1 - c1 * (1.0 - th1 * th1) * d0) * k_c1;
+    d1 = ((u - s1) * g_in1 * (1.0 + 0.25 * k3 * (u - s1) * (u - s1)) - (vd1 * v + s1) * g_d1
+          - c1 * (1.0 - th1 * th1) * d0) * k_c1;
     d2 = wp2 * (a02 * (s3 + vos2) - s2);
     d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
   endtask
@@ -100,6 +106,10 @@ module qct_model (
       u += du;
       yt = (rb * vsat2 * $tanh(w2 / vsat2) - ra * vd0 * v) / (ra + rb);
       y += ky * (yt - y);
+      if (started) begin
+        if ($abs(e1) > e1_peak) e1_peak = $abs(e1);
+        if ($abs(e2) > e2_peak) e2_peak = $abs(e2);
+      end
     end
     x1 = vsat1 * $tanh(w1 / vsat1);
     x2 = vsat2 * $tanh(w2 / vsat2);
@@ -134,6 +144,7 @@ module qct_model (
     if ($value$plusargs("rd1=%f", r)) rd1 = r;
     if ($value$plusargs("c1=%f", r)) c1 = r;
     if ($value$plusargs("cp1=%f", r)) cp1 = r;
+    if ($value$plusargs("k3=%f", r)) k3 = r;
     if ($value$plusargs("a01=%f", r)) a01 = r;
     if ($value$plusargs("vsat1=%f", r)) vsat1 = r;
     if ($value$plusargs("gbw1=%f", r)) gbw1 = r;

@@ -47,6 +47,8 @@ module qct_model_tb;
       if (n >= skip) $fdisplay(fd, "%0d", q ? 1 : -1);
     end
     $fclose(fd);
+    $display("peak e1 = %.6e", dut.e1_peak);
+    $display("peak e2 = %.6e", dut.e2_peak);
     $display("cycles = %0d", cycles);
     $finish;
   end

@@ -85,3 +85,62 @@ def test_integrating_c_removes_the_ota_share():
     assert c == pytest.approx(14.76e-12, abs=0.01e-12)
     with pytest.raises(sr.SpiceError):
         mb.integrating_c(1e-12, 5.6e3, 5.6e3, 1e6)
+
+
+def test_lag_known_answer_and_flat_output():
+    # ramp from 0 at 402 ns: 1 V at 430 ns, 2.5 V at 470 ns over its slope
+    s = 1.5 / 40e-9
+    x = (0.0, (430e-9 - 402e-9) * s, (470e-9 - 402e-9) * s)
+    assert mb.lag(x) == pytest.approx(2e-9, rel=1e-6)
+    # the same ramp falling
+    assert mb.lag(tuple(-v for v in x)) == pytest.approx(2e-9, rel=1e-6)
+    with pytest.raises(sr.SpiceError):
+        mb.lag((0.1, 0.1, 0.1))
+
+
+def test_model_lag_follows_the_feedback_factor():
+    # with a large gain the lag is (C + Cp) / (C 2 pi GBW): 1.59 ns, then twice that
+    lags = mb.model_lag(5e3, 5e3, 10e-12, [0.0, 10e-12], 1e5, 100e6, 1.0)
+    assert lags[0] == pytest.approx(1.59e-9, rel=0.05)
+    assert lags[1] / lags[0] == pytest.approx(2.0, rel=0.05)
+
+
+def test_virtual_ground_c_gives_back_its_own_lag():
+    args = (5.6e3, 5.6e3, 14.8e-12, 770.0, 72e6, 1.7)
+    target = float(mb.model_lag(args[0], args[1], args[2], 3e-12, *args[3:])[0])
+    assert mb.virtual_ground_c(target, *args) == pytest.approx(3e-12, rel=0.02)
+    assert mb.virtual_ground_c(0.5e-9, *args) == 0.0
+    with pytest.raises(sr.SpiceError):
+        mb.virtual_ground_c(50e-9, *args)
+
+
+def test_fit_arm_known_cubic():
+    v = np.arange(-0.3, 0.3001, 0.005)
+    i = 1.0 / 5.6e3 * (v + 0.02 * v ** 2 - 0.5 * v ** 3)
+    assert mb.fit_arm(v, i) == pytest.approx(-0.5, rel=1e-6)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_arm(v, -i)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_arm(v[40:80], i[40:80])
+
+
+def test_h3_of_a_cubic():
+    # v + K3 v^3 with K3 = -0.5 /V2 at 0.125 V: 0.5 * 0.125^2 / 4 = 1.95e-3, -54.2 dBc
+    assert mb.h3_dbc(-0.5, 0.125) == pytest.approx(-54.18, abs=0.01)
+    assert mb.h3_dbc(0.5, 0.25) == pytest.approx(-54.18 + 12.04, abs=0.01)
+    assert mb.h3_dbc(0.0, 0.125) == -200.0
+
+
+def test_input_arm_reads_the_schematic():
+    arm = mb.input_arm()
+    assert len(arm) == 4
+    assert all("w=" in a and "l=" in a for a in arm)
+
+
+def test_peaks_parse_and_fail():
+    text = "peak e1 = 1.250000e-03\npeak e2 = 2.000000e-02\ncycles = 10\n"
+    assert mb.peaks(text) == {"e1": 1.25e-3, "e2": 2e-2}
+    with pytest.raises(sr.SpiceError):
+        mb.peaks("peak e1 = 1e-3\ncycles = 10\n")
+    with pytest.raises(sr.SpiceError):
+        mb.peaks("peak e1 = nan\npeak e2 = 1e-3\n")

@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,12 +97,16 @@ xs x2p x2n v0p v0n yp yn 0 qct_sum
 tran 50p {T_B + 5e-9} 0 100p
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
+meas tran x1s find x1 at={T_STEP}
 meas tran x1a find x1 at={T_A}
 meas tran x1b find x1 at={T_B}
+meas tran x2s find x2 at={T_STEP}
 meas tran x2a find x2 at={T_A}
 meas tran x2b find x2 at={T_B}
+echo "x1s = $&x1s"
 echo "x1a = $&x1a"
 echo "x1b = $&x1b"
+echo "x2s = $&x2s"
 echo "x2a = $&x2a"
 echo "x2b = $&x2b"
 .endc
@@ -109,15 +114,29 @@ echo "x2b = $&x2b"
 """
 
 
-def slopes(log, what):
-    f = sr.figures(log, ["x1a", "x1b", "x2a", "x2b"])
+def outputs(log, what):
+    """Each integrator's output at the step, at T_A and at T_B."""
+    f = sr.figures(log, ["x1s", "x1a", "x1b", "x2s", "x2a", "x2b"])
     out = []
     for k in ("1", "2"):
-        a, b = f[f"x{k}a"], f[f"x{k}b"]
-        if not (math.isfinite(a) and math.isfinite(b)):
+        v = tuple(f[f"x{k}{w}"] for w in "sab")
+        if not all(math.isfinite(x) for x in v):
             raise sr.SpiceError(f"{what}: int{k} output is not a number")
-        out.append((b - a) / (T_B - T_A))
+        out.append(v)
     return out
+
+
+def slope(x):
+    return (x[2] - x[1]) / (T_B - T_A)
+
+
+def lag(x):
+    """Time from the step to where the output's ramp over T_A..T_B, drawn
+    back, leaves the output's value at the step."""
+    s = slope(x)
+    if s == 0:
+        raise sr.SpiceError("an integrator did not ramp after its step")
+    return T_A - (x[1] - x[0]) / s - T_STEP
 
 
 def path_ratios(s_in, s_dac, vref):
@@ -138,13 +157,121 @@ def path_ratios(s_in, s_dac, vref):
 
 
 def integrators(header, folder, own, code1, code2, vref):
-    """Slopes after each step less the drift of the run without one, which
-    weighs on the 40 mV input step twelve times more than on the DAC's."""
-    s = {k: slopes(sr.run(step_deck(header, own, code1, code2, k), folder, f"step_{k}"), k)
+    """RC and DAC ratio of each integrator from its slopes after each step,
+    less the drift of the run without one, which weighs on the 40 mV input
+    step twelve times more than on the DAC's; and the lag of the input
+    step's ramp. The DAC step comes through the references' 5 ns filter, so
+    only the input step's lag is the integrator's own."""
+    x = {k: outputs(sr.run(step_deck(header, own, code1, code2, k), folder, f"step_{k}"), k)
          for k in ("rest", "input", "dac")}
-    s_in = [s["input"][k] - s["rest"][k] for k in (0, 1)]
-    s_dac = [s["dac"][k] - s["rest"][k] for k in (0, 1)]
-    return path_ratios(s_in, s_dac, vref)
+    less = {k: [tuple(a - b for a, b in zip(x[k][i], x["rest"][i])) for i in (0, 1)]
+            for k in ("input", "dac")}
+    s_in = [slope(v) for v in less["input"]]
+    s_dac = [slope(v) for v in less["dac"]]
+    rc, ratio = path_ratios(s_in, s_dac, vref)
+    return rc, ratio, [lag(v) for v in less["input"]]
+
+
+def model_lag(r, rd, c, cp, a0, gbw, vsat, dt=4e-12):
+    """The lag of the model's integrator (model/qct_model.sv, its equations
+    for w and e with v held at 0) for the same input step, at each
+    virtual-ground capacitance in cp; classical Runge-Kutta steps."""
+    cp = np.atleast_1d(np.asarray(cp, dtype=float))
+    wp = 2 * math.pi * gbw / a0
+    kc = 1.0 / (c + cp)
+    edge = 0.1e-9
+
+    def f(w, e, u):
+        th = np.tanh(w / vsat)
+        dw = wp * (a0 * e - w)
+        return dw, ((u - e) / r - e / rd - c * (1 - th * th) * dw) * kc
+
+    def u(t):
+        return STEP * min(max(t / edge, 0.0), 1.0)
+
+    w = np.zeros_like(cp)
+    e = np.zeros_like(cp)
+    x = {}
+    n_a, n_b = round((T_A - T_STEP) / dt), round((T_B - T_STEP) / dt)
+    for i in range(n_b):
+        t = i * dt
+        k1 = f(w, e, u(t))
+        k2 = f(w + 0.5 * dt * k1[0], e + 0.5 * dt * k1[1], u(t + 0.5 * dt))
+        k3 = f(w + 0.5 * dt * k2[0], e + 0.5 * dt * k2[1], u(t + 0.5 * dt))
+        k4 = f(w + dt * k3[0], e + dt * k3[1], u(t + dt))
+        w = w + dt / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        e = e + dt / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        if i + 1 in (n_a, n_b):
+            x[i + 1] = vsat * np.tanh(w / vsat)
+    s = (x[n_b] - x[n_a]) / (T_B - T_A)
+    return T_A - T_STEP - x[n_a] / s
+
+
+def virtual_ground_c(target, r, rd, c, a0, gbw, vsat, points=61):
+    """The capacitance at the virtual ground for which the model's step lags
+    as the transistors' does. It holds what slows each integrator's loop in
+    the circuit: the OTA's input and the wiring at its summing node, and an
+    OTA slower in place than in its .ac run. Zero if the transistors lag
+    less than the model with none."""
+    cps = np.linspace(0.0, 2.0 * c, points)
+    lags = model_lag(r, rd, c, cps, a0, gbw, vsat)
+    if np.any(np.diff(lags) <= 0):
+        raise sr.SpiceError("the model's step lag does not grow with its virtual-ground capacitance")
+    if target <= lags[0]:
+        return 0.0
+    if target > lags[-1]:
+        raise sr.SpiceError(f"a step lag of {target * 1e9:.3f} ns needs more than {2 * c:.3g} F "
+                            "at the virtual ground")
+    return float(np.interp(target, lags, cps))
+
+
+# ---------------------------------------------------------------- input path
+
+def input_arm():
+    """Rin1's segments on one side, as ip/qct_int1.sp draws them."""
+    lines = [l.split(None, 4) for l in (sr.ROOT / "ip" / "qct_int1.sp").read_text().splitlines()
+             if re.match(r"XRIp\d\s", l)]
+    if not lines or any(len(l) < 5 or l[4].split()[0] != "rppd" for l in lines):
+        raise sr.SpiceError("ip/qct_int1.sp: Rin1's rppd segments (XRIp1 ...) not found")
+    return [l[4].split(None, 1)[1] for l in lines]
+
+
+def input_deck(header):
+    """One Rin1 arm from a swept input to a virtual ground held at vcm."""
+    arm = input_arm()
+    nodes = ["in"] + [f"r{k}" for k in range(1, len(arm))] + ["g"]
+    segs = "".join(f"XR{k} {nodes[k]} {nodes[k + 1]} 0 rppd {size}\n" for k, size in enumerate(arm))
+    return f"""model bench: Rin1 arm
+{header}Vin in 0 {{vcm}}
+Vg g 0 {{vcm}}
+{segs}.control
+dc Vin {VCM - 0.3:.3f} {VCM + 0.3:.3f} 5m
+let ig = i(Vg)
+wrdata arm.txt ig
+.endc
+.end
+"""
+
+
+def fit_arm(v, i):
+    """K3 of i = g (v + K2 v^2 + K3 v^3) over the arm's voltage."""
+    if len(v) < 20 or not (v.min() < -0.25 and v.max() > 0.25):
+        raise sr.SpiceError("input arm sweep does not cover +-0.25 V")
+    c3, _, c1, _ = np.polyfit(v, i, 3)
+    if not c1 > 0:
+        raise sr.SpiceError("input arm current does not rise with its voltage")
+    return c3 / c1
+
+
+def input_path(header, folder):
+    sr.run(input_deck(header), folder, "input_arm")
+    d = sr.read_columns(Path(folder) / "arm.txt", 2)
+    return fit_arm(d[:, 0] - VCM, d[:, 1])
+
+
+def h3_dbc(k3, amplitude):
+    """Third harmonic of v + K3 v^3 for a tone of this amplitude, floored at -200 dBc."""
+    return 20 * math.log10(max(abs(k3) * amplitude ** 2 / 4, 1e-10))
 
 
 # ---------------------------------------------------------------- summing network
@@ -394,7 +521,21 @@ def run_model(exe, folder, params, name, cycles=CYCLES, amp=AMP, dc=0.0, skip=SK
                        timeout=3600)
     if p.returncode != 0 or f"cycles = {cycles}" not in p.stdout:
         raise sr.SpiceError(f"model run {name} did not finish: {p.stdout[-300:]} {p.stderr[-300:]}")
+    (Path(folder) / f"{name}.log").write_text(p.stdout)
     return sndr.read_bits(out)
+
+
+def peaks(text):
+    """The largest virtual-ground excursions that a model run printed."""
+    found = {}
+    for k in ("e1", "e2"):
+        m = re.search(rf"^peak {k} = (\S+)$", text, re.M)
+        if not m:
+            raise sr.SpiceError(f"model run printed no peak {k}")
+        found[k] = float(m.group(1))
+        if not (math.isfinite(found[k]) and found[k] > 0):
+            raise sr.SpiceError(f"model run: peak {k} is {m.group(1)}")
+    return found
 
 
 def integrating_c(rc, r, rd, gbw):
@@ -409,20 +550,26 @@ def integrating_c(rc, r, rd, gbw):
 
 
 def parameters(header, folder, own, code1, code2, vref, trimset):
-    rc, ratio = integrators(header, folder, own, code1, code2, vref)
+    rc, ratio, lags = integrators(header, folder, own, code1, code2, vref)
     g2, vd0 = summing(header, folder, own)
     o1 = ota(header, folder, own, "qct_ota1", "qct_cmfb1", 21.9e3)
     o2 = ota(header, folder, own, "qct_ota", "qct_cmfb", 40e3)
     c = comparator(header, folder, own)
     sw, sf, th, fl = noise(header, folder, own, trimset)
+    k3 = input_path(header, folder)
+    print(f"input path: Rin1 arm cubic {k3:.4g} /V2, third harmonic "
+          f"{h3_dbc(k3, AMP * 0.25):.1f} dBc at -6 dBFS")
     rin1, r21, rsum = 5.6e3, 21.9e3, 40e3
     rd1, rd2 = rin1 / ratio[0], r21 / ratio[1]
     c1 = integrating_c(rc[0], rin1, rd1, o1["gbw"])
     c2 = integrating_c(rc[1], r21, rd2, o2["gbw"])
+    cp1 = virtual_ground_c(lags[0], rin1, rd1, c1, o1["a0"], o1["gbw"], o1["vsat"])
+    cp2 = virtual_ground_c(lags[1], r21, rd2, c2, o2["a0"], o2["gbw"], o2["vsat"])
+    print(f"step lag: int1 {lags[0] * 1e9:.3f} ns, int2 {lags[1] * 1e9:.3f} ns")
     p = {
-        "rin1": rin1, "c1": c1, "rd1": rd1, "vd1": vref,
+        "rin1": rin1, "c1": c1, "cp1": cp1, "k3": k3, "rd1": rd1, "vd1": vref,
         "a01": o1["a0"], "vsat1": o1["vsat"], "gbw1": o1["gbw"], "vos1": o1["vos"],
-        "r21": r21, "c2": c2, "rd2": rd2, "vd2": vref,
+        "r21": r21, "c2": c2, "cp2": cp2, "rd2": rd2, "vd2": vref,
         "a02": o2["a0"], "vsat2": o2["vsat"], "gbw2": o2["gbw"], "vos2": o2["vos"],
         "ra": rsum * (1 - g2), "rb": rsum * g2, "vd0": vd0,
         "tsamp": c["tsamp"], "tcmp0": c["tdec"], "tdac": c["tdrv"],
@@ -464,15 +611,20 @@ def main():
     print(f"noise: .noise estimate, input-referred, {math.sqrt(th) * 1e6:.2f} uV thermal and "
           f"{math.sqrt(fl) * 1e6:.2f} uV flicker in band, injected as seeded noise of that density")
 
+    # the five records run side by side: each is one single-threaded vvp
     exe = compile_model(folder)
-    quiet = dict(p, sw=0.0, sf=0.0)
-    q = sndr.averaged_parts([run_model(exe, folder, quiet, "bits_quiet", a.cycles)], FIN)
-    recs = []
-    for s in SEEDS:
-        b = run_model(exe, folder, dict(p, seed=s), f"bits_{s}", a.cycles)
-        recs.append(b)
+    runs = [(dict(p, sw=0.0, sf=0.0), "bits_quiet")] + [(dict(p, seed=s), f"bits_{s}") for s in SEEDS]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(run_model, exe, folder, params, name, a.cycles) for params, name in runs]
+        bits = [j.result() for j in jobs]
+    q = sndr.averaged_parts(bits[:1], FIN)
+    recs = bits[1:]
+    for s, b in zip(SEEDS, recs):
         print(f"seed {s}: sndr_db {sndr.sndr_db(b, FIN):.3f}")
     m = sndr.averaged_parts(recs, FIN)
+    e = [peaks((folder / f"{name}.log").read_text()) for _, name in runs[1:]]
+    print(f"virtual grounds, largest excursion over the seeds: e1 {max(x['e1'] for x in e) * 1e3:.3f} mV, "
+          f"e2 {max(x['e2'] for x in e) * 1e3:.3f} mV")
     print(f"quantisation_db = {q['sndr_db']:.4f}")
     print(f"h3_dbc = {m['h3_dbc']:.3f}")
     print(f"sndr_db = {m['sndr_db']:.4f}")
