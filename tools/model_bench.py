@@ -242,12 +242,15 @@ def input_deck(header):
     nodes = ["in"] + [f"r{k}" for k in range(1, len(arm))] + ["g"]
     segs = "".join(f"XR{k} {nodes[k]} {nodes[k + 1]} 0 rppd {size}\n" for k, size in enumerate(arm))
     return f"""model bench: Rin1 arm
-{header}Vin in 0 {{vcm}}
-Vg g 0 {{vcm}}
+{header}Vin nin 0 {{vcm}}
+Rin nin in 50
+Vg ng 0 {{vcm}}
+Rg ng g 50
 {segs}.control
 dc Vin {VCM - 0.3:.3f} {VCM + 0.3:.3f} 5m
+let va = v(in) - v(g)
 let ig = i(Vg)
-wrdata arm.txt ig
+wrdata arm.txt va ig
 .endc
 .end
 """
@@ -265,8 +268,8 @@ def fit_arm(v, i):
 
 def input_path(header, folder):
     sr.run(input_deck(header), folder, "input_arm")
-    d = sr.read_columns(Path(folder) / "arm.txt", 2)
-    return fit_arm(d[:, 0] - VCM, d[:, 1])
+    d = sr.read_columns(Path(folder) / "arm.txt", 4)
+    return fit_arm(d[:, 1], d[:, 3])
 
 
 def h3_dbc(k3, amplitude):
@@ -284,12 +287,17 @@ Vrp nrp 0 {{vrefp}}
 Rrp nrp vrefp 50
 Vrn nrn 0 {{vrefn}}
 Rrn nrn vrefn 50
-Vcm ncm 0 {{vcm}}
+Vcm nvcm 0 {{vcm}}
+Rcm nvcm ncm 50
 * x2 = 0.1 V differential, the DAC slice's references at vcm
-Vxp xp 0 {{vcm+0.05}}
-Vxn xn 0 {{vcm-0.05}}
-Vq nq 0 {{vdd}}
-Vqb nqb 0 0
+Vxp nxp 0 {{vcm+0.05}}
+Rxp nxp xp 50
+Vxn nxn 0 {{vcm-0.05}}
+Rxn nxn xn 50
+Vq nvq 0 {{vdd}}
+Rq nvq nq 50
+Vqb nvqb 0 0
+Rqb nvqb nqb 50
 xda nqb nq ncm ncm a0p a0n vdd 0 qct_dac
 xsa xp xn a0p a0n ap an 0 qct_sum
 * x2 = 0, the DAC slice for a +1 bit
@@ -297,7 +305,7 @@ xdb nqb nq vrefp vrefn b0p b0n vdd 0 qct_dac
 xsb ncm ncm b0p b0n bp bn 0 qct_sum
 .control
 op
-let gx = (v(ap) - v(an)) / 0.1
+let gx = (v(ap) - v(an)) / (v(xp) - v(xn))
 let yv = v(bp) - v(bn)
 echo "gx = $&gx"
 echo "yv = $&yv"
@@ -334,10 +342,13 @@ def ota_deck(header, own, ota, cmfb, rload, analysis, eoff=0.0):
     return f"""model bench: {ota} {analysis}
 {header}{leaves(own)}.options method=gear reltol=1e-4
 Vdd vdd 0 {{vdd}}
-Vcm ncm 0 {{vcm}}
+Vcm nvcm 0 {{vcm}}
+Rcm nvcm ncm 50
 Ve ne 0 dc {eoff:.6e} ac 1
-Eip gp ncm ne 0 0.5
-Ein gn ncm ne 0 -0.5
+Eip ngp ncm ne 0 0.5
+Ein ngn ncm ne 0 -0.5
+Rgp ngp gp 50
+Rgn ngn gn 50
 xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 xota gp gn op on cmc ib1 vdd 0 {ota}
 xcmfb op on ncm cmc ib2 vdd 0 {cmfb}
