@@ -195,8 +195,17 @@ Findings
      - At every corner the integrators' large-signal transfer is measured on
        transistors with a tone below 104 kHz and carried into the model.
      - Model bench.
-     - Not built yet (signoff/pending, distortion_corners). The transistor
-       sine's tone (87.9 kHz) puts its third harmonic in band.
+     - Partly built (signoff/pending, distortion_corners). At every corner
+       the model bench carries each OTA's DC transfer (compression and
+       clipping) and each Rin1 arm's cubic term into the model
+       (``signoff sim signoff/quillct.toml model`` at the five corners,
+       commit f8667f8: the arms' third harmonic is -160 dBc at -6 dBFS). The
+       model's third harmonic, -76.9 to -79.1 dBc, is the loop's own: with
+       linear OTAs the model read -77.9 dBc at tt (hand run). Its virtual
+       grounds move by up to 28.9 mV, about 9 % of the input pairs'
+       transconductance at the peak, a compression the model leaves out. No
+       transistor tone below 104 kHz runs at every corner, and the
+       transistor sine's tone (87.9 kHz) puts its third harmonic in band.
    * - S2
      - An always-on switch in series with Rin1
      - The switch follows the input, 0.475 to 0.725 V a side at -6 dBFS, where
@@ -244,11 +253,17 @@ Findings
      - Model row at every corner, each seed's figure printed.
      - model/qct_model.sv with its parameters from block runs at each corner
        (tools/model_bench.py). ``signoff sim signoff/quillct.toml model`` at
-       the five corners on this release, extracted int1: 69.64 (tt), 69.40
-       (ss_hot), 69.88 (ss_cold), 69.55 (ff_cold) and 69.00 dB (ff_hot),
+       the five corners on commit f8667f8, extracted int1: 69.57 (tt), 69.57
+       (ss_hot), 69.73 (ss_cold), 69.93 (ff_cold) and 69.66 dB (ff_hot),
        each the SNDR of four seeds' averaged spectra with the .noise
-       estimate injected (11.9 to 14.6 uV in band); third harmonic -76.5 to
-       -80.7 dBc. The stretch of 72 dB at tt is not met.
+       estimate injected (11.9 to 14.6 uV in band); third harmonic -76.9 to
+       -79.1 dBc, the loop's own (the same model with linear OTAs read
+       -77.9 dBc at tt). The stretch of 72 dB at tt is not met. The planted
+       fault tests/faults/model_sum_slip.patch (each of Rb's four segments
+       drawn at the whole resistor's length, so the direct path falls to
+       about a quarter) read 61.76 dB at tt and 62.24 dB at ff_hot in a
+       patched copy of commit f8667f8 (``signoff sim ... model --corner
+       tt,ff_hot``); CI's faults check runs it at the five corners.
    * - N3
      - Headroom lost when hot
      - At ss_hot and at ff, 125 C, 1.08 V the bias runs at 11.7 and 16.3 uA.
@@ -287,11 +302,11 @@ Findings
      - Agreement bench at every corner.
      - tools/agree_bench.py, ``make agree`` (``signoff sim benches/agree.toml
        agree``, outside CI, signoff/pending) at the five corners on this
-       release, extracted int1. DC means agree to
-       0.00024 to 0.0021 FS (row model_agree, 0.005 FS). The loop responses differ
-       by 1.6 to 4.2 % rms (project's row, 1 %), with the model's l[1] high,
-       and the replay's x2 by 49 to 55 % of its swing (project's row,
-       2 %), x1 by 6 to 9 %. Both project rows stay open in signoff/pending
+       release (commit f8667f8), extracted int1. DC means agree to
+       0.00036 to 0.0021 FS (row model_agree, 0.005 FS). The loop responses
+       differ by 1.15 to 2.69 % rms (project's row, 1 %), with the model's
+       l[1] 5 to 14 % high, and the replay's x2 by 49.8 to 55.8 % of its
+       swing (project's row, 2 %), x1 by 6.0 to 9.0 %. Both project rows stay open in signoff/pending
        with their attempts in doc/failures.md: the comparisons see what the
        DC mean did not.
    * - N6

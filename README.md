@@ -124,9 +124,9 @@ doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.00 dB | ff, 125 C (tt 69.64) | model, block runs on the extracted int1 |
-| sndr_model_typ (stretch) | 72 dB at tt | 69.64 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0021 FS | ss, -40 C (tt 0.00024) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.57 dB | tt (ss, 125 C 69.57; best 69.93 at ff, -40 C) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 69.57 dB | tt | model; not met |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0021 FS | ss, -40 C (tt 0.00036) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
 | sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 66.26 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
 | power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
 | dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
@@ -138,8 +138,8 @@ doc/datasheet.md.
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
 | noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 4.19 % | ss, -40 C (tt 2.06, best 1.63 at ff, -40 C) | model against extracted int1, `make agree`; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 54.8 % (x2; x1 6 to 9 %) | ff, 125 C (best 48.9 at ss, 125 C) | model against extracted int1, `make agree`; open |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.69 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1, `make agree`; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 55.8 % (x2; x1 6 to 9 %) | ff, 125 C (best 49.8 at ss, 125 C) | model against extracted int1, `make agree`; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
@@ -174,8 +174,9 @@ project's tests (pytest), then `signoff run` on each configuration in
 signoff/, whole, after printing signoff/pending. CI (`.ci/run`) runs exactly
 that. signoff starts benches in the order of the locked rows, so the model's
 five runs and the ten dc runs come before the sine, and the modulator runs on
-sixteen slots so that the sine starts with them. The clean-clone run of
-commit 02dc8d0 on this 8-core machine took 5,473 s (91 minutes): 12 s of
+sixteen slots so that the sine starts with them. CI passed on commit 73f9f72 in
+5,090 s. The clean-clone run of commit 02dc8d0 on this 8-core machine took
+5,473 s (91 minutes), with these parts: 12 s of
 layout and tests, then the sine (4,168 clock cycles of the whole modulator at
 reltol 1e-4 and a 1 ns largest step, about 180 time points a cycle) ran
 87 minutes from the start, while every other bench was done 27 minutes in;
@@ -193,7 +194,7 @@ of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 | ip/ | one block a file, hand-written SPICE on sg13_lv_nmos/pmos, rppd and cap_cmim; leaves and the parents qct_int1, qct_int2, qct_top |
 | layout/ | qct_int1.py (gdstk script that draws the first integrator), its PNG generator, the extraction configuration |
 | benches/ | plain ngspice decks (sine, dc, offset, pm, noise, headroom, startup; cmpff, switches, overload and the crossings outside CI), their post scripts, the generated trim table |
-| tools/ | gmid.py, flicker.py and delays.py (tables from ngspice sweeps), loop.py (ideal loop, scaling, fit), trim.py, impulse.py (loop-response command bench), model_bench.py and agree_bench.py (model command benches), merge_fingers.py, sndr.py, winmean.py, loopresp.py, bitwave.py |
+| tools/ | gmid.py, flicker.py and delays.py (tables from ngspice sweeps), loop.py (ideal loop, scaling, fit), trim.py, impulse.py (loop-response command bench), model_bench.py and agree_bench.py (model command benches), plots.py (the datasheet's plots), merge_fingers.py, sndr.py, winmean.py, loopresp.py, bitwave.py |
 | model/ | qct_model.sv, the real-number model of the loop, and qct_model_tb.sv, its sine and DC driver (Icarus) |
 | rtl/ | qct_sinc3.sv, the sinc-cubed decimator |
 | tb/ | the decimator's self-checking Icarus testbench around the model, and run_decim.py (command bench `decim`) |
@@ -201,7 +202,7 @@ of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 | tables/ | gm/ID, flicker-noise and delay tables, generated by `make tables` |
 | signoff/ | quillct.toml (kind models) and int1.toml (kind analog), the locked limits' copies, pending |
 | tests/ | pytest tests, tests/cases (inputs the project wrote), tests/faults (planted faults) |
-| doc/ | datasheet (datasheet.md), design review (design_review.rst), design failures (failures.md), loop scaling and fit (loop.md), crossings (crossings.md), layout pictures |
+| doc/ | datasheet (datasheet.md), design review (design_review.rst), design failures (failures.md), loop scaling and fit (loop.md), crossings (crossings.md), the datasheet's plots and layout pictures |
 
 ## Make targets
 
@@ -210,6 +211,7 @@ of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 | `make typical` | at typical, under signoff: the model with its block runs (SNDR) and the transistor dc runs (+-0.4 FS), about 15 minutes |
 | `make sine` | the transistor sine at typical (SNDR, power), about 70 minutes on one core |
 | `make agree` | the model against the transistors at the five corners (benches/agree.toml, outside CI), about 25 minutes a corner |
+| `make plots` | the datasheet's plots from signoff sim runs in build/plots (model, impulse and noise at the five corners, the model's level sweep, the layout pictures), about 40 minutes on two slots; needs matplotlib; REUSE=1 keeps finished runs |
 | `make test` | the layout and its extraction, the project's tests, then `signoff run` on each configuration (CI) |
 | `make layout` | build/layout/qct_int1.gds, Magic's extraction and its merged-finger netlist |
 | `make pytest` | the tests alone |

@@ -59,24 +59,25 @@ Each figure is an ngspice or Icarus run. Transistor rows come from the
 clean-clone CI run of commit 75ac6f7 (`signoff run signoff/quillct.toml`,
 first integrator extracted from its layout, capacitance only, every other
 block as schematic), whose circuits are those of this release. The model rows
-come from `signoff sim signoff/quillct.toml model` at the five corners, the
-agreement rows from `make agree` (`signoff sim benches/agree.toml agree`,
-outside CI), and the decimator rows from `signoff sim ... decim` and
-`decim_flow`, all on the tree of this release. The devices are silent in a
+come from `signoff sim signoff/quillct.toml model` at the five corners and
+the agreement rows from `make agree` (`signoff sim benches/agree.toml agree`,
+outside CI), both on commit f8667f8, whose circuits and model are those of
+this release, and the decimator rows from `signoff sim ... decim` and
+`decim_flow` on the RTL, testbench and flow of this release. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. Noise is a .noise estimate of the loop filter with its DAC held in one
 state, and the model injects it as seeded noise of that density.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.64 | 69.40 | 69.88 | 69.55 | 69.00 | model with block runs on the extracted int1 |
-| SNDR, quantisation only, one run (dB) | printed | 69.69 | 70.00 | 70.28 | 68.74 | 68.87 | model |
-| third harmonic, model (dBc) | printed | -77.4 | -76.5 | -80.7 | -76.9 | -76.6 | model |
-| SNDR stretch at tt (dB) | 72, stretch | 69.64 | | | | | model; not met |
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.57 | 69.57 | 69.73 | 69.93 | 69.66 | model with block runs on the extracted int1 |
+| SNDR, quantisation only, one run (dB) | printed | 70.27 | 69.58 | 70.43 | 69.04 | 71.69 | model |
+| third harmonic, model (dBc) | printed | -77.0 | -76.9 | -78.5 | -79.1 | -77.4 | model; the loop's own, see below |
+| SNDR stretch at tt (dB) | 72, stretch | 69.57 | | | | | model; not met |
 | SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
 | power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
 | DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.00024 | 0.0011 | 0.0021 | 0.0011 | 0.00097 | model and extracted int1, `make agree` |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00036 | 0.0011 | 0.0021 | 0.0011 | 0.00097 | model and extracted int1, `make agree` |
 | loop response l[1..6] after trim, rms error (%) | <= 5 | 0.12 | 0.67 | 2.30 | 0.84 | 1.59 | extracted int1 |
 | loop response at code 3 (%) | printed | 0.12 | 8.08 | 5.95 | 7.32 | 6.62 | extracted int1 |
 | first-integrator offset, 20 seeds (mV) | <= 6 | 0.80 | | | | | extracted int1, mismatch at tt |
@@ -85,8 +86,8 @@ state, and the model injects it as seeded noise of that density.
 | bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.072 | 0.038 | 0.052 | extracted int1 |
 | in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.6 | 10.8 | 9.8 | 13.3 | .noise estimate, extracted int1 |
 | worst VDS - VDSAT (mV) | >= 50, project's | 141.7 | 85.4 | 125.4 | 180.2 | 72.7 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 2.06 | 2.51 | 4.19 | 1.63 | 1.78 | model and extracted int1, `make agree`; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 50.3 | 48.9 | 53.3 | 49.7 | 54.8 | model and extracted int1, `make agree`; unmet |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.69 | 1.15 | 1.85 | model and extracted int1, `make agree`; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 50.8 | 49.8 | 53.6 | 50.1 | 55.8 | model and extracted int1, `make agree`; unmet |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
@@ -97,6 +98,34 @@ word in 596 words at every ratio code and no unknown output after reset
 flow it has no routing violation and a worst slack of 0.159 ns at the slow
 Liberty corner and 0.112 ns at the fast one, both set by hold
 (`signoff sim signoff/quillct.toml decim_flow`).
+
+The plots below are written by `make plots` (tools/plots.py) from its own
+signoff sim runs under build/plots, on commit f8667f8. The model's spectrum
+at tt, the corner with the lowest model SNDR (69.57 dB, with ss_hot 0.004 dB
+above it), is the average of the model bench's four seeded records, 65,536
+points with a Hann window.
+
+![model spectrum at tt](model_spectrum.png)
+
+SNDR against input level comes from one seed (11) a level, 65,536 cycles
+after 256, with the parameters of the model bench's run at tt, which is also
+the worst corner. It peaks at -6 dBFS (69.65 dB on this seed) and falls to
+57.5 dB at -1 dBFS.
+
+![model SNDR against level](model_sndr_level.png)
+
+The transistors' loop response after trim at every corner (impulse bench,
+extracted int1), scaled by each corner's fitted gain, lies against the ideal
+2, 3, 4 ... 7; the largest error is l[1] at ss_cold, -5 %.
+
+![loop response l[1..6]](loop_response.png)
+
+The input-referred noise density is the .noise estimate of the loop filter
+with its DAC held in one state (noise bench, extracted int1). Its flicker
+corner lies near 4 kHz at tt, where the model bench's fit gives
+1.72e-12 V2 of flicker at 1 Hz against a white floor of 4.24e-16 V2/Hz.
+
+![noise density](noise_density.png)
 
 ## Excess loop delay
 
@@ -122,6 +151,46 @@ responses at tt (doc/loop.md): Rd2 = 33.51 kOhm, Ra = 6.39 kOhm and
 Rb = 33.61 kOhm, with Rin1 = 5.6 kOhm, Rd1 = Rin1 less the DAC switch's
 28 ohm, and R21 = 21.9 kOhm. The loop-response row above measures the result
 on the transistors at every corner.
+
+## Real-number model
+
+model/qct_model.sv holds the loop's circuit equations, listed at its top, and
+runs in Icarus. The model bench (tools/model_bench.py) takes every parameter
+from a short transistor run at the corner under test, with the same netlists
+as the other benches, so the first integrator is its extraction.
+
+| parameter | block run |
+|---|---|
+| C1, C2 and each DAC's current against its input's (Rd1, Rd2) | 40 mV input step and DAC step of both integrators at the corner's trim codes, slopes over 30 to 70 ns after the step, less the drift of a run without a step |
+| Cp1, Cp2, the capacitance at each virtual ground | the lag of the input step's ramp, matched by the model's own integrator equations |
+| K3, the cubic term of each Rin1 arm | .dc sweep of one arm over +-0.3 V about vcm |
+| a0, vsat and offset of each OTA | +-3 mV .dc sweep with its CMFB, loaded as in the loop (21.9 kOhm, 40 kOhm), fitted to vsat tanh(a0 (e + vos) / vsat) |
+| GBW of each OTA | .ac of the same circuit, DC gain times the -3 dB frequency |
+| g2 = Rb/(Ra + Rb) and the direct path's level | .op of the summing network with its DAC slice |
+| sampling delay, decision time, flip-flop and driver delay | comparator, flip-flop and buffer at 1 mV |
+| white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
+
+Cp1 comes out at 8.3 to 13.2 pF beside C1 of about 15 pF, and Cp2 at 0.73 to
+1.32 pF beside C2 of about 1.9 pF (`signoff sim signoff/quillct.toml model`
+at the five corners, commit f8667f8). Both are larger than the summing nodes'
+own capacitance, because they also hold an OTA that is slower inside its
+integrator than in an .ac run with a resistive load. With Cp at its former
+guesses (0.5 and 0.1 pF) the model's integrators answered a step 1.3 and
+0.6 ns sooner than the transistors at tt.
+
+The model's third harmonic at -6 dBFS (-76.9 to -79.1 dBc in the table
+above) is the single-bit loop's own. The same model with both OTAs made
+linear (a0 = 10^6, vsat = 100 V, the other parameters of tt, the four seeds)
+read -77.9 dBc in a hand run on the tree of 73f9f72, against -77.4 dBc with
+the OTA curves. Each Rin1 arm's cubic term is -2.4e-6 to -2.6e-6 /V2 at every
+corner, a third harmonic of -160 dBc at -6 dBFS. The model's virtual grounds
+move by at most 27.3 mV (e1) and 28.9 mV (e2) at -6 dBFS, both at a slow
+corner. Their input pairs (gm/ID 21 and 20 at tt) steer the tail current as
+tanh(e gm/ID / 2) in weak inversion, so such a peak costs about 9 % of the
+pair's transconductance for the few nanoseconds that it lasts, and no OTA
+slews. The model holds no term for that compression, and no transistor tone
+below 104 kHz has been run at every corner (signoff/pending,
+distortion_corners).
 
 ## Trim
 

@@ -369,6 +369,18 @@ are from schematic-level ngspice runs unless a line says otherwise.
   l[1] 10 % high (0.2965 against 0.2695). A single-pole OTA2 answers the DAC
   step sooner than the transistor one. The row (project's own, 1 %) stays
   open in signoff/pending.
+- **The model's integrators answered a step 1.3 ns (int1) and 0.6 ns (int2)
+  sooner than the transistors** at tt, the third attempt on l[1..6]. The
+  input step's ramp, drawn back to the value at the step, lagged it by
+  3.52 and 1.90 ns in the transistors and by 2.13 and 1.25 ns in the model,
+  whose virtual-ground capacitances were guesses (0.5 and 0.1 pF). The bench
+  now sets Cp1 and Cp2 so that the model's own integrator equations lag as
+  the transistors do (tools/model_bench.py, virtual_ground_c): 8.3 to
+  13.2 pF and 0.73 to 1.32 pF over the corners. `make agree` on f8667f8
+  read 1.32 (tt), 1.70 (ss_hot), 2.69 (ss_cold), 1.15 (ff_cold) and 1.85 %
+  (ff_hot), against 2.06, 2.51, 4.19, 1.63 and 1.78 % before; l[1] is still
+  5 to 14 % high. The row (project's own, 1 %) stays open in signoff/pending
+  with its best figure, 1.15 % at ff_cold, after three attempts.
 - **The open-loop replay read 228 % of x2's swing** in that first run. The
   model took the record's first line, its start state, as the first decision,
   and started with the DAC low and its clock 2.5 ns late, where the
@@ -394,3 +406,24 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the remaining drift (162 V/s) out of both. The same hand run then gave DAC1
   0.993 of the input's current, against 0.998 implied by the transistors' DC
   mean.
+- **The agreement bench passed signoff's 30-minute limit** at all five
+  corners in a `make agree` run on a machine loaded by other model and
+  transistor runs (load average 15 to 34). Each corner is about 25 minutes
+  of transistor runs on a quiet machine. The bench now allows 60 minutes
+  (benches/agree.toml).
+- **A slewing deck read the feedthrough, not the OTA.** Each OTA as a
+  capacitive inverting stage of gain 1, with a 0.4 V step at its input
+  capacitor, read 529 V/us (OTA1) and 418 V/us (OTA2) at tt, where OTA1's
+  tail current and Miller capacitors allow about 89 V/us. The outputs had no
+  load capacitance, so the step carried them through the feedback
+  capacitors: OTA2's output jumped 0.2 V the wrong way within the step's
+  0.1 ns, and the rate read was that jump's. The deck was dropped. The model bench prints the model's largest
+  virtual-ground excursions instead, against the input pairs' range
+  (doc/datasheet.md, Real-number model).
+- **The model bench's summing-network and OTA decks drove their cells from
+  ideal sources**, against the rule that every bench feeds its signals
+  through a real source impedance: x2 and the DAC slice's gates in the
+  summing network's .op, the OTAs' inputs through E sources, and vcm in
+  both. Every source now has 50 ohm in series, and the summing network's
+  gain is read from the voltages at its own inputs, so the 50 ohm into its
+  40 kohm does not bias g2.
