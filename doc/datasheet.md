@@ -155,8 +155,8 @@ on the transistors at every corner.
 ## Real-number model
 
 model/qct_model.sv holds the loop's circuit equations, listed at its top, and
-runs in Icarus. The model bench (tools/model_bench.py) takes every parameter
-from a short transistor run at the corner under test, with the same netlists
+runs in Icarus. The model bench (tools/model_bench.py) takes its parameters
+from short transistor runs at the corner under test, with the same netlists
 as the other benches, so the first integrator is its extraction.
 
 | parameter | block run |
@@ -169,6 +169,11 @@ as the other benches, so the first integrator is its extraction.
 | g2 = Rb/(Ra + Rb) and the direct path's level | .op of the summing network with its DAC slice |
 | sampling delay, decision time, flip-flop and driver delay | comparator, flip-flop and buffer at 1 mV |
 | white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
+
+Four values are fixed in the model rather than measured: the comparator's
+offset (0, since the corners run without mismatch and its StrongARM stage is
+symmetric), the capacitance at its input (20 fF), its regeneration time
+constant below 1 mV (0.23 ns) and the flip-flop's setup time (0.17 ns).
 
 Cp1 comes out at 8.3 to 13.2 pF beside C1 of about 15 pF, and Cp2 at 0.73 to
 1.32 pF beside C2 of about 1.9 pF (`signoff sim signoff/quillct.toml model`
@@ -187,8 +192,8 @@ corner, a third harmonic of -160 dBc at -6 dBFS. The model's virtual grounds
 move by at most 27.3 mV (e1) and 28.9 mV (e2) at -6 dBFS, both at a slow
 corner. Their input pairs (gm/ID 21 and 20 at tt) steer the tail current as
 tanh(e gm/ID / 2) in weak inversion, so such a peak costs about 9 % of the
-pair's transconductance for the few nanoseconds that it lasts, and no OTA
-slews. The model holds no term for that compression, and no transistor tone
+pair's transconductance for the few nanoseconds that it lasts, well short
+of slewing, which steers the whole tail current. The model holds no term for that compression, and no transistor tone
 below 104 kHz has been run at every corner (signoff/pending,
 distortion_corners).
 
