@@ -352,7 +352,10 @@ Findings
        The modulator now runs on sixteen slots, which start the sine with the
        model's and the dc runs, and the agreement bench runs outside CI
        (signoff/pending). Clean-clone CI run of 02dc8d0: 5,473 s, the sine
-       87 minutes from the start, the faults 214 s after it.
+       87 minutes from the start, the faults 214 s after it. Clean-clone
+       run of c7e4da7: passed in 6,391 s, the sine 96 minutes from the
+       start, the faults 630 s after it, over the 100-minute aim
+       (doc/failures.md, CI).
    * - N9
      - The measurement tests miss a window slip
      - Removing the Hann window left every test passing while the sine's ideal

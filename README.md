@@ -174,17 +174,18 @@ project's tests (pytest), then `signoff run` on each configuration in
 signoff/, whole, after printing signoff/pending. CI (`.ci/run`) runs exactly
 that. signoff starts benches in the order of the locked rows, so the model's
 five runs and the ten dc runs come before the sine, and the modulator runs on
-sixteen slots so that the sine starts with them. CI passed on commit 73f9f72 in
-5,090 s. The clean-clone run of commit 02dc8d0 on this 8-core machine took
-5,473 s (91 minutes), with these parts: 12 s of
-layout and tests, then the sine (4,168 clock cycles of the whole modulator at
-reltol 1e-4 and a 1 ns largest step, about 180 time points a cycle) ran
-87 minutes from the start, while every other bench was done 27 minutes in;
-the planted faults took 214 s after it, and int1.toml ran beside on one
-slot for 19 minutes. That run failed: two impulse runs stopped because
-parallel trim runs raced on one ngspice start-up file, and the start-up fault
-gave no figure where the bias never started (doc/failures.md, CI); both are
-mended in this release, which runs the trim search one run at a time. The aim
+sixteen slots so that the sine starts with them. The clean-clone run of
+commit c7e4da7 on this 8-core machine (`bash .ci/run` with an empty HOME)
+passed in 6,391 s (107 minutes), past the 100 minutes that CI aims to stay
+under and inside its 120: 12 s of layout and tests, then the sine (4,168
+clock cycles of the whole modulator at reltol 1e-4 and a 1 ns largest step,
+about 180 time points a cycle) ran 96 minutes from the start, while every
+other bench was done about 40 minutes in; the four planted faults took 630 s
+after it, and int1.toml ran beside on one slot for 20 minutes. The earlier
+run of 02dc8d0 took 91 minutes with the sine at 87 and the faults at 214 s.
+The difference is the model bench, which now runs its five records side by
+side: in the first half hour they take cores from the sine, and its fault
+reruns the model at five corners after it (doc/failures.md, CI). The aim
 of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 
 ## Layout of the repository

@@ -314,6 +314,14 @@ are from schematic-level ngspice runs unless a line says otherwise.
 
 ## CI
 
+- **CI took 6,391 s on commit c7e4da7**, past the 100 minutes it aims at,
+  though it passed. The model bench had begun to run its five records side
+  by side, so in the first half hour 25 vvp processes shared the cores with
+  the ten dc runs and the sine, which ended 96 minutes in (87 before). The
+  new fault model_sum_slip then reruns the model at five corners after the
+  sine, and the faults took 630 s (214 s before). Running the records at a
+  lower priority than the sine, or one after another in the first wave, is
+  the next step; it was not made, as no second full CI would have fitted.
 - **CI failed after 5,381 s on commit 75ac6f7** with every bench met. The
   planted fault startup_slip did not apply: its patch still carried the
   comment lines above MS2 that the house-style rewrite of ip/qct_bias.sp had
