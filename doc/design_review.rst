@@ -263,7 +263,9 @@ Findings
        drawn at the whole resistor's length, so the direct path falls to
        about a quarter) read 61.76 dB at tt and 62.24 dB at ff_hot in a
        patched copy of commit f8667f8 (``signoff sim ... model --corner
-       tt,ff_hot``); CI's faults check runs it at the five corners.
+       tt,ff_hot``). In the clean-clone CI run of c7e4da7 the faults
+       check ran it at the five corners, 60.91 to 62.24 dB, and it was
+       caught.
    * - N3
      - Headroom lost when hot
      - At ss_hot and at ff, 125 C, 1.08 V the bias runs at 11.7 and 16.3 uA.
