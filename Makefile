@@ -30,8 +30,9 @@ pytest:
 # the two configurations run at once, int1 on one slot and the modulator on
 # sixteen. signoff starts benches in the order of the locked rows, which puts
 # the model's five runs and the ten dc runs ahead of the sine, and sixteen
-# slots start the sine with them. Each log is printed when both are done,
-# whatever their verdicts.
+# slots start the sine with them; the model, impulse and flow benches lower
+# their own priority (nice 10) so that the sine keeps a core. Each log is
+# printed when both are done, whatever their verdicts.
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending

@@ -56,6 +56,9 @@ def flow_variable(make, name):
 
 
 def main():
+    # below the transistor sine in the CPU's queue: signoff starts this bench beside
+    # the hour-long sine, which sets CI's length, so this one yields a core to it
+    os.nice(10)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / f"{DESIGN}.sv")
     parser.add_argument("--work", type=Path,

@@ -590,6 +590,9 @@ def parameters(header, folder, own, code1, code2, vref, trimset):
 
 
 def main():
+    # below the transistor sine in the CPU's queue: signoff starts this bench beside
+    # the hour-long sine, which sets CI's length, so this one yields a core to it
+    os.nice(10)
     ap = argparse.ArgumentParser(description="model bench")
     ap.add_argument("--corner", default="tt", help="outside signoff: tt, ss or ff")
     ap.add_argument("--cycles", type=int, default=CYCLES)
