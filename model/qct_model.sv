@@ -4,17 +4,18 @@
 // differential volts (1 FS = the DAC's 0.5 V)
 //
 //   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
-//   dw1/dt = wp1 (A01 (e1 + vos1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
+//   dw1/dt = wp1 (A01 Vl1 tanh((e1 + vos1)/Vl1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
 //   (x1 - e2)/R21 - (Vd2 v + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
-//   dw2/dt = wp2 (A02 (e2 + vos2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
+//   dw2/dt = wp2 (A02 Vl2 tanh((e2 + vos2)/Vl2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
 //   Cy dy/dt = (x2 - y)/Ra - (Vd0 v + y)/Rb
 //   b[n] = y(nT + tsamp) + vosc > 0,  v = +-1 from the falling edge after it plus tdac
 //
 // The states keep the sign of the ideal loop (both integrators count up for
 // a positive input). Rd1, Rd2 and Rb include their DAC switch's resistance.
 // K3 is the cubic term of each Rin1 arm's current against the voltage across
-// it, and Cp1, Cp2 the capacitance that each step response's lag implies at
-// the virtual ground.
+// it, Cp1 and Cp2 the capacitance that each step response's lag implies at
+// the virtual ground, and Vl1, Vl2 the linear range of each OTA's input pair
+// (its differential current gm Vl tanh(e / Vl)).
 
 module qct_model (
   input  logic clk,
@@ -24,10 +25,10 @@ module qct_model (
 
   // first integrator
   real rin1 = 5.6e3, rd1 = 5.6e3, c1 = 15.94e-12, cp1 = 0.5e-12, k3 = 0.0;
-  real a01 = 3000.0, vsat1 = 0.4, gbw1 = 100e6, vos1 = 0.0, vd1 = 0.5;
+  real a01 = 3000.0, vl1 = 0.1, vsat1 = 0.4, gbw1 = 100e6, vos1 = 0.0, vd1 = 0.5;
   // second integrator
   real r21 = 22.0e3, rd2 = 39.2e3, c2 = 1.99e-12, cp2 = 0.1e-12;
-  real a02 = 1000.0, vsat2 = 0.4, gbw2 = 200e6, vos2 = 0.0, vd2 = 0.5;
+  real a02 = 1000.0, vl2 = 0.1, vsat2 = 0.4, gbw2 = 200e6, vos2 = 0.0, vd2 = 0.5;
   // sum and comparator
   real ra = 4.91e3, rb = 35.09e3, cy = 20e-15, vd0 = 0.5;
   real tsamp = 0.1e-9, vosc = 0.0, tcmp0 = 0.3e-9, tcmpk = 0.23e-9, tsetup = 0.17e-9;
@@ -53,9 +54,10 @@ module qct_model (
   real flk_a [NFLK], flk_s [NFLK];
   real clk_period, t_rise;
 
-  // OTA: internal state w with one pole, output compressed by the stage's
-  // swing (x = vsat tanh(w / vsat)), so that its gain a0 (1 - (x/vsat)^2)
-  // falls towards the rails
+  // OTA: internal state w with one pole, driven by its input pair's current
+  // (vl tanh(e / vl) in input volts), output compressed by the stage's swing
+  // (x = vsat tanh(w / vsat)), so that its gain a0 (1 - (x/vsat)^2) falls
+  // towards the rails
   real wp1, wp2, g_in1, g_d1, k_c1, g_21, g_d2, k_c2;
 
   task automatic constants ();
@@ -75,10 +77,10 @@ module qct_model (
     real th1, th2;
     th1 = $tanh(s0 / vsat1);
     th2 = $tanh(s2 / vsat2);
-    d0 = wp1 * (a01 * (s1 + vos1) - s0);
+    d0 = wp1 * (a01 * vl1 * $tanh((s1 + vos1) / vl1) - s0);
     d1 = ((u - s1) * g_in1 * (1.0 + 0.25 * k3 * (u - s1) * (u - s1)) - (vd1 * v + s1) * g_d1
           - c1 * (1.0 - th1 * th1) * d0) * k_c1;
-    d2 = wp2 * (a02 * (s3 + vos2) - s2);
+    d2 = wp2 * (a02 * vl2 * $tanh((s3 + vos2) / vl2) - s2);
     d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
   endtask
 
@@ -146,6 +148,7 @@ module qct_model (
     if ($value$plusargs("cp1=%f", r)) cp1 = r;
     if ($value$plusargs("k3=%f", r)) k3 = r;
     if ($value$plusargs("a01=%f", r)) a01 = r;
+    if ($value$plusargs("vl1=%f", r)) vl1 = r;
     if ($value$plusargs("vsat1=%f", r)) vsat1 = r;
     if ($value$plusargs("gbw1=%f", r)) gbw1 = r;
     if ($value$plusargs("vos1=%f", r)) vos1 = r;
@@ -155,6 +158,7 @@ module qct_model (
     if ($value$plusargs("c2=%f", r)) c2 = r;
     if ($value$plusargs("cp2=%f", r)) cp2 = r;
     if ($value$plusargs("a02=%f", r)) a02 = r;
+    if ($value$plusargs("vl2=%f", r)) vl2 = r;
     if ($value$plusargs("vsat2=%f", r)) vsat2 = r;
     if ($value$plusargs("gbw2=%f", r)) gbw2 = r;
     if ($value$plusargs("vos2=%f", r)) vos2 = r;

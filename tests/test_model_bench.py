@@ -30,6 +30,44 @@ def test_fit_ota_rejects_inverted_or_short_sweeps():
         mb.fit_ota(e, 0.2 * np.tanh(600 * e / 0.2))
 
 
+def test_fit_pair_known_curve():
+    # a pair of 8 mS with a 90 mV linear range, balanced at e = -0.1 mV
+    e = np.arange(-0.1, 0.1 + 1e-9, 0.5e-3)
+    di = 8e-3 * 0.09 * np.tanh((e + 1e-4) / 0.09)
+    gm, vl = mb.fit_pair(e, di, 1e-4)
+    assert gm == pytest.approx(8e-3, rel=0.01)
+    assert vl == pytest.approx(0.09, rel=0.02)
+    # twice the range reads twice
+    gm2, vl2 = mb.fit_pair(e, 8e-3 * 0.18 * np.tanh((e + 1e-4) / 0.18), 1e-4)
+    assert vl2 == pytest.approx(0.18, rel=0.02)
+
+
+def test_fit_pair_rejects_inverted_short_or_unbalanced_sweeps():
+    e = np.arange(-0.1, 0.1 + 1e-9, 0.5e-3)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_pair(e, -8e-3 * 0.09 * np.tanh(e / 0.09), 0.0)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_pair(e[:40], 8e-3 * 0.09 * np.tanh(e[:40] / 0.09), 0.0)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_pair(e, 8e-3 * 0.09 * np.tanh(e / 0.09), 0.2)
+    with pytest.raises(sr.SpiceError):
+        mb.fit_pair(e[::-1], 8e-3 * 0.09 * np.tanh(e[::-1] / 0.09), 0.0)
+
+
+def test_pair_cell_brings_out_the_first_stage():
+    text = mb.pair_cell(True, "qct_ota1")
+    head = text.splitlines()[0].split()
+    assert head[:2] == [".subckt", "qct_ota1_pair"]
+    assert head[-2:] == ["o1a", "o1b"]
+    assert text.rstrip().lower().endswith(".ends qct_ota1")
+    assert "XM1a o1a ip s vss" in text
+
+
+def test_pair_cell_needs_the_first_stage_nodes():
+    with pytest.raises(sr.SpiceError):
+        mb.pair_cell(True, "qct_cmp")
+
+
 def test_path_ratios_known_answer():
     # int1: 40 mV gives -1e6 V/s; its DAC (0.5 V) +1.25e7 V/s, so 1.0 of the input's
     # current per volt. int2: -2e6 V/s; DAC -1.25e7 V/s, 0.25 per volt

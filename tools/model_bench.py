@@ -335,6 +335,9 @@ def ota_deck(header, own, ota, cmfb, rload, analysis, eoff=0.0):
     input offset eoff."""
     if analysis == "dc":
         ctl = ("dc Ve -3m 3m 1u\nlet vo = v(op) - v(on)\nwrdata dc.txt vo")
+    elif analysis == "op":
+        ctl = ("op\necho \"cmc = $&v(cmc)\"\necho \"o1a = $&v(xota.o1a)\"\n"
+               "echo \"o1b = $&v(xota.o1b)\"")
     else:
         ctl = ("ac dec 40 100 10G\nlet g = vdb(op, on)\nmeas ac a0_db find g at=100\n"
                "let g3 = a0_db - 3\nmeas ac fp when g=$&g3 fall=1\n"
@@ -391,7 +394,100 @@ def ota(header, folder, own, name, cmfb, rload):
     a0_ac = 10 ** (f["a0_db"] / 20)
     if abs(a0_ac / a0 - 1) > 0.1:
         raise sr.SpiceError(f"{name}: DC gain {a0:.1f} from the sweep, {a0_ac:.1f} from .ac")
-    return {"vos": vos, "a0": a0, "vsat": vsat, "gbw": a0 * f["fp"]}
+    gm, vl = input_pair(header, folder, own, name, cmfb, rload, vos)
+    return {"vos": vos, "a0": a0, "vsat": vsat, "gbw": a0 * f["fp"], "vl": vl, "gm": gm}
+
+
+def cell_text(own, name):
+    """The subcircuit NAME as the bench's netlist holds it: the project's leaf
+    file, or signoff's netlist for the corner under test."""
+    src = (sr.ROOT / "ip" / f"{name}.sp") if own else Path(os.environ["SIGNOFF_NETLIST"])
+    text = src.read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
+    if not m:
+        raise sr.SpiceError(f"{src}: no subcircuit {name}")
+    return m.group(0)
+
+
+def pair_cell(own, name):
+    """A copy of the OTA NAME, renamed NAME_pair, with its first stage's
+    outputs o1a and o1b brought out as two more ports."""
+    lines = cell_text(own, name).splitlines()
+    body = " ".join(lines[1:]).lower().split()
+    if "o1a" not in body or "o1b" not in body:
+        raise sr.SpiceError(f"{name}: no nodes o1a and o1b inside the subcircuit")
+    head = 0
+    while head + 1 < len(lines) and lines[head + 1].startswith("+"):
+        head += 1
+    lines[0] = re.sub(rf"^(\.subckt\s+){name}\b", rf"\g<1>{name}_pair", lines[0], flags=re.I)
+    lines[head] += " o1a o1b"
+    return "\n".join(lines) + "\n"
+
+
+def pair_deck(header, own, ota, op):
+    """The OTA's input pair alone: its first-stage outputs and its common-mode
+    control held at their balanced operating point (op: cmc, o1a, o1b) through
+    50 ohm, the input swept differentially about vcm over +-100 mV; the
+    difference of the two holding currents is the pair's differential current."""
+    return f"""model bench: {ota} input pair
+{header}{leaves(own)}{pair_cell(own, ota)}.options method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vcm nvcm 0 {{vcm}}
+Rcm nvcm ncm 50
+Ve ne 0 dc 0
+Eip ngp ncm ne 0 0.5
+Ein ngn ncm ne 0 -0.5
+Rgp ngp gp 50
+Rgn ngn gn 50
+Vc ncc 0 {op["cmc"]:.6f}
+Rc ncc cmc 50
+Vha nha 0 {op["o1a"]:.6f}
+Rha nha o1a 50
+Vhb nhb 0 {op["o1b"]:.6f}
+Rhb nhb o1b 50
+xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
+xota gp gn op on cmc ib1 vdd 0 o1a o1b {ota}_pair
+.control
+dc Ve -100m 100m 0.5m
+let di = i(vhb) - i(vha)
+wrdata pair.txt di
+.endc
+.end
+"""
+
+
+def fit_pair(e, di, vos, span=0.04):
+    """Linear range vl of the pair's current di = gm vl tanh((e + vos) / vl),
+    with gm its slope at the balance point, fitted within +-span of it."""
+    if len(e) < 100 or not np.all(np.diff(e) > 0):
+        raise sr.SpiceError("input pair sweep too short or not increasing")
+    x = e + vos
+    near = np.abs(x) < 2e-3
+    if near.sum() < 3:
+        raise sr.SpiceError("input pair sweep does not cover the balance point")
+    gm = np.polyfit(x[near], di[near], 1)[0]
+    if not gm > 0:
+        raise sr.SpiceError(f"input pair's current falls with its input (slope {gm:.3g} A/V)")
+    use = np.abs(x) <= span
+    if x[use].min() > -0.9 * span or x[use].max() < 0.9 * span:
+        raise sr.SpiceError(f"input pair sweep does not reach +-{span * 1e3:.0f} mV about balance")
+    best = None
+    for vl in np.geomspace(0.01, 2.0, 800):
+        err = np.sum((gm * vl * np.tanh(x[use] / vl) - di[use]) ** 2)
+        if best is None or err < best[0]:
+            best = (err, vl)
+    if best[1] in (0.01, 2.0):
+        raise sr.SpiceError(f"input pair's linear range {best[1]:.3g} V is at the fit's bound")
+    return gm, best[1]
+
+
+def input_pair(header, folder, own, name, cmfb, rload, vos):
+    """The pair's linear range, from its balanced operating point in the OTA deck."""
+    f = sr.figures(sr.run(ota_deck(header, own, name, cmfb, rload, "op", -vos), folder,
+                          f"{name}_op"), ["cmc", "o1a", "o1b"])
+    sr.run(pair_deck(header, own, name, f), folder, f"{name}_pair")
+    d = sr.read_columns(Path(folder) / "pair.txt", 2)
+    return fit_pair(d[:, 0], d[:, 1], vos)
 
 
 # ---------------------------------------------------------------- comparator and driver
@@ -579,9 +675,9 @@ def parameters(header, folder, own, code1, code2, vref, trimset):
     print(f"step lag: int1 {lags[0] * 1e9:.3f} ns, int2 {lags[1] * 1e9:.3f} ns")
     p = {
         "rin1": rin1, "c1": c1, "cp1": cp1, "k3": k3, "rd1": rd1, "vd1": vref,
-        "a01": o1["a0"], "vsat1": o1["vsat"], "gbw1": o1["gbw"], "vos1": o1["vos"],
+        "a01": o1["a0"], "vl1": o1["vl"], "vsat1": o1["vsat"], "gbw1": o1["gbw"], "vos1": o1["vos"],
         "r21": r21, "c2": c2, "cp2": cp2, "rd2": rd2, "vd2": vref,
-        "a02": o2["a0"], "vsat2": o2["vsat"], "gbw2": o2["gbw"], "vos2": o2["vos"],
+        "a02": o2["a0"], "vl2": o2["vl"], "vsat2": o2["vsat"], "gbw2": o2["gbw"], "vos2": o2["vos"],
         "ra": rsum * (1 - g2), "rb": rsum * g2, "vd0": vd0,
         "tsamp": c["tsamp"], "tcmp0": c["tdec"], "tdac": c["tdrv"],
         "sw": sw, "sf": sf,
