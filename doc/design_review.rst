@@ -197,15 +197,18 @@ Findings
      - Model bench.
      - Partly built (signoff/pending, distortion_corners). At every corner
        the model bench carries each OTA's DC transfer (compression and
-       clipping) and each Rin1 arm's cubic term into the model
+       clipping), each input pair's linear range (gm vl tanh(e/vl), vl 70 to
+       167 mV) and each Rin1 arm's cubic term into the model
        (``signoff sim signoff/quillct.toml model`` at the five corners,
-       commit f8667f8: the arms' third harmonic is -160 dBc at -6 dBFS). The
-       model's third harmonic, -76.9 to -79.1 dBc, is the loop's own: with
-       linear OTAs the model read -77.9 dBc at tt (hand run). Its virtual
-       grounds move by up to 28.9 mV, about 9 % of the input pairs'
-       transconductance at the peak, a compression the model leaves out. No
-       transistor tone below 104 kHz runs at every corner, and the
-       transistor sine's tone (87.9 kHz) puts its third harmonic in band.
+       commit 885b72f: the arms' third harmonic is -160 dBc at -6 dBFS). The
+       virtual grounds move by up to 30.2 mV, and the pairs' curves took
+       0.25 to 0.41 dB off the model's SNDR. The model's third harmonic,
+       -75.2 to -79.1 dBc, is mostly the loop's own: with linear OTAs the
+       model read -77.9 dBc at tt (hand run on 73f9f72), and a phasor
+       difference against a linear run read the loop's chaos, not the
+       circuit (doc/failures.md). No transistor tone below 104 kHz runs at
+       every corner, and the transistor sine's tone (87.9 kHz) puts its
+       third harmonic in band.
    * - S2
      - An always-on switch in series with Rin1
      - The switch follows the input, 0.475 to 0.725 V a side at -6 dBFS, where
@@ -253,12 +256,12 @@ Findings
      - Model row at every corner, each seed's figure printed.
      - model/qct_model.sv with its parameters from block runs at each corner
        (tools/model_bench.py). ``signoff sim signoff/quillct.toml model`` at
-       the five corners on commit f8667f8, extracted int1: 69.57 (tt), 69.57
-       (ss_hot), 69.73 (ss_cold), 69.93 (ff_cold) and 69.66 dB (ff_hot),
+       the five corners on commit 885b72f, extracted int1: 69.28 (tt), 69.30
+       (ss_hot), 69.32 (ss_cold), 69.68 (ff_cold) and 69.39 dB (ff_hot),
        each the SNDR of four seeds' averaged spectra with the .noise
-       estimate injected (11.9 to 14.6 uV in band); third harmonic -76.9 to
-       -79.1 dBc, the loop's own (the same model with linear OTAs read
-       -77.9 dBc at tt). The stretch of 72 dB at tt is not met. The planted
+       estimate injected (11.9 to 14.6 uV in band); third harmonic -75.2 to
+       -79.1 dBc, mostly the loop's own (the same model with linear OTAs
+       read -77.9 dBc at tt on 73f9f72). The stretch of 72 dB at tt is not met. The planted
        fault tests/faults/model_sum_slip.patch (each of Rb's four segments
        drawn at the whole resistor's length, so the direct path falls to
        about a quarter) read 61.76 dB at tt and 62.24 dB at ff_hot in a
@@ -304,11 +307,11 @@ Findings
      - Agreement bench at every corner.
      - tools/agree_bench.py, ``make agree`` (``signoff sim benches/agree.toml
        agree``, outside CI, signoff/pending) at the five corners on this
-       release (commit f8667f8), extracted int1. DC means agree to
-       0.00036 to 0.0021 FS (row model_agree, 0.005 FS). The loop responses
-       differ by 1.15 to 2.69 % rms (project's row, 1 %), with the model's
-       l[1] 5 to 14 % high, and the replay's x2 by 49.8 to 55.8 % of its
-       swing (project's row, 2 %), x1 by 6.0 to 9.0 %. Both project rows stay open in signoff/pending
+       release (commit 885b72f), extracted int1. DC means agree to
+       0.00048 to 0.0018 FS (row model_agree, 0.005 FS). The loop responses
+       differ by 1.15 to 2.68 % rms (project's row, 1 %), with the model's
+       l[1] 5 to 14 % high, and the replay's x2 by 48.1 to 57.8 % of its
+       swing (project's row, 2 %), x1 by 6.2 to 9.5 %. Both project rows stay open in signoff/pending
        with their attempts in doc/failures.md: the comparisons see what the
        DC mean did not.
    * - N6

@@ -113,10 +113,11 @@ Transistor figures come from the clean-clone CI run of commit 75ac6f7
 (`signoff run signoff/quillct.toml`, 23 December 2026), whose circuits,
 benches and trim table are those of this release: ngspice with the first
 integrator extracted from its layout (capacitance only) and every other block
-as schematic, at the five locked corners. Model and decimator figures come
-from `signoff sim signoff/quillct.toml BENCH` at every corner on this
-release's tree, and the agreement figures from `make agree` (outside CI,
-signoff/pending). The devices are silent in a transient, so the transistor
+as schematic, at the five locked corners. Model figures come from
+`signoff sim signoff/quillct.toml model` at every corner on commit 885b72f,
+the agreement figures from `make agree` (outside CI, signoff/pending) on the
+same commit, and the decimator's from `signoff sim signoff/quillct.toml
+decim` and `decim_flow` on this release's RTL and flow. The devices are silent in a transient, so the transistor
 SNDR holds quantisation noise and distortion only. The noise row is a .noise
 estimate of the clocked loop filter with its DAC held in one state, and the
 model injects that density as seeded noise. Every corner's figure is in
@@ -124,9 +125,9 @@ doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.57 dB | tt (ss, 125 C 69.57; best 69.93 at ff, -40 C) | model, block runs on the extracted int1 |
-| sndr_model_typ (stretch) | 72 dB at tt | 69.57 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0021 FS | ss, -40 C (tt 0.00036) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.28 dB | tt (ss, 125 C 69.30; best 69.68 at ff, -40 C) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 69.28 dB | tt | model; not met |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
 | sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 66.26 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
 | power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
 | dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
@@ -138,8 +139,8 @@ doc/datasheet.md.
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
 | noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.69 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1, `make agree`; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 55.8 % (x2; x1 6 to 9 %) | ff, 125 C (best 49.8 at ss, 125 C) | model against extracted int1, `make agree`; open |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.68 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1, `make agree`; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.8 % (x2; x1 6.2 to 9.5 %) | ss, -40 C (best 48.1 at ss, 125 C) | model against extracted int1, `make agree`; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |

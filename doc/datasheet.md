@@ -61,7 +61,7 @@ first integrator extracted from its layout, capacitance only, every other
 block as schematic), whose circuits are those of this release. The model rows
 come from `signoff sim signoff/quillct.toml model` at the five corners and
 the agreement rows from `make agree` (`signoff sim benches/agree.toml agree`,
-outside CI), both on commit f8667f8, whose circuits and model are those of
+outside CI), both on commit 885b72f, whose circuits and model are those of
 this release, and the decimator rows from `signoff sim ... decim` and
 `decim_flow` on the RTL, testbench and flow of this release. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
@@ -70,14 +70,14 @@ state, and the model injects it as seeded noise of that density.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.57 | 69.57 | 69.73 | 69.93 | 69.66 | model with block runs on the extracted int1 |
-| SNDR, quantisation only, one run (dB) | printed | 70.27 | 69.58 | 70.43 | 69.04 | 71.69 | model |
-| third harmonic, model (dBc) | printed | -77.0 | -76.9 | -78.5 | -79.1 | -77.4 | model; the loop's own, see below |
-| SNDR stretch at tt (dB) | 72, stretch | 69.57 | | | | | model; not met |
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.28 | 69.30 | 69.32 | 69.68 | 69.39 | model with block runs on the extracted int1 |
+| SNDR, quantisation only, one run (dB) | printed | 69.75 | 71.27 | 69.34 | 70.36 | 70.52 | model |
+| third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; the loop's own, see below |
+| SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
 | SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
 | power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
 | DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.00036 | 0.0011 | 0.0021 | 0.0011 | 0.00097 | model and extracted int1, `make agree` |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00048 | 0.00085 | 0.0018 | 0.0012 | 0.00085 | model and extracted int1, `make agree` |
 | loop response l[1..6] after trim, rms error (%) | <= 5 | 0.12 | 0.67 | 2.30 | 0.84 | 1.59 | extracted int1 |
 | loop response at code 3 (%) | printed | 0.12 | 8.08 | 5.95 | 7.32 | 6.62 | extracted int1 |
 | first-integrator offset, 20 seeds (mV) | <= 6 | 0.80 | | | | | extracted int1, mismatch at tt |
@@ -86,8 +86,8 @@ state, and the model injects it as seeded noise of that density.
 | bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.072 | 0.038 | 0.052 | extracted int1 |
 | in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.6 | 10.8 | 9.8 | 13.3 | .noise estimate, extracted int1 |
 | worst VDS - VDSAT (mV) | >= 50, project's | 141.7 | 85.4 | 125.4 | 180.2 | 72.7 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.69 | 1.15 | 1.85 | model and extracted int1, `make agree`; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 50.8 | 49.8 | 53.6 | 50.1 | 55.8 | model and extracted int1, `make agree`; unmet |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.68 | 1.15 | 1.85 | model and extracted int1, `make agree`; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 51.8 | 48.1 | 57.8 | 50.8 | 55.8 | model and extracted int1, `make agree`; unmet |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
@@ -100,8 +100,8 @@ Liberty corner and 0.112 ns at the fast one, both set by hold
 (`signoff sim signoff/quillct.toml decim_flow`).
 
 The plots below are written by `make plots` (tools/plots.py) from its own
-signoff sim runs under build/plots, on commit f8667f8. The model's spectrum
-at tt, the corner with the lowest model SNDR (69.57 dB, with ss_hot 0.004 dB
+signoff sim runs under build/plots, on commit 885b72f. The model's spectrum
+at tt, the corner with the lowest model SNDR (69.28 dB, with ss_hot 0.03 dB
 above it), is the average of the model bench's four seeded records, 65,536
 points with a Hann window.
 
@@ -109,8 +109,8 @@ points with a Hann window.
 
 SNDR against input level comes from one seed (11) a level, 65,536 cycles
 after 256, with the parameters of the model bench's run at tt, which is also
-the worst corner. It peaks at -6 dBFS (69.65 dB on this seed) and falls to
-57.5 dB at -1 dBFS.
+the worst corner. It peaks at -6 dBFS (69.50 dB on this seed) and falls to
+57.2 dB at -1 dBFS.
 
 ![model SNDR against level](model_sndr_level.png)
 
@@ -166,6 +166,7 @@ as the other benches, so the first integrator is its extraction.
 | K3, the cubic term of each Rin1 arm | .dc sweep of one arm over +-0.3 V about vcm |
 | a0, vsat and offset of each OTA | +-3 mV .dc sweep with its CMFB, loaded as in the loop (21.9 kOhm, 40 kOhm), fitted to vsat tanh(a0 (e + vos) / vsat) |
 | GBW of each OTA | .ac of the same circuit, DC gain times the -3 dB frequency |
+| vl, the linear range of each OTA's input pair | .dc sweep of the pair over +-100 mV with its first-stage outputs and common-mode control held at their balanced operating point through 50 ohm, the difference of the two holding currents fitted to gm vl tanh((e + vos) / vl) within +-40 mV |
 | g2 = Rb/(Ra + Rb) and the direct path's level | .op of the summing network with its DAC slice |
 | sampling delay, decision time, flip-flop and driver delay | comparator, flip-flop and buffer at 1 mV |
 | white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
@@ -177,25 +178,33 @@ constant below 1 mV (0.23 ns) and the flip-flop's setup time (0.17 ns).
 
 Cp1 comes out at 8.3 to 13.2 pF beside C1 of about 15 pF, and Cp2 at 0.73 to
 1.32 pF beside C2 of about 1.9 pF (`signoff sim signoff/quillct.toml model`
-at the five corners, commit f8667f8). Both are larger than the summing nodes'
+at the five corners, commit 885b72f). Both are larger than the summing nodes'
 own capacitance, because they also hold an OTA that is slower inside its
 integrator than in an .ac run with a resistive load. With Cp at its former
 guesses (0.5 and 0.1 pF) the model's integrators answered a step 1.3 and
 0.6 ns sooner than the transistors at tt.
 
-The model's third harmonic at -6 dBFS (-76.9 to -79.1 dBc in the table
-above) is the single-bit loop's own. The same model with both OTAs made
+The model's third harmonic at -6 dBFS (-75.2 to -79.1 dBc in the table
+above) is mostly the single-bit loop's own. The same model with both OTAs made
 linear (a0 = 10^6, vsat = 100 V, the other parameters of tt, the four seeds)
 read -77.9 dBc in a hand run on the tree of 73f9f72, against -77.4 dBc with
-the OTA curves. Each Rin1 arm's cubic term is -2.4e-6 to -2.6e-6 /V2 at every
-corner, a third harmonic of -160 dBc at -6 dBFS. The model's virtual grounds
-move by at most 27.3 mV (e1) and 28.9 mV (e2) at -6 dBFS, both at a slow
-corner. Their input pairs (gm/ID 21 and 20 at tt) steer the tail current as
-tanh(e gm/ID / 2) in weak inversion, so such a peak costs about 9 % of the
-pair's transconductance for the few nanoseconds that it lasts, well short
-of slewing, which steers the whole tail current. The model holds no term for that compression, and no transistor tone
-below 104 kHz has been run at every corner (signoff/pending,
-distortion_corners).
+the OTA curves of that tree. Each Rin1 arm's cubic term is -2.4e-6 to
+-2.6e-6 /V2 at every corner, a third harmonic of -160 dBc at -6 dBFS.
+
+Each OTA's input pair enters the model as its differential current
+gm vl tanh((e + vos) / vl). The pair runs in weak inversion (gm/ID 21 and 20
+at tt), so its linear range vl is smallest cold: 74.6 and 69.8 mV (OTA1,
+OTA2) at ss_cold, 109.6 and 101.2 mV at tt, 167.5 and 154.7 mV at ff_hot
+(model bench runs of 885b72f). The model's virtual grounds move by at most
+27.6 mV (e1, ss_hot) and 30.2 mV (e2, ss_cold) at -6 dBFS, where the pair's
+current falls 6 % short of gm e for the few nanoseconds that a peak lasts,
+well short of slewing, which steers the whole tail current. With the
+pairs' curves in the model, its SNDR fell by 0.25 to 0.41 dB at the five
+corners against the model of f8667f8, whose OTAs took their input linearly.
+No figure parts the circuit's third harmonic from the loop's own (a phasor
+difference against a run with linear OTAs read the loop's chaos,
+doc/failures.md), and no transistor tone below 104 kHz has been run at every
+corner (signoff/pending, distortion_corners).
 
 ## Trim
 

@@ -435,3 +435,15 @@ are from schematic-level ngspice runs unless a line says otherwise.
   both. Every source now has 50 ohm in series, and the summing network's
   gain is read from the voltages at its own inputs, so the 50 ohm into its
   40 kohm does not bias g2.
+- **A phasor difference could not part the circuit's third harmonic from the
+  loop's own.** The model's third harmonic at -6 dBFS (-75 to -79 dBc) is
+  mostly the single-bit loop's, so the circuit's share was to be read as the
+  difference of the two runs' third-harmonic phasors (each against its
+  fundamental), one run with the fitted OTA and input-path curves and one
+  with them made linear, both without noise. Hand runs on the parameters of
+  the ss_cold model bench run of 885b72f showed that the difference reads
+  the loop's chaos: two linear runs whose OTA1 offsets differ by 1 uV
+  differed by -88.2 dBc, and a 3 % lower OTA1 gain by -80.3 dBc, where the
+  fitted curves gave -80.9 dBc. The method was not kept; the circuit's
+  distortion at each corner stays without a figure of its own
+  (signoff/pending, distortion_corners).
