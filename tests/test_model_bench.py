@@ -182,3 +182,9 @@ def test_peaks_parse_and_fail():
         mb.peaks("peak e1 = 1e-3\ncycles = 10\n")
     with pytest.raises(sr.SpiceError):
         mb.peaks("peak e1 = nan\npeak e2 = 1e-3\n")
+
+
+def test_pair_cell_without_signoff_netlist_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(sr.SpiceError):
+        mb.pair_cell(False, "qct_ota1")

@@ -401,6 +401,8 @@ def ota(header, folder, own, name, cmfb, rload):
 def cell_text(own, name):
     """The subcircuit NAME as the bench's netlist holds it: the project's leaf
     file, or signoff's netlist for the corner under test."""
+    if not own and not os.environ.get("SIGNOFF_NETLIST"):
+        raise sr.SpiceError("SIGNOFF_NETLIST is not set")
     src = (sr.ROOT / "ip" / f"{name}.sp") if own else Path(os.environ["SIGNOFF_NETLIST"])
     text = src.read_text()
     m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
@@ -424,11 +426,12 @@ def pair_cell(own, name):
     return "\n".join(lines) + "\n"
 
 
-def pair_deck(header, own, ota, op):
+def pair_deck(header, own, ota, rload, op):
     """The OTA's input pair alone: its first-stage outputs and its common-mode
     control held at their balanced operating point (op: cmc, o1a, o1b) through
-    50 ohm, the input swept differentially about vcm over +-100 mV; the
-    difference of the two holding currents is the pair's differential current."""
+    50 ohm, the outputs loaded by rload to vcm as in the loop, the input swept
+    differentially about vcm over +-100 mV; the difference of the two holding
+    currents is the pair's differential current."""
     return f"""model bench: {ota} input pair
 {header}{leaves(own)}{pair_cell(own, ota)}.options method=gear reltol=1e-4
 Vdd vdd 0 {{vdd}}
@@ -447,6 +450,8 @@ Vhb nhb 0 {op["o1b"]:.6f}
 Rhb nhb o1b 50
 xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 xota gp gn op on cmc ib1 vdd 0 o1a o1b {ota}_pair
+Rlp op ncm {rload:g}
+Rln on ncm {rload:g}
 .control
 dc Ve -100m 100m 0.5m
 let di = i(vhb) - i(vha)
@@ -485,7 +490,12 @@ def input_pair(header, folder, own, name, cmfb, rload, vos):
     """The pair's linear range, from its balanced operating point in the OTA deck."""
     f = sr.figures(sr.run(ota_deck(header, own, name, cmfb, rload, "op", -vos), folder,
                           f"{name}_op"), ["cmc", "o1a", "o1b"])
-    sr.run(pair_deck(header, own, name, f), folder, f"{name}_pair")
+    # at the offset the two halves sit alike; a first stage 50 mV apart is an
+    # operating point that did not converge, not a balance to hold
+    if abs(f["o1a"] - f["o1b"]) > 0.05:
+        raise sr.SpiceError(f"{name}: first stage not balanced at its offset "
+                            f"(o1a {f['o1a']:.4f} V, o1b {f['o1b']:.4f} V)")
+    sr.run(pair_deck(header, own, name, rload, f), folder, f"{name}_pair")
     d = sr.read_columns(Path(folder) / "pair.txt", 2)
     return fit_pair(d[:, 0], d[:, 1], vos)
 
