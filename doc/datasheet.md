@@ -72,7 +72,7 @@ state, and the model injects it as seeded noise of that density.
 |---|---|---|---|---|---|---|---|
 | SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.28 | 69.30 | 69.32 | 69.68 | 69.39 | model with block runs on the extracted int1 |
 | SNDR, quantisation only, one run (dB) | printed | 69.75 | 71.27 | 69.34 | 70.36 | 70.52 | model |
-| third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; the loop's own, see below |
+| third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; mostly the loop's own, see below |
 | SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
 | SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
 | power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
@@ -166,7 +166,7 @@ as the other benches, so the first integrator is its extraction.
 | K3, the cubic term of each Rin1 arm | .dc sweep of one arm over +-0.3 V about vcm |
 | a0, vsat and offset of each OTA | +-3 mV .dc sweep with its CMFB, loaded as in the loop (21.9 kOhm, 40 kOhm), fitted to vsat tanh(a0 (e + vos) / vsat) |
 | GBW of each OTA | .ac of the same circuit, DC gain times the -3 dB frequency |
-| vl, the linear range of each OTA's input pair | .dc sweep of the pair over +-100 mV with its first-stage outputs and common-mode control held at their balanced operating point through 50 ohm, the difference of the two holding currents fitted to gm vl tanh((e + vos) / vl) within +-40 mV |
+| vl, the linear range of each OTA's input pair | .dc sweep of the pair over +-100 mV with its first-stage outputs and common-mode control held at their balanced operating point through 50 ohm and its outputs loaded as in the loop, the difference of the two holding currents fitted to gm vl tanh((e + vos) / vl) within +-40 mV |
 | g2 = Rb/(Ra + Rb) and the direct path's level | .op of the summing network with its DAC slice |
 | sampling delay, decision time, flip-flop and driver delay | comparator, flip-flop and buffer at 1 mV |
 | white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
