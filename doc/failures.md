@@ -350,10 +350,7 @@ are from schematic-level ngspice runs unless a line says otherwise.
   impulse and flow benches now lower their own priority (nice 10), so the
   sine keeps a core. In a clean-clone run of 1053d5d stopped 36 minutes in,
   the sine ran alone from 31 minutes on, with the model, dc and other runs
-  done; the agreement bench then came back into CI. Its five runs, ahead of
-  the sine in the locked order, filled the sixteenth slot, and the next
-  clean-clone run (afbf17d) started the sine 8 minutes in, when the first dc
-  run ended; it was stopped. The modulator now runs on twenty-four slots.
+  done; the agreement bench then came back into CI.
 
 - **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
   'Could not find include file ip/qct_int1.sp'. The trim search then ran four
