@@ -17,9 +17,10 @@ typical: layout
 sine: layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
-# the model against the transistors at the five corners, as CI runs it
+# the model against the transistors at the five corners, outside CI
+# (benches/agree.toml; signoff/pending, model_agree)
 agree: layout
-	$(SIGNOFF) sim $(CONFIG) agree --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3
+	$(SIGNOFF) sim benches/agree.toml agree --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3
 
 test: layout pytest signoff
 
@@ -28,10 +29,9 @@ pytest:
 
 # the two configurations run at once, int1 on one slot and the modulator on
 # sixteen. signoff starts benches in the order of the locked rows, which puts
-# the model's and the agreement bench's five runs each and the ten dc runs
-# ahead of the sine, and sixteen slots start the sine with them; the model,
-# agreement, impulse and flow benches lower their own priority (nice 10) so
-# that the sine keeps a core. Each log is
+# the model's five runs and the ten dc runs ahead of the sine, and sixteen
+# slots start the sine with them; the model, impulse and flow benches lower
+# their own priority (nice 10) so that the sine keeps a core. Each log is
 # printed when both are done, whatever their verdicts.
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"

@@ -342,15 +342,6 @@ are from schematic-level ngspice runs unless a line says otherwise.
   and the ten dc runs, and the agreement bench (25 transistor runs, before
   the sine in that order) runs outside CI (`make agree`; signoff/pending,
   model_agree).
-- **The clean-clone CI run of c7e4da7 passed in 6,391 s**, over the
-  100-minute aim: the sine ended 96 minutes in, against 87 in the run of
-  02dc8d0, because the model bench now ran its five records side by side and
-  25 vvp processes shared the eight cores with the sine, and the faults
-  checks (run after every bench) took 630 s more. The model, agreement,
-  impulse and flow benches now lower their own priority (nice 10), so the
-  sine keeps a core. In a clean-clone run of 1053d5d stopped 36 minutes in,
-  the sine ran alone from 31 minutes on, with the model, dc and other runs
-  done; the agreement bench then came back into CI.
 
 - **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
   'Could not find include file ip/qct_int1.sp'. The trim search then ran four
@@ -426,9 +417,8 @@ are from schematic-level ngspice runs unless a line says otherwise.
 - **The agreement bench passed signoff's 30-minute limit** at all five
   corners in a `make agree` run on a machine loaded by other model and
   transistor runs (load average 15 to 34). Each corner is about 25 minutes
-  of transistor runs on a quiet machine. The bench then allowed 60 minutes
-  (benches/agree.toml); in signoff/quillct.toml, where it now runs in CI at
-  nice 10 beside the sine, it allows 90.
+  of transistor runs on a quiet machine. The bench now allows 60 minutes
+  (benches/agree.toml).
 - **A slewing deck read the feedthrough, not the OTA.** Each OTA as a
   capacitive inverting stage of gain 1, with a 0.4 V step at its input
   capacitor, read 529 V/us (OTA1) and 418 V/us (OTA2) at tt, where OTA1's
