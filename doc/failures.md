@@ -342,6 +342,24 @@ are from schematic-level ngspice runs unless a line says otherwise.
   and the ten dc runs, and the agreement bench (25 transistor runs, before
   the sine in that order) runs outside CI (`make agree`; signoff/pending,
   model_agree).
+- **The clean-clone CI run of c7e4da7 passed in 6,391 s**, over the
+  100-minute aim: the sine ended 96 minutes in, against 87 in the run of
+  02dc8d0, because the model bench now ran its five records side by side and
+  25 vvp processes shared the eight cores with the sine, and the faults
+  checks (run after every bench) took 630 s more. The model, impulse and
+  flow benches now lower their own priority (nice 10). In a clean-clone run
+  of 1053d5d, stopped 36 minutes in, the sine ran alone from minute 31, with
+  every other bench done.
+- **The agreement bench in CI made CI fail.** With it in
+  signoff/quillct.toml at nice 10, its five runs filled the sixteenth slot
+  and the sine started 8 minutes late (clean-clone run of afbf17d, stopped).
+  On 24 slots (clean-clone run of 276d20e) the sine started at once but
+  ended 85 minutes in, the impulse runs at ss_hot and ss_cold passed their
+  30 minutes beside the agreement and model runs, the ff_rising_edge fault
+  could then catch nothing, and CI failed after about 101 minutes. The
+  agreement bench is back outside CI (signoff/pending, model_agree), the
+  modulator back on sixteen slots, and the impulse bench now allows 60
+  minutes.
 
 - **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
   'Could not find include file ip/qct_int1.sp'. The trim search then ran four
