@@ -16,6 +16,21 @@
 // it, Cp1 and Cp2 the capacitance that each step response's lag implies at
 // the virtual ground, and Vl1, Vl2 the linear range of each OTA's input pair
 // (its differential current gm Vl tanh(e / Vl)).
+//
+// What each integrator does wrong, against its ideal C1 dx1/dt = u/Rin1 -
+// Vd1 v/Rd1 and C2 dx2/dt = x1/R21 - Vd2 v/Rd2, is an error current; over one
+// clock period, referred to the integrator's input resistor, it is the
+// input error of that cycle (+errs=FILE writes it):
+//
+//   eps1 = (1/(T/Rin1)) int( -e1 (1/Rin1 + 1/Rd1) + (u - e1)/Rin1 K3 ((u - e1)/2)^2 ) dt
+//          - (C1 + Cp1) (e1(end) - e1(start)) Rin1/T        (input volts)
+//   eps2 = (1/(T/R21)) int( -e2 (1/R21 + 1/Rd2) ) dt
+//          - (C2 + Cp2) (e2(end) - e2(start)) R21/T         (x1 volts)
+//
+// The finite gain, the input pairs' and output stages' curves and the input
+// arm's cubic term are all in them: the loop answers u + eps1 + eps2 /
+// H1 as it answers u (H1 = x1/u, the first integrator), so their third
+// harmonic is the circuit's distortion, apart from the single-bit loop's own.
 
 module qct_model (
   input  logic clk,
@@ -43,7 +58,9 @@ module qct_model (
   real w1, x1, e1, w2, x2, e2, y, v, t_last, noise, din_last;
   // largest virtual-ground excursions once running, against the input pairs' range
   real e1_peak = 0.0, e2_peak = 0.0;
-  integer fd_bits = 0, fd_states = 0;
+  // this clock period's integrals of u and of the error currents (see above)
+  real int_u = 0.0, int_e1 = 0.0, int_e2 = 0.0, e1_mark = 0.0, e2_mark = 0.0, t_mark = 0.0;
+  integer fd_bits = 0, fd_states = 0, fd_errs = 0;
   string path;
   logic b_cmp;
   logic started;
@@ -84,6 +101,16 @@ module qct_model (
     d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
   endtask
 
+  // error currents of the two integrators at states (e1, e2) and input u,
+  // their capacitive parts aside
+  function automatic real err1 (input real e, u);
+    return -e * (g_in1 + g_d1) + (u - e) * g_in1 * 0.25 * k3 * (u - e) * (u - e);
+  endfunction
+
+  function automatic real err2 (input real e);
+    return -e * (g_21 + g_d2);
+  endfunction
+
   // Heun steps from the last event to now with v held and the input linear
   // between its value then and now; the comparator node y is one exact pole
   task automatic advance ();
@@ -98,6 +125,9 @@ module qct_model (
     du = 0.5 * (din - din_last) / n;
     ky = 1.0 - $exp(-dt / (cy * ra * rb / (ra + rb)));
     for (i = 0; i < n; i++) begin
+      int_u += 0.5 * dt * (2.0 * u + du);
+      int_e1 += 0.5 * dt * err1(e1, u);
+      int_e2 += 0.5 * dt * err2(e2);
       slopes(w1, e1, w2, e2, u, a0, a1, a2, a3);
       slopes(w1 + dt * a0, e1 + dt * a1, w2 + dt * a2, e2 + dt * a3, u + du,
              b0, b1, b2, b3);
@@ -106,6 +136,8 @@ module qct_model (
       w2 += 0.5 * dt * (a2 + b2);
       e2 += 0.5 * dt * (a3 + b3);
       u += du;
+      int_e1 += 0.5 * dt * err1(e1, u);
+      int_e2 += 0.5 * dt * err2(e2);
       yt = (rb * vsat2 * $tanh(w2 / vsat2) - ra * vd0 * v) / (ra + rb);
       y += ky * (yt - y);
       if (started) begin
@@ -185,6 +217,10 @@ module qct_model (
       fd_states = $fopen(path, "w");
       if (fd_states == 0) $fatal(1, "qct_model: cannot write %s", path);
     end
+    if ($value$plusargs("errs=%s", path)) begin
+      fd_errs = $fopen(path, "w");
+      if (fd_errs == 0) $fatal(1, "qct_model: cannot write %s", path);
+    end
     // Heun's step stays stable and settles the virtual grounds well below
     // a quarter of each OTA's unity-gain time constant
     if (hmax > 0.25 / (2.0 * 3.141592653589793 * gbw1)) hmax = 0.25 / (2.0 * 3.141592653589793 * gbw1);
@@ -213,6 +249,14 @@ module qct_model (
   always @(posedge clk) begin
     advance();
     if (fd_states != 0) $fdisplay(fd_states, "%.9e %.9e %.9e", y, -x1, x2);
+    // one row a clock period: the mean input, eps1 and eps2 (see above)
+    if (fd_errs != 0 && t_last > t_mark) begin
+      $fdisplay(fd_errs, "%.12e %.12e %.12e", int_u / (t_last - t_mark),
+                (int_e1 - (c1 + cp1) * (e1 - e1_mark)) * rin1 / (t_last - t_mark),
+                (int_e2 - (c2 + cp2) * (e2 - e2_mark)) * r21 / (t_last - t_mark));
+      int_u = 0.0; int_e1 = 0.0; int_e2 = 0.0;
+      e1_mark = e1; e2_mark = e2; t_mark = t_last;
+    end
     #(tsamp * 1e12);
     advance();
     if (t_rise > 0.0 && !started) begin

@@ -188,3 +188,121 @@ def test_pair_cell_without_signoff_netlist_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(sr.SpiceError):
         mb.pair_cell(False, "qct_ota1")
+
+
+# ------------------------------------------- the circuit's third harmonic
+
+def _rows(n=4096, kin=9, amp=0.25, e1=None, e2=None):
+    t = np.arange(n)
+    u = amp * np.cos(2 * math.pi * kin * t / n) + 1e-3
+    z = np.zeros(n)
+    return np.column_stack([u, z if e1 is None else e1(t), z if e2 is None else e2(t)])
+
+
+FS = 40e6
+N, KIN = 4096, 9
+FIN = KIN * FS / N                 # 87.890625 kHz
+W3 = 2 * math.pi * 3 * FIN
+
+
+def test_circuit_h3_int1_known_answer():
+    a = 0.25 * 10 ** (-80 / 20)
+    h = mb.circuit_h3(_rows(e1=lambda t: a * np.cos(2 * math.pi * 3 * KIN * t / N + 0.7)), FIN, 90e-9)
+    assert 10 * math.log10(h["int1"]) == pytest.approx(-80.0, abs=0.01)
+    assert 10 * math.log10(h["circuit"]) == pytest.approx(-80.0, abs=0.01)
+    assert h["int2"] < 1e-20
+    # a harmonic twice as large reads 6 dB more
+    h2 = mb.circuit_h3(_rows(e1=lambda t: 2 * a * np.cos(2 * math.pi * 3 * KIN * t / N)), FIN, 90e-9)
+    assert 10 * math.log10(h2["int1"] / h["int1"]) == pytest.approx(6.02, abs=0.01)
+
+
+def test_circuit_h3_refers_int2_through_the_first_integrator():
+    b = 1e-4
+    rc = 90e-9
+    h = mb.circuit_h3(_rows(e2=lambda t: b * np.cos(2 * math.pi * 3 * KIN * t / N)), FIN, rc)
+    assert h["int2"] == pytest.approx((b * W3 * rc / 0.25) ** 2, rel=1e-6)
+    assert h["int1"] < 1e-20
+    # a first integrator twice as slow halves eps2's share (6 dB)
+    h2 = mb.circuit_h3(_rows(e2=lambda t: b * np.cos(2 * math.pi * 3 * KIN * t / N)), FIN, 2 * rc)
+    assert 10 * math.log10(h2["int2"] / h["int2"]) == pytest.approx(6.02, abs=0.01)
+
+
+def test_circuit_h3_adds_the_two_as_phasors():
+    # eps2 referred to the input is j w Rin1 C1 eps2, so eps1 = w Rin1 C1 b sin
+    # cancels eps2 = b cos, and the opposite sign doubles it
+    b, rc = 1e-4, 90e-9
+    g = W3 * rc * b
+    ph = lambda t: 2 * math.pi * 3 * KIN * t / N  # noqa: E731
+    h = mb.circuit_h3(_rows(e1=lambda t: g * np.sin(ph(t)), e2=lambda t: b * np.cos(ph(t))), FIN, rc)
+    assert h["circuit"] < 1e-6 * h["int1"]
+    h = mb.circuit_h3(_rows(e1=lambda t: -g * np.sin(ph(t)), e2=lambda t: b * np.cos(ph(t))), FIN, rc)
+    assert h["circuit"] == pytest.approx(4 * h["int1"], rel=1e-6)
+
+
+def test_circuit_h3_keeps_a_slow_drift_out():
+    # a ramp in eps1 (settling, flicker) of 1 mV leaves a -100 dBc harmonic
+    a = 0.25 * 10 ** (-100 / 20)
+    h = mb.circuit_h3(_rows(e1=lambda t: a * np.cos(2 * math.pi * 3 * KIN * t / N) + 1e-3 * t / N),
+                      FIN, 90e-9)
+    assert 10 * math.log10(h["int1"]) == pytest.approx(-100.0, abs=0.5)
+
+
+def test_circuit_h3_rejects_bad_records():
+    rows = _rows()
+    with pytest.raises(ValueError):
+        mb.circuit_h3(rows[:-1], FIN, 90e-9)        # tone no longer coherent
+    with pytest.raises(ValueError):
+        mb.circuit_h3(rows[:, :2], FIN, 90e-9)
+    with pytest.raises(ValueError):
+        mb.circuit_h3(rows, FIN, 0.0)
+    bad = rows.copy()
+    bad[7, 1] = np.nan
+    with pytest.raises(ValueError):
+        mb.circuit_h3(bad, FIN, 90e-9)
+    flat = rows.copy()
+    flat[:, 0] = 0.0
+    with pytest.raises(ValueError):
+        mb.circuit_h3(flat, FIN, 90e-9)
+
+
+def test_read_errs_needs_whole_rows(tmp_path):
+    good = tmp_path / "errs.txt"
+    good.write_text("".join(f"{k * 1e-3:.6e} 1e-6 2e-6\n" for k in range(10)))
+    assert mb.read_errs(good, 8).shape == (8, 3)
+    with pytest.raises(sr.SpiceError):
+        mb.read_errs(good, 10)                      # one row more than the settling needs
+    cut = tmp_path / "cut.txt"
+    cut.write_text(good.read_text() + "1e-3\n")
+    with pytest.raises(sr.SpiceError):
+        mb.read_errs(cut, 8)
+    with pytest.raises(sr.SpiceError):
+        mb.read_errs(tmp_path / "none.txt", 8)
+    nan = tmp_path / "nan.txt"
+    nan.write_text(good.read_text() + "1e-3 nan 2e-6\n")
+    with pytest.raises(sr.SpiceError):
+        mb.read_errs(nan, 9)
+
+
+MODEL = dict(rin1=5600.0, c1=15e-12, cp1=1e-12, rd1=5600.0, a01=3000.0, vl1=100.0, vsat1=100.0,
+             gbw1=100e6, r21=21900.0, c2=1.9e-12, cp2=0.1e-12, rd2=33600.0, a02=1000.0, vl2=100.0,
+             vsat2=100.0, gbw2=150e6, ra=6376.0, rb=33624.0, sw=0.0, sf=0.0)
+
+
+def _model_h3(tmp_path, k3):
+    exe = mb.compile_model(tmp_path)
+    q = dict(MODEL, k3=k3, errs=str(tmp_path / "errs.txt"))
+    mb.run_model(exe, tmp_path, q, "bits", cycles=N, skip=256)
+    return mb.circuit_h3(mb.read_errs(tmp_path / "errs.txt", N), FIN, q["rin1"] * q["c1"])
+
+
+def test_model_errors_read_a_known_cubic(tmp_path):
+    # an input arm i = u/R (1 + K3 u^2/4) at u = 0.25 cos: third harmonic
+    # K3 A^2 / 16 = -60 dBc for K3 = 0.256 /V2; the OTAs are made linear
+    h = _model_h3(tmp_path, 0.256)
+    assert 10 * math.log10(h["int1"]) == pytest.approx(-60.0, abs=0.3)
+    assert 10 * math.log10(h["circuit"]) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_model_errors_of_a_linear_loop_are_small(tmp_path):
+    h = _model_h3(tmp_path, 0.0)
+    assert 10 * math.log10(h["circuit"]) < -90.0

@@ -642,6 +642,56 @@ def run_model(exe, folder, params, name, cycles=CYCLES, amp=AMP, dc=0.0, skip=SK
     return sndr.read_bits(out)
 
 
+def read_errs(path, cycles):
+    """The last CYCLES rows of a model run's +errs file: the mean input, eps1
+    and eps2 of each clock period (model/qct_model.sv)."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (ValueError, OSError) as exc:
+        raise sr.SpiceError(f"{path}: {exc}") from None
+    if rows.shape[1:] != (3,) or len(rows) < cycles + 1:
+        raise sr.SpiceError(f"{path}: {rows.shape} where over {cycles} rows of 3 were expected")
+    rows = rows[-cycles:]
+    if not np.all(np.isfinite(rows)):
+        raise sr.SpiceError(f"{path}: a row is not a number")
+    return rows
+
+
+def circuit_h3(rows, fin, rc1, fs=1.0 / T):
+    """The circuit's third harmonic against the input, as power ratios, from
+    one record of (mean input, eps1, eps2) rows: int1 alone, int2 alone
+    (eps2 is in x1 volts, so it is referred to the input through the first
+    integrator, times j 2 pi f Rin1 C1) and the two together. The tone must
+    be coherent with the record (a whole number of periods); a periodic Hann
+    window then scales the tone and its harmonic alike, and keeps the slow
+    drift of the errors (flicker, settling) out of the harmonic's bin."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 16:
+        raise ValueError(f"rows of (u, eps1, eps2) expected, got {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("a row is not a number")
+    if not (rc1 > 0 and math.isfinite(rc1)):
+        raise ValueError(f"Rin1 C1 of {rc1} s")
+    n = len(rows)
+    kin = fin * n / fs
+    if abs(kin - round(kin)) > 1e-6 or round(kin) < 1 or 3 * round(kin) >= n // 2:
+        raise ValueError(f"{fin} Hz is not coherent with {n} samples at {fs} Hz")
+    kin = int(round(kin))
+    t = np.arange(n)
+    w = 0.5 - 0.5 * np.cos(2 * math.pi * t / n)
+
+    def phasor(x, k):
+        return complex(np.sum(w * x * np.exp(-2j * math.pi * k * t / n))) * 4.0 / n
+
+    u = phasor(rows[:, 0], kin)
+    if abs(u) == 0.0:
+        raise ValueError("the record holds no input tone")
+    e1 = phasor(rows[:, 1], 3 * kin)
+    e2 = phasor(rows[:, 2], 3 * kin) * 2j * math.pi * (3 * fin) * rc1
+    return {"int1": abs(e1) ** 2 / abs(u) ** 2, "int2": abs(e2) ** 2 / abs(u) ** 2,
+            "circuit": abs(e1 + e2) ** 2 / abs(u) ** 2}
+
+
 def peaks(text):
     """The largest virtual-ground excursions that a model run printed."""
     found = {}
@@ -733,7 +783,8 @@ def main():
 
     # the five records run side by side: each is one single-threaded vvp
     exe = compile_model(folder)
-    runs = [(dict(p, sw=0.0, sf=0.0), "bits_quiet")] + [(dict(p, seed=s), f"bits_{s}") for s in SEEDS]
+    runs = [(dict(p, sw=0.0, sf=0.0), "bits_quiet")] + [
+        (dict(p, seed=s, errs=str(folder / f"errs_{s}.txt")), f"bits_{s}") for s in SEEDS]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = [pool.submit(run_model, exe, folder, params, name, a.cycles) for params, name in runs]
         bits = [j.result() for j in jobs]
@@ -745,7 +796,14 @@ def main():
     e = [peaks((folder / f"{name}.log").read_text()) for _, name in runs[1:]]
     print(f"virtual grounds, largest excursion over the seeds: e1 {max(x['e1'] for x in e) * 1e3:.3f} mV, "
           f"e2 {max(x['e2'] for x in e) * 1e3:.3f} mV")
+    # the circuit's own third harmonic, mean power over the seeds
+    h = [circuit_h3(read_errs(folder / f"errs_{s}.txt", a.cycles), FIN, p["rin1"] * p["c1"])
+         for s in SEEDS]
+    dist = {k: 10 * math.log10(np.mean([x[k] for x in h])) for k in ("int1", "int2", "circuit")}
+    print(f"distortion: the circuit's third harmonic, referred to the input from the model's "
+          f"integrator errors: int1 {dist['int1']:.2f} dBc, int2 {dist['int2']:.2f} dBc")
     print(f"quantisation_db = {q['sndr_db']:.4f}")
+    print(f"h3_circuit_dbc = {dist['circuit']:.3f}")
     print(f"h3_dbc = {m['h3_dbc']:.3f}")
     print(f"sndr_db = {m['sndr_db']:.4f}")
 
