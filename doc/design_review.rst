@@ -204,11 +204,16 @@ Findings
        virtual grounds move by up to 30.2 mV, and the pairs' curves took
        0.25 to 0.41 dB off the model's SNDR. The model's third harmonic,
        -75.2 to -79.1 dBc, is mostly the loop's own: with linear OTAs the
-       model read -77.9 dBc at tt (hand run on 73f9f72), and a phasor
-       difference against a linear run read the loop's chaos, not the
-       circuit (doc/failures.md). No transistor tone below 104 kHz runs at
-       every corner, and the transistor sine's tone (87.9 kHz) puts its
-       third harmonic in band.
+       model read -77.9 dBc at tt (hand run on 73f9f72). The circuit's own
+       share, the third harmonic of the integrators' per-cycle errors
+       referred to the input (h3_circuit_dbc, a project row at the budget's
+       -86 dBc), read -90.6 (tt), -88.9 (ss_hot), -82.5 (ss_cold), -95.7
+       (ff_cold) and -91.9 dBc (ff_hot) in ``signoff sim
+       signoff/quillct.toml model`` on commit 1bb7321: unmet at ss_cold,
+       where OTA1 is slowest and its pair least linear (signoff/pending,
+       distortion; not attempted yet). No transistor tone below 104 kHz
+       runs at every corner, and the transistor sine's tone (87.9 kHz) puts
+       its third harmonic in band.
    * - S2
      - An always-on switch in series with Rin1
      - The switch follows the input, 0.475 to 0.725 V a side at -6 dBFS, where

@@ -139,6 +139,7 @@ doc/datasheet.md.
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
 | noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
+| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -82.5 dBc | ss, -40 C (tt -90.6, best -95.7 at ff, -40 C) | model, commit 1bb7321; open |
 | agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.68 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1, `make agree`; open |
 | agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.8 % (x2; x1 6.2 to 9.5 %) | ss, -40 C (best 48.1 at ss, 125 C) | model against extracted int1, `make agree`; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |

@@ -73,6 +73,7 @@ state, and the model injects it as seeded noise of that density.
 | SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.28 | 69.30 | 69.32 | 69.68 | 69.39 | model with block runs on the extracted int1 |
 | SNDR, quantisation only, one run (dB) | printed | 69.75 | 71.27 | 69.34 | 70.36 | 70.52 | model |
 | third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; mostly the loop's own, see below |
+| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -90.6 | -88.9 | -82.5 | -95.7 | -91.9 | model, commit 1bb7321; unmet at ss_cold, see below |
 | SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
 | SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
 | power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
@@ -201,10 +202,27 @@ current falls 6 % short of gm e for the few nanoseconds that a peak lasts,
 well short of slewing, which steers the whole tail current. With the
 pairs' curves in the model, its SNDR fell by 0.25 to 0.41 dB at the five
 corners against the model of f8667f8, whose OTAs took their input linearly.
-No figure parts the circuit's third harmonic from the loop's own (a phasor
-difference against a run with linear OTAs read the loop's chaos,
-doc/failures.md), and no transistor tone below 104 kHz has been run at every
-corner (signoff/pending, distortion_corners).
+The circuit's own share is read from what each integrator does wrong. Over
+each clock period the model integrates the current that the first
+integrator's capacitor misses against its ideal u/Rin1 - Vd1 v/Rd1 (the
+virtual ground's drop across Rin1 and Rd1, the charge it holds, the Rin1
+arms' cubic term) and refers it to the input through Rin1; the second
+integrator's, referred through R21, is taken back to the input through the
+first integrator (times j 2 pi f Rin1 C1). The loop answers these errors as
+it answers its input, so their third harmonic against the input's
+fundamental, both under a periodic Hann window on the coherent record, is
+the circuit's distortion without the single-bit loop's own. The model bench
+prints it as h3_circuit_dbc, the mean power over its four seeds
+(`signoff sim signoff/quillct.toml model` at the five corners on commit
+1bb7321): -90.6 dBc at tt, -88.9 at ss_hot, -82.5 at ss_cold, -95.7 at
+ff_cold and -91.9 at ff_hot, against -86 dBc in the SNDR budget. It is the
+first integrator's almost wholly, and it misses the budget at ss_cold, where
+OTA1 is slowest (54.5 MHz) and its pair least linear (signoff/pending,
+distortion; doc/failures.md). A cubic term set in the Rin1 arms reads back
+within 0.3 dB of its K3 A^2/16 (tests/test_model_bench.py, Icarus). No
+transistor tone below 104 kHz has been run at every corner, and the open-loop
+replay that would hold the curves to the transistors is unmet
+(signoff/pending, distortion_corners and agree_replay).
 
 ## Trim
 

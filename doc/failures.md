@@ -462,6 +462,35 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the ss_cold model bench run of 885b72f showed that the difference reads
   the loop's chaos: two linear runs whose OTA1 offsets differ by 1 uV
   differed by -88.2 dBc, and a 3 % lower OTA1 gain by -80.3 dBc, where the
-  fitted curves gave -80.9 dBc. The method was not kept; the circuit's
-  distortion at each corner stays without a figure of its own
-  (signoff/pending, distortion_corners).
+  fitted curves gave -80.9 dBc. The method was not kept; the integrators'
+  own errors, below, give the circuit's figure instead.
+- **The circuit's third harmonic read -79 dBc at tt on an 8,192-cycle
+  record** in the first form of its measurement: the model's per-cycle
+  integrator errors (model/qct_model.sv, +errs) under a rectangular window,
+  two seeds, hand runs on the parameters of the tt model bench run in the
+  clean-clone CI run of 19e5655. The same parameters over 65,536 cycles read
+  -90.6 dBc, with the bins beside the harmonic near -112 dBc. Cause: the
+  errors drift slowly (flicker, the first integrator's settling), and a
+  rectangular window spreads a drift over every bin, falling only as 1/k with
+  the bin number, which is eight times lower in the short record. Fix: a
+  periodic Hann window, which scales the coherent tone and its harmonic alike;
+  the short record then read -92.8 and -89.6 dBc on the two seeds
+  (tests/test_model_bench.py holds a 1 mV ramp under a -100 dBc harmonic).
+- **The circuit's distortion misses its -86 dBc budget at ss_cold: -82.5 dBc**
+  (`signoff sim signoff/quillct.toml model` at the five corners on commit
+  1bb7321: -90.6 tt, -88.9 ss_hot, -82.5 ss_cold, -95.7 ff_cold, -91.9 dBc
+  ff_hot). At ss_cold it is nearly all the first integrator's (-83.5 dBc alone,
+  the second's -101.2 dBc, in a hand run of the same model on the ss_cold
+  parameters of the CI run of 19e5655, which read -82.53 dBc in all as the
+  bench did). Cause: each DAC step drives the first virtual
+  ground by tens of millivolts before OTA1 answers, and at ss_cold OTA1 is
+  both slowest (GBW 54.5 MHz against 72.2 MHz at tt) and least linear at its
+  input (vl1 74.6 mV against 109.6 mV), its pair being in weak inversion. Hand
+  runs of the model on the ss_cold parameters (two seeds, 8,192 cycles):
+  GBW1 raised to 90 MHz read -90.9 and -91.5 dBc; vl1 made 1.5 times larger
+  read -87.6 and -86.1 dBc. The remedy lies in OTA1 at the slow cold corner
+  (more current or a faster stage), inside the drawn first integrator, so
+  that its layout, trim table, loop fit and every row would be run again.
+  Not attempted yet; the row stays open (signoff/pending, distortion). The
+  SNDR row is met at ss_cold all the same (69.32 dB), the budget's other
+  terms leaving room.
