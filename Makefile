@@ -17,10 +17,9 @@ typical: layout
 sine: layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
-# the model against the transistors at the five corners, outside CI
-# (benches/agree.toml; signoff/pending, model_agree)
+# the model against the transistors at the five corners, as CI runs it
 agree: layout
-	$(SIGNOFF) sim benches/agree.toml agree --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3
+	$(SIGNOFF) sim $(CONFIG) agree --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3
 
 test: layout pytest signoff
 
@@ -28,17 +27,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the two configurations run at once, int1 on one slot and the modulator on
-# sixteen. signoff starts benches in the order of the locked rows, which puts
-# the model's five runs and the ten dc runs ahead of the sine, and sixteen
-# slots start the sine with them; the model, impulse and flow benches lower
-# their own priority (nice 10) so that the sine keeps a core. Each log is
-# printed when both are done, whatever their verdicts.
+# twenty-four. signoff starts benches in the order of the locked rows, which
+# puts the model's and the agreement bench's five runs each and the ten dc
+# runs ahead of the sine, so it needs a 21st slot to start with them (on
+# sixteen it waited 8 minutes for the first dc run to end); the model,
+# agreement, impulse and flow benches lower their own priority (nice 10) so
+# that the sine keeps a core. Each log is printed when both are done,
+# whatever their verdicts.
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"
 	@cat signoff/pending
 	@mkdir -p build && rm -f build/signoff_*.rc build/signoff_*.log
 	@set -e; pids=""; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 16); \
+	  n=$$(basename $$c .toml); j=$$([ $$n = int1 ] && echo 1 || echo 24); \
 	  echo "=== $(SIGNOFF) run -j $$j $$c (log build/signoff_$$n.log)"; \
 	  ( r=0; $(SIGNOFF) run -j $$j $$c > build/signoff_$$n.log 2>&1 || r=$$?; echo $$r > build/signoff_$$n.rc ) & pids="$$pids $$!"; \
 	done; for p in $$pids; do wait $$p || true; done; rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -30,8 +30,12 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * voltage limiting) stopped with 'timestep too small' at reltol 1e-3 with a
 * 1 ns or a 200 ps largest step (the latter 72 us into this record), at 3e-4
 * with 1 ns (13 us in) and at 1e-4 with 2.5 ns (doc/failures.md); 1e-4 at
-* 1 ns takes about 180 time points a cycle
-.options method=gear reltol=1e-4 vntol=5e-5 rshunt=1e9 gmin=1e-10
+* 1 ns takes about 180 time points a cycle. trtol 30 (7 by default) loosens
+* the truncation-error test alone, Newton's tolerance staying at 1e-4: 1.45
+* times faster, the whole record run through, and x1 and x2 within 32 and
+* 290 uV of a reltol 5e-5 run ten cycles in, against 14 and 86 uV at trtol 7
+* (doc/failures.md, CI); trtol 70 stopped 1.9 us in
+.options method=gear reltol=1e-4 trtol=30 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) i(vdd) i(vrp) i(vrn) i(vcm) v(vdd) v(nrp) v(nrn) v(ncm)
 .control
 * 64 + 4096 cycles read, plus 8 cycles of margin, after tck0

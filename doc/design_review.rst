@@ -310,8 +310,8 @@ Findings
        recorded bitstream open-loop into the transistor integrators and the
        model (states within 2 % of swing).
      - Agreement bench at every corner.
-     - tools/agree_bench.py, ``make agree`` (``signoff sim benches/agree.toml
-       agree``, outside CI, signoff/pending) at the five corners on this
+     - tools/agree_bench.py, the agree bench of signoff/quillct.toml, in CI
+       and by ``make agree``, which ran it at the five corners on this
        release (commit 885b72f), extracted int1. DC means agree to
        0.00048 to 0.0018 FS (row model_agree, 0.005 FS). The loop responses
        differ by 1.15 to 2.68 % rms (project's row, 1 %), with the model's
@@ -360,8 +360,9 @@ Findings
        benches in the order of the locked rows, so listing the sine first did
        nothing: in the CI run of 75ac6f7 it began behind the ten dc runs.
        The modulator now runs on sixteen slots, which start the sine with the
-       model's and the dc runs, and the agreement bench runs outside CI
-       (signoff/pending). Clean-clone CI run of 02dc8d0: 5,473 s, the sine
+       model's and the dc runs; the model, agreement, impulse and flow
+       benches run at nice 10, so the sine keeps a core, and the agreement
+       bench runs in CI. Clean-clone CI run of 02dc8d0: 5,473 s, the sine
        87 minutes from the start, the faults 214 s after it. Clean-clone
        run of c7e4da7: passed in 6,391 s, the sine 96 minutes from the
        start, the faults 630 s after it, over the 100-minute aim

@@ -115,8 +115,8 @@ benches and trim table are those of this release: ngspice with the first
 integrator extracted from its layout (capacitance only) and every other block
 as schematic, at the five locked corners. Model figures come from
 `signoff sim signoff/quillct.toml model` at every corner on commit 885b72f,
-the agreement figures from `make agree` (outside CI, signoff/pending) on the
-same commit, and the decimator's from `signoff sim signoff/quillct.toml
+the agreement figures from `make agree` (the agree bench, which CI also
+runs) on the same commit, and the decimator's from `signoff sim signoff/quillct.toml
 decim` and `decim_flow` on this release's RTL and flow. The devices are silent in a transient, so the transistor
 SNDR holds quantisation noise and distortion only. The noise row is a .noise
 estimate of the clocked loop filter with its DAC held in one state, and the
@@ -127,7 +127,7 @@ doc/datasheet.md.
 |---|---|---|---|---|
 | sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.28 dB | tt (ss, 125 C 69.30; best 69.68 at ff, -40 C) | model, block runs on the extracted int1 |
 | sndr_model_typ (stretch) | 72 dB at tt | 69.28 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1, `make agree` (outside CI, signoff/pending) |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1, `make agree` |
 | sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 66.26 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
 | power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
 | dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
@@ -213,7 +213,7 @@ of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 |---|---|
 | `make typical` | at typical, under signoff: the model with its block runs (SNDR) and the transistor dc runs (+-0.4 FS), about 15 minutes |
 | `make sine` | the transistor sine at typical (SNDR, power), about 70 minutes on one core |
-| `make agree` | the model against the transistors at the five corners (benches/agree.toml, outside CI), about 25 minutes a corner |
+| `make agree` | the model against the transistors at the five corners (the agree bench, as CI runs it), about 25 minutes a corner |
 | `make plots` | the datasheet's plots from signoff sim runs in build/plots (model, impulse and noise at the five corners, the model's level sweep, the layout pictures), about 40 minutes on two slots; needs matplotlib; REUSE=1 keeps finished runs |
 | `make test` | the layout and its extraction, the project's tests, then `signoff run` on each configuration (CI) |
 | `make layout` | build/layout/qct_int1.gds, Magic's extraction and its merged-finger netlist |

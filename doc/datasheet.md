@@ -60,8 +60,8 @@ clean-clone CI run of commit 75ac6f7 (`signoff run signoff/quillct.toml`,
 first integrator extracted from its layout, capacitance only, every other
 block as schematic), whose circuits are those of this release. The model rows
 come from `signoff sim signoff/quillct.toml model` at the five corners and
-the agreement rows from `make agree` (`signoff sim benches/agree.toml agree`,
-outside CI), both on commit 885b72f, whose circuits and model are those of
+the agreement rows from `make agree` (`signoff sim signoff/quillct.toml
+agree`, the bench that CI runs), both on commit 885b72f, whose circuits and model are those of
 this release, and the decimator rows from `signoff sim ... decim` and
 `decim_flow` on the RTL, testbench and flow of this release. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion

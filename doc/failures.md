@@ -361,6 +361,30 @@ are from schematic-level ngspice runs unless a line says otherwise.
   modulator back on sixteen slots, and the impulse bench now allows 60
   minutes.
 
+- **The sine, at about 76 minutes on one core, left CI no room for the
+  agreement bench.** In hand runs of the deck that signoff writes at tt (168
+  cycles, `rusage`), 161 of 184 s went into loading the devices' equations,
+  at 3.3 Newton iterations a time point, 187 time points a cycle and a
+  quarter of them rejected by the truncation-error test; a named sparse or
+  KLU solver, more Newton iterations (itl4 30, rejections unchanged) or a
+  smaller or larger first step each changed the time by under 7 %. The
+  truncation-error test alone holds the step: trtol 10, 30 and 70 (7 by
+  default) cut the time by 13 %, 31 % and 70 %, and trtol 70 stopped with
+  'timestep too small' 1.9 us in, as reltol 1e-3 had. Against a run at
+  reltol 5e-5 over 400 cycles, x1 and x2 ten cycles in differed by 14 and
+  86 uV at trtol 7, 18 and 165 uV at 20 and 32 and 289 uV at 30; every run
+  parts from the others within 30 to 125 cycles, when one decision near
+  zero falls the other way. The whole sine (`signoff sim
+  signoff/quillct.toml sine --corner tt` on the tree of 19e5655, three
+  runs side by side beside the model bench's) ran through at trtol 7 in 79
+  minutes (66.26 dB, H3 -67.8 dBc, 3.075 mW, as in the CI run of 75ac6f7),
+  at trtol 20 in 60 minutes (69.89 dB, H3 -76.4 dBc, 3.074 mW) and at trtol
+  30 in 52 minutes (69.97 dB, H3 -71.9 dBc, 3.074 mW). The three records
+  differ as records of the ideal loop do with the cycle they start at (66 to
+  72 dB, the sndr_tran row's note); the model bench's averaged figures are
+  the ones that read the circuit (-90.6 dBc of circuit distortion at tt).
+  The sine deck now takes trtol 30, and the agreement bench runs in CI
+  again, on twenty-four slots.
 - **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
   'Could not find include file ip/qct_int1.sp'. The trim search then ran four
   decks at a time in one folder, and each run rewrote the folder's ngspice
