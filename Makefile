@@ -13,7 +13,7 @@ typical: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 
-# the transistor sine at tt, about 70 minutes on one core
+# the transistor sine at tt, about 55 minutes on one core
 sine: layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 

@@ -272,8 +272,9 @@ Findings
        about a quarter) read 61.76 dB at tt and 62.24 dB at ff_hot in a
        patched copy of commit f8667f8 (``signoff sim ... model --corner
        tt,ff_hot``). In the clean-clone CI run of c7e4da7 the faults
-       check ran it at the five corners, 60.91 to 62.24 dB, and it was
-       caught.
+       check ran it at the five corners, 60.91 to 62.24 dB, and in that of
+       8944459, with the input pairs in the model, 60.81 (ss_cold) to
+       61.99 dB (ff_cold); it was caught both times.
    * - N3
      - Headroom lost when hot
      - At ss_hot and at ff, 125 C, 1.08 V the bias runs at 11.7 and 16.3 uA.
@@ -310,9 +311,10 @@ Findings
        recorded bitstream open-loop into the transistor integrators and the
        model (states within 2 % of swing).
      - Agreement bench at every corner.
-     - tools/agree_bench.py, the agree bench of signoff/quillct.toml, in CI
-       and by ``make agree``, which ran it at the five corners on this
-       release (commit 885b72f), extracted int1. DC means agree to
+     - tools/agree_bench.py, the agree bench of signoff/quillct.toml, run at
+       the five corners by ``make agree`` on commit 885b72f and in the
+       clean-clone CI run of 8944459 with the same figures, extracted int1.
+       DC means agree to
        0.00048 to 0.0018 FS (row model_agree, 0.005 FS). The loop responses
        differ by 1.15 to 2.68 % rms (project's row, 1 %), with the model's
        l[1] 5 to 14 % high, and the replay's x2 by 48.1 to 57.8 % of its
@@ -359,14 +361,19 @@ Findings
      - Both configurations run at once (``make signoff``). signoff starts
        benches in the order of the locked rows, so listing the sine first did
        nothing: in the CI run of 75ac6f7 it began behind the ten dc runs.
-       The modulator now runs on sixteen slots, which start the sine with the
+       The modulator ran on sixteen slots, which started the sine with the
        model's and the dc runs; the model, agreement, impulse and flow
-       benches run at nice 10, so the sine keeps a core, and the agreement
-       bench runs in CI. Clean-clone CI run of 02dc8d0: 5,473 s, the sine
+       benches run at nice 10, so that the sine keeps most of a core.
+       Clean-clone CI run of 02dc8d0: 5,473 s, the sine
        87 minutes from the start, the faults 214 s after it. Clean-clone
        run of c7e4da7: passed in 6,391 s, the sine 96 minutes from the
        start, the faults 630 s after it, over the 100-minute aim
-       (doc/failures.md, CI).
+       (doc/failures.md, CI). The sine deck now takes trtol 30 (52 minutes
+       in a hand run against 79 at trtol 7), the modulator runs on
+       twenty-four slots and the agreement bench runs in CI: the
+       clean-clone run of 8944459 passed in 4,937 s, the sine 68 minutes
+       from the start, the faults 839 s after it. The 30-minute aim is not
+       met.
    * - N9
      - The measurement tests miss a window slip
      - Removing the Hann window left every test passing while the sine's ideal

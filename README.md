@@ -109,15 +109,17 @@ network, the comparator, the flip-flop and the output buffer.
 
 ## Results
 
-Transistor figures come from the clean-clone CI run of commit 75ac6f7
-(`signoff run signoff/quillct.toml`, 23 December 2026), whose circuits,
-benches and trim table are those of this release: ngspice with the first
-integrator extracted from its layout (capacitance only) and every other block
-as schematic, at the five locked corners. Model figures come from
-`signoff sim signoff/quillct.toml model` at every corner on commit 885b72f,
-the agreement figures from `make agree` (the agree bench, which CI also
-runs) on the same commit, and the decimator's from `signoff sim signoff/quillct.toml
-decim` and `decim_flow` on this release's RTL and flow. The devices are silent in a transient, so the transistor
+Every figure below comes from the clean-clone CI run of commit 8944459
+(`bash .ci/run`, `signoff run signoff/quillct.toml`, 24 December 2026),
+whose circuits, benches, model, trim table, RTL and flow are those of this
+release: transistor rows are ngspice with the first integrator extracted from
+its layout (capacitance only) and every other block as schematic, at the five
+locked corners; model rows are the model bench's, with its block runs on the
+same netlists; agreement rows are the agree bench's; the decimator's rows are
+its Icarus bench and the kit's OpenROAD flow. The transistor, model and
+agreement figures are those of the earlier runs of 75ac6f7, 885b72f and
+`make agree` on 885b72f to the last digit printed, save the sine, whose deck
+now takes trtol 30 (66.26 dB before, doc/failures.md, CI). The devices are silent in a transient, so the transistor
 SNDR holds quantisation noise and distortion only. The noise row is a .noise
 estimate of the clocked loop filter with its DAC held in one state, and the
 model injects that density as seeded noise. Every corner's figure is in
@@ -127,9 +129,9 @@ doc/datasheet.md.
 |---|---|---|---|---|
 | sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.28 dB | tt (ss, 125 C 69.30; best 69.68 at ff, -40 C) | model, block runs on the extracted int1 |
 | sndr_model_typ (stretch) | 72 dB at tt | 69.28 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1, `make agree` |
-| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 66.26 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
-| power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1 |
+| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 69.97 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
+| power: supply and references | <= 4.4 mW at tt | 3.07 mW (supply 2.99 mW) | tt | extracted int1 |
 | dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
 | impulse: loop response l[1..6] after trim, rms error | <= 5 % | 2.30 % | ss, -40 C (tt 0.12) | extracted int1 |
 | impulse_untrimmed (code 3, printed) | - | 8.08 % | ss, 125 C | extracted int1 |
@@ -139,15 +141,15 @@ doc/datasheet.md.
 | startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
 | noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -82.5 dBc | ss, -40 C (tt -90.6, best -95.7 at ff, -40 C) | model, commit 1bb7321; open |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.68 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1, `make agree`; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.8 % (x2; x1 6.2 to 9.5 %) | ss, -40 C (best 48.1 at ss, 125 C) | model against extracted int1, `make agree`; open |
+| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -82.5 dBc | ss, -40 C (tt -90.6, best -95.7 at ff, -40 C) | model; open |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.68 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.8 % (x2; x1 6.2 to 9.5 %) | ss, -40 C (best 48.1 at ss, 125 C) | model against extracted int1; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
-CI run): KLayout DRC clean, LVS match, offset 1.08 mV worst over 20 seeds
+CI run): KLayout DRC clean, LVS match, offset 1.00 mV worst over 20 seeds
 with its bias pins fed through rppd from vdd. Its layout is in
 doc/int1_layout.png (generated by layout/qct_int1_png.py), the decimator's in
 doc/decim_layout.png (generated by flow/layout_png.py).
@@ -174,21 +176,21 @@ by the first):
 `make test` is the test command: the layout and its extraction, the
 project's tests (pytest), then `signoff run` on each configuration in
 signoff/, whole, after printing signoff/pending. CI (`.ci/run`) runs exactly
-that. signoff starts benches in the order of the locked rows, so the model's
-five runs and the ten dc runs come before the sine, and the modulator runs on
-sixteen slots so that the sine starts with them. The clean-clone run of
-commit c7e4da7 on this 8-core machine (`bash .ci/run` with an empty HOME)
-passed in 6,391 s (107 minutes), past the 100 minutes that CI aims to stay
-under and inside its 120: 12 s of layout and tests, then the sine (4,168
-clock cycles of the whole modulator at reltol 1e-4 and a 1 ns largest step,
-about 180 time points a cycle) ran 96 minutes from the start, while every
-other bench was done about 40 minutes in; the four planted faults took 630 s
-after it, and int1.toml ran beside on one slot for 20 minutes. The earlier
-run of 02dc8d0 took 91 minutes with the sine at 87 and the faults at 214 s.
-The difference is the model bench, which now runs its five records side by
-side: in the first half hour they take cores from the sine, and its fault
-reruns the model at five corners after it (doc/failures.md, CI). The aim
-of 30 minutes is not met while the transistor sine holds 4,096 cycles.
+that. signoff starts benches in the order of the locked rows, so the
+model's and the agreement bench's five runs each and the ten dc runs come
+before the sine, and the modulator runs on twenty-four slots so that the sine
+starts with them; the model, agreement, impulse and flow benches run at nice
+10. The clean-clone run of commit 8944459 on this 8-core machine (`bash
+.ci/run` with an empty HOME) passed in 4,937 s (82 minutes), inside the 100
+minutes that CI aims to stay under: 47 s of set-up, layout and tests, then
+the sine (4,168 clock cycles of the whole modulator at reltol 1e-4,
+trtol 30 and a 1 ns largest step) until 68 minutes in, while the
+agreement bench, the last of the others, ended 57 minutes in; the four
+planted faults took 839 s after it, and int1.toml ran beside on one slot.
+The sine took 52 minutes in a hand run beside two other sines and the model
+bench, and 67.5 beside CI's first half hour of model, agreement and dc runs. The aim of 30
+minutes is not met while the transistor sine holds 4,096 cycles
+(doc/failures.md, CI).
 
 ## Layout of the repository
 
@@ -212,7 +214,7 @@ of 30 minutes is not met while the transistor sine holds 4,096 cycles.
 | target | what |
 |---|---|
 | `make typical` | at typical, under signoff: the model with its block runs (SNDR) and the transistor dc runs (+-0.4 FS), about 15 minutes |
-| `make sine` | the transistor sine at typical (SNDR, power), about 70 minutes on one core |
+| `make sine` | the transistor sine at typical (SNDR, power), about 55 minutes on one core |
 | `make agree` | the model against the transistors at the five corners (the agree bench, as CI runs it), about 25 minutes a corner |
 | `make plots` | the datasheet's plots from signoff sim runs in build/plots (model, impulse and noise at the five corners, the model's level sweep, the layout pictures), about 40 minutes on two slots; needs matplotlib; REUSE=1 keeps finished runs |
 | `make test` | the layout and its extraction, the project's tests, then `signoff run` on each configuration (CI) |

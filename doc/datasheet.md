@@ -55,15 +55,15 @@ that benches/trim.inc gives for its process and passives.
 
 ## Performance
 
-Each figure is an ngspice or Icarus run. Transistor rows come from the
-clean-clone CI run of commit 75ac6f7 (`signoff run signoff/quillct.toml`,
-first integrator extracted from its layout, capacitance only, every other
-block as schematic), whose circuits are those of this release. The model rows
-come from `signoff sim signoff/quillct.toml model` at the five corners and
-the agreement rows from `make agree` (`signoff sim signoff/quillct.toml
-agree`, the bench that CI runs), both on commit 885b72f, whose circuits and model are those of
-this release, and the decimator rows from `signoff sim ... decim` and
-`decim_flow` on the RTL, testbench and flow of this release. The devices are silent in a
+Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
+run of commit 8944459 (`signoff run signoff/quillct.toml`, 24 December
+2026), whose circuits, benches, model, RTL and flow are those of this
+release. Transistor rows have the first integrator extracted from its layout
+(capacitance only) and every other block as schematic; model rows are the
+model bench's, its block runs on the same netlists; agreement rows are the
+agree bench's. They repeat the transistor figures of the CI run of 75ac6f7
+and the model and agreement figures of 885b72f to the last digit printed,
+save the sine, whose deck now takes trtol 30. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. Noise is a .noise estimate of the loop filter with its DAC held in one
 state, and the model injects it as seeded noise of that density.
@@ -73,12 +73,12 @@ state, and the model injects it as seeded noise of that density.
 | SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.28 | 69.30 | 69.32 | 69.68 | 69.39 | model with block runs on the extracted int1 |
 | SNDR, quantisation only, one run (dB) | printed | 69.75 | 71.27 | 69.34 | 70.36 | 70.52 | model |
 | third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; mostly the loop's own, see below |
-| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -90.6 | -88.9 | -82.5 | -95.7 | -91.9 | model, commit 1bb7321; unmet at ss_cold, see below |
+| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -90.6 | -88.9 | -82.5 | -95.7 | -91.9 | model; unmet at ss_cold, see below |
 | SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
-| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 66.26 | | | | | extracted int1; ideal loop 71.29 on the same record |
-| power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 69.97 | | | | | extracted int1; ideal loop 71.29 on the same record; 66.26 at trtol 7 |
+| power, supply and references (mW) | <= 4.4 at tt | 3.07 | | | | | extracted int1, sine run |
 | DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.00048 | 0.00085 | 0.0018 | 0.0012 | 0.00085 | model and extracted int1, `make agree` |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00048 | 0.00085 | 0.0018 | 0.0012 | 0.00085 | model and extracted int1 |
 | loop response l[1..6] after trim, rms error (%) | <= 5 | 0.12 | 0.67 | 2.30 | 0.84 | 1.59 | extracted int1 |
 | loop response at code 3 (%) | printed | 0.12 | 8.08 | 5.95 | 7.32 | 6.62 | extracted int1 |
 | first-integrator offset, 20 seeds (mV) | <= 6 | 0.80 | | | | | extracted int1, mismatch at tt |
@@ -87,12 +87,12 @@ state, and the model injects it as seeded noise of that density.
 | bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.072 | 0.038 | 0.052 | extracted int1 |
 | in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.6 | 10.8 | 9.8 | 13.3 | .noise estimate, extracted int1 |
 | worst VDS - VDSAT (mV) | >= 50, project's | 141.7 | 85.4 | 125.4 | 180.2 | 72.7 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.68 | 1.15 | 1.85 | model and extracted int1, `make agree`; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 51.8 | 48.1 | 57.8 | 50.8 | 55.8 | model and extracted int1, `make agree`; unmet |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.68 | 1.15 | 1.85 | model and extracted int1; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 51.8 | 48.1 | 57.8 | 50.8 | 55.8 | model and extracted int1; unmet |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
-holds its offset to 1.08 mV over 20 seeds after extraction, with its bias pins
+holds its offset to 1.00 mV over 20 seeds after extraction, with its bias pins
 fed through rppd from vdd. The decimator gives no wrong, missing or extra
 word in 596 words at every ratio code and no unknown output after reset
 (`signoff sim signoff/quillct.toml decim`); routed through the kit's OpenROAD

@@ -385,6 +385,17 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the ones that read the circuit (-90.6 dBc of circuit distortion at tt).
   The sine deck now takes trtol 30, and the agreement bench runs in CI
   again, on twenty-four slots.
+- **The sine took 67.5 minutes in CI against 52 in a hand run.** In the
+  clean-clone run of 8944459 (passed, 4,937 s) the sine shared its core
+  with the niced runs for the first half hour: 35 processes at nice 10 (the
+  model bench's records and the agreement bench's transistor runs) beside it
+  and the ten dc runs, and the scheduler
+  weighs a nice-10 process at about a tenth of the sine, so four of them on
+  its core left it about 75 % of the core (76 % averaged over its first 30
+  minutes, 89 % over the whole run). The faults took 839 s after it, and CI
+  stayed inside its 100 minutes with 18 to spare. Lowering the niced
+  benches to nice 19 would leave the sine about 94 % of a shared core; it
+  was not tried, as no second full CI run would have fitted.
 - **Two impulse runs stopped in the clean-clone CI run of 02dc8d0** with
   'Could not find include file ip/qct_int1.sp'. The trim search then ran four
   decks at a time in one folder, and each run rewrote the folder's ngspice
@@ -459,8 +470,8 @@ are from schematic-level ngspice runs unless a line says otherwise.
 - **The agreement bench passed signoff's 30-minute limit** at all five
   corners in a `make agree` run on a machine loaded by other model and
   transistor runs (load average 15 to 34). Each corner is about 25 minutes
-  of transistor runs on a quiet machine. The bench now allows 60 minutes
-  (benches/agree.toml).
+  of transistor runs on a quiet machine. The bench was given 60 minutes,
+  and 90 once in CI beside the sine (signoff/quillct.toml).
 - **A slewing deck read the feedthrough, not the OTA.** Each OTA as a
   capacitive inverting stage of gain 1, with a 0.4 V step at its input
   capacitor, read 529 V/us (OTA1) and 418 V/us (OTA2) at tt, where OTA1's
