@@ -211,9 +211,10 @@ Findings
        (ff_cold) and -91.9 dBc (ff_hot) in ``signoff sim
        signoff/quillct.toml model`` on commit 1bb7321: unmet at ss_cold,
        where OTA1 is slowest and its pair least linear (signoff/pending,
-       distortion; not attempted yet). No transistor tone below 104 kHz
-       runs at every corner, and the transistor sine's tone (87.9 kHz) puts
-       its third harmonic in band.
+       distortion; one attempt recorded: OTA1's current 1.5 times larger
+       lost headroom hot and CMFB1's balance, doc/failures.md). No
+       transistor tone below 104 kHz runs at every corner, and the
+       transistor sine's tone (87.9 kHz) puts its third harmonic in band.
    * - S2
      - An always-on switch in series with Rin1
      - The switch follows the input, 0.475 to 0.725 V a side at -6 dBFS, where

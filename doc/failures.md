@@ -526,6 +526,21 @@ are from schematic-level ngspice runs unless a line says otherwise.
   read -87.6 and -86.1 dBc. The remedy lies in OTA1 at the slow cold corner
   (more current or a faster stage), inside the drawn first integrator, so
   that its layout, trim table, loop fit and every row would be run again.
-  Not attempted yet; the row stays open (signoff/pending, distortion). The
+  The row stays open (signoff/pending, distortion). The
   SNDR row is met at ss_cold all the same (69.32 dB), the budget's other
   terms leaving room.
+- **Distortion, attempt 1: OTA1's bias current 1.5 times larger fails the
+  loop.** qct_bias's ib1 mirror drawn 6 um wide instead of 4 um, so that
+  OTA1, the only block that ib1 feeds, runs 1.5 times its current; a hand
+  copy of commit 594dca4 (`signoff sim signoff/quillct.toml headroom`, `pm`
+  at the five corners, `model` at tt and ss_cold). Headroom fell to 6.0 mV
+  at ff_hot and 22.1 mV at ss_hot (limit 50; 72.7 mV before), and CMFB1,
+  still fed its own 10 uA, no longer held OTA1's outputs at vcm: the pm
+  bench and the model bench's noise deck stopped on their balance checks at
+  every corner tried, with the output common mode 66 to 71 mV off. So the
+  current cannot rise at every corner alone: OTA1's loads lose their
+  headroom hot, and the CMFB's range is set for the present current. The
+  change was not kept. What is left is a rise at the cold corner only (a
+  bias whose current falls with temperature for OTA1) or a faster OTA1 at
+  the same current, each a redesign inside the drawn first integrator with
+  its CMFB.
