@@ -32,7 +32,7 @@ pytest:
 # runs ahead of the sine, so it needs a 21st slot to start with them (on
 # sixteen it waited 8 minutes for the first dc run to end); the model,
 # agreement, impulse and flow benches lower their own priority (nice 10) so
-# that the sine keeps a core. Each log is printed when both are done,
+# that the sine keeps most of a core (75 to 89 % in CI). Each log is printed when both are done,
 # whatever their verdicts.
 signoff:
 	@echo "--- signoff/pending (unmet rows and parts not built yet) ---"

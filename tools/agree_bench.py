@@ -123,7 +123,7 @@ def replay(header, folder, own, exe, p, code1, code2, bits):
 
 def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
-    # the hour-long sine, which sets CI's length, so this one yields a core to it
+    # the sine, which sets CI's length, so this one leaves it most of a core
     os.nice(10)
     if "SIGNOFF_DIR" not in os.environ:
         raise ValueError("the agree bench runs under signoff (signoff sim ... agree)")

@@ -195,7 +195,7 @@ def path_responses(header, folder, code1, code2, own_leaves=False):
 
 def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
-    # the hour-long sine, which sets CI's length, so this one yields a core to it
+    # the sine, which sets CI's length, so this one leaves it most of a core
     os.nice(10)
     ap = argparse.ArgumentParser(description="loop-response bench")
     ap.add_argument("--paths", action="store_true", help="per-path responses for the fit (make fit)")

@@ -747,7 +747,7 @@ def parameters(header, folder, own, code1, code2, vref, trimset):
 
 def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
-    # the hour-long sine, which sets CI's length, so this one yields a core to it
+    # the sine, which sets CI's length, so this one leaves it most of a core
     os.nice(10)
     ap = argparse.ArgumentParser(description="model bench")
     ap.add_argument("--corner", default="tt", help="outside signoff: tt, ss or ff")
