@@ -75,7 +75,7 @@ state, and the model injects it as seeded noise of that density.
 | third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; mostly the loop's own, see below |
 | third harmonic of the circuit alone, model (dBc) | <= -86, project's | -90.6 | -88.9 | -82.5 | -95.7 | -91.9 | model; unmet at ss_cold, see below |
 | SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
-| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 69.97 | | | | | extracted int1; ideal loop 71.29 on the same record; 66.26 at trtol 7 |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 69.97 | | | | | extracted int1; ideal loop 71.29 on the same record; 66.26 at trtol 7 in the CI run of 75ac6f7 |
 | power, supply and references (mW) | <= 4.4 at tt | 3.07 | | | | | extracted int1, sine run |
 | DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
 | model against transistors, DC mean (FS) | <= 0.005 | 0.00048 | 0.00085 | 0.0018 | 0.0012 | 0.00085 | model and extracted int1 |
