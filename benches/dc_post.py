@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""quillct dc bench, post script: triangular-window mean of the transistor
-modulator's bitstream at a DC input.
-
-Reads the deck's `wrdata out.txt vo v(dinref)` (vo = v(out) - v(outb); dinref a
-bench node held at din, in FS units) from the run folder ($SIGNOFF_DIR, else the
-current folder, or --file), reads the bits at the rising edges t0 + k T for
-k = skip .. skip + n - 1, the window (tools/bitwave.py: an undecided bit fails
-the run; the settling cycles before it are not read), and prints
-
-    err = abs(triangular-window mean of bits skip .. skip + n - 1 - din)
-
-(tools/winmean.py), din being v(dinref) at those edges, which must hold one
-value. Any failure exits non-zero.
-
-    dc_post.py --t0 10e-9 --T 25e-9 --skip 64 --n 256
-               [--swing V (default $SIGNOFF_VDD)] [--file out.txt]
-"""
+"""Post script of the dc bench: triangular-window mean error of the bitstream at a DC input."""
 import argparse
 import os
 import sys
@@ -32,15 +16,21 @@ def default_file():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="dc bench: triangular-window mean error")
+    ap = argparse.ArgumentParser(
+        description="Reads the dc deck's wrdata out.txt (vo = v(out) - v(outb), then v(dinref), "
+                    "the input in FS), reads the bits at the rising edges t0 + k T for "
+                    "k = skip .. skip + n - 1, and prints err, the distance between their "
+                    "triangular-window mean and din. din is v(dinref) at those edges, which "
+                    "must hold one value. An undecided bit or any other failure exits non-zero.",
+        epilog="signoff runs it as dc_post.py --t0 10e-9 --T 25e-9 --skip 64 --n 256.")
     ap.add_argument("--t0", type=float, required=True, help="first rising clock edge, s")
     ap.add_argument("--T", type=float, required=True, help="clock period, s")
     ap.add_argument("--skip", type=int, required=True, help="cycles of settling (64)")
     ap.add_argument("--n", type=int, required=True, help="window length, cycles (256)")
     ap.add_argument("--swing", type=float, default=None,
                     help="differential swing of a settled bit, V (default $SIGNOFF_VDD)")
-    ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing")
-    ap.add_argument("--file", default=None)
+    ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing (default %(default)s)")
+    ap.add_argument("--file", default=None, help="wrdata file (default $SIGNOFF_DIR/out.txt, else ./out.txt)")
     a = ap.parse_args(argv)
     path = a.file or default_file()
     try:

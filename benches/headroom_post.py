@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Headroom bench, post script: the worst VDS - VDSAT of each output state.
-
-PSP gives vds and vdss in the device's own polarity (positive for a PMOS and
-for a device whose drain and source swap), so the margin is vds - vdss for
-every device. `show` cuts device names to 21 characters: two devices cut to the
-same text fail the run. Devices named with --switch sit in triode by design;
-they are printed apart, and a named switch missing from the table fails the
-run, so the list cannot go stale silently. A diode-connected device (VDS equal
-to VGS within 1 uV) cannot leave saturation, and PSP's vdss of a diode in weak
-inversion lies within a few tens of mV of its VGS at any bias, so diodes are
-printed apart too.
-"""
+"""Post script of the headroom bench: the worst VDS - VDSAT in each output state."""
 import argparse
 import os
 import re
@@ -129,9 +118,16 @@ def report(tables, states, switches):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="headroom bench: worst VDS - VDSAT of each state")
-    ap.add_argument("--log", default=None, help="the deck's log (default $SIGNOFF_DIR/run.log)")
-    ap.add_argument("--states", nargs="+", default=["0", "0.4", "-0.4"])
+    ap = argparse.ArgumentParser(
+        description="Reads the device tables that the headroom deck's show command prints for "
+                    "each state and prints headroom_mv, the lowest vds - vdss, for each state. "
+                    "Switches named with --switch and diode-connected devices are printed apart "
+                    "and left out of the figure. A missing state, a switch missing from a table "
+                    "or two devices shown under one name (show cuts names to 21 characters) "
+                    "fails the run.")
+    ap.add_argument("--log", default=None, help="the deck's log (default $SIGNOFF_DIR/run.log, else ./run.log)")
+    ap.add_argument("--states", nargs="+", default=["0", "0.4", "-0.4"],
+                    help="the deck's states, x in V (default 0 0.4 -0.4)")
     ap.add_argument("--switch", action="append", default=[],
                     help="a device in triode by design, as printed (xb.xms2)")
     a = ap.parse_args(argv)

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""In-band noise from the noise bench's spectra (benches/noise.sp).
-
-Reads the ascii raw file of ngspice's noise1 plot (per-device output noise
-densities, V/rtHz, and inoise_spectrum / onoise_spectrum) and the deck's log
-(ngspice's own integrated inoise_total over the same sweep). Each device's
-output density is referred to the input through inoise/onoise and integrated
-over the sweep (1.8 to 312.5 kHz). A component is flicker if its name says so
-(_flicker, _1overf, 1/f noise); where ngspice gives two components of one device the
-same name, the one that falls faster with frequency is the flicker one (both
-reach the output through the same branch). Prints inband_uv, thermal_uv,
-flicker_uv and the three largest contributors, and fails if the sum over the
-devices differs from ngspice's inoise_total by more than 2 %.
-"""
+"""Post script of the noise bench: in-band input-referred noise from ngspice's noise1 plot."""
 import argparse
 import os
 import re
@@ -150,11 +138,20 @@ def split(names, data, band):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Reads the ascii raw file of the noise bench's noise1 plot and the deck's "
+                    "log, refers each device's output noise to the input and prints inband_uv, "
+                    "thermal_uv and flicker_uv over the band, with the three largest "
+                    "contributors and each block's share. It fails if the device sum or "
+                    "inoise_spectrum over the whole sweep differs from ngspice's inoise_total "
+                    "by more than 2 %.")
     here = os.environ.get("SIGNOFF_DIR", ".")
-    ap.add_argument("--raw", default=os.path.join(here, "noise1.raw"))
-    ap.add_argument("--log", default=os.path.join(here, "run.log"))
-    ap.add_argument("--band", nargs=2, type=float, default=(1.8e3, 312.5e3))
+    ap.add_argument("--raw", default=os.path.join(here, "noise1.raw"),
+                    help="ascii raw file of the noise1 plot (default $SIGNOFF_DIR/noise1.raw, else ./noise1.raw)")
+    ap.add_argument("--log", default=os.path.join(here, "run.log"),
+                    help="the deck's log, with inoise_total (default $SIGNOFF_DIR/run.log, else ./run.log)")
+    ap.add_argument("--band", nargs=2, type=float, default=(1.8e3, 312.5e3),
+                    help="band edges, Hz (default 1800 312500)")
     a = ap.parse_args()
     names, data = read_raw(a.raw)
     parts, whole, spectrum = split(names, data, a.band)

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""quillct overload bench, post script.
-
-Reads the deck's `wrdata out.txt vo v(dinref)` as benches/dc_post.py does, takes
-the bits at the rising edges 0 .. n - 1 and prints
-
-    err = abs(triangular-window mean over `window` cycles after `skip` - din)
-    recovery_cycles = first k from which every triangular window of `run`
-                      cycles starting at k or later has its mean within tol of din
-
-A record whose last window is still off by more than tol has not recovered:
-err is printed and the script fails.
-"""
+"""Post script of the overload bench: DC error and recovery after a start at the rails."""
 import argparse
 import os
 import sys
@@ -54,18 +43,30 @@ def default_file():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="overload bench: recovery from the rails")
+    ap = argparse.ArgumentParser(
+        description="Reads the overload deck's wrdata out.txt as the dc bench's post script "
+                    "does, takes the bits at the rising edges 0 .. n - 1 and prints err, the "
+                    "distance between the triangular-window mean over --window cycles after "
+                    "--skip and din, and recovery_cycles, the first cycle from which every "
+                    "triangular window of --run cycles lies within --tol of din. A record whose "
+                    "last window is still off by more than tol has not recovered, so err is "
+                    "printed and the script fails.",
+        epilog="benches/crossings.toml runs it as overload_post.py --t0 10e-9 --T 25e-9 --n 320 "
+               "--skip 64 --window 256 --run 64 --tol 0.02.")
     ap.add_argument("--t0", type=float, required=True, help="first rising clock edge, s")
     ap.add_argument("--T", type=float, required=True, help="clock period, s")
     ap.add_argument("--n", type=int, required=True, help="edges read from the first, cycles (320)")
     ap.add_argument("--skip", type=int, required=True, help="recovery allowed before the window (64)")
     ap.add_argument("--window", type=int, required=True, help="window of err, cycles (256)")
-    ap.add_argument("--run", type=int, default=64, help="window of the recovery time, cycles")
-    ap.add_argument("--tol", type=float, default=0.02, help="recovered within this of din, FS")
+    ap.add_argument("--run", type=int, default=64,
+                    help="window of the recovery time, cycles (default %(default)s)")
+    ap.add_argument("--tol", type=float, default=0.02,
+                    help="recovered within this of din, FS (default %(default)s)")
     ap.add_argument("--swing", type=float, default=None,
                     help="differential swing of a settled bit, V (default $SIGNOFF_VDD)")
-    ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing")
-    ap.add_argument("--file", default=None)
+    ap.add_argument("--frac", type=float, default=0.2,
+                    help="undecided below frac x swing (default %(default)s)")
+    ap.add_argument("--file", default=None, help="wrdata file (default $SIGNOFF_DIR/out.txt, else ./out.txt)")
     a = ap.parse_args(argv)
     path = a.file or default_file()
     try:

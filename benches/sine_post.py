@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""quillct sine bench, post script: SNDR of the transistor modulator's bitstream.
-
-Reads the deck's `wrdata out.txt vo` from $SIGNOFF_DIR (or --file), takes the
-bits at the rising edges t0 + k T for k = skip .. skip + n - 1 and prints
-sndr_db and ideal_db, the ideal loop's figure on the same input and record.
-The transient is noiseless, so sndr_db holds quantisation noise and
-distortion only.
-
-    sine_post.py --t0 10e-9 --T 25e-9 --skip 64 --n 4096 --fin 87890.625 --amp 0.5
-"""
+"""quillct's sine bench post script: SNDR of the transistor modulator's bitstream."""
 import argparse
 import os
 import sys
@@ -18,13 +9,18 @@ import bitwave  # noqa: E402
 import loop  # noqa: E402
 import sndr  # noqa: E402
 
+STARTS = 200
+
 
 def default_file():
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt")
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="sine bench: SNDR of the bitstream")
+    ap = argparse.ArgumentParser(
+        description="sine bench: SNDR and third harmonic of the bitstream read at the rising "
+                    "edges t0 + k T, k = skip .. skip + n - 1, beside the ideal loop's on the "
+                    "same input and record")
     ap.add_argument("--t0", type=float, required=True, help="first rising clock edge, s")
     ap.add_argument("--T", type=float, required=True, help="clock period, s")
     ap.add_argument("--skip", type=int, required=True, help="cycles of settling before the record")
@@ -35,7 +31,8 @@ def main(argv=None):
     ap.add_argument("--swing", type=float, default=None,
                     help="differential swing of a settled bit, V (default $SIGNOFF_VDD)")
     ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing")
-    ap.add_argument("--file", default=None)
+    ap.add_argument("--file", default=None,
+                    help="the deck's wrdata of the output (default $SIGNOFF_DIR/out.txt)")
     a = ap.parse_args(argv)
     path = a.file or default_file()
     try:
@@ -46,14 +43,18 @@ def main(argv=None):
             swing = float(os.environ["SIGNOFF_VDD"])
         bits = bitwave.read_bits(path, a.t0, a.T, a.skip, a.n, swing, a.frac, nvec=1)
         fs = 1.0 / a.T
-        s = sndr.sndr_db(bits, a.fin, fs, a.osr)
+        (s,), (h3,) = sndr.record_figures([bits], a.fin, fs, a.osr)
         ideal = sndr.sndr_db(sndr.ideal_bits(a.amp, a.fin, a.skip, a.n, a.T, a.t0),
                              a.fin, fs, a.osr)
+        spread = sndr.ideal_spread(a.amp, a.fin, a.skip, a.n, STARTS, a.T, a.t0, a.osr)
     except (bitwave.WaveError, sndr.SndrError, loop.LoopError, ValueError) as e:
         print("sine_post.py: error: %s" % e, file=sys.stderr)
         return 1
     print("sndr_db = %.3f" % s)
+    print("h3_dbc = %.3f" % h3)
     print("ideal_db = %.3f" % ideal)
+    for name, v in spread.items():
+        print("%s = %.3f" % (name, v))
     return 0
 
 

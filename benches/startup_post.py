@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""quillct startup bench, post script: bias settling after the supply ramp.
-
-Reads the deck's `wrdata startup.txt` of the voltage across the bias's Rs in
-four copies of the modulator (0.1 us ramp, 10 us ramp, forced zero-current
-start, live start) and prints each run's settling time and the worst of them
-as t_us. A run that never settles reads the time from its ramp's end to the
-end of the record, at least 3 us here, so that it fails the 2 us row.
-
-    startup_post.py --ramp-end 0.1e-6 10e-6 0 --tstop 13e-6 [--file startup.txt]
-"""
+"""Post script of the startup bench: bias settling time after the supply ramp."""
 import argparse
 import os
 import sys
@@ -75,11 +66,19 @@ def default_file():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="startup bench: bias settling after the supply ramp")
+    ap = argparse.ArgumentParser(
+        description="Reads the startup deck's wrdata startup.txt, the voltage across the bias's "
+                    "Rs in four copies of the modulator (0.1 us ramp, 10 us ramp, forced "
+                    "zero-current start, live start), and prints the settling time of each of "
+                    "the first three after its ramp end, and the worst of them as t_us. A run "
+                    "that never settles reads the time from its ramp end to the end of the "
+                    "record.",
+        epilog="signoff runs it as startup_post.py --ramp-end 0.1e-6 10e-6 0 --tstop 13e-6.")
     ap.add_argument("--ramp-end", type=float, nargs=3, required=True,
                     help="ramp end of the fast, slow and forced runs, s")
     ap.add_argument("--tstop", type=float, required=True, help="end of the transient, s")
-    ap.add_argument("--file", default=None)
+    ap.add_argument("--file", default=None,
+                    help="wrdata file (default $SIGNOFF_DIR/startup.txt, else ./startup.txt)")
     a = ap.parse_args(argv)
     try:
         t, vs = bitwave.read_wrdata(a.file or default_file(), 4)

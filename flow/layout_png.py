@@ -1,20 +1,25 @@
-"""Writes doc/decim_layout.png from the routed decimator's GDS (flow/run.py first; the
-default is its build/flow result), with the kit's layer colours and a PNG text entry that
-names this script. Runs where the klayout module is installed:
-`$PYTHON_EXE flow/layout_png.py [GDS]`."""
+"""Writes doc/decim_layout.png from the routed decimator's GDS."""
+import argparse
 import os
 import struct
 import sys
 import zlib
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+parser = argparse.ArgumentParser(
+    description="Writes doc/decim_layout.png from the routed decimator's GDS, with the kit's "
+                "layer colours and a PNG text entry that names this script. It needs the klayout "
+                "module: $PYTHON_EXE flow/layout_png.py [GDS].")
+parser.add_argument("gds", nargs="?",
+                    default=os.path.join(root, "build/flow/results/ihp-sg13g2/qct_sinc3/base/6_final.gds"),
+                    help="routed GDS (default build/flow's 6_final.gds, written by python3 flow/run.py)")
+gds = parser.parse_args().gds
 
 try:
     import pya as lay
 except ImportError:
     import klayout.lay as lay
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
-    root, "build/flow/results/ihp-sg13g2/qct_sinc3/base/6_final.gds")
 png = os.path.join(root, "doc/decim_layout.png")
 colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 if not os.path.exists(gds):

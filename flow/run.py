@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Runs rtl/qct_sinc3.sv through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2,
-flow/config.mk), times the routed block at the slow and the fast Liberty corner with
-flow/sta.tcl, and prints violations, slack_slow_ns and slack_fast_ns. Any failure
-exits non-zero before a figure is printed."""
+"""Decimator flow bench (signoff command bench decim_flow): the kit's OpenROAD flow and timing."""
 import argparse
 import os
 import shutil
@@ -59,13 +56,22 @@ def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
     # the hour-long sine, which sets CI's length, so this one yields a core to it
     os.nice(10)
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / f"{DESIGN}.sv")
+    parser = argparse.ArgumentParser(
+        description="Runs rtl/qct_sinc3.sv through the kit's stock OpenROAD flow ($FLOW_HOME, "
+                    "ihp-sg13g2, flow/config.mk), times the routed block at the slow and the fast "
+                    "Liberty corner with flow/sta.tcl, and prints violations, slack_slow_ns and "
+                    "slack_fast_ns. Any failure exits non-zero before a figure is printed. The "
+                    "settings are listed in flow/README.md.")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / f"{DESIGN}.sv",
+                        help="the decimator's RTL (default rtl/qct_sinc3.sv)")
     parser.add_argument("--work", type=Path,
                         default=Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR")
-                        else ROOT / "build" / "flow")
-    parser.add_argument("--threads", type=int, default=2)
-    parser.add_argument("--flow-minutes", type=float, default=40)
+                        else ROOT / "build" / "flow",
+                        help="the flow's work folder (default $SIGNOFF_DIR/flow, else build/flow)")
+    parser.add_argument("--threads", type=int, default=2,
+                        help="threads of the flow and the timing runs (default %(default)s)")
+    parser.add_argument("--flow-minutes", type=float, default=40,
+                        help="time-out of the stock flow, minutes (default %(default)s)")
     args = parser.parse_args()
 
     flow_home = os.environ.get("FLOW_HOME")

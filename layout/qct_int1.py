@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Draws qct_int1 (build/layout/qct_int1.gds) and writes where each matched unit sits
-(build/layout/qct_int1.json). Sizes and connections are read from ip/qct_int1.sp and the
-cells it instantiates; floorplan() gives only placement."""
+"""Layout of the first integrator, qct_int1, drawn with gdstk."""
+import argparse
 import json
 import math
 import re
@@ -718,4 +717,9 @@ def build(out_gds, out_map):
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(
+        description="Draws qct_int1 into build/layout/qct_int1.gds and writes where each matched "
+                    "unit sits to build/layout/qct_int1.json. Sizes and connections are read from "
+                    "ip/qct_int1.sp and the cells that it instantiates, and the script gives only "
+                    "placement.").parse_args()
     build(ROOT / "build/layout/qct_int1.gds", ROOT / "build/layout/qct_int1.json")

@@ -1,10 +1,15 @@
-"""Writes doc/int1_layout.png from build/layout/qct_int1.gds (make layout first), with the
-kit's layer colours. Runs under KLayout's Python: `klayout -zz -r layout/qct_int1_png.py`
-or `$PYTHON_EXE layout/qct_int1_png.py` where the klayout module is installed."""
+"""Writes doc/int1_layout.png from build/layout/qct_int1.gds."""
+import argparse
 import os
 import struct
 import sys
 import zlib
+
+argparse.ArgumentParser(
+    description="Writes doc/int1_layout.png from build/layout/qct_int1.gds (make layout first), "
+                "with the kit's layer colours. It runs under KLayout's Python, "
+                "klayout -zz -r layout/qct_int1_png.py, or as $PYTHON_EXE layout/qct_int1_png.py "
+                "where the klayout module is installed.").parse_args()
 
 try:
     import pya as lay

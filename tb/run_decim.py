@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""quillct decimator bench (signoff command bench `decim`).
-
-Compiles tb/qct_sinc3_tb.sv with the real-number model and rtl/qct_sinc3.sv
-in Icarus (iverilog -g2012), runs it, checks its summary and prints
-failures, words_checked and unknown_outputs. Works in $SIGNOFF_DIR when it is
-set, else in a temporary folder. Exits non-zero, printing no figure, when the
-compilation or the simulation fails or the summary is incomplete.
-
-    run_decim.py [--root PROJECT]
-"""
+"""Decimator bench (signoff command bench decim): the sinc-cubed RTL around the model in Icarus."""
 import argparse
 import os
 import re
@@ -105,8 +96,15 @@ def simulate(root, work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parent.parent)
+    parser = argparse.ArgumentParser(
+        description="Compiles tb/qct_sinc3_tb.sv with the real-number model and rtl/qct_sinc3.sv "
+                    "in Icarus (iverilog -g2012), runs it, checks its summary and prints "
+                    "failures, words_checked and unknown_outputs. It works in $SIGNOFF_DIR when "
+                    "that is set, else in a temporary folder, and exits non-zero, printing no "
+                    "figure, when the compilation or the simulation fails or the summary is "
+                    "incomplete.")
+    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parent.parent,
+                        help="the project's root (default the folder above tb/)")
     args = parser.parse_args(argv)
 
     try:

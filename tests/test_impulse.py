@@ -9,6 +9,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import impulse  # noqa: E402
+import loop  # noqa: E402
+import loopresp  # noqa: E402
 import trim  # noqa: E402
 
 T, TCK0, M = impulse.T, impulse.TCK0, impulse.M_FLIP
@@ -113,3 +115,47 @@ def test_comparison_through_a_written_table(tmp_path):
         impulse.check_codes((3, 3), table, 0)
     with pytest.raises(ValueError):
         impulse.check_codes((0, 1), table, 1)
+
+
+# the loop-shape row
+
+def shape_figures(lines):
+    out = {}
+    for line in lines[1:]:
+        name, value = line.split(" = ")
+        out[name] = float(value)
+    return out
+
+
+def test_shape_of_the_ideal_loop_loses_nothing():
+    # the bench's l carries the comparator's scale: 0.37 of 2, 3, ... 7
+    lines = impulse.shape_lines(0.37 * np.arange(2.0, 8.0))
+    f = shape_figures(lines)
+    assert list(f) == ["shape_sndr_db", "ideal_sndr_db", "shape_loss_db", "k0", "k1", "k2"]
+    assert (f["k0"], f["k1"], f["k2"]) == pytest.approx((0.875, 2.0, 1.0), abs=1e-5)
+    assert f["shape_loss_db"] == pytest.approx(0.0, abs=1e-3)
+    assert f["shape_sndr_db"] == pytest.approx(f["ideal_sndr_db"], abs=1e-3)
+    # the human line is not the loop-response line that tools/plots.py reads
+    assert lines[0].startswith("loop shape fitted to l[1..6]: k0 0.8750, k1 2.0000, k2 1.0000;")
+    assert not lines[0].startswith("loop response")
+
+
+def test_shape_of_a_corner_with_l1_low():
+    # l[1] 5 % low after the gain: the ideal loop fitted to it loses over a decibel
+    l = 0.3 * loop.pulse_response(6, 0.75, 2.07, 1.0)[1:]
+    f = shape_figures(impulse.shape_lines(l))
+    g, _ = loopresp.fit(l)
+    assert (f["k0"], f["k1"], f["k2"]) == pytest.approx(
+        [g * 0.3 * v for v in (0.75, 2.07, 1.0)], abs=1e-5)
+    assert f["shape_loss_db"] > 1.0
+    assert f["shape_loss_db"] == pytest.approx(f["ideal_sndr_db"] - f["shape_sndr_db"], abs=2e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    -0.37 * np.arange(2.0, 8.0),                  # wrong polarity: no positive gain
+    np.array([0.74, 1.11, np.nan, 1.85, 2.22, 2.59]),
+    0.37 * np.arange(2.0, 7.0),                   # l[1..5] only
+])
+def test_shape_of_a_garbled_response_fails(bad):
+    with pytest.raises(ValueError):
+        impulse.shape_lines(bad)

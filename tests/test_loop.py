@@ -217,3 +217,105 @@ def test_fit_cli(capsys):
 def test_pulse_cli(capsys):
     assert loop.main(["pulse", "--n", "3"]) == 0
     assert capsys.readouterr().out.split("\n")[1] == "l[1] = 2"
+
+
+# many loops stepped together
+
+def test_batch_rows_equal_simulate_bit_for_bit():
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9, t0=10e-9)
+    x1 = np.array([0.0, 0.007, -0.004])
+    x2 = np.array([0.0, -0.009, 0.002])
+    k0 = np.array([loop.K0, 0.75, 0.9975])
+    k1 = np.array([loop.K1, 2.046, 2.0])
+    k2 = np.array([loop.K2, 0.999, 1.0])
+    b = loop.simulate_batch(inp, 3000, k0, k1, k2, bprev=-1.0, x1=x1, x2=x2)
+    assert b.shape == (3, 3000)
+    for i in range(3):
+        r = loop.simulate(inp, 3000, k0[i], k1[i], k2[i], bprev=-1.0, x0=(x1[i], x2[i]))
+        assert np.array_equal(b[i], r.b)
+    # rows in the other order give the same records in the other order
+    rev = loop.simulate_batch(inp, 3000, k0[::-1], k1[::-1], k2[::-1], bprev=-1.0,
+                              x1=x1[::-1], x2=x2[::-1])
+    assert np.array_equal(rev, b[::-1])
+    # one start, the defaults: the present simulate()
+    one = loop.simulate_batch(inp, 3000)
+    assert np.array_equal(one[0], loop.simulate(inp, 3000).b)
+
+
+def test_batch_rejects_garbled_requests():
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9)
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 10, x1=np.zeros(3), x2=np.zeros(4))
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 10, x1=[0.0, np.nan], x2=[0.0, 0.0])
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 10, x1=np.zeros((2, 2)), x2=np.zeros((2, 2)))
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 0)
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 10, tau=1.0)
+
+
+def test_perturbed_starts_are_fixed_and_small():
+    x1, x2 = loop.perturbed_starts(64)
+    again = loop.perturbed_starts(64)
+    assert np.array_equal(x1, again[0]) and np.array_equal(x2, again[1])
+    assert len(x1) == len(x2) == 64
+    assert np.max(np.abs(x1)) <= loop.START_SPREAD and np.max(np.abs(x2)) <= loop.START_SPREAD
+    # spread over the interval, not one value repeated, and x1 apart from x2
+    assert np.ptp(x1) > loop.START_SPREAD and np.ptp(x2) > loop.START_SPREAD
+    assert not np.allclose(x1, x2)
+    with pytest.raises(loop.LoopError):
+        loop.perturbed_starts(0)
+
+
+# loop shape
+
+@pytest.mark.parametrize("k", [(0.875, 2.0, 1.0), (0.75, 2.07, 1.0), (0.9975, 2.0, 1.0),
+                               (1.2, 1.5, 0.4)])
+def test_fit_shape_recovers_known_k(k):
+    l = loop.pulse_response(6, *k)[1:]
+    assert loop.fit_shape(l) == pytest.approx(k, abs=1e-6)
+    # an overall gain scales every k alike
+    assert loop.fit_shape(0.37 * l) == pytest.approx([0.37 * v for v in k], abs=1e-6)
+
+
+def test_fit_shape_at_another_delay():
+    l = loop.pulse_response(6, 0.6, 2.2, 0.9, tau=0.6)[1:]
+    assert loop.fit_shape(l, tau=0.6) == pytest.approx((0.6, 2.2, 0.9), abs=1e-6)
+    # read with the wrong delay the same l gives other k's
+    assert loop.fit_shape(l)[0] != pytest.approx(0.6, abs=1e-3)
+
+
+def test_fit_shape_least_squares_known_answer():
+    # l[2..6] off a line: k1 and k2 come from the straight line through them,
+    # k0 takes up l[1] exactly
+    l = np.array([2.0, 3.0, 4.1, 5.0, 6.0, 7.0])
+    k0, k1, k2 = loop.fit_shape(l)
+    n = np.arange(5.0)
+    slope, icpt = np.polyfit(n, l[1:], 1)
+    assert k2 == pytest.approx(slope, abs=1e-12)
+    assert k1 + k2 == pytest.approx(icpt, abs=1e-12)
+    assert k0 + 0.5 * k1 + 0.125 * k2 == pytest.approx(2.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", [
+    [2.0, 3.0, np.nan, 5.0, 6.0, 7.0],
+    [2.0, 3.0, np.inf, 5.0, 6.0, 7.0],
+    [2.0, 3.0, 4.0, 5.0, 6.0],
+    [2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0],
+    [2.0, 3.0, "x", 5.0, 6.0, 7.0],
+    [],
+    None,
+    [[2.0, 3.0, 4.0], [5.0, 6.0, 7.0]],
+])
+def test_fit_shape_rejects_garbled_l(bad):
+    with pytest.raises(loop.LoopError):
+        loop.fit_shape(bad)
+
+
+def test_fit_shape_rejects_a_loop_of_the_wrong_polarity():
+    with pytest.raises(loop.LoopError, match="positive"):
+        loop.fit_shape(-loop.TARGET)
+    with pytest.raises(loop.LoopError, match="positive"):
+        loop.fit_shape(np.zeros(6))

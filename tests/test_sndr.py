@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import loop  # noqa: E402
 import sndr  # noqa: E402
 
 FS = 40e6
@@ -150,3 +151,121 @@ def test_harmonic_outside_band_fails():
     p = sndr.hann_psd(tone(k, 1.0) + tone(20, 0.01))
     with pytest.raises(sndr.SndrError):
         sndr.harmonic_dbc(p, N, k * FS / N, 3)
+
+
+# the ideal loop from perturbed starts
+
+def test_averaging_identical_records_gives_the_single_figure():
+    b = sndr.ideal_bits(0.5, K9, 256, N)
+    one = sndr.sndr_parts(b, K9)
+    many = sndr.averaged_parts([b] * 5, K9)
+    assert many["sndr_db"] == pytest.approx(one["sndr_db"], abs=1e-9)
+    assert many["signal"] == pytest.approx(one["signal"], rel=1e-12)
+
+
+def test_records_from_starts_are_simulate_s():
+    x1 = np.array([0.004, -0.008, 0.0])
+    x2 = np.array([-0.002, 0.006, 0.0])
+    recs = sndr.ideal_records(0.5, K9, 64, N, (x1, x2), T=25e-9, t0=10e-9)
+    assert recs.shape == (3, N)
+    inp = loop.SineInput(0.5, K9, T=25e-9, t0=10e-9)
+    for i in range(3):
+        r = loop.simulate(inp, 64 + N, x0=(x1[i], x2[i]))
+        assert np.array_equal(recs[i], r.b[64:])
+    # the unperturbed start is ideal_bits'
+    assert np.array_equal(recs[2], sndr.ideal_bits(0.5, K9, 64, N, 25e-9, 10e-9))
+
+
+def test_record_figures_known_answer():
+    b1 = sndr.ideal_bits(0.5, K9, 256, N)
+    b2 = sndr.ideal_bits(0.25, K9, 256, N)
+    s, h3 = sndr.record_figures([b1, b2], K9)
+    assert s == pytest.approx([sndr.sndr_db(b1, K9), sndr.sndr_db(b2, K9)], abs=1e-12)
+    for v, b in zip(h3, (b1, b2)):
+        assert v == pytest.approx(sndr.harmonic_dbc(sndr.hann_psd(b), N, K9, 3), abs=1e-12)
+    s2, _ = sndr.record_figures([b2, b1], K9)
+    assert np.array_equal(s2, s[::-1])
+    bad = b1.copy()
+    bad[7] = 0.0
+    with pytest.raises(sndr.SndrError):
+        sndr.record_figures([b1, bad], K9)
+    with pytest.raises(sndr.SndrError):
+        sndr.record_figures([], K9)
+
+
+def test_spread_known_answer():
+    v = np.arange(101.0)
+    assert sndr.spread(v) == pytest.approx((50.0, 5.0, 95.0), abs=1e-12)
+    # linear between order statistics: 5 % of the way from 1 to 4 is 1.15
+    assert sndr.spread([4.0, 1.0, 3.0, 2.0]) == pytest.approx((2.5, 1.15, 3.85), abs=1e-12)
+    rng = np.random.default_rng(5)
+    assert sndr.spread(rng.permutation(v)) == pytest.approx((50.0, 5.0, 95.0), abs=1e-12)
+    assert sndr.spread(v[::-1]) == pytest.approx((50.0, 5.0, 95.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", [[1.0, np.nan, 2.0], [1.0, np.inf], [3.0], [], [[1.0, 2.0]]])
+def test_spread_rejects_garbled_lists(bad):
+    with pytest.raises(sndr.SndrError):
+        sndr.spread(bad)
+
+
+def test_identical_shape_loses_exactly_nothing():
+    f = sndr.shape_loss((loop.K0, loop.K1, loop.K2))
+    assert f["shape_loss_db"] == 0.0
+    assert f["shape_sndr_db"] == f["ideal_sndr_db"]
+    # the ideal loop over 64 averaged starts (doc/loop.md)
+    assert f["ideal_sndr_db"] == pytest.approx(69.489, abs=0.005)
+
+
+def test_shape_with_k0_low_loses_over_1db():
+    # the ideal loop fitted to a corner whose l[1] is 5 % low after the gain
+    f = sndr.shape_loss((0.75, 2.046, 0.999))
+    assert f["shape_loss_db"] > 1.0
+    assert f["shape_loss_db"] == pytest.approx(f["ideal_sndr_db"] - f["shape_sndr_db"], abs=1e-12)
+
+
+def test_shape_with_k0_high_loses_under_03db():
+    f = sndr.shape_loss((0.9975, 2.0, 1.0))
+    assert f["shape_loss_db"] < 0.3
+
+
+def test_shape_loss_averages_the_starts_of_simulate():
+    # three starts, short records: the figures are those of averaged_parts over
+    # simulate()'s records from the same starts
+    k = (0.8, 2.1, 1.05)
+    f = sndr.shape_loss(k, starts=3, skip=64, n=N)
+    x1, x2 = loop.perturbed_starts(3)
+    inp = loop.SineInput(0.5, sndr.SHAPE_FIN, T=1.0 / FS)
+    for key, kk in (("shape_sndr_db", k), ("ideal_sndr_db", (loop.K0, loop.K1, loop.K2))):
+        recs = [loop.simulate(inp, 64 + N, *kk, x0=(a, b)).b[64:] for a, b in zip(x1, x2)]
+        assert f[key] == pytest.approx(sndr.averaged_parts(recs, sndr.SHAPE_FIN)["sndr_db"],
+                                       abs=1e-9)
+
+
+def test_shape_loss_rejects_a_garbled_shape():
+    with pytest.raises(sndr.SndrError):
+        sndr.shape_loss((0.875, 2.0))
+    with pytest.raises((sndr.SndrError, loop.LoopError)):
+        sndr.shape_loss((0.875, np.nan, 1.0), starts=2, n=N, skip=64)
+
+
+def test_cli_spread_and_shape(capsys):
+    assert sndr.main(["--ideal", "--fin", str(K9), "--skip", "64", "--n", "4096",
+                      "--t0", "10e-9", "--starts", "200"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(out["ideal_db"]) == pytest.approx(71.286, abs=0.005)
+    want = sndr.ideal_spread(0.5, K9, 64, 4096, 200, 25e-9, 10e-9)
+    assert list(out)[1:] == list(want)
+    assert [float(out[k]) for k in want] == pytest.approx(list(want.values()), abs=1e-3)
+    assert sndr.main(["--fin", str(K9), "--shape", "0.875", "2", "1", "--n", "4096"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert list(out) == ["shape_sndr_db", "ideal_sndr_db", "shape_loss_db"]
+    assert float(out["shape_loss_db"]) == 0.0
+    with pytest.raises(SystemExit):
+        sndr.main(["--fin", str(K9), "--shape", "0.875", "2"])
+    # one start gives no range: nothing is printed
+    capsys.readouterr()
+    assert sndr.main(["--fin", str(K9), "--ideal", "--n", "4096", "--starts", "1"]) == 1
+    assert capsys.readouterr().out == ""
+    assert sndr.main(["--fin", str(K9), "--shape", "0.875", "nan", "1", "--n", "4096"]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,21 +1,6 @@
 #!/usr/bin/env python3
-"""Agreement bench (signoff command bench `agree`): the real-number model
-against the transistors at the corner under test.
-
-The model takes its parameters from the model bench's block runs, made here
-again. Three comparisons follow:
-
-    dc_agree      abs(model mean - transistor mean) of the triangular window
-                  (256 cycles after 64) at din = -0.4 and +0.4 FS, the worse
-                  of the two; the transistor runs are benches/dc.sp
-    loop_rms_pct  the model's l[1..6] against the transistors', both from the
-                  impulse bench's two open-loop runs, rms difference in % of
-                  the transistors' rms
-    replay_pct    one bitstream of the model at din = +0.4 FS drives the
-                  transistor integrators and the model open loop, and x1 and
-                  x2 at the rising edges are compared: rms difference in % of
-                  each state's swing, the worse of the two
-"""
+"""Agreement bench (signoff command bench agree): the real-number model against the transistors."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -122,6 +107,12 @@ def replay(header, folder, own, exe, p, code1, code2, bits):
 
 
 def main():
+    argparse.ArgumentParser(
+        description="Runs the model, with its parameters from the model bench's block runs made "
+                    "again, against the transistors at the corner under test, and prints "
+                    "dc_agree, loop_rms_pct and replay_pct. It runs only under signoff "
+                    "(signoff sim signoff/quillct.toml agree --corner CORNER), which sets "
+                    "SIGNOFF_DIR and the corner's SIGNOFF_ variables.").parse_args()
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
     # the sine, which sets CI's length, so this one leaves it most of a core
     os.nice(10)

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""quillct bitwave: read the modulator's output from an ngspice `wrdata` file
-and sample the bits at the rising clock edges.
-
-File: whitespace columns, one (time, value) pair for each vector written, e.g.
-`wrdata out.txt vo v(dinref)` gives t, vo, t, v(dinref). No header, or one
-header line whose first word is 'time' (ngspice's wr_vecnames). Each time
-column must be the same, strictly increasing and finite.
-
-The flip-flop changes the bit after each falling edge; the bit is read at the
-rising edges t0 + n T by linear interpolation. A sample whose magnitude is below
-frac x swing (default 20 % of the differential swing, the supply for a
-rail-to-rail buffer) is undecided, and the read fails: no bit is guessed.
-
-    bitwave.py FILE --t0 S --T S --skip N --n N --swing V [--frac 0.2]
-        prints the bits read at edges skip .. skip + n - 1, one a line
-"""
+"""Bits of the modulator's output, read at the rising clock edges from an ngspice wrdata file."""
 import argparse
 import math
 import os
@@ -114,14 +99,20 @@ def read_bits(path, t0, T, skip, n, swing, frac=0.2, nvec=1):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="sample bits from an ngspice wrdata file")
-    ap.add_argument("file")
+    ap = argparse.ArgumentParser(
+        description="Prints the bits (+1 or -1, one a line) of the first vector of an ngspice "
+                    "wrdata file, read at the rising edges t0 + k T for k = skip .. skip + n - 1 "
+                    "by linear interpolation. A sample whose magnitude lies below frac x swing "
+                    "is undecided and fails the read, so that no bit is guessed.")
+    ap.add_argument("file", help="wrdata file: a time and a value column for each vector, "
+                                 "no header or one whose first word is time")
     ap.add_argument("--t0", type=float, required=True, help="first rising edge, s")
     ap.add_argument("--T", type=float, required=True, help="clock period, s")
     ap.add_argument("--skip", type=int, required=True, help="first edge read")
     ap.add_argument("--n", type=int, required=True, help="edges read")
-    ap.add_argument("--swing", type=float, required=True, help="differential swing of a bit, V")
-    ap.add_argument("--frac", type=float, default=0.2)
+    ap.add_argument("--swing", type=float, required=True, help="differential swing of a bit, V (the supply for a rail-to-rail buffer)")
+    ap.add_argument("--frac", type=float, default=0.2,
+                    help="undecided below frac x swing (default %(default)s)")
     ap.add_argument("--nvec", type=int, default=1, help="vectors in the file (bits from the first)")
     a = ap.parse_args(argv)
     try:

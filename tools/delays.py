@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Delay tables of quillct's clocked cells from ngspice transients.
-
-At each corner (tt 27 C 1.2 V; ss_cold ss -40 C 1.08 V; ss_hot ss 125 C 1.08 V;
-ff_cold ff -40 C 1.32 V) three decks run, each one transient with several
-copies of the cell under test side by side:
-
-  delay_cmp_<corner>.csv  qct_cmp decision time against the input difference:
-      each copy has its own qct_clk (pin through 50 ohm, 100 ps edges) and its
-      input through 5.2 kOhm a side (the summing network's Ra||Rb, 6.08
-      and 33.92 kOhm) at vcm 0.6 V;
-      time from clk rising through vdd/2 to q rising through vdd/2.
-  delay_ff_<corner>.csv   qct_ff clock-to-q against the data lead: d comes from
-      an inverter LEAD ps before clk falls (both at vdd/2); the flip-flop drives
-      its real load (three qct_dac slices into 20 kOhm at 0.6 V and qct_obuf with
-      1 pF pins). Columns: clock-to-q for q rising and falling, and clk falling
-      to the first DAC slice's vp crossing 0.6 V (the part of tau after the
-      clock edge).
-  delay_inv_<corner>.csv  inverter delay (p = 2 n width, L = 0.13 um) against
-      NMOS width and load capacitance, driven by an n 1u / p 2u inverter.
-
-    python3 tools/delays.py [--out tables] [--run build/delays] [--corners tt,...]
-
-Exits non-zero if ngspice fails or any figure is missing or not finite. About a
-two minutes on one core for all four corners (1 min 55 s measured).
-"""
+"""Delay tables of the comparator, the flip-flop and an inverter from ngspice transients."""
 import argparse
 import math
 import sys
@@ -215,10 +191,17 @@ def write(path, lines, corner, what, extra=()):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="tables")
-    ap.add_argument("--run", default="build/delays")
-    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap = argparse.ArgumentParser(
+        description="Writes delay_cmp_<corner>.csv (qct_cmp decision time against the input "
+                    "difference), delay_ff_<corner>.csv (qct_ff clock-to-q against the data lead, "
+                    "on its real load) and delay_inv_<corner>.csv (inverter delay against size "
+                    "and load) from ngspice transients. It takes about two minutes on one core "
+                    "for all four corners, and exits non-zero if ngspice fails or a figure is "
+                    "missing or not finite.")
+    ap.add_argument("--out", default="tables", help="folder of the tables (default %(default)s)")
+    ap.add_argument("--run", default="build/delays", help="folder of the ngspice runs (default %(default)s)")
+    ap.add_argument("--corners", default=",".join(CORNERS),
+                    help="comma-separated corners (default %(default)s)")
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Gate-referred noise tables of sg13_lv_nmos and sg13_lv_pmos from ngspice .noise.
-
-One device (W = 10 um, 2 fingers, |VDS| = 0.3 V, source and body at the rail) per
-run, its gate driven by the .noise input source at a fixed VGS; the output is its
-drain current through a 1 ohm transresistance. For each L and VGS the table gives
-gm/ID, ID/W, the flicker coefficient kf_uv2um2 = Svg(1 kHz) x W L x 1 kHz (uV^2 um^2,
-so that the gate-referred flicker density is kf / (W L f)) and gamma = Sid / (4 k T gm)
-at 10 MHz, where flicker is negligible.
-
-    python3 tools/flicker.py [--out tables] [--run build/flicker]
-
-writes tables/flicker_<nmos|pmos>_<corner>.csv. Exits non-zero if ngspice fails or a
-value comes back missing, not finite or not positive. Points under 1 nA/um
-are left out: there the current is leakage.
-"""
+"""Gate-referred noise tables of sg13_lv_nmos and sg13_lv_pmos from ngspice .noise."""
 import argparse
 import math
 import os
@@ -91,9 +77,12 @@ def run(out, rundir):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--out", default="tables")
-    ap.add_argument("--run", default="build/flicker")
+    ap = argparse.ArgumentParser(
+        description="Runs .noise on one sg13_lv_nmos or sg13_lv_pmos at each length, VGS and "
+                    "corner and writes flicker_<nmos|pmos>_<corner>.csv. It exits non-zero if "
+                    "ngspice fails or a value comes back missing, not finite or not positive.")
+    ap.add_argument("--out", default="tables", help="folder of the tables (default %(default)s)")
+    ap.add_argument("--run", default="build/flicker", help="folder of the ngspice runs (default %(default)s)")
     a = ap.parse_args()
     os.makedirs(a.out, exist_ok=True)
     run(a.out, a.run)

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps.
-
-For each device and corner one ngspice deck sweeps VGS from 0 to 1.2 V on ten
-devices at once (L = 0.13, 0.25, 0.5, 1, 2, 4 um; |VDS| = 0.3 and 0.6 V; W = 10 um
-in 2 fingers; source and body at 0) and saves each device's ids, gm, gds and cgg
-from the PSP operating point. The table gives, per point:
-    L (um), VDS (V), VGS (V), gm/ID (1/V), ID/W (uA/um), gm/gds, fT (GHz) = gm/(2 pi Cgg)
-PMOS values are magnitudes (|VGS|, |VDS|, |ID|).
-
-    python3 tools/gmid.py [--out tables] [--run build/gmid]
-
-writes tables/gmid_<nmos|pmos>_<corner>.csv, corners tt (27 C), ss_cold (ss, -40 C),
-ss_hot (ss, 125 C), ff_cold (ff, -40 C), ff_hot (ff, 125 C). Exits non-zero if ngspice fails or any
-curve comes back missing or not finite. read_table() reads a table back and
-lookup() gives ID/W, VGS, gm/gds and fT at a gm/ID on one (L, VDS) curve: the
-entries that the devices' comments in ip/ cite.
-"""
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps."""
 import argparse
 import math
 import os
@@ -181,10 +165,14 @@ def run_one(root, run, dname, corner):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--out", default="tables")
-    ap.add_argument("--run", default="build/gmid")
-    ap.add_argument("--corner", action="append", choices=list(CORNERS))
+    ap = argparse.ArgumentParser(
+        description="Sweeps VGS on sg13_lv_nmos and sg13_lv_pmos in ngspice at each corner and "
+                    "writes gmid_<nmos|pmos>_<corner>.csv. It exits non-zero if ngspice fails or "
+                    "a curve comes back missing or not finite.")
+    ap.add_argument("--out", default="tables", help="folder of the tables (default %(default)s)")
+    ap.add_argument("--run", default="build/gmid", help="folder of the ngspice runs (default %(default)s)")
+    ap.add_argument("--corner", action="append", choices=list(CORNERS),
+                    help="a corner to run, repeatable (default all)")
     a = ap.parse_args()
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if shutil.which("ngspice") is None:

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Loop-response bench (signoff command bench `impulse`).
-
-Two open-loop transients differ in one retimed bit. The comparator input is
-sampled 50 ps before each rising edge after that bit, and tools/loopresp.py
-turns the difference into l[1..6] and its error against 2, 3, 4, 5, 6, 7.
-The trim search runs first, at 27 C and 1.2 V with this corner's models, and
-its codes must equal those of benches/trim.inc for the corner's trimset.
-
-With --paths (make fit) one DAC path at a time is flipped, each slice with a
-flip-flop of its own, for the coefficient fit of tools/loop.py.
-"""
+"""quillct's loop-response bench (signoff command bench `impulse`)."""
 import argparse
 import os
 import sys
@@ -19,7 +9,9 @@ import numpy as np
 
 import spicerun as sr
 import trim
+import loop
 import loopresp
+import sndr
 
 T = 25e-9
 TCK0 = 10e-9          # first rising clock edge
@@ -193,6 +185,26 @@ def path_responses(header, folder, code1, code2, own_leaves=False):
     return out
 
 
+def shape_lines(l):
+    """The loop-shape row's lines from a corner's l[1..6]."""
+    # the single-bit loop ignores an overall positive gain, so the k's are fitted
+    # to l directly. Scaled by l's fitted gain they read beside 0.875, 2 and 1,
+    # and the perturbed starts are of the same size for both loops.
+    k = loop.fit_shape(l)
+    g, _ = loopresp.fit(l)
+    k = tuple(g * v for v in k)
+    f = sndr.shape_loss(k)
+    return [f"loop shape fitted to l[1..6]: k0 {k[0]:.4f}, k1 {k[1]:.4f}, k2 {k[2]:.4f}; "
+            f"{f['shape_sndr_db']:.2f} dB against the ideal loop's {f['ideal_sndr_db']:.2f} dB "
+            f"over {sndr.SHAPE_STARTS} averaged starts",
+            f"shape_sndr_db = {f['shape_sndr_db']:.3f}",
+            f"ideal_sndr_db = {f['ideal_sndr_db']:.3f}",
+            f"shape_loss_db = {f['shape_loss_db']:.3f}",
+            f"k0 = {k[0]:.5f}",
+            f"k1 = {k[1]:.5f}",
+            f"k2 = {k[2]:.5f}"]
+
+
 def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
     # the sine, which sets CI's length, so this one leaves it most of a core
@@ -251,6 +263,7 @@ def main():
     print(f"untrimmed_pct = {err_u:.4f}")
     print(f"code1 = {code1}")
     print(f"code2 = {code2}")
+    print("\n".join(shape_lines(l)))
 
 
 if __name__ == "__main__":

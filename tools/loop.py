@@ -1,39 +1,5 @@
 #!/usr/bin/env python3
-"""quillct loop: the ideal loop, the state scaling of the circuit, and the
-coefficient fit from per-path pulse responses.
-
-Normalised to the clock period T (time s in periods, rising edges at s = n):
-
-    L(s) = -(k0 + k1/(sT) + k2/(sT)^2),  k0 = 0.875, k1 = 2.0, k2 = 1,
-
-driven by an NRZ DAC whose pulse for the bit decided at edge n spans
-[n + tau, n + 1 + tau), tau = 0.5 (comparator at the rising edge, flip-flop
-retiming at the falling edge). The sampled pulse response is
-l = 0, 2, 3, 4, 5, 6, 7 ... = (2z - 1)/(z - 1)^2, so NTF = (1 - z^-1)^2.
-
-The 1-bit modulator in the same units (u, v and the bit b in FS units, v = +-1):
-
-    dx1/ds = u - v,   dx2/ds = k2 x1 - k1 v,   y = x2 - k0 v,   b[n] = sign(y(n))
-
-is simulated by its exact discrete-time equivalent: between edges v takes two
-constant values (the previous bit until tau, the new one after), and the input
-enters through its exact single and double integrals over the interval
-(analytic for a sine, piecewise-linear for a sequence of samples).
-
-Circuit (differential volts, v and v0 the DACs' +-0.5 V, 1 FS unit = 0.5 V):
-
-    dx1/dt = -(u - v)/(Rin1 C1)           a1 = T/(Rin1 C1)
-    dx2/dt = -(x1/R21 + v/Rd2)/C2         c1 = T/(R21 C2),  a2 = T/(Rd2 C2)
-    y = g2 x2 - g0 v0                     g2 = Rb/(Ra+Rb),  g0 = Ra/(Ra+Rb)
-    k2 : k1 : k0 = g2 c1 a1 : g2 a2 : g0
-
-so x1 = -0.5 a1 x1n and x2 = 0.5 a1 c1 x2n in terms of the normalised states.
-
-Commands:
-    loop.py pulse [--n 8]                  sampled pulse response of the ideal loop
-    loop.py scale [--cycles 65536 ...]     state peaks and C1, R21, Rd2, Ra, Rb
-    loop.py fit FILE --rd2 R --ra R --rb R per-path fit (FILE: n h1 h2 h0, n = 1..6)
-"""
+"""quillct's ideal loop: its simulation, the state scaling and the coefficient fits."""
 import argparse
 import math
 import sys
@@ -42,13 +8,14 @@ import numpy as np
 
 K0, K1, K2, TAU = 0.875, 2.0, 1.0, 0.5
 TARGET = np.array([2.0, 3.0, 4.0, 5.0, 6.0, 7.0])   # l[1..6] of the ideal loop
+START_SEED, START_SPREAD = 1, 0.01                   # perturbed starts (doc/loop.md)
 
 
 class LoopError(ValueError):
     """An input the loop tools cannot use."""
 
 
-# ---------------------------------------------------------------- pulse response
+# pulse response
 
 def path_pulse(n, order, tau=TAU):
     """Sampled response at s = n of one unit DAC pulse on [tau, tau + 1) through
@@ -72,7 +39,7 @@ def pulse_response(nmax=7, k0=K0, k1=K1, k2=K2, tau=TAU):
     return k2 * path_pulse(n, 2, tau) + k1 * path_pulse(n, 1, tau) + k0 * path_pulse(n, 0, tau)
 
 
-# ---------------------------------------------------------------- inputs
+# inputs
 
 class SineInput:
     """u(t) = dc + amp sin(2 pi f t) in FS units, edge n at t = t0 + n T."""
@@ -122,7 +89,7 @@ class SampledInput:
         return u0 * s + d * s * s / 2.0, u0 * s * s / 2.0 + d * s ** 3 / 6.0
 
 
-# ---------------------------------------------------------------- modulator
+# modulator
 
 class Run:
     """Result of simulate(): bits b[n] decided at edges n = 0..N-1, comparator
@@ -191,7 +158,79 @@ def simulate(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x0=(0.0, 0.0
                (k0, k1, k2), tau)
 
 
-# ---------------------------------------------------------------- state scaling
+def simulate_batch(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x1=(0.0,), x2=(0.0,)):
+    """simulate() for many loops stepped together, one a row: the start states
+    x1, x2 and the coefficients (scalars or one a row) broadcast against each
+    other. Returns the bits, shape (rows, ncycles)."""
+    if not (0.0 < tau < 1.0):
+        raise LoopError("tau must lie between 0 and 1 period")
+    ncycles = int(ncycles)
+    if ncycles < 1:
+        raise LoopError("ncycles must be at least 1")
+    try:
+        x1, x2, k0, k1, k2 = np.broadcast_arrays(*(np.array(v, dtype=float, ndmin=1)
+                                                   for v in (x1, x2, k0, k1, k2)))
+    except ValueError as e:
+        raise LoopError("start states and coefficients do not broadcast: %s" % e)
+    if x1.ndim != 1:
+        raise LoopError("start states and coefficients must be scalars or one a row")
+    if not all(np.all(np.isfinite(v)) for v in (x1, x2, k0, k1, k2)):
+        raise LoopError("a start state or coefficient is not finite")
+    n = np.arange(ncycles)
+    du1, du2 = inp.integrals(n, np.ones(ncycles))
+
+    # the same operations in the same order as simulate(), so that one row is
+    # bit-identical to it
+    pa, pb = tau, 1.0 - tau
+    qa, qb = tau - tau * tau / 2.0, (1.0 - tau) ** 2 / 2.0
+    b = np.empty((ncycles, len(x1)), dtype=np.int8)
+    bp = np.full(len(x1), float(bprev))
+    for i in range(ncycles):
+        y = x2 - k0 * bp
+        bi = np.where(y >= 0.0, 1.0, -1.0)
+        v1 = pa * bp + pb * bi
+        v2 = qa * bp + qb * bi
+        x2 = x2 + k2 * (x1 + du2[i] - v2) - k1 * v1
+        x1 = x1 + du1[i] - v1
+        b[i] = bi
+        bp = bi
+    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
+        raise LoopError("a loop's states ran away: its coefficients give no stable loop")
+    return b.T.astype(float)
+
+
+def perturbed_starts(count, seed=START_SEED, spread=START_SPREAD):
+    """Start states x1, x2 (normalised, FS units) drawn uniformly within
+    +-spread: first count draws for x1, then count for x2."""
+    count = int(count)
+    if count < 1:
+        raise LoopError("need at least one start")
+    rng = np.random.default_rng(seed)
+    x1 = rng.uniform(-spread, spread, count)
+    x2 = rng.uniform(-spread, spread, count)
+    return x1, x2
+
+
+# loop shape
+
+def fit_shape(l, tau=TAU):
+    """k0, k1, k2 of the ideal loop whose l[1..6] fits l best (least squares)."""
+    try:
+        l = np.asarray(l, dtype=float)
+    except (TypeError, ValueError):
+        raise LoopError("l[1..6] must be six numbers")
+    if l.shape != TARGET.shape or not np.all(np.isfinite(l)):
+        raise LoopError("l[1..6] must be %d finite numbers" % len(TARGET))
+    n = np.arange(1, len(TARGET) + 1)
+    paths = np.column_stack([path_pulse(n, order, tau) for order in (0, 1, 2)])
+    k, *_ = np.linalg.lstsq(paths, l, rcond=None)
+    if not np.all(k > 0):
+        raise LoopError("no loop shape: fitted k0 %.4g, k1 %.4g, k2 %.4g must all be positive "
+                        "(a loop of the wrong polarity or no response)" % tuple(k))
+    return tuple(float(v) for v in k)
+
+
+# state scaling
 
 def state_peaks(cases, ncycles=65536, sub=32, T=25e-9):
     """Peak |x1n| and |x2n| (normalised states, FS units) of the ideal loop from
@@ -252,7 +291,7 @@ def scale(P1, P2, rin1=20e3, c2=2e-12, T=25e-9, xmax=0.4, rsum=40e3,
     }
 
 
-# ---------------------------------------------------------------- per-path fit
+# per-path fit
 
 def fit_paths(h1, h2, h0, rd2, ra, rb, target=TARGET):
     """Least-squares fit (relative weights 1/t) of p1 h1 + p2 h2 + p0 h0 to the
@@ -294,10 +333,11 @@ def read_paths(path):
     return h1, h2, h0
 
 
-# ---------------------------------------------------------------- CLI
+# CLI
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="quillct loop tools")
+    ap = argparse.ArgumentParser(description="quillct's ideal loop: pulse response, state "
+                                             "scaling and the per-path coefficient fit")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("pulse", help="sampled pulse response of the ideal loop")
     p.add_argument("--n", type=int, default=8)
@@ -312,10 +352,11 @@ def main(argv=None):
     s.add_argument("--xmax", type=float, default=0.4, help="state limit, differential volts")
     s.add_argument("--rsum", type=float, default=40e3, help="Ra + Rb")
     f = sub.add_parser("fit", help="fit Rd2 and Ra/Rb to per-path pulse responses")
-    f.add_argument("file")
-    f.add_argument("--rd2", type=float, required=True)
-    f.add_argument("--ra", type=float, required=True)
-    f.add_argument("--rb", type=float, required=True)
+    f.add_argument("file", help="lines 'n h1 h2 h0' for n = 1..6 in order, per unit DAC step; "
+                                "'#' starts a comment line")
+    f.add_argument("--rd2", type=float, required=True, help="Rd2 of the measured circuit, ohm")
+    f.add_argument("--ra", type=float, required=True, help="Ra of the measured circuit, ohm")
+    f.add_argument("--rb", type=float, required=True, help="Rb of the measured circuit, ohm")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "pulse":

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""quillct loop response: the sampled response of the loop to one DAC bit.
-
-Two transients differ in one DAC bit; y0[n] and y1[n] are the differential
-comparator inputs (volts) 50 ps before each rising edge n = 1..6 after the
-flipped bit, and step is the DAC step in volts (the bit moves the DAC by
-2 step). Then
-
-    l[n] = -(y1[n] - y0[n]) / (2 step),   n = 1..6
-    g    = argmin over g >= 0 of sum(((g l - t) / t)^2),  t = 2, 3, 4, 5, 6, 7
-    err_pct = 100 sqrt(mean(((g l - t) / t)^2))
-
-The gain is constrained: a loop of the wrong polarity (best unconstrained g < 0)
-gets g = 0 and reads 100 %, so it fails any limit below that.
-
-    loopresp.py FILE --step V     FILE: lines 'n y0 y1' for n = 1..6 in order,
-                                  '#' starts a comment line; prints err_pct
-"""
+"""quillct's loop response: the sampled response of the loop to one DAC bit, and its error."""
 import argparse
 import math
 import sys
@@ -94,8 +78,9 @@ def read_file(path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="loop-response error against 2..7")
-    ap.add_argument("file")
+    ap = argparse.ArgumentParser(description="loop-response error against 2..7 (err_pct)")
+    ap.add_argument("file", help="lines 'n y0 y1' for n = 1..6 in order, comparator inputs in "
+                                 "volts; '#' starts a comment line")
     ap.add_argument("--step", type=float, required=True, help="DAC step, volts")
     a = ap.parse_args(argv)
     try:

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the gate fingers of an extracted netlist back into one device each.
-
-Magic writes every finger of a drawn transistor as a device of its own. Fingers
-of one model and length whose gate and bulk are on the same nets and whose
-drain and source join the same two nets (either way round) are one device: they
-become one instance with the widths, junction areas and perimeters summed and
-ng set to their count. Resistors, capacitors and everything else pass through
-unchanged, so the wiring capacitance stays whole.
-
-    python3 tools/merge_fingers.py IN.spice OUT.spice
-
-Exits non-zero on a device line it cannot read.
-"""
+"""Merges the gate fingers of an extracted netlist back into one device each."""
 import argparse
 import re
 import sys
@@ -81,9 +69,16 @@ def merge(lines):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("src")
-    ap.add_argument("dst")
+    ap = argparse.ArgumentParser(
+        description="Magic writes every finger of a drawn transistor as a device of its own. "
+                    "Fingers of one model and length whose gate and bulk are on the same nets and "
+                    "whose drain and source join the same two nets (either way round) become one "
+                    "instance, with the widths, junction areas and perimeters summed and ng set "
+                    "to their count. Resistors, capacitors and every other line pass through "
+                    "unchanged, so the wiring capacitance stays whole. It exits non-zero on a "
+                    "device line that it cannot read.")
+    ap.add_argument("src", help="extracted netlist (IN.spice)")
+    ap.add_argument("dst", help="merged netlist to write (OUT.spice)")
     a = ap.parse_args()
     lines = open(a.src).read().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):

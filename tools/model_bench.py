@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench (signoff command bench `model`).
-
-Short transistor runs at the corner under test give the real-number model
-(model/qct_model.sv) its parameters: each integrator's step response to its
-input and to its DAC at the corner's trim codes, the summing network's gains,
-each OTA's DC transfer and unity-gain frequency, the comparator's sampling
-delay and decision time at 1 mV, the flip-flop and DAC driver delay, and the
-.noise run of benches/noise.sp. The model then runs in Icarus with a
--6 dBFS tone at 87.890625 kHz, 65,536 cycles after settling, four fixed
-noise seeds and once without noise.
-"""
+"""Model bench (signoff command bench model): the real-number model's parameters and SNDR."""
 import argparse
 import math
 import os
@@ -749,9 +739,17 @@ def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
     # the sine, which sets CI's length, so this one leaves it most of a core
     os.nice(10)
-    ap = argparse.ArgumentParser(description="model bench")
-    ap.add_argument("--corner", default="tt", help="outside signoff: tt, ss or ff")
-    ap.add_argument("--cycles", type=int, default=CYCLES)
+    ap = argparse.ArgumentParser(
+        description="Gives the real-number model its parameters from short transistor runs at "
+                    "the corner under test, then runs it in Icarus with a -6 dBFS tone at "
+                    "87.890625 kHz, four seeded records with noise and one without, and prints "
+                    "sndr_db, quantisation_db, h3_dbc and h3_circuit_dbc. Under signoff "
+                    "(signoff sim signoff/quillct.toml model) it takes signoff's netlists and "
+                    "corner. Outside signoff it uses the leaf cells in ip/ at --corner and works "
+                    "in build/model/CORNER.")
+    ap.add_argument("--corner", default="tt", help="outside signoff: tt, ss or ff (default %(default)s)")
+    ap.add_argument("--cycles", type=int, default=CYCLES,
+                    help="cycles of each record after settling (default %(default)s)")
     a = ap.parse_args()
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])

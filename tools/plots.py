@@ -481,11 +481,16 @@ def layout_pictures(python_exe):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="datasheet plots from signoff sim runs")
+    ap = argparse.ArgumentParser(
+        description="Runs the model, impulse and noise benches at the five corners with signoff "
+                    "sim under build/plots, then the model's level sweep, checks each figure "
+                    "against its bench's log and writes the datasheet's plots into doc/ (make "
+                    "plots). It needs matplotlib, and PYTHON_EXE with the klayout module for the "
+                    "layout pictures.")
     ap.add_argument("--jobs", type=int, default=4, help="runs at once, at most 4")
     ap.add_argument("--reuse", action="store_true",
                     help="keep every run under build/plots that finished with exit 0")
-    ap.add_argument("--signoff", default="signoff")
+    ap.add_argument("--signoff", default="signoff", help="the signoff command (default %(default)s)")
     a = ap.parse_args(argv)
     if not 1 <= a.jobs <= 4:
         ap.error("--jobs must be 1 to 4")

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""quillct SNDR of a bitstream.
-
-Hann window (periodic) over the record of N samples; the input tone must be
-coherent (an integer number of cycles in the record, within 0.001 bin). Signal:
-bins k_in - 2 .. k_in + 2 (the Hann main lobe, with one bin of margin). Noise and
-distortion: every other bin from 3 up to floor(N / (2 OSR)) (fs/(2 OSR), the band
-edge, included); bins 0..2 hold the window's DC and are left out.
-
-    sndr.py BITS --fin HZ [--fs 40e6 --osr 64]    BITS: one +1 or -1 a line
-    sndr.py --ideal --amp 0.5 --fin HZ [--skip 256 --n 65536 --t0 0]
-            the ideal loop (tools/loop.py) with that input, read over the same range
-"""
+"""quillct's SNDR of a bitstream, and the ideal loop's figures beside it."""
 import argparse
 import math
 import os
@@ -26,6 +15,9 @@ OSR = 64
 SIG_HALF = 2      # signal bins k_in - 2 .. k_in + 2
 DC_BINS = 3       # bins 0, 1, 2 left out
 COHERENT_TOL = 1e-3
+SHAPE_FIN, SHAPE_AMP = 87890.625, 0.5     # the model bench's tone, settling and record
+SHAPE_SKIP, SHAPE_CYCLES = 256, 65536
+SHAPE_STARTS = 64
 
 
 class SndrError(ValueError):
@@ -126,7 +118,7 @@ def harmonic_dbc(p, N, fin, order, fs=FS, osr=OSR):
 
 
 def sndr_db(bits, fin, fs=FS, osr=OSR):
-    """SNDR in dB of a +-1 bitstream (see module doc)."""
+    """SNDR in dB of a +-1 bitstream."""
     return sndr_parts(check_bits(bits), fin, fs, osr)["sndr_db"]
 
 
@@ -139,6 +131,64 @@ def ideal_bits(amp, fin, skip, n, T=1.0 / FS, t0=0.0, dc=0.0):
 
 def ideal_sndr_db(amp, fin, skip=256, n=65536, T=1.0 / FS, t0=0.0, osr=OSR):
     return sndr_db(ideal_bits(amp, fin, skip, n, T, t0), fin, 1.0 / T, osr)
+
+
+def ideal_records(amp, fin, skip, n, starts, k=(loop.K0, loop.K1, loop.K2), T=1.0 / FS, t0=0.0):
+    """ideal_bits() from each start (x1, x2 arrays of one length), one record a
+    row; k may give each row its own coefficients."""
+    x1, x2 = starts
+    inp = loop.SineInput(amp, fin, T=T, t0=t0)
+    b = loop.simulate_batch(inp, skip + n, *k, x1=x1, x2=x2)
+    return b[:, skip:skip + n]
+
+
+def record_figures(records, fin, fs=FS, osr=OSR):
+    """SNDR and third harmonic (dBc) of each record on its own."""
+    sndrs, h3s = [], []
+    for r in records:
+        r = check_bits(r)
+        p = hann_psd(r)
+        sndrs.append(sndr_parts(r, fin, fs, osr)["sndr_db"])
+        h3s.append(harmonic_dbc(p, len(r), fin, 3, fs, osr))
+    if not sndrs:
+        raise SndrError("no records")
+    return np.array(sndrs), np.array(h3s)
+
+
+def spread(values):
+    """Median and the 5 and 95 % points (linear between order statistics)."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or len(v) < 2 or not np.all(np.isfinite(v)):
+        raise SndrError("a spread needs two or more finite values")
+    return float(np.median(v)), float(np.percentile(v, 5)), float(np.percentile(v, 95))
+
+
+def ideal_spread(amp, fin, skip, n, starts, T=1.0 / FS, t0=0.0, osr=OSR):
+    """Median, 5 and 95 % points of the ideal loop's SNDR and third harmonic,
+    each record from its own perturbed start."""
+    records = ideal_records(amp, fin, skip, n, loop.perturbed_starts(starts), T=T, t0=t0)
+    s, h3 = record_figures(records, fin, 1.0 / T, osr)
+    out = {}
+    for name, unit, values in (("sndr", "db", s), ("h3", "dbc", h3)):
+        for point, v in zip(("median", "p05", "p95"), spread(values)):
+            out["ideal_%s_%s_%s" % (name, point, unit)] = v
+    return out
+
+
+def shape_loss(k, starts=SHAPE_STARTS, amp=SHAPE_AMP, fin=SHAPE_FIN, skip=SHAPE_SKIP,
+               n=SHAPE_CYCLES, T=1.0 / FS):
+    """SNDR of the averaged spectrum of the ideal loop with coefficients k and of
+    the ideal loop itself, both from the same perturbed starts, and the loss."""
+    k = tuple(float(v) for v in k)
+    if len(k) != 3:
+        raise SndrError("a loop shape is three coefficients k0, k1, k2")
+    x1, x2 = loop.perturbed_starts(starts)
+    both = [np.concatenate((np.full(starts, a), np.full(starts, b)))
+            for a, b in zip(k, (loop.K0, loop.K1, loop.K2))]
+    b = ideal_records(amp, fin, skip, n, (np.tile(x1, 2), np.tile(x2, 2)), both, T)
+    shape = averaged_parts(b[:starts], fin, 1.0 / T)["sndr_db"]
+    ideal = averaged_parts(b[starts:], fin, 1.0 / T)["sndr_db"]
+    return {"shape_sndr_db": shape, "ideal_sndr_db": ideal, "shape_loss_db": ideal - shape}
 
 
 def read_bits(path):
@@ -164,13 +214,28 @@ def main(argv=None):
     ap.add_argument("--skip", type=int, default=256, help="ideal loop: cycles before the record")
     ap.add_argument("--n", type=int, default=65536, help="ideal loop: record length")
     ap.add_argument("--t0", type=float, default=0.0, help="ideal loop: first rising edge, s")
+    ap.add_argument("--starts", type=int, default=0,
+                    help="ideal loop: also the median and 5 to 95 %% range over this many "
+                         "perturbed starts")
+    ap.add_argument("--shape", type=float, nargs=3, metavar=("K0", "K1", "K2"),
+                    help="the ideal loop with these coefficients against the ideal loop, "
+                         "averaged over %d perturbed starts" % SHAPE_STARTS)
     a = ap.parse_args(argv)
     try:
-        if a.ideal:
+        if a.ideal or a.shape:
             if a.bits:
-                raise SndrError("give a bits file or --ideal, not both")
-            v = ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, a.t0, a.osr)
-            print("ideal_db = %.3f" % v)
+                raise SndrError("give a bits file or the ideal loop, not both")
+        if a.shape:
+            f = shape_loss(a.shape, SHAPE_STARTS, a.amp, a.fin, a.skip, a.n, 1.0 / a.fs)
+            for name in ("shape_sndr_db", "ideal_sndr_db", "shape_loss_db"):
+                print("%s = %.3f" % (name, f[name]))
+        elif a.ideal:
+            f = {"ideal_db": ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, a.t0, a.osr)}
+            if a.starts:
+                f.update(ideal_spread(a.amp, a.fin, a.skip, a.n, a.starts, 1.0 / a.fs, a.t0,
+                                      a.osr))
+            for name, v in f.items():
+                print("%s = %.3f" % (name, v))
         else:
             if not a.bits:
                 raise SndrError("no bits file given")

@@ -1,11 +1,4 @@
-"""Run ngspice decks written by the project's command benches and scripts.
-
-A deck is written into a run folder together with the project's ngspice
-start-up file (tools/spiceinit: the kit's OSDI models, one thread), run in
-batch mode, and its log searched for errors. Any ngspice error, a non-zero
-exit, or a missing figure raises SpiceError: a simulation that failed never
-yields a number.
-"""
+"""Runs the ngspice decks of the command benches and scripts, and reads their figures."""
 import os
 import re
 import subprocess

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""RC trim search of the two integrators.
-
-Each code 0..7 gets one short transient: a 40 mV differential input step into
-each integrator, the DAC references held at vcm so that the DACs add nothing.
-The integrator's RC is the step over the output slope, and the code whose RC
-lies nearest the design value wins. `make trim` runs the search at 27 C and
-1.2 V for every trimset and writes benches/trim.inc (generated).
-tools/impulse.py runs the same search at the corner under test.
-"""
+"""RC trim search of the two integrators."""
 import argparse
 import math
 import sys
@@ -189,10 +181,17 @@ def read_table(path):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--out", default=str(sr.ROOT / "benches" / "trim.inc"))
-    ap.add_argument("--run", default=str(sr.ROOT / "build" / "trim"))
-    ap.add_argument("--trimsets", default="0,1,2,3,4")
+    ap = argparse.ArgumentParser(
+        description="Runs the RC trim search of both integrators for each trimset at 27 C and "
+                    "1.2 V, one short transient for each code 0 to 7, and writes the generated "
+                    "trim table. make trim runs it for every trimset.")
+    ap.add_argument("--out", default=str(sr.ROOT / "benches" / "trim.inc"),
+                    help="trim table to write (default benches/trim.inc)")
+    ap.add_argument("--run", default=str(sr.ROOT / "build" / "trim"),
+                    help="folder of the ngspice runs (default build/trim)")
+    ap.add_argument("--trimsets", default="0,1,2,3,4",
+                    help="comma-separated trimsets: 0 tt, 1 ss with high R and C, 2 ff with low "
+                         "R and C, 3 ss with low R and C, 4 ff with high R and C (default %(default)s)")
     a = ap.parse_args()
     results = {}
     for ts in [int(x) for x in a.trimsets.split(",")]:

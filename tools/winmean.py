@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""quillct window mean: triangular-window mean of a +-1 bitstream.
-
-The first `skip` bits (64: settling) are dropped; the next n (256) are weighted
-by the triangle w[k] = min(k + 1, n - k), k = 0..n-1 (1, 2, .., 128, 128, .., 2, 1
-for n = 256: two rectangles of n/2 and n/2 + 1 convolved, so a pattern of period
-p with mean m reads close to m where a plain mean of a part period would not),
-and the mean is sum(w b) / sum(w), in FS units.
-
-    winmean.py BITS [--skip 64 --n 256]   BITS: one +1 or -1 a line
-"""
+"""Triangular-window mean of a +-1 bitstream."""
 import argparse
 import sys
 
@@ -61,10 +52,12 @@ def read_bits(path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="triangular-window mean of a +-1 bitstream")
-    ap.add_argument("bits")
-    ap.add_argument("--skip", type=int, default=SKIP)
-    ap.add_argument("--n", type=int, default=N)
+    ap = argparse.ArgumentParser(
+        description="Prints the triangular-window mean, in FS, of bits skip .. skip + n - 1 "
+                    "of a bitstream, weighted 1, 2 .. n/2, n/2 .. 2, 1 for an even n.")
+    ap.add_argument("bits", help="file of +1 and -1 values, one a line")
+    ap.add_argument("--skip", type=int, default=SKIP, help="settling bits dropped (default %(default)s)")
+    ap.add_argument("--n", type=int, default=N, help="window length, bits (default %(default)s)")
     a = ap.parse_args(argv)
     try:
         print("mean = %.6f" % window_mean(read_bits(a.bits), a.skip, a.n))

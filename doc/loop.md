@@ -1,25 +1,168 @@
-# Loop coefficients: scaling and fit
+# Loop coefficients and loop figures
 
-## Ideal loop and state scaling (model)
+The loop is the continuous-time loop of the datasheet (section Excess loop
+delay), L(s) = -(k0 + k1/(sT) + k2/(sT)^2) with k0 = 0.875, k1 = 2.0 and
+k2 = 1, driven by a DAC pulse that starts half a clock after the decision.
+tools/loop.py simulates it, scales its states and fits the circuit's
+resistors to it. The benches measure the transistors against it through the
+figures defined below.
 
-`python3 tools/loop.py pulse` gives the ideal loop's sampled pulse response
-l = 0, 2, 3, 4, 5, 6, 7 for tau = 0.5 (k0 = 0.875, k1 = 2.0, k2 = 1).
-`python3 tools/loop.py scale` (ideal loop, exact discrete-time equivalent,
-65,536 cycles; -6 dBFS sines at bins 3, 9 and 31 of 4096 and DC +-0.4 FS, each
-from both start bits) gives the normalised state peaks x1 2.737 and x2 5.067
-and, for x1 and x2 held to +-0.4 V differential (+-0.2 V a side) with
-Rin1 = Rd1 = 20 kOhm, C2 = 2 pF, Ra + Rb = 40 kOhm:
-C1 4.276 pF, R21 23.14 kOhm, Rd2 39.58 kOhm, Ra 4.856 kOhm, Rb 35.14 kOhm.
-The circuit was first sized from a quicker estimate of the same scaling
-(C1 4.46 pF, R21 21.9 kOhm, Rd2 39.1 kOhm, Ra 4.9 kOhm, Rb 35.1 kOhm); C1 and
-R21 were kept, and the trim search and the fit below take up the difference.
+## Ideal loop (model)
+
+Time s is counted in clock periods, with rising edges at s = n. The input u,
+the DAC level v and the bit b are in FS units, v = +-1:
+
+    dx1/ds = u - v,   dx2/ds = k2 x1 - k1 v,   y = x2 - k0 v,   b[n] = sign(y(n))
+
+The bit decided at edge n drives the DAC over [n + tau, n + 1 + tau), with
+tau = 0.5, and y = 0 decides +1. The comparator input at edge n after one unit
+DAC pulse, with its sign turned, is the sampled pulse response
+
+    l[1] = k0 + k1/2 + k2/8,   l[n] = k1 + (n - 1) k2  (n >= 2)
+
+which is 0, 2, 3, 4, 5, 6, 7 for the ideal coefficients (`python3
+tools/loop.py pulse`), so L(z) = (2z - 1)/(z - 1)^2 and NTF = (1 - z^-1)^2.
+
+The simulation is the loop's exact discrete-time equivalent. Within each
+period v holds the previous bit until tau and the new bit after it, and the
+input enters through its exact single and double integrals over the period:
+analytic for a sine, linear between samples for a sampled input. The DAC holds
++1 before the first edge unless another start bit is given. Many loops,
+each with its own start states and coefficients, are stepped together as
+rows of arrays. One row gives exactly the bits of the single loop.
+
+In the circuit (differential volts, the DAC's +-0.5 V being 1 FS unit) the
+normalised states are x1 = -0.5 a1 x1n and x2 = 0.5 a1 c1 x2n / k2, with a1
+and c1 as defined in the datasheet.
+
+## State scaling (model)
+
+`python3 tools/loop.py scale` (ideal loop, 65,536 cycles; -6 dBFS sines at
+bins 3, 9 and 31 of 4096 and DC +-0.4 FS, each from both start bits) gives
+the normalised state peaks x1 2.737 and x2 5.067 and, for x1 and x2 held to
++-0.4 V differential (+-0.2 V a side) with Rin1 = Rd1 = 20 kOhm, C2 = 2 pF,
+Ra + Rb = 40 kOhm: C1 4.276 pF, R21 23.14 kOhm, Rd2 39.58 kOhm, Ra 4.856 kOhm,
+Rb 35.14 kOhm. The peaks are taken on 32 points a period. The circuit was
+first sized from a quicker estimate of the same scaling (C1 4.46 pF, R21
+21.9 kOhm, Rd2 39.1 kOhm, Ra 4.9 kOhm, Rb 35.1 kOhm); C1 and R21 were kept,
+and the trim search and the fit below take up the difference.
+
+## SNDR
+
+tools/sndr.py reads a record of N samples under a periodic Hann window. The
+input tone must be coherent, within 0.001 bin of fin = k fs/N. The signal is
+bins k_in - 2 to k_in + 2. Noise and distortion are all the other bins from 3
+to floor(N / (2 OSR)), the band edge included. Bins 0 to 2 hold the window's
+DC and are left out. The third harmonic is the power of the five bins about 3 k_in
+against the signal's five, in dBc, and must lie in the band. An averaged
+figure is taken on the mean of the records' power spectra, as the model bench
+does over its four noise seeds.
 
 The ideal loop's SNDR at -6 dBFS and 87.890625 kHz (model, `tools/sndr.py
 --ideal --amp 0.5 --fin 87890.625`) is 69.35 dB over 65,536 cycles after 256
 (`--skip 256 --n 65536`) and 71.29 dB on the sine bench's own record, 4,096
 cycles after 64 with the first rising edge at 10 ns (`--skip 64 --n 4096
---t0 10e-9`). A 4,096-cycle figure depends on the cycle at which the record
-starts, which is why the transistor sine prints it beside the ideal loop's.
+--t0 10e-9`). Both start from zero states.
+
+## Perturbed starts
+
+A figure of the ideal loop that is compared with another loop, or with the
+transistors, is taken over many records that start from perturbed states.
+Each start draws x1 and x2 (normalised, FS units) uniformly within +-0.01
+from numpy's default_rng with seed 1: the first draws give x1 of every
+start, the next ones x2. The start bit stays +1 and the input is unchanged, so
+every record sees the same input on the same edges. A record of 4,096 cycles
+is then a draw of its own.
+
+On the sine bench's record, 200 starts give the ideal loop a median SNDR of
+69.34 dB with 5 to 95 % points of 66.55 and 72.33 dB, and a third harmonic of
+-72.94 dBc (-77.75 to -69.12 dBc). The unperturbed record's 71.29 dB is one
+draw near the top of that range (model, `tools/sndr.py --ideal --amp 0.5
+--fin 87890.625 --skip 64 --n 4096 --t0 10e-9 --starts 200`). Percentiles are
+linear between order statistics.
+
+## Sine bench
+
+benches/sine_post.py reads the modulator's bits at the rising edges
+t0 + k T, k = skip .. skip + n - 1, as the document Measurements describes
+(section Reading the bits). The transient is
+noiseless, so sndr_db holds quantisation noise and distortion only. The ideal
+loop's figures are taken on the same input, skip and record length.
+
+| figure | meaning |
+|---|---|
+| sndr_db | SNDR of the transistors' bits |
+| h3_dbc | third harmonic of the transistors' bits |
+| ideal_db | SNDR of the ideal loop from zero states |
+| ideal_sndr_median_db, ideal_sndr_p05_db, ideal_sndr_p95_db | median, 5 and 95 % points of the ideal loop's SNDR over 200 perturbed starts |
+| ideal_h3_median_dbc, ideal_h3_p05_dbc, ideal_h3_p95_dbc | the same for its third harmonic |
+
+## Loop response (impulse bench)
+
+tools/impulse.py first runs the trim search (tools/trim.py) at 27 C and 1.2 V
+with the corner's models. Its codes must equal those of benches/trim.inc for
+the corner's trimset, or the bench fails. Two open-loop transients at those
+codes then feed all three DACs through one flip-flop with the decisions
+1, 0, 0, 1 repeated. Their running sum swings 1, 0, -1, 0, so the second
+integrator does not ramp away. The two runs differ in decision 25 only, low
+in the first (y0) and high in the second (y1). The references are reduced to
+vcm +- 25 mV, so that every stage stays linear, and the DAC's differential
+level (step) is 50 mV. The comparator input is sampled 50 ps before each
+rising edge n = 1..6 after the flipped decision, ahead of the comparator's
+kickback.
+
+    l[n] = -(y1[n] - y0[n]) / (2 step),   n = 1..6
+    g = argmin over g >= 0 of sum(((g l[n] - t[n]) / t[n])^2),   t = 2, 3, 4, 5, 6, 7
+    err_pct = 100 sqrt(mean(((g l[n] - t[n]) / t[n])^2))
+
+The gain is held non-negative, so a loop of the wrong polarity gets g = 0
+and reads 100 %. The same figure at trim codes 3 and 3 is printed as
+untrimmed_pct.
+
+## Loop shape (impulse bench)
+
+SNDR of the single-bit loop is one-sided in l[1], so an rms error within the
+impulse row's 5 % can cost more than a decibel. The impulse bench therefore
+fits k0, k1 and k2 of the ideal loop to the corner's l[1..6] by unweighted
+least squares on the path sums above. k0 takes up l[1] exactly, and k1 and k2
+are the straight line through l[2..6]. The single-bit loop ignores an overall
+positive gain, so the k's are fitted to l directly and printed scaled by g,
+where they read beside 0.875, 2 and 1. A fit with any k not positive fails
+the bench.
+
+The fitted loop and the ideal loop then run from the same 64 perturbed
+starts on the model bench's tone: -6 dBFS at 87.890625 kHz, first edge at
+s = 0, 65,536 cycles after 256 of settling. Each figure is the SNDR of the
+mean spectrum of its 64 records, and
+
+    shape_loss_db = ideal_sndr_db - shape_sndr_db
+
+which the project's row shape_loss holds to at most 0.3 dB at every corner.
+A negative loss means that the fitted shape reads better than the ideal
+loop. The bench prints the coefficients on one line for the reader and as
+k0, k1 and k2 beside the three figures.
+
+Ideal loops of known shape (model, `python3 tools/sndr.py --fin 87890.625
+--shape K0 K1 K2`):
+
+| k0, k1, k2 | shape_sndr_db | shape_loss_db |
+|---|---|---|
+| 0.875, 2.0, 1.0 | 69.489 | 0.000 |
+| 0.874125, 2.0, 1.0 (k0 0.1 % low) | 69.478 | 0.011 |
+| 0.9975, 2.0, 1.0 (k0 14 % high) | 69.695 | -0.207 |
+| 0.7525, 2.0, 1.0 (k0 14 % low) | 68.285 | 1.204 |
+| 0.75, 2.046, 0.999 | 67.930 | 1.558 |
+| 0.75, 2.07, 1.0 | 67.537 | 1.951 |
+
+With seeds 2, 3 and 4 in place of 1 (hand runs of the same function), the
+ideal loop reads 69.43 to 69.55 dB and the last shape's loss 1.70 to
+1.85 dB.
+
+At tt, the transistors' l[1..6] (first integrator extracted, `signoff sim
+signoff/quillct.toml impulse --corner tt` on the tree after commit 3365e96)
+fit k0 0.8674, k1 2.0087 and k2 0.9972. The ideal loop of that shape reads
+69.53 dB against the ideal loop's 69.49 dB, a loss of -0.044 dB. The run took
+2.4 minutes, of which the two sets of 64 records took about two seconds.
 
 ## Fit of the per-path responses (schematic, design review R2)
 
@@ -27,8 +170,10 @@ The OTAs delay the k1 and k2 paths and not the direct path, so no single tau
 absorbs them. `make fit` runs `tools/impulse.py --paths` at tt (27 C, 1.2 V,
 trim codes of trimset 0): each DAC slice gets a flip-flop of its own, one path
 at a time is flipped, and the comparator input is sampled 50 ps before each
-rising edge; `tools/loop.py fit` then solves Rd2 and Ra/Rb (Ra + Rb kept) by
-least squares so that h1 + h2 + h0 is proportional to 2, 3, 4, 5, 6, 7.
+rising edge. `tools/loop.py fit` then solves Rd2 and Ra/Rb (Ra + Rb kept) by
+least squares with relative weights, so that h1 + h2 + h0 is proportional to
+2, 3, 4, 5, 6, 7. h1 (DAC1 through both integrators) scales as g2, h2 (DAC2
+through int2) as g2/Rd2 and h0 (the direct path) as g0.
 
 Run of this record: `make fit RD2=36.67e3 RA=6.08e3 RB=33.92e3` at tt,
 schematic, trim codes 3 and 3, on the blocks of commit 5ebc5ed (the quiet first
