@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/quillct.toml
 # present values of the fitted resistors (ip/qct_int2.sp, ip/qct_sum.sp), ohm
-RD2 ?= 33.51e3
-RA ?= 6.39e3
-RB ?= 33.61e3
+RD2 ?= 34.79e3
+RA ?= 5.99e3
+RB ?= 34.01e3
 
 .PHONY: typical sine agree test pytest signoff tables trim fit cmpff switches crossings lock clean plots
 
@@ -13,9 +13,11 @@ typical: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 
-# the transistor sine at tt, about 55 minutes on one core
+# the transistor sine at one corner (CORNER=ss_cold for the slow cold one),
+# about 55 minutes on one core at tt; CI runs it at tt only
+CORNER ?= tt
 sine: layout
-	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER) --out build/sine_$(CORNER)
 
 # the model against the transistors at the five corners, as CI runs it
 agree: layout

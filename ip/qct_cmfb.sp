@@ -22,7 +22,9 @@ XMT sc ib vss vss sg13_lv_nmos w=160u l=2u ng=10
 XMC1 cmc vs sc vss sg13_lv_nmos w=40u l=1u ng=4
 XMC2 cd vcm sc vss sg13_lv_nmos w=40u l=1u ng=4
 * diodes the size of each OTA load, 50 uA at balance, so that the OTA's loads
-* carry its pair current by ratio; gm/ID 11 (L 1u) for their VSG at ff, 125 C
-XMD1 cmc cmc vdd vdd sg13_lv_pmos w=48u l=1u ng=8
-XMD2 cd cd vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+* carry its pair current by ratio; gm/ID 11 (L 0.5u, 2.1 uA/um) for their VSG at
+* ff, 125 C, and a quarter of the gate area of L 1u, which puts the pole at cmc
+* above the loop's unity gain with OTA2's 1.0 pF (79 deg worst, 54.9 at L 1u)
+XMD1 cmc cmc vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8
+XMD2 cd cd vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8
 .ends qct_cmfb

@@ -28,5 +28,6 @@ XMD2 cd cd vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * output: the vcm-side current, 100 uA at balance, into the tail mirror of qct_ota1
 XMD3 cmc cd vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
-XMN cmc cmc vss vss sg13_lv_nmos w=40u l=2u ng=10
+* L 1u, as the tail mirror in qct_ota1, for the pole of their gates
+XMN cmc cmc vss vss sg13_lv_nmos w=20u l=1u ng=10
 .ends qct_cmfb1

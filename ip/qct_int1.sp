@@ -24,69 +24,69 @@ XRDn2 rdn1 rdn2 vss rppd w=1u l=5.150u b=0
 XRDn3 rdn2 rdn3 vss rppd w=1u l=5.150u b=0
 XRDn4 rdn3 gn vss rppd w=1u l=5.150u b=0
 
-* C1 bank: 11 fixed and 7 trim units of 1.035 pF (26.21u square cmim), so that
+* C1 bank: 11 fixed and 7 trim units of 1.053 pF (26.44u square cmim), so that
 * codes 0 and 7 reach ss with wcs and ff with bcs passives; top plate on the
 * virtual ground
-XCFp1 gn fp cap_cmim w=26.21u l=26.21u
-XCFp2 gn fp cap_cmim w=26.21u l=26.21u
-XCFp3 gn fp cap_cmim w=26.21u l=26.21u
-XCFp4 gn fp cap_cmim w=26.21u l=26.21u
-XCFp5 gn fp cap_cmim w=26.21u l=26.21u
-XCFp6 gn fp cap_cmim w=26.21u l=26.21u
-XCFp7 gn fp cap_cmim w=26.21u l=26.21u
-XCFp8 gn fp cap_cmim w=26.21u l=26.21u
-XCFp9 gn fp cap_cmim w=26.21u l=26.21u
-XCFp10 gn fp cap_cmim w=26.21u l=26.21u
-XCFp11 gn fp cap_cmim w=26.21u l=26.21u
-XCFn1 gp fn cap_cmim w=26.21u l=26.21u
-XCFn2 gp fn cap_cmim w=26.21u l=26.21u
-XCFn3 gp fn cap_cmim w=26.21u l=26.21u
-XCFn4 gp fn cap_cmim w=26.21u l=26.21u
-XCFn5 gp fn cap_cmim w=26.21u l=26.21u
-XCFn6 gp fn cap_cmim w=26.21u l=26.21u
-XCFn7 gp fn cap_cmim w=26.21u l=26.21u
-XCFn8 gp fn cap_cmim w=26.21u l=26.21u
-XCFn9 gp fn cap_cmim w=26.21u l=26.21u
-XCFn10 gp fn cap_cmim w=26.21u l=26.21u
-XCFn11 gp fn cap_cmim w=26.21u l=26.21u
+XCFp1 gn fp cap_cmim w=26.44u l=26.44u
+XCFp2 gn fp cap_cmim w=26.44u l=26.44u
+XCFp3 gn fp cap_cmim w=26.44u l=26.44u
+XCFp4 gn fp cap_cmim w=26.44u l=26.44u
+XCFp5 gn fp cap_cmim w=26.44u l=26.44u
+XCFp6 gn fp cap_cmim w=26.44u l=26.44u
+XCFp7 gn fp cap_cmim w=26.44u l=26.44u
+XCFp8 gn fp cap_cmim w=26.44u l=26.44u
+XCFp9 gn fp cap_cmim w=26.44u l=26.44u
+XCFp10 gn fp cap_cmim w=26.44u l=26.44u
+XCFp11 gn fp cap_cmim w=26.44u l=26.44u
+XCFn1 gp fn cap_cmim w=26.44u l=26.44u
+XCFn2 gp fn cap_cmim w=26.44u l=26.44u
+XCFn3 gp fn cap_cmim w=26.44u l=26.44u
+XCFn4 gp fn cap_cmim w=26.44u l=26.44u
+XCFn5 gp fn cap_cmim w=26.44u l=26.44u
+XCFn6 gp fn cap_cmim w=26.44u l=26.44u
+XCFn7 gp fn cap_cmim w=26.44u l=26.44u
+XCFn8 gp fn cap_cmim w=26.44u l=26.44u
+XCFn9 gp fn cap_cmim w=26.44u l=26.44u
+XCFn10 gp fn cap_cmim w=26.44u l=26.44u
+XCFn11 gp fn cap_cmim w=26.44u l=26.44u
 
 * trim groups of 1, 2 and 4 units, each on a transmission gate at the virtual ground
 * (48u a unit: 290 ohm at ss, -40 C, 1.08 V, a zero near 530 MHz); a keeper
 * gate ties an unused group to the output so that no node floats
-XCT0p1 u0p fp cap_cmim w=26.21u l=26.21u
+XCT0p1 u0p fp cap_cmim w=26.44u l=26.44u
 XSN0p u0p t0 gn vss sg13_lv_nmos w=48u l=0.5u ng=6
 XSP0p u0p t0b gn vdd sg13_lv_pmos w=48u l=0.5u ng=6
 XKN0p u0p t0b fp vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP0p u0p t0 fp vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XCT0n1 u0n fn cap_cmim w=26.21u l=26.21u
+XCT0n1 u0n fn cap_cmim w=26.44u l=26.44u
 XSN0n u0n t0 gp vss sg13_lv_nmos w=48u l=0.5u ng=6
 XSP0n u0n t0b gp vdd sg13_lv_pmos w=48u l=0.5u ng=6
 XKN0n u0n t0b fn vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP0n u0n t0 fn vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XCT1p1 u1p fp cap_cmim w=26.21u l=26.21u
-XCT1p2 u1p fp cap_cmim w=26.21u l=26.21u
+XCT1p1 u1p fp cap_cmim w=26.44u l=26.44u
+XCT1p2 u1p fp cap_cmim w=26.44u l=26.44u
 XSN1p u1p t1 gn vss sg13_lv_nmos w=96u l=0.5u ng=12
 XSP1p u1p t1b gn vdd sg13_lv_pmos w=96u l=0.5u ng=12
 XKN1p u1p t1b fp vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP1p u1p t1 fp vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XCT1n1 u1n fn cap_cmim w=26.21u l=26.21u
-XCT1n2 u1n fn cap_cmim w=26.21u l=26.21u
+XCT1n1 u1n fn cap_cmim w=26.44u l=26.44u
+XCT1n2 u1n fn cap_cmim w=26.44u l=26.44u
 XSN1n u1n t1 gp vss sg13_lv_nmos w=96u l=0.5u ng=12
 XSP1n u1n t1b gp vdd sg13_lv_pmos w=96u l=0.5u ng=12
 XKN1n u1n t1b fn vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP1n u1n t1 fn vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XCT2p1 u2p fp cap_cmim w=26.21u l=26.21u
-XCT2p2 u2p fp cap_cmim w=26.21u l=26.21u
-XCT2p3 u2p fp cap_cmim w=26.21u l=26.21u
-XCT2p4 u2p fp cap_cmim w=26.21u l=26.21u
+XCT2p1 u2p fp cap_cmim w=26.44u l=26.44u
+XCT2p2 u2p fp cap_cmim w=26.44u l=26.44u
+XCT2p3 u2p fp cap_cmim w=26.44u l=26.44u
+XCT2p4 u2p fp cap_cmim w=26.44u l=26.44u
 XSN2p u2p t2 gn vss sg13_lv_nmos w=192u l=0.5u ng=24
 XSP2p u2p t2b gn vdd sg13_lv_pmos w=192u l=0.5u ng=24
 XKN2p u2p t2b fp vss sg13_lv_nmos w=1u l=0.5u ng=1
 XKP2p u2p t2 fp vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XCT2n1 u2n fn cap_cmim w=26.21u l=26.21u
-XCT2n2 u2n fn cap_cmim w=26.21u l=26.21u
-XCT2n3 u2n fn cap_cmim w=26.21u l=26.21u
-XCT2n4 u2n fn cap_cmim w=26.21u l=26.21u
+XCT2n1 u2n fn cap_cmim w=26.44u l=26.44u
+XCT2n2 u2n fn cap_cmim w=26.44u l=26.44u
+XCT2n3 u2n fn cap_cmim w=26.44u l=26.44u
+XCT2n4 u2n fn cap_cmim w=26.44u l=26.44u
 XSN2n u2n t2 gp vss sg13_lv_nmos w=192u l=0.5u ng=24
 XSP2n u2n t2b gp vdd sg13_lv_pmos w=192u l=0.5u ng=24
 XKN2n u2n t2b fn vss sg13_lv_nmos w=1u l=0.5u ng=1

@@ -13,12 +13,12 @@ XRIn1 in rin1 vss rppd w=1u l=21.04u b=0
 XRIn2 rin1 rin2 vss rppd w=1u l=21.04u b=0
 XRIn3 rin2 rin3 vss rppd w=1u l=21.04u b=0
 XRIn4 rin3 gp vss rppd w=1u l=21.04u b=0
-* Rd2 and the DAC switch's 28 ohm (tt) make the fitted 33.51 kohm arm (make fit,
+* Rd2 and the DAC switch's 28 ohm (tt) make the fitted 34.79 kohm arm (make fit,
 * doc/loop.md)
-XRDp1 vp rdp1 vss rppd w=1u l=64.90u b=0
-XRDp2 rdp1 gp vss rppd w=1u l=64.90u b=0
-XRDn1 vn rdn1 vss rppd w=1u l=64.90u b=0
-XRDn2 rdn1 gn vss rppd w=1u l=64.90u b=0
+XRDp1 vp rdp1 vss rppd w=1u l=67.39u b=0
+XRDp2 rdp1 gp vss rppd w=1u l=67.39u b=0
+XRDn1 vn rdn1 vss rppd w=1u l=67.39u b=0
+XRDn2 rdn1 gn vss rppd w=1u l=67.39u b=0
 
 * C2 bank: Cnom (0.80 + code/15), unit 127 fF (9.147u square cmim); Cnom is
 * R21 C2 = T/c1 less the 5 % that OTA2's finite bandwidth adds, so that code 3

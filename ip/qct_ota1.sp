@@ -5,8 +5,11 @@
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 
 * tail: all of it from the common-mode control, 35 copies of the qct_cmfb1 output
-* finger, so that a ratio error of the loads moves the output common mode least
-XMTC s cmc vss vss sg13_lv_nmos w=140u l=2u ng=35
+* finger, so that a ratio error of the loads moves the output common mode least;
+* L 1u, not 2u, puts the pole of the mirror's gates above the common-mode loop's
+* unity gain, which OTA1's 6 pF moved up (doc/failures.md, Loop shape and
+* distortion at the cold corner)
+XMTC s cmc vss vss sg13_lv_nmos w=70u l=1u ng=35
 
 * input pair, 200 uA each: gm/ID 21 (L 2u, tt, 0.28 uA/um); 1440 um2 for flicker
 * and offset (kf 200..350 uV2um2, tables/flicker_nmos_*); no cascode, which has
@@ -28,15 +31,18 @@ XM2b on o1b vdd vdd sg13_lv_pmos w=320u l=0.25u ng=32
 XM3a op ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 XM3b on ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 
-* compensation: 9 pF a side, four squares since one MIM may not exceed 5625 um2
-XCca1 o1a za cap_cmim w=38.7u l=38.7u
-XCca2 o1a za cap_cmim w=38.7u l=38.7u
-XCca3 o1a za cap_cmim w=38.7u l=38.7u
-XCca4 o1a za cap_cmim w=38.7u l=38.7u
-XCcb1 o1b zb cap_cmim w=38.7u l=38.7u
-XCcb2 o1b zb cap_cmim w=38.7u l=38.7u
-XCcb3 o1b zb cap_cmim w=38.7u l=38.7u
-XCcb4 o1b zb cap_cmim w=38.7u l=38.7u
+* compensation: 6 pF a side, four squares since one MIM may not exceed 5625 um2;
+* 9 pF left OTA1 at 52 to 55 MHz at ss, -40 C, where its slow answer to each DAC
+* step set a third harmonic of -82.5 dBc (doc/failures.md, Loop shape and
+* distortion at the cold corner); 6 pF gives 68 to 74 MHz there
+XCca1 o1a za cap_cmim w=31.6u l=31.6u
+XCca2 o1a za cap_cmim w=31.6u l=31.6u
+XCca3 o1a za cap_cmim w=31.6u l=31.6u
+XCca4 o1a za cap_cmim w=31.6u l=31.6u
+XCcb1 o1b zb cap_cmim w=31.6u l=31.6u
+XCcb2 o1b zb cap_cmim w=31.6u l=31.6u
+XCcb3 o1b zb cap_cmim w=31.6u l=31.6u
+XCcb4 o1b zb cap_cmim w=31.6u l=31.6u
 XRza za op vss rppd w=1u l=1.67u b=0
 XRzb zb on vss rppd w=1u l=1.67u b=0
 .ends qct_ota1

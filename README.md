@@ -214,7 +214,7 @@ minutes is not met while the transistor sine holds 4,096 cycles
 | target | what |
 |---|---|
 | `make typical` | at typical, under signoff: the model with its block runs (SNDR) and the transistor dc runs (+-0.4 FS), about 15 minutes |
-| `make sine` | the transistor sine at typical (SNDR, power), about 55 minutes on one core |
+| `make sine` | the transistor sine at typical (SNDR, power), about 55 minutes on one core; `make sine CORNER=ss_cold` at another corner |
 | `make agree` | the model against the transistors at the five corners (the agree bench, as CI runs it), about 25 minutes a corner |
 | `make plots` | the datasheet's plots from signoff sim runs in build/plots (model, impulse and noise at the five corners, the model's level sweep, the layout pictures), about 40 minutes on two slots; needs matplotlib; REUSE=1 keeps finished runs |
 | `make test` | the layout and its extraction, the project's tests, then `signoff run` on each configuration (CI) |

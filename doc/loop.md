@@ -175,26 +175,30 @@ least squares with relative weights, so that h1 + h2 + h0 is proportional to
 2, 3, 4, 5, 6, 7. h1 (DAC1 through both integrators) scales as g2, h2 (DAC2
 through int2) as g2/Rd2 and h0 (the direct path) as g0.
 
-Run of this record: `make fit RD2=36.67e3 RA=6.08e3 RB=33.92e3` at tt,
-schematic, trim codes 3 and 3, on the blocks of commit 5ebc5ed (the quiet first
-integrator, Rin1 = Rd1 = 5.6 kOhm) with Rd2, Ra and Rb at their values before
-this fit. Per unit DAC step at the comparator input:
+Run of this record: `make fit RD2=34.45e3 RA=6.08e3 RB=33.92e3` at tt,
+schematic, trim codes 3 and 3, on the blocks of the tree after commit 0c9e4b7
+with the DAC slices' dummy switches, OTA1's 6 pF, the re-centred C1 unit and
+OTA2's 1.0 pF (doc/failures.md, Loop shape and distortion at the cold corner),
+Rd2, Ra and Rb at the values of the fit before it. Per unit DAC step at the comparator
+input:
 
 | n | h1 (DAC1, both integrators) | h2 (DAC2, int2) | h0 (direct) |
 |---|---|---|---|
-| 1 | 0.003040 | 0.097800 | 0.148470 |
-| 2 | 0.097870 | 0.279300 | -0.002030 |
-| 3 | 0.232490 | 0.279000 | -0.002760 |
-| 4 | 0.367490 | 0.278750 | -0.003440 |
-| 5 | 0.502220 | 0.278500 | -0.004120 |
-| 6 | 0.636850 | 0.278350 | -0.004810 |
+| 1 | 0.005780 | 0.120750 | 0.149160 |
+| 2 | 0.110770 | 0.302170 | -0.002360 |
+| 3 | 0.248030 | 0.301720 | -0.003210 |
+| 4 | 0.385150 | 0.301420 | -0.004040 |
+| 5 | 0.521980 | 0.301140 | -0.004860 |
+| 6 | 0.658680 | 0.300960 | -0.005680 |
 
-Result: Rd2 33.51 kOhm, Ra 6.39 kOhm, Rb 33.61 kOhm (from 36.67, 6.08 and
-33.92), residual of the fit 0.016 % rms. Those values, less the DAC switch's
-28 ohm in Rd2, are in ip/qct_int2.sp and ip/qct_sum.sp. Against the ideal
-loop's paths (h1 = 0.125, 1.125, 2.125 ... times k2; h2 = 0.5, 1, 1 ... times
-k1; h0 = k0 at n = 1), the transistor paths arrive late: h1[1] is under a fifth of
-its ideal share and h2[1] 0.35 of its steady value against 0.5, which is the OTA
-lag that the fit absorbs. Earlier fits: Rd2 36.67, Ra 6.08, Rb 33.92 kOhm on
-the first cut (commit ff5d4dd), and Rd2 34.6, Ra 6.45, Rb 33.55 kOhm on its
-first OTA.
+Result: Rd2 34.79 kOhm, Ra 5.99 kOhm, Rb 34.01 kOhm, residual of the fit
+0.013 % rms. Those values, less the DAC switch's 28 ohm in Rd2, are in
+ip/qct_int2.sp and ip/qct_sum.sp. Against the ideal loop's paths (h1 = 0.125,
+1.125, 2.125 ... times k2; h2 = 0.5, 1, 1 ... times k1; h0 = k0 at n = 1), the
+transistor paths arrive late: h1[1] is a third of its ideal share and
+h2[1] 0.40 of its steady value against 0.5, which is the OTA lag that the fit
+absorbs. Earlier fits: Rd2 33.51, Ra 6.39, Rb 33.61 kOhm before the dummy
+switches, when the DAC slices' late step at the reduced references was part of
+the lag that the fit absorbed (commit 5ebc5ed); Rd2 36.67, Ra 6.08,
+Rb 33.92 kOhm on the first cut (commit ff5d4dd), and Rd2 34.6, Ra 6.45, Rb
+33.55 kOhm on its first OTA.
