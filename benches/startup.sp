@@ -137,6 +137,23 @@ xtopl inpl innl vrefpl vrefnl vcml ckl t1_0l t1_1l t1_2l t2_0l t2_1l t2_2l outl 
 Coutl outl 0 1p
 Coutbl outbl 0 1p
 
+* the board's 100 pF decoupling capacitor at each copy's reference and vcm pins,
+* as in benches/fixture.inc; without it the 10 us ramp's copy stopped with
+* 'Timestep too small' at its vrefp pin at ss, -40 C with the bias start-up
+* slip planted (doc/failures.md, Loop shape and distortion at the cold corner)
+Cpvvrefpf vrefpf 0 100p
+Cpvvrefnf vrefnf 0 100p
+Cpvvcmf vcmf 0 100p
+Cpvvrefps vrefps 0 100p
+Cpvvrefns vrefns 0 100p
+Cpvvcms vcms 0 100p
+Cpvvrefpz vrefpz 0 100p
+Cpvvrefnz vrefnz 0 100p
+Cpvvcmz vcmz 0 100p
+Cpvvrefpl vrefpl 0 100p
+Cpvvrefnl vrefnl 0 100p
+Cpvvcml vcml 0 100p
+
 * forced zero-current state and live state of the bias
 .ic v(xtopz.xbias.vbp)={vdd} v(xtopz.xbias.vbn)=0 v(xtopz.xbias.ns)=0 v(xtopz.xbias.su)=0
 .ic v(xtopl.xbias.vbp)={vdd-0.6} v(xtopl.xbias.vbn)=0.42 v(xtopl.xbias.ns)=0.08 v(xtopl.xbias.su)=0

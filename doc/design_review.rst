@@ -1,9 +1,10 @@
 Design review
 =============
 
-quillct was reviewed three times: the plan before any circuit (R1 to R12), the
-plan against the specification once more (S1 to S3), and the plan after the
-first circuit met every transistor row at the first four corners (N1 to N10).
+quillct was reviewed four times: the plan before any circuit (R1 to R12), the
+plan against the specification once more (S1 to S3), the plan after the
+first circuit met every transistor row at the first four corners (N1 to N10),
+and the model's worst corner with the resonator mode (T1 to T10).
 Each finding is listed with the case that fails without its fix, the fix, the
 test or run that shows it and its result. No limit of the specification was
 eased by any fix.
@@ -18,7 +19,9 @@ Runs are schematic-level ngspice unless a result says otherwise. "CI run of
 whose figures the README's results table held before the first integrator was
 redesigned. "Runs of 5a9ff9c" are ``signoff sim signoff/quillct.toml BENCH``
 at the five locked corners on commit 5a9ff9c, with the first integrator
-extracted from its layout.
+extracted from its layout; "runs of 763440d" are the same on the circuits of
+commit 763440d (hand runs on its tree before it was committed, whose netlists
+differ from it in comments only).
 
 Findings
 --------
@@ -397,6 +400,142 @@ Findings
        ideal loop's on the same record.
      - sine bench (benches/sine_post.py prints ideal_db).
      - CI run of 20716ec: 68.26 dB against the ideal loop's 71.29 dB.
+   * - T1
+     - The model passes ss_cold because its l[1] errs the one way that hides a
+       loss
+     - At ss, -40 C, 1.08 V the transistors' l[1] was 5 % low after the fitted
+       gain (CI run of 3365e96): the ideal loop fitted to that corner's
+       l[1..6] read 67.70 dB over 64 averaged starts against the ideal
+       69.57; the model, its l[1] 14 % high there, read 69.32 dB.
+     - high
+     - A loop-shape row from each corner's own l[1..6]; the cold corner
+       mended. The cause was not the OTAs' speed but the DAC slice at the
+       impulse bench's reduced references, whose switches' gate charge read
+       as a 1.05 ns later step at ss_cold than at tt (doc/failures.md, Loop
+       shape and distortion at the cold corner): dummy switches in qct_dac,
+       then OTA1 at 6 pF and OTA2 at 1.0 pF with their common-mode loops
+       re-compensated, the C1 unit re-centred and the loop refitted.
+     - Impulse bench's shape_loss_db at five corners (project's row,
+       0.3 dB); agree_loop.
+     - Runs of 763440d: shape losses -0.061 tt, -0.120 ss_hot, 0.339 ss_cold,
+       -0.178 ff_cold and -0.269 dB ff_hot, from 1.86 dB at ss_cold before;
+       impulse row 0.08 to 1.60 %. The row stays open at ss_cold
+       (signoff/pending, shape_loss) after three recorded attempts, best
+       0.299 dB. The model's l[1..6] against the transistors' is the
+       project's row agree_loop, still open.
+   * - T2
+     - One same-record ideal figure proves nothing, and trtol 30 replaced an
+       unexplained record
+     - The ideal loop on the sine's record over 1,000 perturbed starts reads
+       65.4 to 73.9 dB and a third harmonic of -82.4 to -67.0 dBc; the
+       trtol-7 record's -67.8 dBc was a one-in-a-thousand draw for
+       quantisation alone.
+     - medium
+     - The sine prints the ideal loop's median and 5 to 95 % range; the first
+       integrator's per-cycle error compared in band with the model's, at
+       trtol 7 and 30.
+     - Sine bench; agreement bench's in-band comparison.
+     - benches/sine_post.py prints ideal_sndr_{median,p05,p95}_db and
+       ideal_h3_{median,p05,p95}_dbc over 200 starts beside sndr_db and
+       h3_dbc (tests/test_posts.py). The in-band comparison of the
+       integrator's error is not built yet: it belongs to the model's
+       fidelity.
+   * - T3
+     - The open-loop replay as defined cannot pass
+     - Raw states of an open double integrator integrate any DC difference:
+       x2 drifts 5 mV a cycle from a small difference in x1's mean, 48 to
+       58 % of its swing at every corner, so a faithful model fails too.
+     - medium
+     - Compare each integrator's per-cycle increment, given the same signals
+       at its own inputs, over one period of the -6 dBFS tone.
+     - Agreement bench (agree_replay).
+     - Not built yet: the agreement bench still compares raw states, and the
+       row stays open in signoff/pending (agree_replay) with its three
+       recorded attempts. The increment comparison belongs to the model's
+       fidelity, a part not built yet.
+   * - T4
+     - The stretch row is out of reach for the textbook loop
+     - NTF (1 - z^-1)^2 with one bit reads 69.4 to 69.8 dB at -6 dBFS over
+       65,536 cycles whatever the circuits do; the 68 dB row keeps 1.4 dB for
+       every circuit loss.
+     - medium
+     - Resonator mode: NTF zeros at +-180.4 kHz by Rg from x2 into int1's
+       virtual ground, default for every locked row, the textbook loop kept.
+     - Model bench in both modes at five corners.
+     - Not built yet: the resonator mode is a part of its own. The stretch row
+       sndr_model_typ (72 dB) is printed and missed.
+   * - T5
+     - The resonator's sign was ambiguous and no row sees it
+     - The sign-free equation wired like R21 (x2p to gn) gives positive
+       feedback: 65.2 dB ideal; l[1..6] and the DC mean cannot tell the
+       signs apart.
+     - high
+     - The equation in the circuit's signs (x2p to gp); f0 and its sign
+       measured on transistors at every corner.
+     - Impulse bench's f0_khz row (180.4 kHz +-13 %).
+     - Not built yet: part of the resonator mode.
+   * - T6
+     - An rms comparison of increments cannot see distortion
+     - -86 dBc is 0.003 % of int1's increments, 600 times below the 2 % row,
+       so a model with linear OTAs passes.
+     - medium
+     - Per-cycle error less its fitted linear response, third-harmonic
+       phasors over whole tone periods, model against transistors within
+       -92 dBc.
+     - Agreement bench.
+     - Not built yet: part of the model's fidelity. The model carries each
+       corner's OTA DC transfer and input-pair range (row distortion), but
+       nothing holds its third harmonic to the transistors' yet
+       (signoff/pending, distortion_corners).
+   * - T7
+     - The 0.3 dB shape row sits in the figure's chaos and judged the wrong
+       loop
+     - A 0.1 % change of k0, k1, k2 moves a four-start figure by 0.10 dB
+       (textbook) and 0.21 dB (resonator) standard deviation; a fit without
+       g never sees the resonator.
+     - medium
+     - 64 averaged starts, the same for the fitted and the ideal loop; the
+       measured g in the fitted loop.
+     - Impulse bench; tests/test_sndr.py and tests/test_impulse.py.
+     - 64 starts, the same for both loops (tools/sndr.py, shape_loss;
+       doc/loop.md, Loop shape): identical coefficients lose exactly 0 dB,
+       (0.75, 2.046, 0.999) loses 1.56 dB, k0 14 % high -0.21 dB. The
+       measured g is not built yet: part of the resonator mode.
+   * - T8
+     - A mode switch at the x2 end of a T-network is multiplied
+     - In a 100k/11k/100k T-network Ron counts 10 times; a 2u/0.5u gate at
+       ss, -40 C, 1.08 V runs 2.2 to 13.5 kOhm over x2's range and folds x2's
+       shaped noise into the band.
+     - medium
+     - Switch at the virtual-ground end, or one long rppd.
+     - Noise and model benches at ss_cold in the resonator mode.
+     - Not built yet: part of the resonator mode.
+   * - T9
+     - "l[1] never below nominal" fails ideal corners and centring k0 uses
+       the impulse margin
+     - tt (-0.1 %) and ss_hot (-0.2 %) broke a zero-tolerance rule; lifting
+       ss_cold's -5.1 % by raising k0 would take ff_hot to 3.97 %.
+     - medium
+     - l[1] within 1 % of nominal; the cold corner mended rather than k0
+       raised.
+     - Impulse bench at five corners.
+     - Runs of 763440d, l[1] after the fitted gain: -0.06 % tt, +0.92 %
+       ss_hot, -1.31 % ss_cold, +0.71 % ff_cold, +2.83 % ff_hot; the 1 %
+       is missed at ss_cold by 0.31 % and at ff_hot on the high side, where
+       the shape gains (-0.269 dB). k0 was not raised.
+   * - T10
+     - An even-order error at 125 C that the model cannot make
+     - The transistor sine at ss_hot (extracted int1, CI deck, 3365e96) reads
+       a second harmonic of -74.4 dBc, outside 300 perturbed starts of the
+       ideal loop on that record (median -81.3 dBc); the DAC's differential
+       output switches 20.7 ps later for a falling bit than for a rising one
+       there.
+     - medium
+     - Balance the directions to 4 ps or less at every corner, DACs kept NRZ;
+       the model's DAC takes a delay for each direction.
+     - A bench printing the delay difference by direction at every corner; the
+       transistor sine at ss_hot against the ideal loop's range.
+     - Not built yet: the second harmonic at 125 C is a part of its own.
 
 Also handled
 ------------

@@ -159,3 +159,13 @@ def test_shape_of_a_corner_with_l1_low():
 def test_shape_of_a_garbled_response_fails(bad):
     with pytest.raises(ValueError):
         impulse.shape_lines(bad)
+
+
+def test_shape_report_of_a_flipped_loop_prints_no_figure():
+    # a flipped flip-flop edge gives a response that fits no positive shape; the
+    # bench still prints its loop-response error, and the shape row has no figure
+    lines = impulse.shape_report(-0.37 * np.arange(2.0, 8.0))
+    assert len(lines) == 1 and lines[0].startswith("loop shape: not fitted (")
+    assert "=" not in lines[0]
+    assert shape_figures(impulse.shape_report(0.37 * np.arange(2.0, 8.0)))["shape_loss_db"] == \
+        pytest.approx(0.0, abs=1e-3)

@@ -205,6 +205,16 @@ def shape_lines(l):
             f"k2 = {k[2]:.5f}"]
 
 
+def shape_report(l):
+    """shape_lines, or one line without figures when no positive shape fits: the
+    loop-response figures above it still stand, and the shape row reads as not
+    measured."""
+    try:
+        return shape_lines(l)
+    except ValueError as exc:
+        return [f"loop shape: not fitted ({exc})"]
+
+
 def main():
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
     # the sine, which sets CI's length, so this one leaves it most of a core
@@ -263,7 +273,7 @@ def main():
     print(f"untrimmed_pct = {err_u:.4f}")
     print(f"code1 = {code1}")
     print(f"code2 = {code2}")
-    print("\n".join(shape_lines(l)))
+    print("\n".join(shape_report(l)))
 
 
 if __name__ == "__main__":

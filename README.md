@@ -109,59 +109,65 @@ network, the comparator, the flip-flop and the output buffer.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 8944459
-(`bash .ci/run`, `signoff run signoff/quillct.toml`, 24 December 2026),
+Every figure below comes from the clean-clone CI run of commit 763440d
+(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026),
 whose circuits, benches, model, trim table, RTL and flow are those of this
 release: transistor rows are ngspice with the first integrator extracted from
 its layout (capacitance only) and every other block as schematic, at the five
 locked corners; model rows are the model bench's, with its block runs on the
 same netlists; agreement rows are the agree bench's; the decimator's rows are
-its Icarus bench and the kit's OpenROAD flow. The transistor, model and
-agreement figures are those of the earlier runs of 75ac6f7, 885b72f and
-`make agree` on 885b72f to the last digit printed, save the sine, whose deck
-now takes trtol 30 (66.26 dB before, doc/failures.md, CI). The devices are silent in a transient, so the transistor
-SNDR holds quantisation noise and distortion only. The noise row is a .noise
-estimate of the clocked loop filter with its DAC held in one state, and the
-model injects that density as seeded noise. Every corner's figure is in
-doc/datasheet.md.
+its Icarus bench and the kit's OpenROAD flow. That run failed two planted
+faults, which the commit after it mends in the impulse bench's report and the
+startup deck (doc/failures.md, Loop shape and distortion at the cold corner);
+no figure below depends on either change. The devices are silent in a
+transient, so the transistor SNDR holds quantisation noise and distortion
+only. The noise row is a .noise estimate of the clocked loop filter with its
+DAC held in one state, and the model injects that density as seeded noise.
+Every corner's figure is in doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.28 dB | tt (ss, 125 C 69.30; best 69.68 at ff, -40 C) | model, block runs on the extracted int1 |
-| sndr_model_typ (stretch) | 72 dB at tt | 69.28 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0018 FS | ss, -40 C (tt 0.00048) | model against extracted int1 |
-| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 69.97 dB (ideal loop 71.29 dB on the same record) | tt | extracted int1 |
-| power: supply and references | <= 4.4 mW at tt | 3.07 mW (supply 2.99 mW) | tt | extracted int1 |
-| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0012 FS | ss, 125 C, din -0.4 | extracted int1 |
-| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 2.30 % | ss, -40 C (tt 0.12) | extracted int1 |
-| impulse_untrimmed (code 3, printed) | - | 8.08 % | ss, 125 C | extracted int1 |
-| offset: first integrator, 20 seeds | <= 6 mV | 0.80 mV | tt, seed 3 | extracted int1 |
-| pm_ota1 / pm_cm1 | >= 55 deg | 84.2 / 61.8 deg | ff, -40 C / ff, 125 C | extracted int1 |
-| pm_ota2 / pm_cm2 | >= 55 deg | 95.0 / 64.4 deg | ff, 125 C / ff, -40 C | extracted int1 |
-| startup: bias settled after the supply ramp | <= 2 us | 0.072 us | ss, -40 C | extracted int1 |
-| noise (project's row): in-band, input-referred | <= 16 uV | 14.6 uV (thermal 14.1, flicker 3.9) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
-| headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.7 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -82.5 dBc | ss, -40 C (tt -90.6, best -95.7 at ff, -40 C) | model; open |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.68 % | ss, -40 C (tt 1.32, best 1.15 at ff, -40 C) | model against extracted int1; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.8 % (x2; x1 6.2 to 9.5 %) | ss, -40 C (best 48.1 at ss, 125 C) | model against extracted int1; open |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.46 dB | tt (ss, -40 C 69.49; best 69.99 at ff, -40 C) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 69.46 dB | tt | model; not met |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0017 FS | ff, -40 C (tt 0.0013) | model against extracted int1 |
+| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 67.19 dB (ideal loop on the same record: median 69.34 dB, 5 to 95 % 66.55 to 72.33 dB over 200 starts) | tt | extracted int1 |
+| third harmonic of the transistor sine (printed) | - | -70.6 dBc (ideal loop: median -72.9, 5 to 95 % -77.8 to -69.1 dBc) | tt | extracted int1 |
+| power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
+| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0014 FS | ss, 125 C, din -0.4 | extracted int1 |
+| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 1.60 % | ff, 125 C (tt 0.08, ss, -40 C 0.82) | extracted int1 |
+| impulse_untrimmed (code 3, printed) | - | 8.36 % | ss, 125 C | extracted int1 |
+| shape_loss (project's row): SNDR lost by the ideal loop fitted to l[1..6], 64 starts | <= 0.3 dB | 0.339 dB | ss, -40 C (tt -0.061, best -0.269 at ff, 125 C) | extracted int1; open |
+| offset: first integrator, 20 seeds | <= 6 mV | 0.91 mV | tt, seed 20 | extracted int1 |
+| pm_ota1 / pm_cm1 | >= 55 deg | 68.6 / 66.3 deg | ff, -40 C / ff, 125 C | extracted int1 |
+| pm_ota2 / pm_cm2 | >= 55 deg | 85.0 / 79.0 deg | ff, 125 C / ff, -40 C | extracted int1 |
+| startup: bias settled after the supply ramp | <= 2 us | 0.073 us | ss, -40 C | extracted int1 |
+| noise (project's row): in-band, input-referred | <= 16 uV | 14.7 uV (thermal 14.1, flicker 4.1) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
+| headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.6 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
+| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -89.8 dBc | ss, -40 C (tt -95.5, best -102.0 at ff, -40 C) | model |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.00 % | ff, 125 C (tt 1.13, best 0.88 at ss, -40 C) | model against extracted int1; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.6 % (x2; x1 7.8 to 11.0 %) | ff, 125 C (best 50.0 at ff, -40 C) | model against extracted int1; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
-CI run): KLayout DRC clean, LVS match, offset 1.00 mV worst over 20 seeds
+CI run): KLayout DRC clean, LVS match, offset 0.50 mV worst over 20 seeds
 with its bias pins fed through rppd from vdd. Its layout is in
 doc/int1_layout.png (generated by layout/qct_int1_png.py), the decimator's in
 doc/decim_layout.png (generated by flow/layout_png.py).
 
-Other records (outside CI): loop-response fit at tt, residual 0.016 %
-(schematic, `make fit`, doc/loop.md); comparator decision at ss, -40 C,
+Other records (outside CI): loop-response fit at tt, residual 0.013 %
+(schematic, `make fit` on the blocks of 763440d, doc/loop.md); comparator decision at ss, -40 C,
 1.08 V: 1.62 ns at 1 mV and 2.66 ns at 10 uV against an 11.33 ns budget
 (schematic, `make cmpff`); DAC switches 42 and 28 ohm, one trim unit's gate
 289 ohm at ss, -40 C, 1.08 V (schematic, `make switches`); trim codes and
 residuals in benches/trim.inc (`make trim`); the crossings in
-doc/crossings.md (extracted int1, `make crossings`). What stays open is in
-signoff/pending.
+doc/crossings.md (extracted int1, `make crossings`, and the four crossings at
+ss or -40 C again on 763440d, where the impulse bench's own trim search at
+ss_bcs disagrees with the table); the transistor sine at ss_cold stops during
+a slow comparator decision, a time-step failure of ngspice
+(doc/failures.md, Loop shape and distortion at the cold corner). What stays
+open is in signoff/pending.
 
 ## Set-up on a fresh machine
 

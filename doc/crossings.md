@@ -133,3 +133,36 @@ each), are -77.0 dBc and -74.7 dBc. On the same record the ideal loop itself
 reads -84.6 dBc and -73.7 dBc in those bins, so the third harmonic lies at the
 record's quantisation noise. The transient is noiseless, so the SNDR holds
 quantisation noise and distortion only.
+
+## After the cold-corner redesign
+
+The DAC slices' dummy switches, OTA1's 6 pF with its tail mirror at L 1u, the
+re-centred C1 unit and OTA2's 1.0 pF with its loads at L 0.5u (doc/failures.md,
+Loop shape and distortion at the cold corner) were run again at the four
+crossings at ss or -40 C: `signoff sim benches/crossings.toml BENCH --corner
+ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_cold_low -j 4` on the circuits of commit
+763440d (offset with `--samples 0`), first integrator extracted, 25 December
+2026. The crossings at 125 C with fast transistors and at tt were not run
+again.
+
+| figure | limit or budget | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_cold_low | met |
+|---|---|---|---|---|---|---|
+| pm.ota1_deg | >= 55 deg | 72.7 | 73.2 | 72.6 | 71.7 | yes |
+| pm.cm1_deg | >= 55 deg | 68.2 | 65.6 | 78.5 | 68.4 | yes |
+| pm.ota2_deg | >= 55 deg | 84.4 | 84.5 | 92.5 | 84.3 | yes |
+| pm.cm2_deg | >= 55 deg | 78.0 | 79.1 | 84.0 | 78.1 | yes |
+| headroom.headroom_mv | >= 50 mV | 106.1 | 53.9 | 197.2 | 163.1 | yes |
+| noise.inband_uv | <= 16 uV | 9.91 | 13.47 | 10.73 | 9.90 | yes |
+| impulse.err_pct | <= 5 % | no figure | no figure | 0.38 | 0.69 | open at ss_bcs |
+| impulse.shape_loss_db | <= 0.3 dB | no figure | no figure | 0.160 | 0.019 | - |
+| startup.t_us | <= 2 us | 0.070 | 0.068 | 0.039 | 0.049 | yes |
+| offset.offset_mv, no mismatch | <= 6 mV (20 seeds) | 0.078 | 0.041 | 0.0053 | 0.024 | yes |
+
+The lowest headroom, 53.9 mV at ss_bcs_hot, is OTA2's tail (xo2.xmt), 56.0 mV
+before. At both ss_bcs crossings the impulse bench gave no figure: its own
+trim search on the extracted first integrator chose C1 code 6 (-2.4 %),
+while benches/trim.inc, whose search runs on the schematic, holds code 7
+(+2.6 %) for trimset 3. The drawn integrator reads about 1.6 % more RC there
+than its schematic, which takes trimset 3 across the half-step between the
+codes. The table's search does not read the extraction; this stays open
+(signoff/pending, crossing_trim_ss_bcs).

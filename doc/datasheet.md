@@ -56,43 +56,44 @@ that benches/trim.inc gives for its process and passives.
 ## Performance
 
 Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
-run of commit 8944459 (`signoff run signoff/quillct.toml`, 24 December
+run of commit 763440d (`signoff run signoff/quillct.toml`, 25 December
 2026), whose circuits, benches, model, RTL and flow are those of this
-release. Transistor rows have the first integrator extracted from its layout
-(capacitance only) and every other block as schematic; model rows are the
-model bench's, its block runs on the same netlists; agreement rows are the
-agree bench's. They repeat the transistor figures of the CI run of 75ac6f7
-and the model and agreement figures of 885b72f to the last digit printed,
-save the sine, whose deck now takes trtol 30. The devices are silent in a
+release (that run failed two planted faults, mended in the commit after it
+without changing any figure here). Transistor rows have the first integrator
+extracted from its layout (capacitance only) and every other block as
+schematic; model rows are the model bench's, its block runs on the same
+netlists; agreement rows are the agree bench's. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. Noise is a .noise estimate of the loop filter with its DAC held in one
 state, and the model injects it as seeded noise of that density.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.28 | 69.30 | 69.32 | 69.68 | 69.39 | model with block runs on the extracted int1 |
-| SNDR, quantisation only, one run (dB) | printed | 69.75 | 71.27 | 69.34 | 70.36 | 70.52 | model |
-| third harmonic, model (dBc) | printed | -76.6 | -76.6 | -75.2 | -79.1 | -77.7 | model; mostly the loop's own, see below |
-| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -90.6 | -88.9 | -82.5 | -95.7 | -91.9 | model; unmet at ss_cold, see below |
-| SNDR stretch at tt (dB) | 72, stretch | 69.28 | | | | | model; not met |
-| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 69.97 | | | | | extracted int1; ideal loop 71.29 on the same record; 66.26 at trtol 7 in the CI run of 75ac6f7 |
-| power, supply and references (mW) | <= 4.4 at tt | 3.07 | | | | | extracted int1, sine run |
-| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00068 / 0.00056 | 0.0012 / 0.00056 | 0.00080 / 0.00005 | 0.00092 / 0.00056 | 0.0010 / 0.00044 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.00048 | 0.00085 | 0.0018 | 0.0012 | 0.00085 | model and extracted int1 |
-| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.12 | 0.67 | 2.30 | 0.84 | 1.59 | extracted int1 |
-| loop response at code 3 (%) | printed | 0.12 | 8.08 | 5.95 | 7.32 | 6.62 | extracted int1 |
-| first-integrator offset, 20 seeds (mV) | <= 6 | 0.80 | | | | | extracted int1, mismatch at tt |
-| phase margin OTA1 / CMFB1 (deg) | >= 55 | 93.4 / 69.2 | 96.9 / 69.3 | 96.9 / 72.5 | 84.2 / 68.0 | 90.7 / 61.8 | extracted int1, worst of codes 0 and 7 |
-| phase margin OTA2 / CMFB2 (deg) | >= 55 | 98.5 / 68.8 | 98.9 / 72.6 | 99.0 / 70.9 | 97.5 / 64.4 | 95.0 / 66.8 | extracted int1 |
-| bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.072 | 0.038 | 0.052 | extracted int1 |
-| in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.6 | 10.8 | 9.8 | 13.3 | .noise estimate, extracted int1 |
-| worst VDS - VDSAT (mV) | >= 50, project's | 141.7 | 85.4 | 125.4 | 180.2 | 72.7 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 1.32 | 1.70 | 2.68 | 1.15 | 1.85 | model and extracted int1; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 51.8 | 48.1 | 57.8 | 50.8 | 55.8 | model and extracted int1; unmet |
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.46 | 69.85 | 69.49 | 69.99 | 69.54 | model with block runs on the extracted int1 |
+| SNDR, quantisation only, one run (dB) | printed | 70.81 | 68.88 | 68.55 | 69.56 | 70.05 | model |
+| third harmonic, model (dBc) | printed | -77.4 | -79.4 | -79.8 | -80.2 | -78.2 | model; mostly the loop's own, see below |
+| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -95.5 | -93.6 | -89.8 | -102.0 | -94.5 | model, see below |
+| SNDR stretch at tt (dB) | 72, stretch | 69.46 | | | | | model; not met |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 67.19 | | | | | extracted int1; the ideal loop on the same record reads 66.55 to 72.33 dB (5 to 95 %, median 69.34) over 200 perturbed starts |
+| third harmonic of the transistor sine (dBc) | printed | -70.6 | | | | | extracted int1; the ideal loop on the same record -77.8 to -69.1 dBc (5 to 95 %, median -72.9) |
+| power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
+| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.0013 / 0.00019 | 0.0014 / 0.00056 | 0.0010 / 0.00044 | 0.0012 / 0.00044 | 0.0012 / 0.00044 | extracted int1 |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.0013 | 0.00097 | 0.00036 | 0.0017 | 0.0013 | model and extracted int1 |
+| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.08 | 0.79 | 0.82 | 0.72 | 1.60 | extracted int1 |
+| loop response at code 3 (%) | printed | 0.08 | 8.36 | 7.30 | 7.36 | 6.51 | extracted int1 |
+| loop shape: SNDR lost by the fitted ideal loop, 64 starts (dB) | <= 0.3, project's | -0.061 | -0.120 | 0.339 | -0.178 | -0.269 | extracted int1; unmet at ss_cold |
+| first-integrator offset, 20 seeds (mV) | <= 6 | 0.91 | | | | | extracted int1, mismatch at tt |
+| phase margin OTA1 / CMFB1 (deg) | >= 55 | 75.9 / 72.3 | 80.1 / 72.7 | 79.9 / 74.9 | 68.6 / 70.8 | 72.5 / 66.3 | extracted int1, worst of codes 0 and 7 |
+| phase margin OTA2 / CMFB2 (deg) | >= 55 | 88.5 / 81.3 | 89.9 / 83.2 | 90.0 / 82.4 | 86.2 / 79.0 | 85.0 / 79.7 | extracted int1 |
+| bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.073 | 0.038 | 0.052 | extracted int1 |
+| in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.7 | 10.8 | 9.8 | 13.4 | .noise estimate, extracted int1 |
+| worst VDS - VDSAT (mV) | >= 50, project's | 140.4 | 85.5 | 123.5 | 179.2 | 72.6 | schematic leaf cells |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.13 | 1.35 | 0.88 | 1.14 | 2.00 | model and extracted int1; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 52.4 | 52.7 | 54.5 | 50.0 | 57.6 | model and extracted int1; unmet |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
-holds its offset to 1.00 mV over 20 seeds after extraction, with its bias pins
+holds its offset to 0.50 mV over 20 seeds after extraction, with its bias pins
 fed through rppd from vdd. The decimator gives no wrong, missing or extra
 word in 596 words at every ratio code and no unknown output after reset
 (`signoff sim signoff/quillct.toml decim`); routed through the kit's OpenROAD
@@ -101,7 +102,10 @@ Liberty corner and 0.112 ns at the fast one, both set by hold
 (`signoff sim signoff/quillct.toml decim_flow`).
 
 The plots below are written by `make plots` (tools/plots.py) from its own
-signoff sim runs under build/plots, on commit 885b72f. The model's spectrum
+signoff sim runs under build/plots, on commit 885b72f, before the cold-corner
+redesign (doc/failures.md, Loop shape and distortion at the cold corner);
+they were not drawn again, and the table above supersedes their figures. The
+model's spectrum
 at tt, the corner with the lowest model SNDR (69.28 dB, with ss_hot 0.03 dB
 above it), is the average of the model bench's four seeded records, 65,536
 points with a Hann window.
@@ -117,7 +121,9 @@ the worst corner. It peaks at -6 dBFS (69.50 dB on this seed) and falls to
 
 The transistors' loop response after trim at every corner (impulse bench,
 extracted int1), scaled by each corner's fitted gain, lies against the ideal
-2, 3, 4 ... 7; the largest error is l[1] at ss_cold, -5 %.
+2, 3, 4 ... 7; on 885b72f the largest error was l[1] at ss_cold, -5 %. In
+the CI run of 763440d l[1] reads -0.06 % at tt, +0.92 % at ss_hot, -1.31 % at
+ss_cold, +0.71 % at ff_cold and +2.83 % at ff_hot after the fitted gain.
 
 ![loop response l[1..6]](loop_response.png)
 
@@ -148,8 +154,8 @@ In the circuit (differential volts, the DAC levels +-0.5 V), a1 = T/(Rin1 C1),
 c1 = T/(R21 C2), a2 = T/(Rd2 C2), g2 = Rb/(Ra + Rb) and g0 = Ra/(Ra + Rb), and
 k2 : k1 : k0 = g2 c1 a1 : g2 a2 : g0. The OTAs delay the k1 and k2 paths and
 not the direct one, so Rd2, Ra and Rb are fitted to transistor per-path pulse
-responses at tt (doc/loop.md): Rd2 = 33.51 kOhm, Ra = 6.39 kOhm and
-Rb = 33.61 kOhm, with Rin1 = 5.6 kOhm, Rd1 = Rin1 less the DAC switch's
+responses at tt (doc/loop.md): Rd2 = 34.79 kOhm, Ra = 5.99 kOhm and
+Rb = 34.01 kOhm, with Rin1 = 5.6 kOhm, Rd1 = Rin1 less the DAC switch's
 28 ohm, and R21 = 21.9 kOhm. The loop-response row above measures the result
 on the transistors at every corner.
 
@@ -177,9 +183,9 @@ offset (0, since the corners run without mismatch and its StrongARM stage is
 symmetric), the capacitance at its input (20 fF), its regeneration time
 constant below 1 mV (0.23 ns) and the flip-flop's setup time (0.17 ns).
 
-Cp1 comes out at 8.3 to 13.2 pF beside C1 of about 15 pF, and Cp2 at 0.73 to
-1.32 pF beside C2 of about 1.9 pF (`signoff sim signoff/quillct.toml model`
-at the five corners, commit 885b72f). Both are larger than the summing nodes'
+Cp1 comes out at 9.4 to 14.3 pF beside C1 of about 15 pF, and Cp2 at 0.80 to
+1.38 pF beside C2 of about 1.9 pF (the model bench at the five corners in the
+clean-clone CI run of 763440d). Both are larger than the summing nodes'
 own capacitance, because they also hold an OTA that is slower inside its
 integrator than in an .ac run with a resistive load. With Cp at its former
 guesses (0.5 and 0.1 pF) the model's integrators answered a step 1.3 and
@@ -194,9 +200,9 @@ the OTA curves of that tree. Each Rin1 arm's cubic term is -2.4e-6 to
 
 Each OTA's input pair enters the model as its differential current
 gm vl tanh((e + vos) / vl). The pair runs in weak inversion (gm/ID 21 and 20
-at tt), so its linear range vl is smallest cold: 74.6 and 69.8 mV (OTA1,
-OTA2) at ss_cold, 109.6 and 101.2 mV at tt, 167.5 and 154.7 mV at ff_hot
-(model bench runs of 885b72f). The model's virtual grounds move by at most
+at tt), so its linear range vl is smallest cold: 75.1 and 69.8 mV (OTA1,
+OTA2) at ss_cold, 110.3 and 101.2 mV at tt, 167.5 and 154.7 mV at ff_hot
+(model bench, CI run of 763440d). The model's virtual grounds move by at most
 27.6 mV (e1, ss_hot) and 30.2 mV (e2, ss_cold) at -6 dBFS, where the pair's
 current falls 6 % short of gm e for the few nanoseconds that a peak lasts,
 well short of slewing, which steers the whole tail current. With the
@@ -212,13 +218,14 @@ first integrator (times j 2 pi f Rin1 C1). The loop answers these errors as
 it answers its input, so their third harmonic against the input's
 fundamental, both under a periodic Hann window on the coherent record, is
 the circuit's distortion without the single-bit loop's own. The model bench
-prints it as h3_circuit_dbc, the mean power over its four seeds
-(`signoff sim signoff/quillct.toml model` at the five corners on commit
-1bb7321): -90.6 dBc at tt, -88.9 at ss_hot, -82.5 at ss_cold, -95.7 at
-ff_cold and -91.9 at ff_hot, against -86 dBc in the SNDR budget. It is the
-first integrator's almost wholly, and it misses the budget at ss_cold, where
-OTA1 is slowest (54.5 MHz) and its pair least linear (signoff/pending,
-distortion; doc/failures.md). A cubic term set in the Rin1 arms reads back
+prints it as h3_circuit_dbc, the mean power over its four seeds (the
+model bench at the five corners in the clean-clone CI run of 763440d):
+-95.5 dBc at tt, -93.6 at ss_hot, -89.8 at ss_cold, -102.0 at ff_cold and
+-94.5 at ff_hot, against -86 dBc in the SNDR budget. It is the first
+integrator's almost wholly, worst at ss_cold, where OTA1 is slowest (81 MHz,
+the model bench's DC gain times -3 dB frequency) and its pair least linear.
+With OTA1's former 9 pF it read -82.5 dBc there (54.5 MHz, commit 1bb7321);
+doc/failures.md, Loop shape and distortion at the cold corner. A cubic term set in the Rin1 arms reads back
 within 0.3 dB of its K3 A^2/16 (tests/test_model_bench.py, Icarus). No
 transistor tone below 104 kHz has been run at every corner, and the open-loop
 replay that would hold the curves to the transistors is unmet
@@ -227,7 +234,7 @@ replay that would hold the curves to the transistors is unmet
 ## Trim
 
 C1 holds 11 fixed units and C2 12, each plus binary-weighted groups of 1, 2
-and 4 units switched by the trim code (C1 units about 1.03 pF, C2 units about
+and 4 units switched by the trim code (C1 units about 1.05 pF, C2 units about
 0.126 pF). `make trim` (tools/trim.py) finds each integrator's RC from a
 40 mV step response at every code, at 27 C and 1.2 V, and keeps the code
 nearest the design RC (Rin1 C1 = 89.29 ns, R21 C2 = 43.80 ns). The table is
@@ -235,11 +242,11 @@ generated into benches/trim.inc:
 
 | process, passives | C1 code | residual | C2 code | residual |
 |---|---|---|---|---|
-| tt, typical | 3 | -2.5 % | 3 | +2.0 % |
-| ss, high R and C | 1 | +2.3 % | 0 | -0.1 % |
-| ff, low R and C | 7 | +0.8 % | 6 | -1.5 % |
-| ss, low R and C | 7 | +2.0 % | 6 | -1.0 % |
-| ff, high R and C | 1 | +1.0 % | 0 | -0.8 % |
+| tt, typical | 3 | -2.6 % | 3 | +0.6 % |
+| ss, high R and C | 1 | +1.8 % | 0 | -1.8 % |
+| ff, low R and C | 7 | +1.2 % | 6 | -2.5 % |
+| ss, low R and C | 7 | +2.6 % | 6 | -2.1 % |
+| ff, high R and C | 1 | +0.6 % | 0 | -2.3 % |
 
 ## Decimator
 

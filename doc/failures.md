@@ -639,3 +639,37 @@ are from schematic-level ngspice runs unless a line says otherwise.
   (OTA1, CMFB1, OTA2, CMFB2), headroom 72.6 mV (ff_hot) and noise 14.68 uV
   (ss_hot), all at the five corners with the extracted int1, run before
   the last fit's resistor values (Rd2 34.45, Ra 6.08, Rb 33.92 kOhm).
+- **The transistor sine at ss_cold stops with 'Timestep too small ...
+  trouble with node "vrefp"'**, 8.29 us in on the tree of 3365e96 and
+  8.39 us in on that of 763440d (`make sine CORNER=ss_cold`, trtol 30, 1 ns
+  largest step). Hand runs of the same deck with every node saved over the
+  last 86 and 26 ns before the stop show nothing at the references: vrefp
+  and vrefn stay at 0.8469 and 0.3530 V within 0.1 mV, the DAC slices do not
+  switch (they switch after the falling edge), and no current steps through
+  the 50 ohm. Both stops fall 0.9 to 1.2 ns after a rising clock edge, while
+  the comparator resolves an input of 1 to 4 mV: its outputs op and on
+  fall together to 0.6 V before they split, and ngspice, whose truncation
+  test trtol 30 has let its step grow to 0.19 to 0.28 ns through the slow
+  regeneration, then fails Newton's test at every smaller step; vrefp, with
+  its 100 pF, is only the node that it names. The circuit draws no
+  shoot-through and the references need no on-chip decoupling for this, so
+  neither was added. The comparator at ss, -40 C, 1.08 V takes 1.62 ns at
+  1 mV (`make cmpff`), the slowest regeneration of the five corners, which
+  is why only ss_cold stops. Runs of the same deck with a largest step of
+  0.15 and 0.25 ns went on outside CI (doc/crossings.md, Sine at ss_cold).
+- **Two planted faults were no longer caught** in the clean-clone CI run of
+  763440d (`bash .ci/run`; the spec rows as expected, faults 2 of 4). The
+  flipped flip-flop edge (tests/faults/ff_rising_edge.patch) made the
+  impulse bench exit with an error, since no positive loop shape fits a
+  flipped loop (k0 -0.166, k1 0.304, k2 0.114 at tt), so the impulse row had
+  no figure to fail. Fix: the bench prints a line without figures for the
+  shape (tools/impulse.py, shape_report) and keeps its loop-response error,
+  which fails the impulse row; the shape row reads as not measured. The
+  bias start-up slip (tests/faults/startup_slip.patch) still started within
+  2 us at four corners, and at ss_cold the copy on the 10 us ramp stopped
+  with 'Timestep too small' at its vrefp pin 6.96 us in, so no item went
+  from pass to fail. The startup deck had no decoupling at the reference
+  pins, unlike benches/fixture.inc. Fix: the board's 100 pF at each copy's
+  vrefp, vrefn and vcm pins; a hand run of the patched ss_cold deck then ran
+  through and read 13 us (its forced copy never started), and the unpatched
+  bench reads 0.038 to 0.073 us at the five corners as before.

@@ -127,8 +127,10 @@ fits k0, k1 and k2 of the ideal loop to the corner's l[1..6] by unweighted
 least squares on the path sums above. k0 takes up l[1] exactly, and k1 and k2
 are the straight line through l[2..6]. The single-bit loop ignores an overall
 positive gain, so the k's are fitted to l directly and printed scaled by g,
-where they read beside 0.875, 2 and 1. A fit with any k not positive fails
-the bench.
+where they read beside 0.875, 2 and 1. A fit with any k not positive prints
+a line without figures, so the shape row reads as not measured, which fails
+it, while the bench's loop-response figures stand (a flipped loop then fails
+the impulse row, as its planted fault needs).
 
 The fitted loop and the ideal loop then run from the same 64 perturbed
 starts on the model bench's tone: -6 dBFS at 87.890625 kHz, first edge at
