@@ -376,8 +376,9 @@ Findings
        in a hand run against 79 at trtol 7), the modulator runs on
        twenty-four slots and the agreement bench runs in CI: the
        clean-clone run of 8944459 passed in 4,937 s, the sine 68 minutes
-       from the start, the faults 839 s after it. The 30-minute aim is not
-       met.
+       from the start, the faults 839 s after it. The clean-clone run of
+       f7d1614 passed in 4,188 s, the faults 878 s of it. The 30-minute aim
+       is not met.
    * - N9
      - The measurement tests miss a window slip
      - Removing the Hann window left every test passing while the sine's ideal
@@ -418,8 +419,9 @@ Findings
      - Impulse bench's shape_loss_db at five corners (project's row,
        0.3 dB); agree_loop.
      - Runs of 763440d: shape losses -0.061 tt, -0.120 ss_hot, 0.339 ss_cold,
-       -0.178 ff_cold and -0.269 dB ff_hot, from 1.86 dB at ss_cold before;
-       impulse row 0.08 to 1.60 %. The row stays open at ss_cold
+       -0.178 ff_cold and -0.269 dB ff_hot, from 1.86 dB at ss_cold before,
+       the same in the clean-clone CI runs of 763440d and f7d1614; impulse
+       row 0.08 to 1.60 %. The row stays open at ss_cold
        (signoff/pending, shape_loss) after three recorded attempts, best
        0.299 dB. The model's l[1..6] against the transistors' is the
        project's row agree_loop, still open.

@@ -109,17 +109,19 @@ network, the comparator, the flip-flop and the output buffer.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 763440d
-(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026),
-whose circuits, benches, model, trim table, RTL and flow are those of this
-release: transistor rows are ngspice with the first integrator extracted from
+Every figure below comes from the clean-clone CI run of commit f7d1614
+(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026; it
+passed, SIGNOFF OPEN with every failure on signoff/pending), whose circuits,
+benches, model, trim table, RTL and flow are those of this release: transistor rows are ngspice with the first integrator extracted from
 its layout (capacitance only) and every other block as schematic, at the five
 locked corners; model rows are the model bench's, with its block runs on the
 same netlists; agreement rows are the agree bench's; the decimator's rows are
-its Icarus bench and the kit's OpenROAD flow. That run failed two planted
-faults, which the commit after it mends in the impulse bench's report and the
-startup deck (doc/failures.md, Loop shape and distortion at the cold corner);
-no figure below depends on either change. The devices are silent in a
+its Icarus bench and the kit's OpenROAD flow. The clean-clone CI run of
+763440d, the same circuits, read the same figures to the last digit printed
+(the startup row's 0.0509 and 0.0699 us at tt and ss_hot aside, before the
+startup deck's reference decoupling) and failed two planted faults, which
+f7d1614 mends (doc/failures.md, Loop shape and distortion at the cold
+corner). The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. The noise row is a .noise estimate of the clocked loop filter with its
 DAC held in one state, and the model injects that density as seeded noise.
@@ -186,17 +188,13 @@ that. signoff starts benches in the order of the locked rows, so the
 model's and the agreement bench's five runs each and the ten dc runs come
 before the sine, and the modulator runs on twenty-four slots so that the sine
 starts with them; the model, agreement, impulse and flow benches run at nice
-10. The clean-clone run of commit 8944459 on this 8-core machine (`bash
-.ci/run` with an empty HOME) passed in 4,937 s (82 minutes), inside the 100
-minutes that CI aims to stay under: 47 s of set-up, layout and tests, then
-the sine (4,168 clock cycles of the whole modulator at reltol 1e-4,
-trtol 30 and a 1 ns largest step) until 68 minutes in, while the
-agreement bench, the last of the others, ended 57 minutes in; the four
-planted faults took 839 s after it, and int1.toml ran beside on one slot.
-The sine took 52 minutes in a hand run beside two other sines and the model
-bench, and 67.5 beside CI's first half hour of model, agreement and dc runs. The aim of 30
-minutes is not met while the transistor sine holds 4,096 cycles
-(doc/failures.md, CI).
+10. The clean-clone run of commit f7d1614 on this 8-core machine (`bash
+.ci/run` with an empty HOME) passed in 4,188 s (70 minutes), inside the 100
+minutes that CI aims to stay under: the spec rows took 3,266 s, the sine
+among them, and the four planted faults 878 s after them, while int1.toml ran
+beside on one slot. The clean-clone run of 8944459 took 4,937 s, the sine
+68 minutes from the start. The aim of 30 minutes is not met while the
+transistor sine holds 4,096 cycles (doc/failures.md, CI).
 
 ## Layout of the repository
 

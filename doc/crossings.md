@@ -143,7 +143,9 @@ crossings at ss or -40 C: `signoff sim benches/crossings.toml BENCH --corner
 ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_cold_low -j 4` on the circuits of commit
 763440d (offset with `--samples 0`), first integrator extracted, 25 December
 2026. The crossings at 125 C with fast transistors and at tt were not run
-again.
+again. The startup deck then had no decoupling at the reference pins, which
+it gained in the next commit (doc/failures.md); at the five locked corners it
+reads the same with it.
 
 | figure | limit or budget | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_cold_low | met |
 |---|---|---|---|---|---|---|

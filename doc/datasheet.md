@@ -56,10 +56,10 @@ that benches/trim.inc gives for its process and passives.
 ## Performance
 
 Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
-run of commit 763440d (`signoff run signoff/quillct.toml`, 25 December
+run of commit f7d1614 (`signoff run signoff/quillct.toml`, 25 December
 2026), whose circuits, benches, model, RTL and flow are those of this
-release (that run failed two planted faults, mended in the commit after it
-without changing any figure here). Transistor rows have the first integrator
+release; that of 763440d, the same circuits, read the same figures (it
+failed two planted faults, which f7d1614 mends). Transistor rows have the first integrator
 extracted from its layout (capacitance only) and every other block as
 schematic; model rows are the model bench's, its block runs on the same
 netlists; agreement rows are the agree bench's. The devices are silent in a

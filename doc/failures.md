@@ -650,13 +650,20 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the comparator resolves an input of 1 to 4 mV: its outputs op and on
   fall together to 0.6 V before they split, and ngspice, whose truncation
   test trtol 30 has let its step grow to 0.19 to 0.28 ns through the slow
-  regeneration, then fails Newton's test at every smaller step; vrefp, with
-  its 100 pF, is only the node that it names. The circuit draws no
-  shoot-through and the references need no on-chip decoupling for this, so
-  neither was added. The comparator at ss, -40 C, 1.08 V takes 1.62 ns at
-  1 mV (`make cmpff`), the slowest regeneration of the five corners, which
-  is why only ss_cold stops. Runs of the same deck with a largest step of
-  0.15 and 0.25 ns went on outside CI (doc/crossings.md, Sine at ss_cold).
+  regeneration, then fails Newton's test at every smaller step, down to
+  1e-21 s, where vrefp's 100 pF alone would hold it to 1e-11 V per ampere.
+  ngspice's convergence test stops at the first node, in its order, that
+  fails, and vrefp is the first node of the deck that no source holds; the
+  failure points to a device
+  evaluation that does not converge in that state, not to the reference
+  node, and which device was not found. The circuit draws no shoot-through
+  and the references need no on-chip decoupling for this, so neither was
+  added. The comparator at ss, -40 C, 1.08 V takes 1.62 ns at 1 mV (`make
+  cmpff`), the slowest regeneration of the five corners, which is why only
+  ss_cold stops. Hand runs of the ss_cold deck of 763440d with a largest
+  step of 0.25 ns stopped the same way 45.2 us in; with 0.15 ns it ran past
+  42.6 us and was stopped by hand for time. The whole modulator does not yet
+  run through at ss_cold (signoff/pending, sine_ss_cold).
 - **Two planted faults were no longer caught** in the clean-clone CI run of
   763440d (`bash .ci/run`; the spec rows as expected, faults 2 of 4). The
   flipped flip-flop edge (tests/faults/ff_rising_edge.patch) made the
