@@ -26,7 +26,8 @@ XRDn4 rdn3 gn vss rppd w=1u l=5.150u b=0
 
 * C1 bank: 11 fixed and 7 trim units of 1.053 pF (26.44u square cmim), so that
 * codes 0 and 7 reach ss with wcs and ff with bcs passives; top plate on the
-* virtual ground
+* virtual ground. 26.44u, 1.8 % more than 26.21u, puts code 3 back at -2.6 % at
+* tt after OTA1's 6 pF took its own lag out of the RC (benches/trim.inc)
 XCFp1 gn fp cap_cmim w=26.44u l=26.44u
 XCFp2 gn fp cap_cmim w=26.44u l=26.44u
 XCFp3 gn fp cap_cmim w=26.44u l=26.44u

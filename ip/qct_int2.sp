@@ -21,8 +21,9 @@ XRDn1 vn rdn1 vss rppd w=1u l=67.39u b=0
 XRDn2 rdn1 gn vss rppd w=1u l=67.39u b=0
 
 * C2 bank: Cnom (0.80 + code/15), unit 127 fF (9.147u square cmim); Cnom is
-* R21 C2 = T/c1 less the 5 % that OTA2's finite bandwidth adds, so that code 3
-* is nominal at tt; top plate on the virtual ground
+* R21 C2 = T/c1 less the 5 % that OTA2's finite bandwidth added at its former
+* 1.4 pF, so that code 3 is nominal at tt (+0.6 % with 1.0 pF, benches/trim.inc);
+* top plate on the virtual ground
 XCFp1 gn fp cap_cmim w=9.147u l=9.147u
 XCFp2 gn fp cap_cmim w=9.147u l=9.147u
 XCFp3 gn fp cap_cmim w=9.147u l=9.147u

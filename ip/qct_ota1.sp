@@ -32,9 +32,10 @@ XM3a op ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 XM3b on ib vss vss sg13_lv_nmos w=140u l=2u ng=35
 
 * compensation: 6 pF a side, four squares since one MIM may not exceed 5625 um2;
-* 9 pF left OTA1 at 52 to 55 MHz at ss, -40 C, where its slow answer to each DAC
-* step set a third harmonic of -82.5 dBc (doc/failures.md, Loop shape and
-* distortion at the cold corner); 6 pF gives 68 to 74 MHz there
+* 9 pF left OTA1's loop near 50 MHz at ss, -40 C (pm bench, extracted int1),
+* where its slow answer to each DAC step set a third harmonic of -82.5 dBc
+* (doc/failures.md, Loop shape and distortion at the cold corner); 6 pF gives
+* 62 to 66 MHz there and -89.8 dBc (clean-clone CI run of f7d1614)
 XCca1 o1a za cap_cmim w=31.6u l=31.6u
 XCca2 o1a za cap_cmim w=31.6u l=31.6u
 XCca3 o1a za cap_cmim w=31.6u l=31.6u

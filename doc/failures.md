@@ -664,6 +664,17 @@ are from schematic-level ngspice runs unless a line says otherwise.
   step of 0.25 ns stopped the same way 45.2 us in; with 0.15 ns it ran past
   42.6 us and was stopped by hand for time. The whole modulator does not yet
   run through at ss_cold (signoff/pending, sine_ss_cold).
+- **The trim table and the drawn first integrator disagree at ss_bcs.** At
+  the crossings ss_bcs_cold and ss_bcs_hot (`signoff sim
+  benches/crossings.toml impulse` on 763440d) the impulse bench's own trim
+  search on the extracted first integrator chose C1 code 6 (-2.4 %), while
+  benches/trim.inc holds code 7 (+2.6 %) for trimset 3, so the bench gave no
+  figure there. Cause: `make trim` searches the schematic, and the
+  extraction reads about 1.6 % more RC at that crossing, which takes it
+  across the half-step between codes; the re-centred C1 unit left trimset 3
+  at +2.6 %, 0.7 % from that half-step. Not mended: the search would have to
+  read the extraction (signoff/pending, crossing_trim_ss_bcs). The five
+  locked corners' codes agree.
 - **Two planted faults were no longer caught** in the clean-clone CI run of
   763440d (`bash .ci/run`; the spec rows as expected, faults 2 of 4). The
   flipped flip-flop edge (tests/faults/ff_rising_edge.patch) made the
