@@ -8,7 +8,7 @@ quillct cmpff: comparator and retiming flip-flop at ss, -40 C, 1.08 V (transisto
 * Prints, for dv = 1 mV and 10 uV, over 6 decisions after the first two:
 *   tdec_ns_DV   worst comparator decision time: rising clk (vdd/2 at the clk
 *                net) to q or qb crossing vdd/2
-*   budget_ns    T/2 - (setup + 1 ns), setup 0.17 ns from tables/delay_ff_ss_cold.csv
+*   budget_ns    T/2 - (setup + 1 ns), setup 0.27 ns from tables/delay_ff_ss_cold.csv
 *   dmid_DV      worst distance of the flip-flop's d (comparator q) from its
 *                nearer rail at each falling edge, in V
 *   qmid_DV      worst distance of the flip-flop's q from its nearer rail 1 ns
@@ -117,7 +117,7 @@ foreach dvv 1m 10u
     let k = k + 1
   end
   let tdec_ns = worst * 1e9
-  let budget_ns = tper / 2 * 1e9 - 0.17 - 1
+  let budget_ns = tper / 2 * 1e9 - 0.27 - 1
   echo tdec_ns_$dvv = $&tdec_ns
   echo budget_ns_$dvv = $&budget_ns
   echo dmid_$dvv = $&dmid

@@ -43,7 +43,7 @@ def main(argv=None):
             swing = float(os.environ["SIGNOFF_VDD"])
         bits = bitwave.read_bits(path, a.t0, a.T, a.skip, a.n, swing, a.frac, nvec=1)
         fs = 1.0 / a.T
-        (s,), (h3,) = sndr.record_figures([bits], a.fin, fs, a.osr)
+        (s,), (h3,), (h2,) = sndr.record_figures([bits], a.fin, fs, a.osr, orders=(3, 2))
         ideal = sndr.sndr_db(sndr.ideal_bits(a.amp, a.fin, a.skip, a.n, a.T, a.t0),
                              a.fin, fs, a.osr)
         spread = sndr.ideal_spread(a.amp, a.fin, a.skip, a.n, STARTS, a.T, a.t0, a.osr)
@@ -52,6 +52,7 @@ def main(argv=None):
         return 1
     print("sndr_db = %.3f" % s)
     print("h3_dbc = %.3f" % h3)
+    print("h2_dbc = %.3f" % h2)
     print("ideal_db = %.3f" % ideal)
     for name, v in spread.items():
         print("%s = %.3f" % (name, v))

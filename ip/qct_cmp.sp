@@ -1,7 +1,7 @@
 * qct_cmp: StrongARM comparator with an SR latch, deciding on the rising edge
 .subckt qct_cmp inp inn clk q qb vdd vss
 * tail sets the evaluation current: clk to q rising 0.61 ns at 1 mV tt, 1.70 ns
-* ss_cold (tables/delay_cmp_*.csv), inside the 11.33 ns budget (half a period
+* ss_cold (tables/delay_cmp_*.csv), inside the 11.23 ns budget (half a period
 * less the flip-flop's setup and 1 ns)
 XMT tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 

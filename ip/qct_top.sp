@@ -16,6 +16,10 @@ xsum x2p x2n v0p v0n yp yn vss qct_sum
 xcmp yp yn clk c cb vdd vss qct_cmp
 xff c clk q qb vdd vss qct_ff
 xobuf q out outb vdd vss qct_obuf
+* the output buffer's input inverter again on qb, unloaded, so that q and qb
+* carry the same load and switch the DAC slices' halves together
+XOBN obd qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOBP obd qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * estimated wire loads, about 0.1 fF/um of metal2 with the integrators side by
 * side about 100 um apart and the logic beside the comparator

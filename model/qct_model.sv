@@ -3,22 +3,28 @@
 // quillct real-number model: the loop as its circuit equations, in
 // differential volts (1 FS = the DAC's 0.5 V)
 //
-//   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
+//   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v1 + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
 //   dw1/dt = wp1 (A01 Vl1 tanh((e1 + vos1)/Vl1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
-//   (x1 - e2)/R21 - (Vd2 v + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
+//   (x1 - e2)/R21 - (Vd2 v2 + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
 //   dw2/dt = wp2 (A02 Vl2 tanh((e2 + vos2)/Vl2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
-//   Cy dy/dt = (x2 - y)/Ra - (Vd0 v + y)/Rb
-//   b[n] = y(nT + tsamp) + vosc > 0,  v = +-1 from the falling edge after it plus tdac
+//   Cy dy/dt = (x2 - y)/Ra - (Vd0 v0 + y)/Rb
+//   b[n] = y(nT + tsamp) + vosc > 0, retimed at the falling edge tf after it
+//   vk = b[n] = +-1 from tf + tdackr if b rises (-1 to +1), from tf + tdackf if it falls
+//        (k = 1 int1's DAC slice, 2 int2's, 0 the direct path's)
 //
 // The states keep the sign of the ideal loop (both integrators count up for
 // a positive input). Rd1, Rd2 and Rb include their DAC switch's resistance.
+// A slice whose delays differ by D = tdackr - tdackf gives, against their
+// mean, D less of vk's area at every transition whichever its way: -D/T of a
+// bit times the transition density, an even function of the input, hence a
+// second harmonic.
 // K3 is the cubic term of each Rin1 arm's current against the voltage across
 // it, Cp1 and Cp2 the capacitance that each step response's lag implies at
 // the virtual ground, and Vl1, Vl2 the linear range of each OTA's input pair
 // (its differential current gm Vl tanh(e / Vl)).
 //
 // What each integrator does wrong, against its ideal C1 dx1/dt = u/Rin1 -
-// Vd1 v/Rd1 and C2 dx2/dt = x1/R21 - Vd2 v/Rd2, is an error current; over one
+// Vd1 v1/Rd1 and C2 dx2/dt = x1/R21 - Vd2 v2/Rd2, is an error current; over one
 // clock period, referred to the integrator's input resistor, it is the
 // input error of that cycle (+errs=FILE writes it):
 //
@@ -46,16 +52,19 @@ module qct_model (
   real a02 = 1000.0, vl2 = 0.1, vsat2 = 0.4, gbw2 = 200e6, vos2 = 0.0, vd2 = 0.5;
   // sum and comparator
   real ra = 4.91e3, rb = 35.09e3, cy = 20e-15, vd0 = 0.5;
-  real tsamp = 0.1e-9, vosc = 0.0, tcmp0 = 0.3e-9, tcmpk = 0.23e-9, tsetup = 0.17e-9;
-  // retiming and DAC drive
-  real tdac = 0.2e-9;
+  real tsamp = 0.1e-9, vosc = 0.0, tcmp0 = 0.3e-9, tcmpk = 0.23e-9, tsetup = 0.27e-9;
+  // DAC slices, indexed as vk: delay after the falling edge for a rising and a falling bit
+  real tdac_rise [3] = '{0.2e-9, 0.2e-9, 0.2e-9};
+  real tdac_fall [3] = '{0.2e-9, 0.2e-9, 0.2e-9};
   // input-referred noise: white V^2/Hz and flicker V^2 at 1 Hz
   real sw = 0.0, sf = 0.0;
   integer seed = 1;
   // time step of the integration
   real hmax = 0.5e-9;
 
-  real w1, x1, e1, w2, x2, e2, y, v, t_last, noise, din_last;
+  real w1, x1, e1, w2, x2, e2, y, t_last, noise, din_last;
+  real v [3];
+  logic [2:0] switching = 3'b000;
   // largest virtual-ground excursions once running, against the input pairs' range
   real e1_peak = 0.0, e2_peak = 0.0;
   // this clock period's integrals of u and of the error currents (see above)
@@ -95,10 +104,10 @@ module qct_model (
     th1 = $tanh(s0 / vsat1);
     th2 = $tanh(s2 / vsat2);
     d0 = wp1 * (a01 * vl1 * $tanh((s1 + vos1) / vl1) - s0);
-    d1 = ((u - s1) * g_in1 * (1.0 + 0.25 * k3 * (u - s1) * (u - s1)) - (vd1 * v + s1) * g_d1
+    d1 = ((u - s1) * g_in1 * (1.0 + 0.25 * k3 * (u - s1) * (u - s1)) - (vd1 * v[1] + s1) * g_d1
           - c1 * (1.0 - th1 * th1) * d0) * k_c1;
     d2 = wp2 * (a02 * vl2 * $tanh((s3 + vos2) / vl2) - s2);
-    d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
+    d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v[2] + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
   endtask
 
   // error currents of the two integrators at states (e1, e2) and input u,
@@ -138,7 +147,7 @@ module qct_model (
       u += du;
       int_e1 += 0.5 * dt * err1(e1, u);
       int_e2 += 0.5 * dt * err2(e2);
-      yt = (rb * vsat2 * $tanh(w2 / vsat2) - ra * vd0 * v) / (ra + rb);
+      yt = (rb * vsat2 * $tanh(w2 / vsat2) - ra * vd0 * v[0]) / (ra + rb);
       y += ky * (yt - y);
       if (started) begin
         if ($abs(e1) > e1_peak) e1_peak = $abs(e1);
@@ -167,10 +176,11 @@ module qct_model (
     noise = n_total;
   endtask
 
-  // every value can be set by a plusarg of its lower-case name (+rin1=5.6e3);
-  // +bits=FILE opens the loop with one bit a line from the first falling
-  // edge, +v0 sets the DAC before it, and +states=FILE writes y, x1 and x2
-  // with the circuit's signs at every rising edge, before the decision
+  // every value can be set by a plusarg of its lower-case name (+rin1=5.6e3),
+  // a slice's delays by +tdac1r, +tdac1f (v1), +tdac2r, +tdac2f, +tdac0r and
+  // +tdac0f; +bits=FILE opens the loop with one bit a line from the first
+  // falling edge, +vstart sets the DACs before it, and +states=FILE writes y,
+  // x1 and x2 with the circuit's signs at every rising edge, before the decision
   real r;
   integer k;
   initial begin
@@ -204,7 +214,12 @@ module qct_model (
     if ($value$plusargs("tcmp0=%f", r)) tcmp0 = r;
     if ($value$plusargs("tcmpk=%f", r)) tcmpk = r;
     if ($value$plusargs("tsetup=%f", r)) tsetup = r;
-    if ($value$plusargs("tdac=%f", r)) tdac = r;
+    if ($value$plusargs("tdac1r=%f", r)) tdac_rise[1] = r;
+    if ($value$plusargs("tdac1f=%f", r)) tdac_fall[1] = r;
+    if ($value$plusargs("tdac2r=%f", r)) tdac_rise[2] = r;
+    if ($value$plusargs("tdac2f=%f", r)) tdac_fall[2] = r;
+    if ($value$plusargs("tdac0r=%f", r)) tdac_rise[0] = r;
+    if ($value$plusargs("tdac0f=%f", r)) tdac_fall[0] = r;
     if ($value$plusargs("sw=%f", r)) sw = r;
     if ($value$plusargs("sf=%f", r)) sf = r;
     if ($value$plusargs("hmax=%f", r)) hmax = r;
@@ -228,9 +243,14 @@ module qct_model (
 
     constants();
     w1 = 0.0; x1 = 0.0; e1 = 0.0; w2 = 0.0; x2 = 0.0; e2 = 0.0; y = 0.0; din_last = 0.0;
-    v = 1.0;
-    if ($value$plusargs("v0=%f", r)) v = r;
-    q = v > 0.0; b_cmp = q; noise = 0.0;
+    // a slice switches only after the falling edge that retimes its bit
+    for (k = 0; k < 3; k++)
+      if (!(tdac_rise[k] >= 0.0 && tdac_fall[k] >= 0.0))
+        $fatal(1, "qct_model: slice %0d has a negative DAC delay", k);
+    r = 1.0;
+    void'($value$plusargs("vstart=%f", r));
+    for (k = 0; k < 3; k++) v[k] = r;
+    q = r > 0.0; b_cmp = q; noise = 0.0;
     t_last = 0.0; t_rise = -1.0; clk_period = 25e-9; started = 1'b0;
     for (k = 0; k < NFLK; k++) begin
       // pole f_k, stationary variance sf ln(sqrt 10) each: the bank sums to sf/f
@@ -278,20 +298,36 @@ module qct_model (
     if (started) draw_noise();
   end
 
-  // retiming at the falling edge, DAC switched tdac later
+  // retiming at the falling edge
   logic b_ff;
+  event retimed;
   integer bit_read, scanned;
   always @(negedge clk) begin
+    if (switching != 3'b000) $fatal(1, "qct_model: a DAC delay reaches the next falling edge");
     if (fd_bits != 0) begin
       scanned = $fscanf(fd_bits, "%d", bit_read);
       if (scanned != 1) $fatal(1, "qct_model: the bits file ended");
       b_ff = bit_read > 0;
     end else
       b_ff = b_cmp;
-    #(tdac * 1e12);
-    advance();
-    v = b_ff ? 1.0 : -1.0;
     q = b_ff;
+    -> retimed;
+  end
+
+  // each slice switches at its own delay for the bit's direction, the
+  // integration brought up to that instant with its old level
+  for (genvar s = 0; s < 3; s++) begin : slice
+    real level;
+    always @(retimed) begin
+      level = b_ff ? 1.0 : -1.0;
+      if (level != v[s]) begin
+        switching[s] = 1'b1;
+        #((level > 0.0 ? tdac_rise[s] : tdac_fall[s]) * 1e12);
+        advance();
+        v[s] = level;
+        switching[s] = 1'b0;
+      end
+    end
   end
 
 endmodule

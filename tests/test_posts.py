@@ -54,17 +54,19 @@ def test_sine_known_answer(sine_wave, capsys):
     path, b = sine_wave
     assert sine_post.main(sine_args(path)) == 0
     f = figures(capsys)
-    assert set(f) == {"sndr_db", "h3_dbc", "ideal_db"} | set(SPREAD)
+    assert set(f) == {"sndr_db", "h3_dbc", "h2_dbc", "ideal_db"} | set(SPREAD)
     assert f["sndr_db"] == pytest.approx(sndr.sndr_db(b[SKIP:SKIP + NREC], FIN), abs=1e-3)
     p = sndr.hann_psd(b[SKIP:SKIP + NREC])
     assert f["h3_dbc"] == pytest.approx(sndr.harmonic_dbc(p, NREC, FIN, 3), abs=0.01)
+    assert f["h2_dbc"] == pytest.approx(sndr.harmonic_dbc(p, NREC, FIN, 2), abs=0.01)
     assert f["ideal_db"] == pytest.approx(sndr.ideal_sndr_db(0.5, FIN, SKIP, NREC, T, T0), abs=1e-3)
     assert f["ideal_db"] == pytest.approx(71.286, abs=0.005)
     assert 67.0 < f["sndr_db"] < 72.5
 
 
 SPREAD = ["ideal_sndr_median_db", "ideal_sndr_p05_db", "ideal_sndr_p95_db",
-          "ideal_h3_median_dbc", "ideal_h3_p05_dbc", "ideal_h3_p95_dbc"]
+          "ideal_h3_median_dbc", "ideal_h3_p05_dbc", "ideal_h3_p95_dbc",
+          "ideal_h2_median_dbc", "ideal_h2_p05_dbc", "ideal_h2_p95_dbc"]
 
 
 def test_sine_ideal_spread_known_answer(sine_wave, capsys):
@@ -75,8 +77,8 @@ def test_sine_ideal_spread_known_answer(sine_wave, capsys):
     x1, x2 = loop.perturbed_starts(sine_post.STARTS)
     inp = loop.SineInput(0.5, FIN, T=T, t0=T0)
     recs = [loop.simulate(inp, SKIP + NREC, x0=(a, b)).b[SKIP:] for a, b in zip(x1, x2)]
-    s, h3 = sndr.record_figures(recs, FIN)
-    want = list(sndr.spread(s)) + list(sndr.spread(h3))
+    s, h3, h2 = sndr.record_figures(recs, FIN, orders=(3, 2))
+    want = list(sndr.spread(s)) + list(sndr.spread(h3)) + list(sndr.spread(h2))
     assert [f[k] for k in SPREAD] == pytest.approx(want, abs=0.01)
     # the unperturbed draw lies inside the range, and the range is a chaotic
     # loop's few decibels (65.4 to 73.9 dB over 1,000 starts on this record)

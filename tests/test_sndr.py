@@ -137,6 +137,14 @@ def test_averaged_parts_third_harmonic():
     assert sndr.averaged_parts([r], K9)["h3_dbc"] == pytest.approx(-60.0, abs=0.01)
 
 
+def test_averaged_parts_second_harmonic():
+    # -54 dBc at bin 18 and -66 dBc at bin 27: each order reads its own bin
+    r = tone(9, 1.0) + tone(18, 2e-3) + tone(27, 5e-4)
+    f = sndr.averaged_parts([r], K9)
+    assert f["h2_dbc"] == pytest.approx(20 * math.log10(2e-3), abs=0.01)
+    assert f["h3_dbc"] == pytest.approx(20 * math.log10(5e-4), abs=0.01)
+
+
 def test_averaged_parts_rejects_bad_sets():
     with pytest.raises(sndr.SndrError):
         sndr.averaged_parts([], K9)
@@ -185,6 +193,11 @@ def test_record_figures_known_answer():
         assert v == pytest.approx(sndr.harmonic_dbc(sndr.hann_psd(b), N, K9, 3), abs=1e-12)
     s2, _ = sndr.record_figures([b2, b1], K9)
     assert np.array_equal(s2, s[::-1])
+    # further orders come in the order asked for
+    s3, h3b, h2 = sndr.record_figures([b1, b2], K9, orders=(3, 2))
+    assert np.array_equal(s3, s) and np.array_equal(h3b, h3)
+    for v, b in zip(h2, (b1, b2)):
+        assert v == pytest.approx(sndr.harmonic_dbc(sndr.hann_psd(b), N, K9, 2), abs=1e-12)
     bad = b1.copy()
     bad[7] = 0.0
     with pytest.raises(sndr.SndrError):

@@ -129,7 +129,7 @@ def main():
         raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
     code1, code2 = table[trimset]
 
-    p, _, _ = mb.parameters(header, folder, own, code1, code2, vref, trimset)
+    p, _, _ = mb.parameters(header, folder, own, code1, code2, vref, vdd, trimset)
     exe = mb.compile_model(folder)
 
     diffs, recorded = {}, None

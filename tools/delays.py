@@ -16,7 +16,7 @@ CORNERS = {
     "ff_cold": dict(process="ff", res="bcs", cap="bcs", temp=-40, vdd=1.32),
 }
 DVS = [1e-5, 1e-4, 1e-3, 1e-2, 1e-1]          # V, comparator input difference
-LEADS = [2000, 150, 100, 70, 50, 30]  # ps, data lead before clk falls
+LEADS = [2000, 400, 300, 250, 200, 150, 100, 70, 50, 30]  # ps, data lead before clk falls
 INV_WN = [0.5, 1, 2, 4, 8]                     # um, NMOS width (PMOS 2x)
 INV_CL = [5, 20, 50, 200, 1000]  # fF
 TCK0 = 10e-9                                   # first rising clk edge at the pin

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bitwave
 import spicerun as sr
 import sndr
 import trim
@@ -490,10 +491,10 @@ def input_pair(header, folder, own, name, cmfb, rload, vos):
     return fit_pair(d[:, 0], d[:, 1], vos)
 
 
-# ---------------------------------------------------------------- comparator and driver
+# ---------------------------------------------------------------- comparator
 
 def cmp_deck(header, own):
-    return f"""model bench: comparator and driver at 1 mV
+    return f"""model bench: comparator and flip-flop at 1 mV
 {header}{leaves(own)}.options method=gear reltol=1e-4
 .param tck0=10n
 Vdd vdd 0 {{vdd}}
@@ -531,34 +532,28 @@ Coutb outb 0 1p
 .ic v(c)=0 v(cb)={{vdd}} v(xff.s)=0 v(xff.m)={{vdd}}
 .control
 tran 5p 120n 0 20p
-let v1 = v(v1p) - v(v1n)
-let half = v(vdd) / 2
-* the fourth period: ck rising, clk net rising, decision, ck falling, DAC
+* the fourth period: ck rising, clk net rising, decision
 meas tran tck when v(ck)=0.5*v(vdd) rise=4
 meas tran tclk when v(clk)=0.5*v(vdd) rise=4
 meas tran tq when v(c)=0.5*v(vdd) cross=1 from=$&tclk
 meas tran tqb when v(cb)=0.5*v(vdd) cross=1 from=$&tclk
-meas tran tckf when v(ck)=0.5*v(vdd) fall=4
-meas tran tdac when v1=0 cross=1 from=$&tckf
 let tsamp = tclk - tck
 let tdec = tq - tclk
 if tqb - tclk lt tdec
   let tdec = tqb - tclk
 end
-let tdrv = tdac - tckf
 echo "tsamp = $&tsamp"
 echo "tdec = $&tdec"
-echo "tdrv = $&tdrv"
 .endc
 .end
 """
 
 
 def comparator(header, folder, own):
-    f = sr.figures(sr.run(cmp_deck(header, own), folder, "cmp"), ["tsamp", "tdec", "tdrv"])
+    f = sr.figures(sr.run(cmp_deck(header, own), folder, "cmp"), ["tsamp", "tdec"])
     for k, v in f.items():
         if not (0 < v < T / 2):
-            raise sr.SpiceError(f"comparator and driver: {k} = {v:.4g} s lies outside 0 .. T/2")
+            raise sr.SpiceError(f"comparator: {k} = {v:.4g} s lies outside 0 .. T/2")
     return f
 
 
@@ -579,6 +574,44 @@ def bench_deck(name, header, own, params):
             continue
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- DAC delays
+
+# the model's slice delays and the dacdelay record's figures. A rise is the
+# bit going to +1, which takes the model's v1, v2 and v0 from -1 to +1
+# whatever sign each slice's output steps by in volts (int2's and the direct
+# path's slices are driven by qb)
+DELAYS = (("tdac1r", "dac1_rise"), ("tdac1f", "dac1_fall"),
+          ("tdac2r", "dac2_rise"), ("tdac2f", "dac2_fall"),
+          ("tdac0r", "dac0_rise"), ("tdac0f", "dac0_fall"))
+SLICES = (("int1", "tdac1r", "tdac1f"), ("int2", "tdac2r", "tdac2f"),
+          ("direct path", "tdac0r", "tdac0f"))
+
+
+def read_dac_delays(path, vdd):
+    """The model's six slice delays (s after the falling edge of ck) from the
+    dacdelay deck's wrdata file."""
+    sys.path.insert(0, str(sr.ROOT / "benches"))
+    import dacdelay_post
+    try:
+        t, vecs = bitwave.read_wrdata(str(path), len(dacdelay_post.COLUMNS))
+        f = dacdelay_post.measure(t, dict(zip(dacdelay_post.COLUMNS, vecs)), vdd)
+    except ValueError as exc:
+        raise sr.SpiceError(f"dacdelay: {exc}") from None
+    out = {}
+    for name, key in DELAYS:
+        v = f.get(key)
+        if not isinstance(v, float) or not (0 < v < T / 2):
+            raise sr.SpiceError(f"dacdelay: {key} = {v!r} s lies outside 0 .. T/2")
+        out[name] = v
+    return out
+
+
+def dac_delays(header, folder, own, trimset, vdd):
+    deck = bench_deck("dacdelay", header, own, {"trimset": trimset, "din": 0, "amp": 0, "fin": 1})
+    sr.run(deck, folder, "dacdelay")
+    return read_dac_delays(Path(folder) / "waves.txt", vdd)
 
 
 def noise_deck(header, own, trimset):
@@ -619,10 +652,10 @@ def compile_model(folder):
     return exe
 
 
-def run_model(exe, folder, params, name, cycles=CYCLES, amp=AMP, dc=0.0, skip=SKIP):
+def run_model(exe, folder, params, name, cycles=CYCLES, amp=AMP, dc=0.0, skip=SKIP, fin=FIN):
     out = Path(folder) / f"{name}.txt"
     args = [f"+{k}={v:.9g}" if isinstance(v, float) else f"+{k}={v}" for k, v in params.items()]
-    args += [f"+amp={amp}", f"+dc={dc}", f"+fin={FIN}", f"+skip={skip}", f"+cycles={cycles}",
+    args += [f"+amp={amp}", f"+dc={dc}", f"+fin={fin}", f"+skip={skip}", f"+cycles={cycles}",
              f"+out={out}"]
     p = subprocess.run(["vvp", "-n", str(exe)] + args, capture_output=True, text=True,
                        timeout=3600)
@@ -706,12 +739,16 @@ def integrating_c(rc, r, rd, gbw):
     return c
 
 
-def parameters(header, folder, own, code1, code2, vref, trimset):
+def parameters(header, folder, own, code1, code2, vref, vdd, trimset):
     rc, ratio, lags = integrators(header, folder, own, code1, code2, vref)
     g2, vd0 = summing(header, folder, own)
     o1 = ota(header, folder, own, "qct_ota1", "qct_cmfb1", 21.9e3)
     o2 = ota(header, folder, own, "qct_ota", "qct_cmfb", 40e3)
     c = comparator(header, folder, own)
+    d = dac_delays(header, folder, own, trimset, vdd)
+    for label, rise, fall in SLICES:
+        print(f"dac delay, {label}: rise {d[rise] * 1e12:.2f} ps, fall {d[fall] * 1e12:.2f} ps, "
+              f"rise - fall {(d[rise] - d[fall]) * 1e12:+.2f} ps")
     sw, sf, th, fl = noise(header, folder, own, trimset)
     k3 = input_path(header, folder)
     print(f"input path: Rin1 arm cubic {k3:.4g} /V2, third harmonic "
@@ -729,7 +766,7 @@ def parameters(header, folder, own, code1, code2, vref, trimset):
         "r21": r21, "c2": c2, "cp2": cp2, "rd2": rd2, "vd2": vref,
         "a02": o2["a0"], "vl2": o2["vl"], "vsat2": o2["vsat"], "gbw2": o2["gbw"], "vos2": o2["vos"],
         "ra": rsum * (1 - g2), "rb": rsum * g2, "vd0": vd0,
-        "tsamp": c["tsamp"], "tcmp0": c["tdec"], "tdac": c["tdrv"],
+        "tsamp": c["tsamp"], "tcmp0": c["tdec"], **d,
         "sw": sw, "sf": sf,
     }
     return p, th, fl
@@ -743,7 +780,9 @@ def main():
         description="Gives the real-number model its parameters from short transistor runs at "
                     "the corner under test, then runs it in Icarus with a -6 dBFS tone at "
                     "87.890625 kHz, four seeded records with noise and one without, and prints "
-                    "sndr_db, quantisation_db, h3_dbc and h3_circuit_dbc. Under signoff "
+                    "sndr_db, quantisation_db, h2_dbc, h3_dbc and h3_circuit_dbc. The DAC "
+                    "slices' delays by direction come from benches/dacdelay.sp, the whole "
+                    "modulator at a zero input. Under signoff "
                     "(signoff sim signoff/quillct.toml model) it takes signoff's netlists and "
                     "corner. Outside signoff it uses the leaf cells in ip/ at --corner and works "
                     "in build/model/CORNER.")
@@ -756,14 +795,16 @@ def main():
         trimset = int(float(os.environ["SIGNOFF_TRIMSET"]))
         header = sr.signoff_header()
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
         own = False
     else:
         folder = sr.ROOT / "build" / "model" / a.corner
         proc, res, cap = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"),
                           "ff": ("ff", "bcs", "bcs")}[a.corner]
         trimset = {"tt": 0, "ss": 1, "ff": 2}[a.corner]
-        header = sr.corner_header(proc, res, cap, params={"vcm": 0.6, "vrefp": 0.85,
-                                                          "vrefn": 0.35})
+        vdd = 1.2
+        header = sr.corner_header(proc, res, cap, vdd=vdd, params={"vcm": 0.6, "vrefp": 0.85,
+                                                                   "vrefn": 0.35})
         vref = 0.5
         own = True
     folder.mkdir(parents=True, exist_ok=True)
@@ -772,7 +813,7 @@ def main():
         raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
     code1, code2 = table[trimset]
 
-    p, th, fl = parameters(header, folder, own, code1, code2, vref, trimset)
+    p, th, fl = parameters(header, folder, own, code1, code2, vref, vdd, trimset)
     for k, v in p.items():
         print(f"parameter {k} = {v:.6g}")
     (folder / "parameters.txt").write_text("".join(f"+{k}={v:.9g}\n" for k, v in p.items()))
@@ -802,6 +843,7 @@ def main():
           f"integrator errors: int1 {dist['int1']:.2f} dBc, int2 {dist['int2']:.2f} dBc")
     print(f"quantisation_db = {q['sndr_db']:.4f}")
     print(f"h3_circuit_dbc = {dist['circuit']:.3f}")
+    print(f"h2_dbc = {m['h2_dbc']:.3f}")
     print(f"h3_dbc = {m['h3_dbc']:.3f}")
     print(f"sndr_db = {m['sndr_db']:.4f}")
 

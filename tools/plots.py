@@ -46,7 +46,8 @@ FS = sndr.FS
 # what tools/model_bench.py writes into parameters.txt
 PARAMETERS = ("rin1", "c1", "cp1", "k3", "rd1", "vd1", "a01", "vl1", "vsat1", "gbw1", "vos1",
               "r21", "c2", "cp2", "rd2", "vd2", "a02", "vl2", "vsat2", "gbw2", "vos2", "ra", "rb",
-              "vd0", "tsamp", "tcmp0", "tdac", "sw", "sf")
+              "vd0", "tsamp", "tcmp0", "tdac1r", "tdac1f", "tdac2r", "tdac2f", "tdac0r", "tdac0f",
+              "sw", "sf")
 
 NUMBER = r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?"
 LOOP_PREFIX = "loop response l[1..6]:"

@@ -88,7 +88,7 @@ def parts_from_psd(p, N, fin, fs=FS, osr=OSR):
 
 def averaged_parts(records, fin, fs=FS, osr=OSR):
     """SNDR of the mean spectrum of several records of one length (each
-    checked as in sndr_parts), with the third harmonic's in-band power."""
+    checked as in sndr_parts), with the second and third harmonics' in-band power."""
     if len(records) < 1:
         raise SndrError("no records to average")
     n = {len(r) for r in records}
@@ -99,6 +99,7 @@ def averaged_parts(records, fin, fs=FS, osr=OSR):
     N = n.pop()
     p = np.mean([hann_psd(r) for r in records], axis=0)
     out = parts_from_psd(p, N, fin, fs, osr)
+    out["h2_dbc"] = harmonic_dbc(p, N, fin, 2, fs, osr)
     out["h3_dbc"] = harmonic_dbc(p, N, fin, 3, fs, osr)
     return out
 
@@ -142,17 +143,19 @@ def ideal_records(amp, fin, skip, n, starts, k=(loop.K0, loop.K1, loop.K2), T=1.
     return b[:, skip:skip + n]
 
 
-def record_figures(records, fin, fs=FS, osr=OSR):
-    """SNDR and third harmonic (dBc) of each record on its own."""
-    sndrs, h3s = [], []
+def record_figures(records, fin, fs=FS, osr=OSR, orders=(3,)):
+    """SNDR and the harmonics of ORDERS (dBc) of each record on its own: one
+    array of SNDRs, then one array for each order."""
+    sndrs, hs = [], [[] for _ in orders]
     for r in records:
         r = check_bits(r)
         p = hann_psd(r)
         sndrs.append(sndr_parts(r, fin, fs, osr)["sndr_db"])
-        h3s.append(harmonic_dbc(p, len(r), fin, 3, fs, osr))
+        for h, order in zip(hs, orders):
+            h.append(harmonic_dbc(p, len(r), fin, order, fs, osr))
     if not sndrs:
         raise SndrError("no records")
-    return np.array(sndrs), np.array(h3s)
+    return (np.array(sndrs),) + tuple(np.array(h) for h in hs)
 
 
 def spread(values):
@@ -164,12 +167,12 @@ def spread(values):
 
 
 def ideal_spread(amp, fin, skip, n, starts, T=1.0 / FS, t0=0.0, osr=OSR):
-    """Median, 5 and 95 % points of the ideal loop's SNDR and third harmonic,
-    each record from its own perturbed start."""
+    """Median, 5 and 95 % points of the ideal loop's SNDR, second and third
+    harmonics, each record from its own perturbed start."""
     records = ideal_records(amp, fin, skip, n, loop.perturbed_starts(starts), T=T, t0=t0)
-    s, h3 = record_figures(records, fin, 1.0 / T, osr)
+    s, h3, h2 = record_figures(records, fin, 1.0 / T, osr, orders=(3, 2))
     out = {}
-    for name, unit, values in (("sndr", "db", s), ("h3", "dbc", h3)):
+    for name, unit, values in (("sndr", "db", s), ("h3", "dbc", h3), ("h2", "dbc", h2)):
         for point, v in zip(("median", "p05", "p95"), spread(values)):
             out["ideal_%s_%s_%s" % (name, point, unit)] = v
     return out

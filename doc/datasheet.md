@@ -181,7 +181,7 @@ as the other benches, so the first integrator is its extraction.
 Four values are fixed in the model rather than measured: the comparator's
 offset (0, since the corners run without mismatch and its StrongARM stage is
 symmetric), the capacitance at its input (20 fF), its regeneration time
-constant below 1 mV (0.23 ns) and the flip-flop's setup time (0.17 ns).
+constant below 1 mV (0.23 ns) and the flip-flop's setup time (0.27 ns, tables/delay_ff_ss_cold.csv).
 
 Cp1 comes out at 9.4 to 14.3 pF beside C1 of about 15 pF, and Cp2 at 0.80 to
 1.38 pF beside C2 of about 1.9 pF (the model bench at the five corners in the

@@ -691,3 +691,42 @@ are from schematic-level ngspice runs unless a line says otherwise.
   vrefp, vrefn and vcm pins; a hand run of the patched ss_cold deck then ran
   through and read 13 us (its forced copy never started), and the unpatched
   bench reads 0.038 to 0.073 us at the five corners as before.
+
+## Second harmonic at 125 C
+
+- **The DAC switched later for a falling bit than for a rising one.** The
+  transistor sine at ss, 125 C, 1.08 V read a second harmonic of -74.4 dBc
+  (CI deck on 3365e96), where no perturbed start of the ideal loop on the
+  same record reaches -77.6 dBc. The dacdelay bench (`signoff sim
+  signoff/quillct.toml dacdelay`, extracted int1), run on the tree of
+  1d76699, read the area-equivalent delay 13.5 ps later for a falling bit at
+  tt and 14.6 ps at ss_hot (mid-level crossings 6.0 and 18.0 ps). Cause: the
+  flip-flop made qb from its slave node s and q from s through one more
+  inverter, so q lagged qb by 42 ps (tt) in both directions. Each slice's vp
+  follows qb and its vn follows q, and each output's dummy switches are
+  driven from the other half, so the main switches' charge kick on one
+  output was taken back 42 ps late. The kicks differ by direction (the
+  vrefp side is PMOS-weighted, the vrefn side NMOS-weighted), so what was
+  left differed too. The flip-flop's own q and qb differ by only 3 to 6 ps
+  between directions.
+- **Attempt 1: a slave written on both sides.** sb was written from a second
+  master output, mbb = not mb, through a transmission gate like s's, with
+  cross-fed keepers, and qct_top gained the output buffer's input inverter
+  on qb so that q and qb carry the same load. A hand run of the dacdelay
+  deck at tt (schematic int1) read 1.06 ps, but q and qb still differed by
+  12 to 18 ps between the two halves in both directions: s's write disturbed
+  mb through its charge sharing, and mbb, an inverter of mb, carried that
+  into sb's write.
+- **Attempt 2, kept: one driver for each half.** s is written from ws = not m
+  and sb from wsb = not mb, so each half's write disturbs only its own
+  driver's output (ip/qct_ff.sp). The bench reads 1.40 ps at tt, 1.29
+  ss_hot, 2.18 ss_cold, 1.09 ff_cold and 1.11 ps ff_hot (`signoff sim
+  signoff/quillct.toml dacdelay`, extracted int1, on the tree of this
+  change), against the project's 4 ps. The charge each
+  direction draws from the references and the common mode it leaves at the
+  slices' outputs now match within 2 % and 1 mV ns at tt. The cost is one
+  inverter ahead of the slave: the setup time reads 198 ps at tt and 272 ps
+  at ss_cold (tables/delay_ff_*.csv, 96 and 170 before) in a half period of
+  12.5 ns, and q now comes one inverter earlier.
+- **A largest step of 20 ps** reads the same skew as 5 ps within 0.1 ps (hand
+  runs at tt), at a third of the time, so the bench uses 20 ps.

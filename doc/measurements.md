@@ -82,6 +82,48 @@ input through the first integrator. The seed's figure is
 abs(eps1 + eps2)^2 / abs(u)^2, and h3_circuit_dbc is the mean of these power
 ratios over the seeds, in dB.
 
+## DAC delay by direction
+
+The dacdelay bench (benches/dacdelay.sp) runs the whole modulator at a zero
+DC input for 0.51 us with a largest step of 20 ps. The bit then changes at
+nearly every falling edge, both ways in turn. benches/dacdelay_post.py takes
+every falling edge of the clock pin ck after the first four at which q
+changes, and reads each DAC slice's differential output v = vp - vn about it.
+Times run from the clock pin's falling edge through vdd/2.
+
+For an edge at te, v0 is the mean of v over te - 4 ns to te - 1 ns and v1
+its mean over te + 7 ns to te + 10 ns. The area-equivalent delay is
+
+    d = integral over te - 1 ns .. te + 10 ns of (ideal - v) dt / (v1 - v0)
+
+where the ideal step jumps from v0 to v1 at te. It is the time of the ideal
+step that delivers the same charge into the integrator's resistor, and it is
+positive when the step is late, in either direction. A rising bit is q going
+high.
+
+| figure | definition |
+|---|---|
+| dacN_rise_ps, dacN_fall_ps | mean of d over the rising and the falling bits, dac1 int1's slice, dac2 int2's, dac0 the direct path's |
+| dacN_skew_ps | dacN_rise_ps - dacN_fall_ps |
+| skew_ps | the largest magnitude of dacN_skew_ps over the three slices (row dac_skew) |
+| dacN_cross_rise_ps, dacN_cross_fall_ps, dacN_cross_skew_ps | the same for the time at which v crosses (v0 + v1)/2 |
+| dacN_rise_spread_ps, dacN_fall_spread_ps | peak-to-peak of d over the edges of one direction |
+| dacN_cm_rise_mvns, dacN_cm_fall_mvns | area of the common mode (vp + vn)/2 against its own ideal step, mV ns |
+| q_vrefp_rise_fc, ... | charge that a transition draws from each reference pin beyond the steady currents before and after it, fC |
+| ff_q_rise_ps, ff_qb_rise_ps, ... | the flip-flop's q and qb crossing vdd/2, for rising and falling bits |
+| clk_fall_ps | the clk net's falling edge through vdd/2 |
+
+The reference currents are the 50 ohm source resistors' currents less what
+the 100 pF at each pin supplies, C times the pin's rise over the window.
+Three rising and three falling bits are the least the script accepts, and q
+must sit within a tenth of the supply of a rail in each settled window.
+
+A delay that differs by direction by D adds D/T of a bit's area at every
+transition of either sign, so the error follows the transition density, an
+even function of the input, and appears as a second harmonic. The ideal loop
+with that error reads about -75 dBc of second harmonic at D = 20.7 ps, -83
+dBc at 10 ps and -88 dBc at 4 ps, at -6 dBFS.
+
 ## Agreement figures
 
 The agree bench (tools/agree_bench.py) makes the model bench's block runs
@@ -310,7 +352,7 @@ Ra || Rb.
 delay_ff_<corner>.csv gives qct_ff's clock-to-q against the data lead. An
 inverter (n 0.5 um, p 1 um) drives d so that it rises ahead of the first
 falling clock edge and falls ahead of the second, with nominal leads of 2000,
-150, 100, 70, 50 and 30 ps. The flip-flop drives its real load, three qct_dac
+400, 300, 250, 200, 150, 100, 70, 50 and 30 ps. The flip-flop drives its real load, three qct_dac
 slices whose outputs go to 0.6 V through 20, 39 and 35 kOhm a side, and
 qct_obuf with 1 pF on each output. The delays of the driver and of the clock
 buffer are taken out by measuring at d and clk themselves.
