@@ -97,8 +97,8 @@ def measure(t, w, vdd, skip=4, pre=(-4e-9, -1e-9), post=(7e-9, 10e-9), cdec=100e
     edges = transitions(t, w["ck"], w["q"], vdd, skip, pre, post)
     ups = [te for te, d in edges if d > 0]
     downs = [te for te, d in edges if d < 0]
-    if len(ups) < 3 or len(downs) < 3:
-        raise DelayError("%d rising and %d falling bits: three of each are needed" % (len(ups), len(downs)))
+    if len(ups) < 2 or len(downs) < 2:
+        raise DelayError("%d rising and %d falling bits: two of each are needed" % (len(ups), len(downs)))
     f = {"n_rise": len(ups), "n_fall": len(downs)}
     for name, p, n in SLICES:
         dv = w[p] - w[n]

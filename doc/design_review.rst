@@ -535,9 +535,22 @@ Findings
      - medium
      - Balance the directions to 4 ps or less at every corner, DACs kept NRZ;
        the model's DAC takes a delay for each direction.
-     - A bench printing the delay difference by direction at every corner; the
-       transistor sine at ss_hot against the ideal loop's range.
-     - Not built yet: the second harmonic at 125 C is a part of its own.
+     - The dacdelay bench (project row dac_skew, 4 ps) and its planted fault
+       tests/faults/ff_one_sided_slave.patch; the transistor sine at ss_hot
+       against the ideal loop's range; the model bench's second harmonic.
+     - On 1d76699 the bench read 13.5 ps at tt and 14.6 ps at ss_hot (hand
+       runs, extracted int1): q lagged qb by 42 ps. With the slave written
+       on both halves it reads 1.40 tt, 1.29 ss_hot, 2.18 ss_cold, 1.09
+       ff_cold and 1.11 ps ff_hot (CI run of 87684a7); the planted one-sided
+       slave reads 11.8 ps at tt (hand run, schematic int1). The model's
+       slices take these delays and its second harmonic reads -92.4 to -94.5
+       dBc (same CI run); the transistor sine reads -77.8 dBc at tt, inside
+       the ideal loop's -86.2 to -77.5 dBc on that record. At ss_hot the
+       transistor sine (a hand run of the CI deck with abstol 1 nA and chgtol
+       1e-14 C, after time-step stops with the defaults; doc/failures.md,
+       Second harmonic at 125 C) reads -79.2 dBc and 71.86 dB, inside the
+       ideal loop's -86.2 to -77.5 dBc (median -81.7) and 66.55 to 72.33 dB,
+       against -74.4 dBc and 68.92 dB before.
 
 Also handled
 ------------

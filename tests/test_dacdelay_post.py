@@ -147,3 +147,13 @@ def test_missing_garbled_or_still_records_fail(tmp_path, capsys):
     w["q"] = np.full_like(t, VDD / 2)
     with pytest.raises(dp.DelayError):
         dp.measure(t, w, VDD, skip=2)
+
+
+def test_two_bits_of_each_direction_are_the_least():
+    t, w = record(DELAYS)
+    # 14 edges, every one a transition: skip 10 leaves two of each, 11 one rise
+    f = dp.measure(t, w, VDD, skip=10)
+    assert (f["n_rise"], f["n_fall"]) == (2, 2)
+    assert f["dac1_skew"] == pytest.approx(-10e-12, abs=0.2e-12)
+    with pytest.raises(dp.DelayError):
+        dp.measure(t, w, VDD, skip=11)

@@ -109,19 +109,17 @@ network, the comparator, the flip-flop and the output buffer.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f7d1614
-(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026; it
-passed, SIGNOFF OPEN with every failure on signoff/pending), whose circuits,
-benches, model, trim table, RTL and flow are those of this release: transistor rows are ngspice with the first integrator extracted from
-its layout (capacitance only) and every other block as schematic, at the five
-locked corners; model rows are the model bench's, with its block runs on the
-same netlists; agreement rows are the agree bench's; the decimator's rows are
-its Icarus bench and the kit's OpenROAD flow. The clean-clone CI run of
-763440d, the same circuits, read the same figures to the last digit printed
-(the startup row's 0.0509 and 0.0699 us at tt and ss_hot aside, before the
-startup deck's reference decoupling) and failed two planted faults, which
-f7d1614 mends (doc/failures.md, Loop shape and distortion at the cold
-corner). The devices are silent in a
+Every figure below comes from the clean-clone CI run of commit 87684a7
+(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026),
+whose circuits, benches and RTL are those of this release: transistor rows
+are ngspice with the first integrator extracted from its layout (capacitance
+only) and every other block as schematic, at the five locked corners; model
+rows are the model bench's, with its block runs on the same netlists;
+agreement rows are the agree bench's; the decimator's rows are its Icarus
+bench and the kit's OpenROAD flow. That run failed two items that the next
+commit mends without changing a circuit (doc/failures.md, Second harmonic at
+125 C): the planted model fault gave no figure, and the loop-shape row, met
+at every corner, was still listed as unmet. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. The noise row is a .noise estimate of the clocked loop filter with its
 DAC held in one state, and the model injects that density as seeded noise.
@@ -129,25 +127,26 @@ Every corner's figure is in doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.46 dB | tt (ss, -40 C 69.49; best 69.99 at ff, -40 C) | model, block runs on the extracted int1 |
-| sndr_model_typ (stretch) | 72 dB at tt | 69.46 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0017 FS | ff, -40 C (tt 0.0013) | model against extracted int1 |
-| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 67.19 dB (ideal loop on the same record: median 69.34 dB, 5 to 95 % 66.55 to 72.33 dB over 200 starts) | tt | extracted int1 |
-| third harmonic of the transistor sine (printed) | - | -70.6 dBc (ideal loop: median -72.9, 5 to 95 % -77.8 to -69.1 dBc) | tt | extracted int1 |
-| power: supply and references | <= 4.4 mW at tt | 3.08 mW (supply 3.00 mW) | tt | extracted int1 |
-| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0014 FS | ss, 125 C, din -0.4 | extracted int1 |
-| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 1.60 % | ff, 125 C (tt 0.08, ss, -40 C 0.82) | extracted int1 |
-| impulse_untrimmed (code 3, printed) | - | 8.36 % | ss, 125 C | extracted int1 |
-| shape_loss (project's row): SNDR lost by the ideal loop fitted to l[1..6], 64 starts | <= 0.3 dB | 0.339 dB | ss, -40 C (tt -0.061, best -0.269 at ff, 125 C) | extracted int1; open |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.46 dB | ss, -40 C (tt 69.62; best 69.90 at ff, -40 C) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 69.62 dB | tt | model; not met |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0011 FS | ff, -40 C and 125 C (tt 0.00073) | model against extracted int1 |
+| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 67.49 dB (ideal loop on the same record: median 69.34 dB, 5 to 95 % 66.55 to 72.33 dB over 200 starts) | tt | extracted int1 |
+| third and second harmonics of the transistor sine (printed) | - | -71.3 dBc (ideal loop -77.8 to -69.1) and -77.8 dBc (ideal loop -86.2 to -77.5, median -81.7) | tt | extracted int1 |
+| power: supply and references | <= 4.4 mW at tt | 3.09 mW (supply 3.00 mW) | tt | extracted int1 |
+| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0010 FS | ss, 125 C, din -0.4 | extracted int1 |
+| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 1.76 % | ff, 125 C (tt 0.47, ss, -40 C 0.62) | extracted int1 |
+| impulse_untrimmed (code 3, printed) | - | 8.74 % | ss, 125 C | extracted int1 |
+| shape_loss (project's row): SNDR lost by the ideal loop fitted to l[1..6], 64 starts | <= 0.3 dB | -0.037 dB | ss, -40 C (tt -0.219, best -0.380 at ss, 125 C) | extracted int1 |
+| dac_skew (project's row): DAC delay difference by direction, worst slice | <= 4 ps | 2.18 ps | ss, -40 C (tt 1.40) | extracted int1 |
 | offset: first integrator, 20 seeds | <= 6 mV | 0.91 mV | tt, seed 20 | extracted int1 |
 | pm_ota1 / pm_cm1 | >= 55 deg | 68.6 / 66.3 deg | ff, -40 C / ff, 125 C | extracted int1 |
 | pm_ota2 / pm_cm2 | >= 55 deg | 85.0 / 79.0 deg | ff, 125 C / ff, -40 C | extracted int1 |
 | startup: bias settled after the supply ramp | <= 2 us | 0.073 us | ss, -40 C | extracted int1 |
-| noise (project's row): in-band, input-referred | <= 16 uV | 14.7 uV (thermal 14.1, flicker 4.1) | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
+| noise (project's row): in-band, input-referred | <= 16 uV | 14.7 uV | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.6 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -89.8 dBc | ss, -40 C (tt -95.5, best -102.0 at ff, -40 C) | model |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.00 % | ff, 125 C (tt 1.13, best 0.88 at ss, -40 C) | model against extracted int1; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 57.6 % (x2; x1 7.8 to 11.0 %) | ff, 125 C (best 50.0 at ff, -40 C) | model against extracted int1; open |
+| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -90.0 dBc | ss, -40 C (tt -96.0, best -102.0 at ff, -40 C) | model |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.11 % | ff, 125 C (tt 1.29, best 0.51 at ss, -40 C) | model against extracted int1; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 65.1 % (x2; x1 8.9 to 15.7 %) | ff, -40 C (best 55.4 at ss, 125 C) | model against extracted int1; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
@@ -160,7 +159,7 @@ doc/decim_layout.png (generated by flow/layout_png.py).
 
 Other records (outside CI): loop-response fit at tt, residual 0.013 %
 (schematic, `make fit` on the blocks of 763440d, doc/loop.md); comparator decision at ss, -40 C,
-1.08 V: 1.62 ns at 1 mV and 2.66 ns at 10 uV against an 11.33 ns budget
+1.08 V: 1.62 ns at 1 mV and 2.66 ns at 10 uV against an 11.23 ns budget
 (schematic, `make cmpff`); DAC switches 42 and 28 ohm, one trim unit's gate
 289 ohm at ss, -40 C, 1.08 V (schematic, `make switches`); trim codes and
 residuals in benches/trim.inc (`make trim`); the crossings in
@@ -168,8 +167,12 @@ doc/crossings.md (extracted int1, `make crossings`, and the four crossings at
 ss or -40 C again on 763440d, where the impulse bench's own trim search at
 ss_bcs disagrees with the table); the transistor sine at ss_cold stops during
 a slow comparator decision, a time-step failure of ngspice
-(doc/failures.md, Loop shape and distortion at the cold corner). What stays
-open is in signoff/pending.
+(doc/failures.md, Loop shape and distortion at the cold corner); the
+transistor sine at ss, 125 C, 1.08 V on 87684a7, run with abstol 1 nA
+after the same kind of stop, reads 71.86 dB with a second harmonic of -79.2
+dBc, inside the ideal loop's 5 to 95 % range on that record (-86.2 to -77.5
+dBc; doc/failures.md, Second harmonic at 125 C). What stays open is in
+signoff/pending.
 
 ## Set-up on a fresh machine
 

@@ -56,10 +56,12 @@ that benches/trim.inc gives for its process and passives.
 ## Performance
 
 Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
-run of commit f7d1614 (`signoff run signoff/quillct.toml`, 25 December
-2026), whose circuits, benches, model, RTL and flow are those of this
-release; that of 763440d, the same circuits, read the same figures (it
-failed two planted faults, which f7d1614 mends). Transistor rows have the first integrator
+run of commit 87684a7 (`signoff run signoff/quillct.toml`, 25 December
+2026), whose circuits, benches and RTL are those of this release. That run
+failed two items that the next commit mends without changing a circuit: the
+planted model fault gave no figure (the model bench's DAC-delay read wanted
+three rising and three falling bits where the planted slip left two), and
+the loop-shape row, met, was still listed as unmet. Transistor rows have the first integrator
 extracted from its layout (capacitance only) and every other block as
 schematic; model rows are the model bench's, its block runs on the same
 netlists; agreement rows are the agree bench's. The devices are silent in a
@@ -69,27 +71,30 @@ state, and the model injects it as seeded noise of that density.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.46 | 69.85 | 69.49 | 69.99 | 69.54 | model with block runs on the extracted int1 |
-| SNDR, quantisation only, one run (dB) | printed | 70.81 | 68.88 | 68.55 | 69.56 | 70.05 | model |
-| third harmonic, model (dBc) | printed | -77.4 | -79.4 | -79.8 | -80.2 | -78.2 | model; mostly the loop's own, see below |
-| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -95.5 | -93.6 | -89.8 | -102.0 | -94.5 | model, see below |
-| SNDR stretch at tt (dB) | 72, stretch | 69.46 | | | | | model; not met |
-| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 67.19 | | | | | extracted int1; the ideal loop on the same record reads 66.55 to 72.33 dB (5 to 95 %, median 69.34) over 200 perturbed starts |
-| third harmonic of the transistor sine (dBc) | printed | -70.6 | | | | | extracted int1; the ideal loop on the same record -77.8 to -69.1 dBc (5 to 95 %, median -72.9) |
-| power, supply and references (mW) | <= 4.4 at tt | 3.08 | | | | | extracted int1, sine run |
-| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.0013 / 0.00019 | 0.0014 / 0.00056 | 0.0010 / 0.00044 | 0.0012 / 0.00044 | 0.0012 / 0.00044 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.0013 | 0.00097 | 0.00036 | 0.0017 | 0.0013 | model and extracted int1 |
-| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.08 | 0.79 | 0.82 | 0.72 | 1.60 | extracted int1 |
-| loop response at code 3 (%) | printed | 0.08 | 8.36 | 7.30 | 7.36 | 6.51 | extracted int1 |
-| loop shape: SNDR lost by the fitted ideal loop, 64 starts (dB) | <= 0.3, project's | -0.061 | -0.120 | 0.339 | -0.178 | -0.269 | extracted int1; unmet at ss_cold |
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.62 | 69.70 | 69.46 | 69.90 | 69.83 | model with block runs on the extracted int1 |
+| SNDR, quantisation only, one run (dB) | printed | 69.79 | 69.94 | 70.17 | 69.64 | 70.71 | model |
+| third harmonic, model (dBc) | printed | -78.1 | -79.4 | -80.6 | -81.2 | -79.9 | model; mostly the loop's own, see below |
+| second harmonic, model (dBc) | printed | -94.5 | -93.5 | -93.3 | -92.4 | -93.6 | model, each DAC slice's delays by direction from the dacdelay bench |
+| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -96.0 | -93.6 | -90.0 | -102.0 | -95.5 | model, see below |
+| SNDR stretch at tt (dB) | 72, stretch | 69.62 | | | | | model; not met |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 67.49 | | | | | extracted int1; the ideal loop on the same record reads 66.55 to 72.33 dB (5 to 95 %, median 69.34) over 200 perturbed starts |
+| third harmonic of the transistor sine (dBc) | printed | -71.3 | | | | | extracted int1; the ideal loop on the same record -77.8 to -69.1 dBc (5 to 95 %, median -72.9) |
+| second harmonic of the transistor sine (dBc) | printed | -77.8 | | | | | extracted int1; the ideal loop on the same record -86.2 to -77.5 dBc (5 to 95 %, median -81.7) |
+| power, supply and references (mW) | <= 4.4 at tt | 3.09 | | | | | extracted int1, sine run |
+| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00056 / 0.00056 | 0.0010 / 0.00080 | 0.00080 / 0.00056 | 0.00068 / 0.00080 | 0.00080 / 0.00068 | extracted int1 |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00073 | 0.00048 | 0.00024 | 0.0011 | 0.0011 | model and extracted int1 |
+| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.47 | 1.07 | 0.62 | 1.00 | 1.76 | extracted int1 |
+| loop response at code 3 (%) | printed | 0.47 | 8.74 | 7.85 | 7.00 | 6.34 | extracted int1 |
+| loop shape: SNDR lost by the fitted ideal loop, 64 starts (dB) | <= 0.3, project's | -0.219 | -0.380 | -0.037 | -0.182 | -0.243 | extracted int1 |
+| DAC delay difference by direction, worst slice (ps) | <= 4, project's | 1.40 | 1.29 | 2.18 | 1.09 | 1.11 | extracted int1, dacdelay bench |
 | first-integrator offset, 20 seeds (mV) | <= 6 | 0.91 | | | | | extracted int1, mismatch at tt |
 | phase margin OTA1 / CMFB1 (deg) | >= 55 | 75.9 / 72.3 | 80.1 / 72.7 | 79.9 / 74.9 | 68.6 / 70.8 | 72.5 / 66.3 | extracted int1, worst of codes 0 and 7 |
 | phase margin OTA2 / CMFB2 (deg) | >= 55 | 88.5 / 81.3 | 89.9 / 83.2 | 90.0 / 82.4 | 86.2 / 79.0 | 85.0 / 79.7 | extracted int1 |
 | bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.073 | 0.038 | 0.052 | extracted int1 |
 | in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.7 | 10.8 | 9.8 | 13.4 | .noise estimate, extracted int1 |
 | worst VDS - VDSAT (mV) | >= 50, project's | 140.4 | 85.5 | 123.5 | 179.2 | 72.6 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 1.13 | 1.35 | 0.88 | 1.14 | 2.00 | model and extracted int1; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 52.4 | 52.7 | 54.5 | 50.0 | 57.6 | model and extracted int1; unmet |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.29 | 1.52 | 0.51 | 1.29 | 2.11 | model and extracted int1; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 62.2 | 55.4 | 56.6 | 65.1 | 62.2 | model and extracted int1; unmet |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
@@ -122,8 +127,8 @@ the worst corner. It peaks at -6 dBFS (69.50 dB on this seed) and falls to
 The transistors' loop response after trim at every corner (impulse bench,
 extracted int1), scaled by each corner's fitted gain, lies against the ideal
 2, 3, 4 ... 7; on 885b72f the largest error was l[1] at ss_cold, -5 %. In
-the CI run of 763440d l[1] reads -0.06 % at tt, +0.92 % at ss_hot, -1.31 % at
-ss_cold, +0.71 % at ff_cold and +2.83 % at ff_hot after the fitted gain.
+the CI run of 87684a7 l[1] reads +1.0 % at tt, +1.8 % at ss_hot, 0.0 % at
+ss_cold, +1.6 % at ff_cold and +3.3 % at ff_hot after the fitted gain.
 
 ![loop response l[1..6]](loop_response.png)
 
@@ -159,6 +164,23 @@ Rb = 34.01 kOhm, with Rin1 = 5.6 kOhm, Rd1 = Rin1 less the DAC switch's
 28 ohm, and R21 = 21.9 kOhm. The loop-response row above measures the result
 on the transistors at every corner.
 
+The DAC's pulse must also have the same area whichever way the bit changes.
+A slice that switches later by D for one direction than for the other loses
+D/T of a bit at every transition of either sign, an error that follows the
+transition density, an even function of the input, and so a second harmonic
+(about -75 dBc at 20 ps, -88 dBc at 4 ps). Each slice's vp follows qb and its
+vn follows q, and each output's dummy switches are driven from the other
+half, so q and qb must switch together. The flip-flop's slave therefore
+writes s and sb from two drivers of the master, each half alike, so that in
+either direction one node rises and the other falls, and qct_top loads qb
+with a copy of the output buffer's input. The dacdelay bench measures each
+slice's delay for both directions in the running modulator, and the project
+holds the difference to 4 ps at every corner (row dac_skew). At ss, 125 C,
+1.08 V the transistor sine then reads a second harmonic of -79.2 dBc and
+71.86 dB, inside the ideal loop's -86.2 to -77.5 dBc on the same record
+(hand run on 87684a7 with abstol 1 nA, extracted int1), where a flip-flop
+whose q lagged qb by one inverter read -74.4 dBc.
+
 ## Real-number model
 
 model/qct_model.sv holds the loop's circuit equations, listed at its top, and
@@ -175,7 +197,8 @@ as the other benches, so the first integrator is its extraction.
 | GBW of each OTA | .ac of the same circuit, DC gain times the -3 dB frequency |
 | vl, the linear range of each OTA's input pair | .dc sweep of the pair over +-100 mV with its first-stage outputs and common-mode control held at their balanced operating point through 50 ohm and its outputs loaded as in the loop, the difference of the two holding currents fitted to gm vl tanh((e + vos) / vl) within +-40 mV |
 | g2 = Rb/(Ra + Rb) and the direct path's level | .op of the summing network with its DAC slice |
-| sampling delay, decision time, flip-flop and driver delay | comparator, flip-flop and buffer at 1 mV |
+| sampling delay and decision time | comparator and flip-flop at 1 mV |
+| each DAC slice's delay for a rising and for a falling bit | the dacdelay bench's deck (the whole modulator at a zero input), area-equivalent delays from the clock pin's falling edge |
 | white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
 
 Four values are fixed in the model rather than measured: the comparator's
@@ -191,7 +214,7 @@ integrator than in an .ac run with a resistive load. With Cp at its former
 guesses (0.5 and 0.1 pF) the model's integrators answered a step 1.3 and
 0.6 ns sooner than the transistors at tt.
 
-The model's third harmonic at -6 dBFS (-75.2 to -79.1 dBc in the table
+The model's third harmonic at -6 dBFS (-78.1 to -81.2 dBc in the table
 above) is mostly the single-bit loop's own. The same model with both OTAs made
 linear (a0 = 10^6, vsat = 100 V, the other parameters of tt, the four seeds)
 read -77.9 dBc in a hand run on the tree of 73f9f72, against -77.4 dBc with
@@ -219,9 +242,9 @@ it answers its input, so their third harmonic against the input's
 fundamental, both under a periodic Hann window on the coherent record, is
 the circuit's distortion without the single-bit loop's own. The model bench
 prints it as h3_circuit_dbc, the mean power over its four seeds (the
-model bench at the five corners in the clean-clone CI run of 763440d):
--95.5 dBc at tt, -93.6 at ss_hot, -89.8 at ss_cold, -102.0 at ff_cold and
--94.5 at ff_hot, against -86 dBc in the SNDR budget. It is the first
+model bench at the five corners in the clean-clone CI run of 87684a7):
+-96.0 dBc at tt, -93.6 at ss_hot, -90.0 at ss_cold, -102.0 at ff_cold and
+-95.5 at ff_hot, against -86 dBc in the SNDR budget. It is the first
 integrator's almost wholly, worst at ss_cold, where OTA1 is slowest (81 MHz,
 the model bench's DC gain times -3 dB frequency) and its pair least linear.
 With OTA1's former 9 pF it read -82.5 dBc there (54.5 MHz, commit 1bb7321);

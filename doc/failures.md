@@ -730,3 +730,36 @@ are from schematic-level ngspice runs unless a line says otherwise.
   12.5 ns, and q now comes one inverter earlier.
 - **A largest step of 20 ps** reads the same skew as 5 ps within 0.1 ps (hand
   runs at tt), at a third of the time, so the bench uses 20 ps.
+- **The loop-shape row is met with the balanced flip-flop.** In the
+  clean-clone CI run of 87684a7 the impulse bench (extracted int1) fits k0
+  0.849 at ss_cold (0.822 before) and the shape losses read -0.219 tt, -0.380
+  ss_hot, -0.037 ss_cold, -0.182 ff_cold and -0.243 dB ff_hot, so the
+  pending row went. The flip-flop and its twin load on qb are the only
+  circuit changes since the run of 763440d; which part of the DAC's step
+  moved k0 was not separated. l[1] after the fitted gain now reads +1.0,
+  +1.8, 0.0, +1.6 and +3.3 %.
+- **The model's planted fault gave no figure** in that run: under the
+  summing-network slip (tests/faults/model_sum_slip.patch) the running
+  modulator at a zero input changed its bit less often, and the DAC-delay
+  read that the model bench makes found two rising and three falling bits
+  where it asked for three of each, so the model bench exited and the SNDR
+  row had no value. Fix: two of each are enough (benches/dacdelay_post.py);
+  the five corners read five or six of each.
+- **The transistor sine at ss_hot stopped** with 'Timestep too small ...
+  trouble with node "vrefp"' 14.26 us in with the balanced flip-flop (`make
+  sine CORNER=ss_hot`, trtol 30, 1 ns largest step), where the tree of
+  1d76699 ran the same deck past 22 us. Saving every node over the last 2 ns
+  showed the flip-flop still and the comparator regenerating, 0.75 ns after
+  the rising edge, as in the ss_cold stops: the bit sequence differs, so the
+  loop reaches another hard point. With itl4 = 100 it stopped at the same
+  point, with a 0.5 ns largest step at 40.0 us, with reltol 1e-3 at 92.8 us.
+  The node named is the deck's first node behind 100 pF: once the step has
+  been cut below a picosecond, the capacitor's companion conductance, C/h,
+  turns rounding in its voltage into a current error above abstol (1 pA),
+  so Newton's test can no longer pass there. With abstol 1 nA and chgtol
+  1e-14 C the ss_hot deck ran through 104 us (hand run, extracted int1):
+  71.86 dB and a second harmonic of -79.2 dBc (third -78.9), against the
+  ideal loop's 66.55 to 72.33 dB and -86.2 to -77.5 dBc (5 to 95 %, median
+  -81.7) over 200 perturbed starts on the same record; 68.92 dB and -74.4
+  dBc before. The CI deck at tt keeps its defaults, with which it ran
+  through in the same CI run (67.49 dB, second harmonic -77.8 dBc).

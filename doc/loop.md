@@ -93,9 +93,11 @@ loop's figures are taken on the same input, skip and record length.
 |---|---|
 | sndr_db | SNDR of the transistors' bits |
 | h3_dbc | third harmonic of the transistors' bits |
+| h2_dbc | second harmonic of the transistors' bits |
 | ideal_db | SNDR of the ideal loop from zero states |
 | ideal_sndr_median_db, ideal_sndr_p05_db, ideal_sndr_p95_db | median, 5 and 95 % points of the ideal loop's SNDR over 200 perturbed starts |
 | ideal_h3_median_dbc, ideal_h3_p05_dbc, ideal_h3_p95_dbc | the same for its third harmonic |
+| ideal_h2_median_dbc, ideal_h2_p05_dbc, ideal_h2_p95_dbc | the same for its second harmonic |
 
 ## Loop response (impulse bench)
 

@@ -71,6 +71,7 @@ noise then holds the same in-band powers as the .noise estimate.
 | seed N: sndr_db | SNDR of one seeded record alone, printed for each seed |
 | quantisation_db | SNDR of the record without noise |
 | h3_dbc | third harmonic against the signal in the mean spectrum of the seeded records |
+| h2_dbc | second harmonic against the signal in the same spectrum |
 | h3_circuit_dbc | the circuit's own third harmonic, from the model's integrator errors, mean power over the four seeds |
 
 For h3_circuit_dbc each seeded run writes, for every clock period, the mean
@@ -115,7 +116,7 @@ high.
 
 The reference currents are the 50 ohm source resistors' currents less what
 the 100 pF at each pin supplies, C times the pin's rise over the window.
-Three rising and three falling bits are the least the script accepts, and q
+Two rising and two falling bits are the least the script accepts, and q
 must sit within a tenth of the supply of a rail in each settled window.
 
 A delay that differs by direction by D adds D/T of a bit's area at every
