@@ -116,10 +116,12 @@ are ngspice with the first integrator extracted from its layout (capacitance
 only) and every other block as schematic, at the five locked corners; model
 rows are the model bench's, with its block runs on the same netlists;
 agreement rows are the agree bench's; the decimator's rows are its Icarus
-bench and the kit's OpenROAD flow. That run failed two items that the next
-commit mends without changing a circuit (doc/failures.md, Second harmonic at
-125 C): the planted model fault gave no figure, and the loop-shape row, met
-at every corner, was still listed as unmet. The devices are silent in a
+bench and the kit's OpenROAD flow. That run failed two items that 8b70559
+mends without changing a circuit (doc/failures.md, Second harmonic at 125
+C): the planted model fault gave no figure, and the loop-shape row, met at
+every corner, was still listed as unmet. The clean-clone CI run of 8b70559
+passed (SIGNOFF OPEN, every failure on signoff/pending, the five planted
+faults caught) and read every row's figure the same. The devices are silent in a
 transient, so the transistor SNDR holds quantisation noise and distortion
 only. The noise row is a .noise estimate of the clocked loop filter with its
 DAC held in one state, and the model injects that density as seeded noise.
@@ -191,11 +193,13 @@ that. signoff starts benches in the order of the locked rows, so the
 model's and the agreement bench's five runs each and the ten dc runs come
 before the sine, and the modulator runs on twenty-four slots so that the sine
 starts with them; the model, agreement, impulse and flow benches run at nice
-10. The clean-clone run of commit f7d1614 on this 8-core machine (`bash
-.ci/run` with an empty HOME) passed in 4,188 s (70 minutes), inside the 100
-minutes that CI aims to stay under: the spec rows took 3,266 s, the sine
-among them, and the four planted faults 878 s after them, while int1.toml ran
-beside on one slot. The clean-clone run of 8944459 took 4,937 s, the sine
+10. The clean-clone run of commit 8b70559 on this 8-core machine (`bash
+.ci/run` with an empty HOME) passed in 5,069 s (84 minutes), inside the 100
+minutes that CI aims to stay under: the spec rows took 3,849 s, the sine
+among them, and the five planted faults 1,155 s after them, while int1.toml
+ran beside on one slot. That of f7d1614 took 4,188 s; the model and
+agreement benches now run the dacdelay deck at each corner as well, and the
+fifth fault reruns the dacdelay bench. The clean-clone run of 8944459 took 4,937 s, the sine
 68 minutes from the start. The aim of 30 minutes is not met while the
 transistor sine holds 4,096 cycles (doc/failures.md, CI).
 

@@ -58,10 +58,11 @@ that benches/trim.inc gives for its process and passives.
 Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
 run of commit 87684a7 (`signoff run signoff/quillct.toml`, 25 December
 2026), whose circuits, benches and RTL are those of this release. That run
-failed two items that the next commit mends without changing a circuit: the
-planted model fault gave no figure (the model bench's DAC-delay read wanted
-three rising and three falling bits where the planted slip left two), and
-the loop-shape row, met, was still listed as unmet. Transistor rows have the first integrator
+failed two items that 8b70559 mends without changing a circuit: the planted
+model fault gave no figure (the model bench's DAC-delay read wanted three
+rising and three falling bits where the planted slip left two), and the
+loop-shape row, met, was still listed as unmet. The clean-clone CI run of
+8b70559 passed and read the same figures. Transistor rows have the first integrator
 extracted from its layout (capacitance only) and every other block as
 schematic; model rows are the model bench's, its block runs on the same
 netlists; agreement rows are the agree bench's. The devices are silent in a

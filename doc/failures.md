@@ -763,3 +763,6 @@ are from schematic-level ngspice runs unless a line says otherwise.
   -81.7) over 200 perturbed starts on the same record; 68.92 dB and -74.4
   dBc before. The CI deck at tt keeps its defaults, with which it ran
   through in the same CI run (67.49 dB, second harmonic -77.8 dBc).
+  The ss_cold deck with the same abstol and chgtol (hand run on 87684a7)
+  passed its former stop at 8.39 us but stopped 39.0 us in, so abstol alone
+  does not carry every corner through (signoff/pending, sine_ss_cold).
