@@ -753,10 +753,11 @@ are from schematic-level ngspice runs unless a line says otherwise.
   the rising edge, as in the ss_cold stops: the bit sequence differs, so the
   loop reaches another hard point. With itl4 = 100 it stopped at the same
   point, with a 0.5 ns largest step at 40.0 us, with reltol 1e-3 at 92.8 us.
-  The node named is the deck's first node behind 100 pF: once the step has
-  been cut below a picosecond, the capacitor's companion conductance, C/h,
-  turns rounding in its voltage into a current error above abstol (1 pA),
-  so Newton's test can no longer pass there. With abstol 1 nA and chgtol
+  The node named is the deck's first node behind 100 pF. A reading that
+  fits, not shown inside ngspice: once the step has been cut below a
+  picosecond, the capacitor's companion conductance, C/h, turns rounding in
+  its voltage into a current error above abstol (1 pA), so Newton's test
+  can no longer pass there. With abstol 1 nA and chgtol
   1e-14 C the ss_hot deck ran through 104 us (hand run, extracted int1):
   71.86 dB and a second harmonic of -79.2 dBc (third -78.9), against the
   ideal loop's 66.55 to 72.33 dB and -86.2 to -77.5 dBc (5 to 95 %, median
