@@ -23,7 +23,8 @@ XT2N mk ckb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XT2P mk cki m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * slave drivers, one for each half: each half's write disturbs only its own
-* driver's output, never the other half's input, so s and sb move together
+* driver's output, never the other half's input, so s and sb move together;
+* each the size of the master inverter, which wrote s alone before
 XI8N ws m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI8P ws m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI9N wsb mb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
