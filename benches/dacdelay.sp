@@ -11,7 +11,7 @@ quillct dacdelay: each DAC slice's delay by direction of the bit, in the running
 * references and the common mode that each direction leaves at the slice's
 * outputs.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
-.param din=0 amp=0 fin=1
+.param din=0 amp=0 fin=1 resonator=1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -5,7 +5,7 @@ quillct dc: triangular-window bitstream mean at a DC input (transistors)
 *   err = abs(triangular-window mean over 256 cycles after 64 - din)
 * Integrators start at vcm (x = 0) and the latches in a defined state (.ic).
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
-.param din=0.4 amp=0 fin=1
+.param din=0.4 amp=0 fin=1 resonator=1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -1,6 +1,6 @@
 * fixture.inc: the modulator qct_top in its bench surroundings, shared by the
 * dc, sine and startup-free whole-circuit decks. Included after the deck sets
-* din (DC input, FS units) and amp/fin (sine, FS units and Hz).
+* din (DC input, FS units), amp/fin (sine, FS units and Hz) and resonator (the mode pin).
 * Full scale is 1 V peak-to-peak differential: 1 FS unit = 0.5 V differential,
 * so each input side moves by 0.25 V per FS unit about vcm.
 * Every signal and clock comes through 50 ohm into 1 pF of pad and package
@@ -31,6 +31,10 @@ Rdinref dinref 0 1meg
 * clock
 Vck nck 0 PULSE(0 {vdd} {tck0 - 50p} 100p 100p {tper/2 - 100p} {tper})
 Rck nck ck 50
+* mode pin, static: resonator (a param of the deck, 1 on, the default) or the
+* textbook loop (0)
+Vmode nmode 0 {vdd*resonator}
+Rmode nmode mode 50
 * trim pins, static, from the corner's trim code (benches/trim.inc)
 Vt10 nt10 0 {vdd*t1b0}
 Rt10 nt10 t1_0 50
@@ -52,6 +56,6 @@ Cpvcm vcm 0 100p
 Cpck ck 0 1p
 Cpip inp 0 1p
 Cpin inn 0 1p
-xtop inp inn vrefp vrefn vcm ck t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 out outb vdd 0 qct_top
+xtop inp inn vrefp vrefn vcm ck t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 mode out outb vdd 0 qct_top
 Cout out 0 1p
 Coutb outb 0 1p

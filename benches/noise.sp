@@ -58,7 +58,11 @@ xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 
 * DC servos (bench only): a 1e9 s low-pass sets each integrator's DAC references
 * about vcm so that x1 = x2 = 0; open at every frequency of the sweep
-xi1 ip1 in1 d1 db1 vr1p vr1n vcm t10 t11 t12 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+* the resonator on (mode high): Rg from x2 into int1's virtual grounds, so its
+* noise and the resonance are in the figure
+Vmode nmode 0 {vdd}
+Rmode nmode mode 50
+xi1 ip1 in1 d1 db1 vr1p vr1n vcm t10 t11 t12 mode x2p x2n x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
 Ex1 ex1 0 x1p x1n 1
 Rx1 ex1 lx1 1e9
 Cx1 lx1 0 1

@@ -47,7 +47,10 @@ Rt1 nt1 t1 50
 Vt2 nt2 0 0
 Rt2 nt2 t2 50
 xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
-xi1 ip in d db vrefp vrefn vcm t0 t1 t2 fp fn fp fn ib1 ib2 vdd 0 qct_int1
+* the resonator on (mode high), its Rg ends at vcm, where x2 sits at rest
+Vmode nmode 0 {vdd}
+Rmode nmode mode 50
+xi1 ip in d db vrefp vrefn vcm t0 t1 t2 mode vcm vcm fp fn fp fn ib1 ib2 vdd 0 qct_int1
 * the next stage's load: int2's input resistors to a virtual ground at vcm (R21)
 Rl1 fp vcm 21.9k
 Rl2 fn vcm 21.9k

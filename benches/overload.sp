@@ -8,7 +8,7 @@ quillct overload: recovery of the whole modulator from both integrators at their
 * the dc bench) and recovery_cycles (64-cycle windows). The deck prints the
 * cycle at which each state first crosses zero.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
-.param din=0.4 amp=0 fin=1
+.param din=0.4 amp=0 fin=1 resonator=1
 .param xstart=1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

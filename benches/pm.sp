@@ -43,7 +43,10 @@ xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 * low-pass) moves each DAC's references about vcm, gain 20 on the output.
 * Only the OTA offset is servoed, and the DAC switches sit at vcm, their
 * highest Ron.
-xi1 ip1 in1 d1 db1 vr1p vr1n vcm t0 t1 t2 op1 on1 fp1 fn1 ib1 ib2 vdd 0 qct_int1
+* the resonator on (mode high), Rg fed from int2's output as in qct_top
+Vmode nmode 0 {vdd}
+Rmode nmode mode 50
+xi1 ip1 in1 d1 db1 vr1p vr1n vcm t0 t1 t2 mode fp2 fn2 op1 on1 fp1 fn1 ib1 ib2 vdd 0 qct_int1
 Rip ncm ip1 50
 Rin ncm in1 50
 Ex1 ex1 0 fp1 fn1 1

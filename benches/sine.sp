@@ -8,7 +8,7 @@ quillct sine: SNDR and power of the whole modulator (transistors, typical)
 * power_mw: supply power plus the power drawn from each reference source
 * (absolute value of each mean), averaged over the 4096 cycles read.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
-.param din=0 amp=0.5 fin=87890.625
+.param din=0 amp=0.5 fin=87890.625 resonator=1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -52,7 +52,9 @@ Et21f nt21f 0 vddf 0 {t2b1}
 Rt21f nt21f t2_1f 50
 Et22f nt22f 0 vddf 0 {t2b2}
 Rt22f nt22f t2_2f 50
-xtopf inpf innf vrefpf vrefnf vcmf ckf t1_0f t1_1f t1_2f t2_0f t2_1f t2_2f outf outbf vddf 0 qct_top
+Emodef nmodef 0 vddf 0 1
+Rmodef nmodef modef 50
+xtopf inpf innf vrefpf vrefnf vcmf ckf t1_0f t1_1f t1_2f t2_0f t2_1f t2_2f modef outf outbf vddf 0 qct_top
 Coutf outf 0 1p
 Coutbf outbf 0 1p
 
@@ -79,7 +81,9 @@ Et21s nt21s 0 vdds 0 {t2b1}
 Rt21s nt21s t2_1s 50
 Et22s nt22s 0 vdds 0 {t2b2}
 Rt22s nt22s t2_2s 50
-xtops inps inns vrefps vrefns vcms cks t1_0s t1_1s t1_2s t2_0s t2_1s t2_2s outs outbs vdds 0 qct_top
+Emodes nmodes 0 vdds 0 1
+Rmodes nmodes modes 50
+xtops inps inns vrefps vrefns vcms cks t1_0s t1_1s t1_2s t2_0s t2_1s t2_2s modes outs outbs vdds 0 qct_top
 Couts outs 0 1p
 Coutbs outbs 0 1p
 
@@ -106,7 +110,9 @@ Et21z nt21z 0 vddz 0 {t2b1}
 Rt21z nt21z t2_1z 50
 Et22z nt22z 0 vddz 0 {t2b2}
 Rt22z nt22z t2_2z 50
-xtopz inpz innz vrefpz vrefnz vcmz ckz t1_0z t1_1z t1_2z t2_0z t2_1z t2_2z outz outbz vddz 0 qct_top
+Emodez nmodez 0 vddz 0 1
+Rmodez nmodez modez 50
+xtopz inpz innz vrefpz vrefnz vcmz ckz t1_0z t1_1z t1_2z t2_0z t2_1z t2_2z modez outz outbz vddz 0 qct_top
 Coutz outz 0 1p
 Coutbz outbz 0 1p
 
@@ -133,7 +139,9 @@ Et21l nt21l 0 vddl 0 {t2b1}
 Rt21l nt21l t2_1l 50
 Et22l nt22l 0 vddl 0 {t2b2}
 Rt22l nt22l t2_2l 50
-xtopl inpl innl vrefpl vrefnl vcml ckl t1_0l t1_1l t1_2l t2_0l t2_1l t2_2l outl outbl vddl 0 qct_top
+Emodel nmodel 0 vddl 0 1
+Rmodel nmodel model 50
+xtopl inpl innl vrefpl vrefnl vcml ckl t1_0l t1_1l t1_2l t2_0l t2_1l t2_2l model outl outbl vddl 0 qct_top
 Coutl outl 0 1p
 Coutbl outbl 0 1p
 

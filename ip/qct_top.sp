@@ -1,11 +1,13 @@
 * qct_top: the quillct modulator
-.subckt qct_top inp inn vrefp vrefn vcm ck t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 out outb vdd vss
+* mode (static): high puts the resonator's Rg in (the default, noise-transfer zeros
+* at +-180.4 kHz), low leaves the textbook loop, NTF (1 - z^-1)^2
+.subckt qct_top inp inn vrefp vrefn vcm ck t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 mode out outb vdd vss
 xbias ib1 ib2 ib3 ib4 vdd vss qct_bias
 xclk ck clk vdd vss qct_clk
 
 * int1's DAC takes q, so it subtracts the bit; op-fp and on-fn are joined here
-* by a wire, the loop break that the pm bench opens
-xi1 inp inn q qb vrefp vrefn vcm t1_0 t1_1 t1_2 x1p x1n x1p x1n ib1 ib2 vdd vss qct_int1
+* by a wire, the loop break that the pm bench opens; x2 comes back through Rg
+xi1 inp inn q qb vrefp vrefn vcm t1_0 t1_1 t1_2 mode x2p x2n x1p x1n x1p x1n ib1 ib2 vdd vss qct_int1
 
 * int2's DAC and the direct path take qb
 xi2 x1p x1n qb q vrefp vrefn vcm t2_0 t2_1 t2_2 x2p x2n x2p x2n ib3 ib4 vdd vss qct_int2

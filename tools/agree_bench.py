@@ -43,8 +43,9 @@ def rms_pct(model, ref, scale):
     return 100.0 * float(np.sqrt(np.mean((model - ref) ** 2))) / scale
 
 
-def transistor_dc(header, folder, own, trimset, din, vdd):
-    deck = mb.bench_deck("dc", header, own, {"trimset": trimset, "din": din, "amp": 0, "fin": 1})
+def transistor_dc(header, folder, own, trimset, din, vdd, resonator=1):
+    deck = mb.bench_deck("dc", header, own, {"trimset": trimset, "din": din, "amp": 0, "fin": 1,
+                                             "resonator": resonator})
     sub = Path(folder) / f"dc_{din:+g}"
     sr.run(deck, sub, "dc")
     t, (vo, _) = bitwave.read_wrdata(str(sub / "out.txt"), 2)

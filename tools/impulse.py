@@ -62,11 +62,14 @@ def pwl(bits, vdd_expr="{vdd}"):
 
 
 def deck(header, code1, code2, bits, paths=None, own_leaves=False, delta=DELTA, din=0.0,
-         control=None):
+         control=None, resonator=1):
     """paths: None (one flip-flop drives all three DACs) or a dict of patterns
     for 'd1', 'd2', 'd0', each with its own flip-flop. delta None keeps the
     full references; din is a DC input in FS units; control, when given,
-    replaces the deck's own .save and .control lines."""
+    replaces the deck's own .save and .control lines; resonator 1 (the
+    product's default) or 0 sets the mode pin."""
+    if resonator not in (0, 1):
+        raise ValueError(f"resonator must be 0 or 1, not {resonator!r}")
     b1, b2 = trim.bits(code1), trim.bits(code2)
     inc = "".join(f".include ip/{c}.sp\n" for c in
                   ["qct_bias", "qct_ota", "qct_ota1", "qct_cmfb", "qct_cmfb1", "qct_dac", "qct_cmp",
@@ -135,9 +138,12 @@ Vt21 nt21 0 {{vdd*{b2[1]}}}
 Rt21 nt21 t21 50
 Vt22 nt22 0 {{vdd*{b2[2]}}}
 Rt22 nt22 t22 50
+* mode pin: the resonator's Rg in (1) or out (0)
+Vmode nmode 0 {{vdd*{resonator}}}
+Rmode nmode mode 50
 xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 {chr(10).join(src)}
-xi1 inp inn {d1[0]} {d1[1]} vrefp vrefn vcm t10 t11 t12 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+xi1 inp inn {d1[0]} {d1[1]} vrefp vrefn vcm t10 t11 t12 mode x2p x2n x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
 xi2 x1p x1n {d2[0]} {d2[1]} vrefp vrefn vcm t20 t21 t22 x2p x2n x2p x2n ib3 ib4 vdd 0 qct_int2
 xd0 {d0[0]} {d0[1]} vrefp vrefn v0p v0n vdd 0 qct_dac
 xsum x2p x2n v0p v0n yp yn 0 qct_sum

@@ -74,8 +74,11 @@ Rq nq q 50
 Vqb nqb 0 0
 Rqb nqb qb 50
 {code_sources('t1', code1)}{code_sources('t2', code2)}xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
-* int1, loaded by an int2 as in the modulator
-xi1 ip in q qb vrefp vrefn vcm t10 t11 t12 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+* int1, loaded by an int2 as in the modulator; the resonator off (mode low), so
+* that the steps read int1's own RC and lag (Rg's term comes from the f0 bench)
+Vmode nmode 0 0
+Rmode nmode mode 50
+xi1 ip in q qb vrefp vrefn vcm t10 t11 t12 mode l2p l2n x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
 xi2l x1p x1n qb q vrefp vrefn vcm t20 t21 t22 l2p l2n l2p l2n ib3 ib4 vdd 0 qct_int2
 * int2 on its own input, loaded by the summing network and the direct-path DAC
 xbias2 jb1 jb2 jb3 jb4 vdd 0 qct_bias
@@ -609,9 +612,26 @@ def read_dac_delays(path, vdd):
 
 
 def dac_delays(header, folder, own, trimset, vdd):
-    deck = bench_deck("dacdelay", header, own, {"trimset": trimset, "din": 0, "amp": 0, "fin": 1})
+    deck = bench_deck("dacdelay", header, own, {"trimset": trimset, "din": 0, "amp": 0, "fin": 1,
+                                               "resonator": 1})
     sr.run(deck, folder, "dacdelay")
     return read_dac_delays(Path(folder) / "waves.txt", vdd)
+
+
+# ---------------------------------------------------------------- resonance
+
+def resonance(header, folder, own, trimset):
+    """f0 in Hz of int1 and int2 through Rg (benches/f0.sp, resonator on) at
+    the corner under test."""
+    sys.path.insert(0, str(sr.ROOT / "benches"))
+    import f0_post
+    sub = Path(folder) / "f0"
+    sr.run(bench_deck("f0", header, own, {"trimset": trimset, "resonator": 1}), sub, "f0")
+    try:
+        f0, _ = f0_post.peak(*f0_post.read(str(sub / "f0.txt")))
+    except ValueError as exc:
+        raise sr.SpiceError(f"f0: {exc}") from None
+    return f0
 
 
 def noise_deck(header, own, trimset):

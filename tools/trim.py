@@ -62,8 +62,11 @@ Vip nip 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP+0.1e-9} {{vcm+{STEP/2}}})
 Rip nip ip 50
 Vin nin 0 PWL(0 {{vcm}} {T_STEP} {{vcm}} {T_STEP+0.1e-9} {{vcm-{STEP/2}}})
 Rin nin in 50
-* int1, loaded by int2 as in the modulator (whose output is not read)
-xi1 ip in d db vref vref vcm t0 t1 t2 x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
+* int1, loaded by int2 as in the modulator (whose output is not read); the
+* resonator off (mode low), so that the step reads Rin1 C1 alone
+Vmode nmode 0 0
+Rmode nmode mode 50
+xi1 ip in d db vref vref vcm t0 t1 t2 mode l2p l2n x1p x1n x1p x1n ib1 ib2 vdd 0 qct_int1
 xi2l x1p x1n db d vref vref vcm t0 t1 t2 l2p l2n l2p l2n ib3 ib4 vdd 0 qct_int2
 * int2 measured on its own, loaded by the summing network and a DAC slice
 xbias2 jb1 jb2 jb3 jb4 vdd 0 qct_bias
