@@ -74,7 +74,7 @@ CROSS := benches/crossings.toml
 CROSS_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,ff_cold_low,tt_low,tt_high
 CROSS_DC := ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
 CROSS_JOBS ?= 2
-CROSS_RUNS := pm headroom noise impulse startup offset dc overload
+CROSS_RUNS := pm headroom noise impulse startup offset dc overload f0 modeswitch
 CROSS_DEPS := $(CROSS) $(CONFIG) signoff/quillct.limits.toml $(wildcard ip/*.sp benches/*.inc tools/*.py)
 
 crossings: $(CROSS_RUNS:%=build/crossings/%.rc)
@@ -94,6 +94,7 @@ build/crossings/%.rc: $(CROSS_DEPS) $$(wildcard benches/$$*.sp benches/$$*_post.
 	  offset) a="--corner $(CROSS_CORNERS) --samples 0";; \
 	  dc) a="--corner $(CROSS_DC)";; \
 	  overload) a="--corner ss_cold,ff_hot";; \
+	  modeswitch) a="--corner tt,ss_cold";; \
 	  *) a="--corner $(CROSS_CORNERS)";; \
 	esac; \
 	echo "=== $(SIGNOFF) sim $(CROSS) $* $$a -j $(CROSS_JOBS) --out build/crossings/$*"; \

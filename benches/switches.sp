@@ -7,7 +7,10 @@ quillct switches: on-resistance of the DAC and trim switches (make switches)
 *  - an always-on switch in series with Rin1 (the first cut's DAC devices,
 *    40u/0.13u and 28u/0.3u, gates tied on), over the input's range at -6 dBFS,
 *    0.475 .. 0.725 V per side: not in the design, measured to show why;
-*  - one unit of a qct_int1 trim transmission gate (48u/0.5u each side) at 0.6 V.
+*  - one unit of a qct_int1 trim transmission gate (48u/0.5u each side) at 0.6 V;
+*  - qct_int1's resonator mode switch (4u/0.5u each side) at the virtual ground's
+*    0.6 V, where it sits, and over x2's 0.4 .. 0.8 V, where it would sit at Rg's
+*    other end.
 .param vdd=1.08
 .lib cornerMOSlv.lib mos_ss
 .temp -40
@@ -40,15 +43,24 @@ Bt vtx 0 V = v(sig) - 0.01
 Vt vtx vt 0
 XTN sig vdd vt 0 sg13_lv_nmos w=48u l=0.5u ng=6
 XTP sig 0 vt vdd sg13_lv_pmos w=48u l=0.5u ng=6
+* resonator mode switch of qct_int1, on
+Bg vgx 0 V = v(sig) - 0.01
+Vg vgx vg 0
+XGN sig vdd vg 0 sg13_lv_nmos w=4u l=0.5u ng=1
+XGP sig 0 vg vdd sg13_lv_pmos w=4u l=0.5u ng=1
 .control
 dc Vs 0.3 0.9 0.005
 let r_dacp = 0.01/abs(i(vp1))
 let r_dacn = 0.01/abs(i(vp2))
 let r_on = 0.01/abs(i(va))
 let r_trim = 0.01/abs(i(vt))
+let r_mode = 0.01/abs(i(vg))
 meas dc ron_dac_vrefp find r_dacp at=0.85
 meas dc ron_dac_vrefn find r_dacn at=0.35
 meas dc ron_trim_06 find r_trim at=0.6
+meas dc ron_mode_06 find r_mode at=0.6
+meas dc ron_mode_max max r_mode from=0.4 to=0.8
+meas dc ron_mode_min min r_mode from=0.4 to=0.8
 meas dc ron_series_max max r_on from=0.475 to=0.725
 meas dc ron_series_min min r_on from=0.475 to=0.725
 let dron = ron_series_max - ron_series_min
