@@ -43,10 +43,12 @@ xbias ib1 ib2 ib3 ib4 vdd 0 qct_bias
 * low-pass) moves each DAC's references about vcm, gain 20 on the output.
 * Only the OTA offset is servoed, and the DAC switches sit at vcm, their
 * highest Ron.
-* the resonator on (mode high), Rg fed from int2's output as in qct_top
+* the resonator on (mode high) with Rg's far end at vcm: x2 is an OTA output, an
+* AC ground at the OTAs' crossovers, and through int2 Rg would close the 180 kHz
+* resonance inside both broken loops, whose phase then starts from another branch
 Vmode nmode 0 {vdd}
 Rmode nmode mode 50
-xi1 ip1 in1 d1 db1 vr1p vr1n vcm t0 t1 t2 mode fp2 fn2 op1 on1 fp1 fn1 ib1 ib2 vdd 0 qct_int1
+xi1 ip1 in1 d1 db1 vr1p vr1n vcm t0 t1 t2 mode vcm vcm op1 on1 fp1 fn1 ib1 ib2 vdd 0 qct_int1
 Rip ncm ip1 50
 Rin ncm in1 50
 Ex1 ex1 0 fp1 fn1 1

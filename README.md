@@ -12,7 +12,11 @@ Its point is the excess loop delay. The comparator decides on the rising
 clock edge and a flip-flop retimes the bit on the falling edge, so the DAC
 acts half a clock late at every corner; a passive direct path around the
 quantizer (k0 = 0.875, with k1 = 2.0 and k2 = 1) restores the ideal loop
-L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2.
+L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2. In the resonator mode, the
+default, a resistor Rg from the second integrator back into the first moves
+the two NTF zeros from DC to +-180.4 kHz (312.5 kHz/sqrt(3)), which lowers
+the in-band quantisation noise by 3.5 dB; the mode pin low leaves the
+textbook loop.
 
 ## Block diagram
 
@@ -21,6 +25,7 @@ L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2.
  inp/inn -->| Rin1 -->(-)                        |   | R21 -->(-)                         |
  (50 ohm)   |         OTA1 ==C1 bank (t1_2:0)==> |-x1|         OTA2 ==C2 bank (t2_2:0)==> |-x2--+
             | Rd1 -->(+)   CMFB                  |   | Rd2 -->(+)  CMFB                   |     |
+            | Rg -->(+) while mode is high  <----+---+---------------------------------- x2 -+-----+
             |  ^ DAC1 (q)                        |   |  ^ DAC2 (qb)                       |     |
             +--|---------------------------------+   +--|---------------------------------+     |
                |                                        |                  qct_sum: Ra     |
@@ -36,7 +41,8 @@ L(z) = (2z - 1)/(z - 1)^2, NTF = (1 - z^-1)^2.
 
 Loop equations (differential volts; v = +-0.5 V is the bit on the DACs):
 
-    dx1/dt = -(u - v)/(Rin1 C1),  dx2/dt = -(x1/R21 + v/Rd2)/C2,  y = g2 x2 - g0 v
+    dx1/dt = -(u - v)/(Rin1 C1) + x2/(Rg C1),  dx2/dt = -(x1/R21 + v/Rd2)/C2,  y = g2 x2 - g0 v
+    g = (2 pi f0 T)^2 = T^2/(Rg C1 R21 C2) = 8.0e-4 with mode high (f0 = 180.4 kHz), 0 with mode low
     k2 : k1 : k0 = g2 c1 a1 : g2 a2 : g0,  a1 = T/(Rin1 C1), c1 = T/(R21 C2), a2 = T/(Rd2 C2)
 
 ## Ports
@@ -53,12 +59,14 @@ network, the comparator, the flip-flop and the output buffer.
 | | ck | in | 40 MHz clock, 50 % duty |
 | | t1_0 t1_1 t1_2 | in | static C1 trim code, t1_0 the least significant bit |
 | | t2_0 t2_1 t2_2 | in | static C2 trim code, t2_0 the least significant bit |
+| | mode | in | static: high puts Rg in (resonator mode, NTF zeros at +-180.4 kHz, the default of every locked row), low leaves the textbook loop |
 | | out outb | out | the bit and its complement, each for 1 pF; out high is v = +1 |
 | | vdd vss | supply | 1.08 to 1.32 V |
 | qct_int1, qct_int2 | ip in | in | integrator input: the modulator input for qct_int1, x1 for qct_int2 |
 | | d db | in | bit and complement for the DAC slice; qct_int1 takes q, qct_int2 qb |
 | | vrefp vrefn vcm | in | references and common mode |
 | | t0 t1 t2 | in | static trim code of the capacitor bank, t0 the least significant bit, high switches a group in |
+| | mode, x2p x2n | in | qct_int1 only: the resonator's switch (high on) and the second integrator's outputs, which Rg takes to the virtual grounds |
 | | op on | out | OTA outputs |
 | | fp fn | in | feedback, common-mode sensing and load side, joined to op and on by qct_top (the pm bench's loop break) |
 | | ib1 ib2 | in | bias currents into the OTA and the CMFB |

@@ -767,3 +767,34 @@ are from schematic-level ngspice runs unless a line says otherwise.
   The ss_cold deck with the same abstol and chgtol (hand run on 87684a7)
   passed its former stop at 8.39 us but stopped 39.0 us in, so abstol alone
   does not carry every corner through (signoff/pending, sine_ss_cold).
+
+## Resonator mode
+
+- **The references coupled x2 into the first integrator's DAC.** The first
+  f0 deck wired int1 and int2 itself with one reference node for both
+  references and read 184.3 kHz at tt (schematic). Wired through qct_top,
+  with vrefp and vrefn each behind the bench's 50 ohm, it read 160.3 kHz,
+  13 % low, at the edge of its row. With the static bit and a 1 mV input,
+  int1's DAC slice put -0.318 mV across its outputs (31 nV with one node).
+  Cause: the summing network's Ra + Rb (40 kohm a side) runs from x2 to the
+  direct-path DAC's outputs, so each reference supplies a current that
+  follows x2, and the 50 ohm turns it into a difference between the
+  references. int1's slice, whose bit is always the direct path's inverse,
+  hands that difference to the first integrator: a resonator term of the
+  wrong sign, 0.24 of Rg's, in the textbook loop too, where it amounts to
+  about 1.2 dB of quantisation noise (|NTF|^2 weighted over the band, the
+  sum that gives T5's 65.2 dB at full strength). It is a linear term, since
+  the sign of the two bits' product never changes, so the dc and sine rows
+  could not show it. Fix: cross arms in qct_sum, x2n to v0p and x2p to
+  v0n, each Ra + Rb in the same rppd segments, so that each DAC output
+  draws only x2's common mode. f0 then reads 184.2 kHz through qct_top
+  (hand runs of benches/f0.sp at tt, schematic int1). OTA2 carries 20 kohm
+  a side instead of 40; the trim search still picks codes 3 and 3 at tt and
+  the loop response reads 0.43 % (`python3 tools/impulse.py --corner tt`,
+  schematic).
+- **The pm bench read OTA2's margin as -267.7 deg** with Rg fed from int2's
+  output (hand run at tt, schematic). Through int2 and int1 Rg closes the
+  180 kHz resonance inside the broken loops, whose phase then starts from
+  another branch. Fix: in the pm bench Rg's far end sits at vcm, as x2, an
+  OTA output, is an AC ground at the crossovers; OTA2 then reads 92.4 and
+  88.6 deg at codes 0 and 7.
