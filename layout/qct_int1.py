@@ -189,24 +189,32 @@ def mos(kind, fingers, width, length, nets, tag=None):
     return item
 
 
-def rppd(width, length, nets, tag=None, lift=0.0):
-    length = snap(length)
+HEAD = 0.28                # rppd head contacts' centre beyond the body's end
+
+
+def rppd_body(canvas, x0, y0, width, length):
+    """An rppd's body from (x0, y0), with its heads up to their Via1; no Metal2."""
     contacts = max(1, int((width - 0.14 + 0.18) / (CONT_SIZE + 0.19)))
     spread = (width - 0.14 - CONT_SIZE) / max(1, contacts - 1)
+    canvas.box(GATPOLY, x0, y0 - 0.43, x0 + width, y0 + length + 0.43)
+    canvas.box(PSD, x0 - 0.18, y0 - 0.61, x0 + width + 0.18, y0 + length + 0.61)
+    canvas.box(SALBLOCK, x0 - 0.20, y0, x0 + width + 0.20, y0 + length)
+    canvas.box(POLYRES, x0, y0, x0 + width, y0 + length)
+    canvas.box(EXTBLOCK, x0 - 0.20, y0 - 0.61, x0 + width + 0.20, y0 + length + 0.61)
+    for head in (-HEAD, length + HEAD):
+        for k in range(contacts):
+            cx = 0.07 + CONT_SIZE / 2 + k * spread if contacts > 1 else width / 2
+            canvas.centred(CONT, x0 + cx, y0 + head, CONT_SIZE)
+        canvas.box(METAL1, x0 + 0.02, y0 + head - 0.15, x0 + width - 0.02, y0 + head + 0.15)
+        canvas.via(VIA1, x0 + width / 2, y0 + head)
+
+
+def rppd(width, length, nets, tag=None, lift=0.0):
+    length = snap(length)
 
     def draw(canvas, x0, y0, bottom, top):
         x0, y0, bottom, top = x0 + 0.2, y0 + lift, bottom - lift, top - lift
-        canvas.box(GATPOLY, x0, y0 - 0.43, x0 + width, y0 + length + 0.43)
-        canvas.box(PSD, x0 - 0.18, y0 - 0.61, x0 + width + 0.18, y0 + length + 0.61)
-        canvas.box(SALBLOCK, x0 - 0.20, y0, x0 + width + 0.20, y0 + length)
-        canvas.box(POLYRES, x0, y0, x0 + width, y0 + length)
-        canvas.box(EXTBLOCK, x0 - 0.20, y0 - 0.61, x0 + width + 0.20, y0 + length + 0.61)
-        for head in (-0.28, length + 0.28):
-            for k in range(contacts):
-                cx = 0.07 + CONT_SIZE / 2 + k * spread if contacts > 1 else width / 2
-                canvas.centred(CONT, x0 + cx, y0 + head, CONT_SIZE)
-            canvas.box(METAL1, x0 + 0.02, y0 + head - 0.15, x0 + width - 0.02, y0 + head + 0.15)
-            canvas.via(VIA1, x0 + width / 2, y0 + head)
+        rppd_body(canvas, x0, y0, width, length)
         canvas.box(METAL2, x0 + width / 2 - WIRE / 2, y0 + bottom, x0 + width / 2 + WIRE / 2, y0 - 0.28 + 0.145)
         canvas.box(METAL2, x0 + width / 2 - WIRE / 2, y0 + length + 0.28 - 0.145, x0 + width / 2 + WIRE / 2, y0 + top)
 
