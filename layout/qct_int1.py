@@ -268,10 +268,11 @@ def cmim(width, length, nets, tag=None):
 
 class Row:
     """Items in a line, their diffusion (or body) starting at y = 0, the centre block on the axis.
-    Transistor rows have a tap strip along both edges, so no diffusion is 20 um from a tap (LU.a, LU.b)."""
+    Transistor rows have a tap strip along both edges, so no diffusion is 20 um from a tap (LU.a, LU.b).
+    hang: a SnakedResistors row hung below this row's bottom channel, beside the rows under it."""
 
-    def __init__(self, kind, centre=(), left=(), right=(), name=""):
-        self.kind, self.name = kind, name
+    def __init__(self, kind, centre=(), left=(), right=(), name="", hang=None):
+        self.kind, self.name, self.hang = kind, name, hang
         self.left, self.centre, self.right = list(left), list(centre), list(right)
         self.placed = []  # (item, x)
 
@@ -498,19 +499,26 @@ class Bank:
 class Router:
     def __init__(self, canvas):
         self.canvas = canvas
-        self.channels = []   # {tracks: {net: y}, terminals: [(net, x)], edge: y}
+        self.channels = []   # {tracks: {net: y}, terminals: [(net, x)], hanging: [(net, x, y)], edge: y}
         self.zones = []
 
     @staticmethod
     def depth(terminals):
-        nets = {n for n, _ in terminals}
+        nets = {t[0] for t in terminals}
         return 0.9 + len(nets) * TRACK_PITCH + 0.6 * len(nets & {"vdd", "vss"}) if nets else 0.0
 
-    def channel(self, terminals, edge, side):
-        """Lays tracks for terminals (net, x) along an edge of a row."""
-        if not terminals:
+    def channel(self, terminals, edge, side, hanging=()):
+        """Lays tracks for terminals (net, x) along an edge of a row. Hanging terminals (net, x, y)
+        come from beyond the channel (a row hung below it) on Metal2 from y: their nets take the
+        tracks farthest from the row (shared nets first, then supplies, then their own), so that their
+        stubs cross no other net's stub, which is checked."""
+        hanging = list(hanging)
+        if not terminals and not hanging:
             return
-        nets = sorted({n for n, _ in terminals}, key=lambda n: (min(x for m, x in terminals if m == n), n))
+        every = list(terminals) + [(n, x) for n, x, _ in hanging]
+        near, far = {n for n, _ in terminals}, {n for n, _, _ in hanging}
+        group = lambda n: 0 if n not in far else 2 if n in ("vdd", "vss") else 1 if n in near else 3
+        nets = sorted(near | far, key=lambda n: (group(n), min(x for m, x in every if m == n), n))
         tracks = {}
         step = 1 if side == "top" else -1
         y = edge + step * 0.8
@@ -519,7 +527,14 @@ class Router:
             y += step * (0.3 if wide else 0)
             tracks[net] = snap(y)
             y += step * (TRACK_PITCH + (0.3 if wide else 0))
-        self.channels.append({"tracks": tracks, "terminals": terminals, "edge": edge})
+        stubs = [(n, x, min(edge, tracks[n] - 0.16), max(edge, tracks[n] + 0.16), False) for n, x in terminals]
+        stubs += [(n, x, min(y, tracks[n] - 0.16), max(y, tracks[n] + 0.16), True) for n, x, y in hanging]
+        for k, (n1, x1, low1, high1, hung1) in enumerate(stubs):
+            for n2, x2, low2, high2, hung2 in stubs[k + 1:]:
+                if (hung1 or hung2) and n1 != n2 and abs(x1 - x2) < WIRE + 0.21 \
+                        and low1 < high2 + 0.21 and low2 < high1 + 0.21:
+                    raise RuntimeError(f"the stubs of {n1} and {n2} at x {x1:g} and {x2:g} meet")
+        self.channels.append({"tracks": tracks, "terminals": list(terminals), "hanging": hanging, "edge": edge})
 
     def finish(self, ports):
         spans = {}
@@ -528,7 +543,7 @@ class Router:
                 spans.setdefault(net, []).append(y)
         xs = {}
         for channel in self.channels:
-            for net, x in channel["terminals"]:
+            for net, x in channel["terminals"] + [(n, x) for n, x, _ in channel["hanging"]]:
                 xs.setdefault(net, []).append(x)
         trunks = {}
         placed = []
@@ -552,7 +567,7 @@ class Router:
             edge = channel["edge"]
             for net, y in channel["tracks"].items():
                 width = SUPPLY_WIRE if net in ("vdd", "vss") else WIRE
-                near = [x for n, x in channel["terminals"] if n == net]
+                near = [x for n, x in channel["terminals"] if n == net] + [x for n, x, _ in channel["hanging"] if n == net]
                 if net in trunks:
                     near.append(trunks[net])
                     self.canvas.via(VIA3, trunks[net], y)
@@ -560,6 +575,9 @@ class Router:
                 self.canvas.box(METAL3, middle - half, y - width / 2, middle + half, y + width / 2)
                 for x in (x for n, x in channel["terminals"] if n == net):
                     self.canvas.box(METAL2, x - WIRE / 2, min(edge, y - 0.16), x + WIRE / 2, max(edge, y + 0.16))
+                    self.canvas.via(VIA2, x, y)
+                for x, start in ((x, s) for n, x, s in channel["hanging"] if n == net):
+                    self.canvas.box(METAL2, x - WIRE / 2, min(start, y - 0.16), x + WIRE / 2, max(start, y + 0.16))
                     self.canvas.via(VIA2, x, y)
                 if net in ports and net not in labelled:
                     self.canvas.label(METAL3, net, min(near), y)
@@ -617,6 +635,87 @@ def interleaved_resistors(devices, chains, array):
     return [dummy()] + [rppd(devices[n]["w"], devices[n]["l"], devices[n]["nets"], (array, n), lift(n)) for n in order] + [dummy()]
 
 
+class SnakedResistors:
+    """Series chains of one segment size in one row, interleaved as interleaved_resistors() does,
+    a dummy at each end. Each chain snakes up and down the row, so that its inner nodes are Metal2
+    links at the segments' heads (nested links on levels of their own) and both ends of every chain
+    come out at the top, where the row hangs below another row's channel (Router.channel's hanging
+    terminals). Dummies tie both heads to vss over their body."""
+
+    LEVEL = 0.60           # link levels beyond a head, centre to centre
+
+    def __init__(self, devices, chains, array, gap, reverse=False):
+        depth = {len(c) for c in chains}
+        if len(depth) != 1 or depth.pop() % 2:
+            raise ValueError("resistor chains must have one even length, so that both ends come out on top")
+        order = []
+        for k in range(len(chains[0])):
+            order += [chain[k] for chain in (chains if k % 2 == 0 else chains[::-1])]
+        sizes = {(devices[n]["w"], snap(devices[n]["l"])) for n in order}
+        if len(sizes) != 1:
+            raise ValueError(f"{array}: snaked segments must share one size")
+        self.w, self.l = sizes.pop()
+        self.array = array
+        self.slots = ["dummy"] + order + ["dummy"]
+        if reverse:
+            self.slots.reverse()
+        self.pitch = snap(self.w + 0.4 + gap)
+        self.width = snap(len(self.slots) * self.pitch - gap)
+        pos = {name: i for i, name in enumerate(self.slots) if name != "dummy"}
+        a_top = {n: k % 2 == 0 for chain in chains for k, n in enumerate(chain)}
+        self.links = []    # [side, first slot, last slot, level]
+        for chain in chains:
+            for first, second in zip(chain, chain[1:]):
+                if devices[first]["nets"]["b"] != devices[second]["nets"]["a"]:
+                    raise ValueError(f"{first} and {second} are not in series")
+                ends = sorted((pos[first], pos[second]))
+                self.links.append(["bottom" if a_top[first] else "top", ends[0], ends[1], 0])
+        self.external = [(devices[c[0]]["nets"]["a"], pos[c[0]]) for c in chains]
+        self.external += [(devices[c[-1]]["nets"]["b"], pos[c[-1]]) for c in chains]
+        self.external += [("vss", i) for i, name in enumerate(self.slots) if name == "dummy"]
+        for link in sorted(self.links, key=lambda k: k[2] - k[1]):
+            for other in self.links:
+                if other is link or other[0] != link[0]:
+                    continue
+                if link[1] < other[1] < link[2] < other[2] or other[1] < link[1] < other[2] < link[2]:
+                    raise ValueError(f"{array}: links cross")
+                if link[1] < other[1] and other[2] < link[2]:
+                    link[3] = max(link[3], other[3] + 1)
+        for net, i in self.external:
+            if any(side == "top" and a < i < b for side, a, b, _ in self.links):
+                raise ValueError(f"{array}: {net} comes out under a link")
+        self.levels = {side: 1 + max((k[3] for k in self.links if k[0] == side), default=-1) for side in ("top", "bottom")}
+        self.bottom = min(-0.61, -HEAD - self.LEVEL * self.levels["bottom"] - WIRE / 2)
+        self.top = max(self.l + 0.61, self.l + HEAD + self.LEVEL * self.levels["top"] + WIRE / 2)
+
+    def centre_x(self, i):
+        return i * self.pitch + 0.2 + self.w / 2
+
+    def terminals(self, x0, y0):
+        """(net, x, y): Metal2 from y up to a track reaches the chain's end or dummy."""
+        return [(net, snap(x0 + self.centre_x(i)), snap(y0 + self.l + HEAD - 0.145)) for net, i in self.external]
+
+    def draw(self, canvas, x0, y0, number):
+        units = []
+        for i, name in enumerate(self.slots):
+            bx = x0 + i * self.pitch + 0.2
+            rppd_body(canvas, bx, y0, self.w, self.l)
+            units.append({"device": name, "array": self.array, "row": number, "x": snap(x0 + i * self.pitch),
+                          "layer": list(POLYRES), "box": [snap(bx), snap(y0), snap(bx + self.w), snap(y0 + self.l)]})
+            if name == "dummy":
+                cx = x0 + self.centre_x(i)
+                canvas.box(METAL2, cx - WIRE / 2, y0 - HEAD - 0.145, cx + WIRE / 2, y0 + self.l + HEAD + 0.145)
+        for side, a, b, level in self.links:
+            head = y0 - HEAD if side == "bottom" else y0 + self.l + HEAD
+            step = -1 if side == "bottom" else 1
+            y = head + step * self.LEVEL * (level + 1)
+            xa, xb = x0 + self.centre_x(a), x0 + self.centre_x(b)
+            canvas.box(METAL2, xa - WIRE / 2, y - WIRE / 2, xb + WIRE / 2, y + WIRE / 2)
+            for x in (xa, xb):
+                canvas.box(METAL2, x - WIRE / 2, head - step * 0.145, x + WIRE / 2, y)
+        return units
+
+
 MIM_AREA = 5625.0          # MIM.g, largest MIM of one device
 
 
@@ -633,6 +732,21 @@ def plain(devices, names):
         else:
             found.append(island(device, ("plain", name)))
     return found
+
+
+def flipped(devices, names):
+    """Transistors drawn with drain and source exchanged (a switch's sides), so that the net
+    named as source comes out at the top of the row."""
+    return [island(dict(devices[n], nets=dict(devices[n]["nets"], d=devices[n]["nets"]["s"], s=devices[n]["nets"]["d"])),
+                   ("plain", n)) for n in names]
+
+
+def at_middle(items, inserted, gap=0.6):
+    """items with inserted put where the row's middle falls, so that they sit on its axis."""
+    widths = [i.width + gap for i in items]
+    half = sum(widths) / 2
+    k = min(range(len(items) + 1), key=lambda k: abs(sum(widths[:k]) - half))
+    return items[:k] + inserted + items[k:]
 
 
 def pick(devices, pattern):
@@ -661,6 +775,13 @@ def floorplan(devices):
     miller_a, miller_b = plain(devices, pick(devices, r"xota\.XCca\d*")), plain(devices, pick(devices, r"xota\.XCcb\d*"))
     half = (len(miller_a) + 1) // 2
     trim = lambda kind: [n for n in pick(devices, r"X[SK][NP]\d[pn]") + pick(devices, r"XI[NP]\d") if device_kind(devices[n]) == kind]
+    # Rg: the resonator's two chains, p and n interleaved, hung beside the DAC rows below the trim
+    # rows, its virtual-ground ends (rgp, rgn) on the inner side. The mode switch sits in the middle of
+    # the trim rows by the gp and gn trunks, so that the virtual grounds' own wires stay short; its
+    # devices are drawn with drain and source exchanged, so that rgp and rgn come out at the bottom
+    # of each trim row (where Rg's ends arrive) and gp and gn at the top; its inverter beside it
+    rg = SnakedResistors(devices, [pick(devices, r"XRGp\d+"), pick(devices, r"XRGn\d+")], "rg", gap=0.5, reverse=True)
+    mode = lambda kind: flipped(devices, [f"XSG{kind}p", f"XSG{kind}n"]) + plain(devices, [f"XI{kind}M"])
     return [
         Row("n", plain(devices, ["xota.XMBL", "xota.XMB0", "xota.XMTC", "xcmfb.XMT", "xcmfb.XMB0", "xcmfb.XMN"]), name="bias"),
         Row("n", sense, name="cmfb pair"),
@@ -678,8 +799,8 @@ def floorplan(devices):
         Row("r", interleaved_resistors(devices, chains, "rin_rd"), name="input resistors"),
         Row("n", plain(devices, [n for n in dac if device_kind(devices[n]) == "n"]), name="dac n"),
         Row("p", plain(devices, [n for n in dac if device_kind(devices[n]) == "p"]), name="dac p"),
-        Row("n", plain(devices, trim("n")), name="trim n"),
-        Row("p", plain(devices, trim("p")), name="trim p"),
+        Row("n", at_middle(plain(devices, trim("n")), mode("N")), name="trim n", hang=rg),
+        Row("p", at_middle(plain(devices, trim("p")), mode("P")), name="trim p"),
         Row("c", [bank], name="bank"),
     ], bank
 
@@ -692,6 +813,7 @@ def build(out_gds, out_map):
 
     drawn = [i.tag[1] for row in rows for i in row.left + row.centre + row.right if i.tag and i.tag[1] != "dummy"]
     drawn += [d for d in bank.devices.values() if d != "dummy"]
+    drawn += [d for row in rows if row.hang for d in row.hang.slots if d != "dummy"]
     missing = set(devices) - set(drawn)
     if missing:
         raise RuntimeError(f"not placed: {sorted(missing)}")
@@ -700,17 +822,27 @@ def build(out_gds, out_map):
     cell = lib.new_cell(CELL)
     canvas = Canvas(cell)
     router = Router(canvas)
-    units, cursor = [], 0.0
+    units, cursor, extents = [], 0.0, []
     for number, row in enumerate(rows):
         row.place(0.0, 0.6 if row.kind != "r" else 0.8)
         below = [(n, x) for n, x, side in row.terminals() if side == "bottom"]
         above = [(n, x) for n, x, side in row.terminals() if side == "top"]
-        y0 = snap(cursor + Router.depth(below) - row.bottom)
+        hung = [(n, 0.0) for n, _ in row.hang.external] if row.hang else []
+        y0 = snap(cursor + Router.depth(below + hung) - row.bottom)
+        hanging = []
+        if row.hang:
+            # its top metal 0.3 um below the channel, its side 2 um clear of every row beside it
+            hy = snap(cursor - 0.3 - row.hang.top)
+            beside = [x1 for x0, x1, low, high in extents if low < hy + row.hang.top and high > hy + row.hang.bottom]
+            hx = snap(max(beside, default=0.0) + 2.0)
+            hanging = row.hang.terminals(hx, hy)
+            units += row.hang.draw(canvas, hx, hy, number)
         row.draw(canvas, y0)
-        router.channel(below, y0 + row.bottom, "bottom")
+        router.channel(below, y0 + row.bottom, "bottom", hanging)
         router.channel(above, y0 + row.top, "top")
         router.zones += row.zones(y0)
         cursor = y0 + row.top + Router.depth(above) + 0.8
+        extents.append((row.x0 - 0.2, row.x1 + 0.2, y0 + row.bottom - Router.depth(below + hung), cursor - 0.8))
         for item, x in row.placed:
             if item.tag and item.tag[0] != "plain":
                 layer, bx0, by0, bx1, by1 = item.shape
