@@ -20,7 +20,8 @@ import qct_int1  # noqa: E402
 # matched groups: the members whose centroids must coincide
 PAIRS = {"input_pair": ("xota.XM1a", "xota.XM1b"), "loads": ("xota.XMLa", "xota.XMLb"),
          "sinks": ("xota.XM3a", "xota.XM3b")}
-RESISTORS = {"rin_rd": (r"XRIp\d+", r"XRDp\d+", r"XRIn\d+", r"XRDn\d+")}
+# resistor chains interleaved in one row: Rin1 with Rd1, and the resonator's Rg (its p and n chains)
+RESISTORS = {"rin_rd": (r"XRIp\d+", r"XRDp\d+", r"XRIn\d+", r"XRDn\d+"), "rg": (r"XRGp\d+", r"XRGn\d+")}
 BANK = "c1_bank"
 
 
@@ -90,6 +91,17 @@ def rows_of(units):
     return [sorted(r, key=lambda u: u["box"][0]) for _, r in sorted(rows.items())]
 
 
+def check_interleaved(name, units, patterns):
+    """Chains interleaved along each row: no chain holds more than two neighbouring slots, so that
+    a row split into one block per chain (whose centroids can still coincide) is refused."""
+    for row in rows_of(units):
+        chains = [next((p for p in patterns if re.fullmatch(p, u["device"])), u["device"]) for u in row]
+        run = 1
+        for before, after in zip(chains, chains[1:]):
+            run = run + 1 if after == before and after != "dummy" else 1
+            assert run <= 2, f"{name}: {after} holds more than two neighbouring slots at y {row[0]['box'][1]}"
+
+
 def check_rows(name, units):
     """Every unit alike (Rin1 and Rd1 segments differ in length by their resistance, within 1 %),
     at one pitch, with a dummy at each end of its row."""
@@ -131,6 +143,9 @@ def test_resistor_segments_interleave(drawn, devices, array):
     for pattern, point in zip(RESISTORS[array][1:], groups[1:]):
         assert coincide(groups[0], point), f"{array}: {pattern} centroid {point} is not at {groups[0]}"
     check_rows(array, units)
+    check_interleaved(array, units, RESISTORS[array])
+    dummies = [u for u in units if u["device"] == "dummy"]
+    assert len(dummies) == 2 * len(rows_of(units)), f"{array}: {len(dummies)} dummies, not one at each end of each row"
 
 
 def test_bank_codes_are_centred(drawn, devices):
@@ -186,6 +201,9 @@ def test_known_rows():
     # a slip of one grid step in the other direction is caught too
     assert not coincide((0.0, 0.0), (GRID, 0.0)) and not coincide((0.0, GRID), (0.0, 0.0))
     check_rows("made up", abba)
+    check_interleaved("made up", abba, ("a", "b"))
+    with pytest.raises(AssertionError, match="more than two neighbouring slots"):
+        check_interleaved("made up", made_up("DAAABBBD"), ("a", "b"))
     with pytest.raises(AssertionError, match="does not end in dummies"):
         check_rows("made up", made_up("DABBA"))
     gap = made_up("DABD")
