@@ -299,9 +299,12 @@ hold the filter's start-up.
 ## Layout
 
 The first integrator (layout/qct_int1.py, a gdstk script) is drawn as one
-cell of about 0.22 mm2: the OTA's input pair common-centroid with dummies,
-Rin1 and Rd1 as interleaved rppd segments with end dummies, and each side's C1
-units and each trim group common-centroid inside a ring of dummies.
+cell of about 0.22 mm2 (280.8 x 791.8 um): the OTA's input pair
+common-centroid with dummies, Rin1 and Rd1 as interleaved rppd segments with
+end dummies, Rg's two 32-segment chains interleaved p/n in one row with end
+dummies, beside the DAC rows, and each side's C1 units and each trim group
+common-centroid inside a ring of dummies. The mode switch sits in the middle of
+the trim rows by the virtual grounds' trunks.
 
 ![first integrator](int1_layout.png)
 
