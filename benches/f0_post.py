@@ -66,10 +66,12 @@ def read(path):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Reads f0.txt (benches/f0.sp) and prints f0_khz, the "
                                              "frequency at which x2/u peaks, and its height")
-    ap.add_argument("file", nargs="?", default="f0.txt")
+    ap.add_argument("file", nargs="?", default=None,
+                    help="wrdata file (default $SIGNOFF_DIR/f0.txt, else ./f0.txt)")
     a = ap.parse_args(argv)
+    path = a.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "f0.txt")
     try:
-        f0, top = peak(*read(a.file))
+        f0, top = peak(*read(path))
     except ValueError as exc:
         print(f"f0_post: {exc}", file=sys.stderr)
         return 1

@@ -107,3 +107,12 @@ def test_main_fails_on_missing_or_garbled_file(tmp_path, capsys):
     (tmp_path / "bad.txt").write_text(" 1.0e4 1.0 1.0e4\n 2.0e4 x 2.0e4 0\n")
     assert f0_post.main([str(tmp_path / "bad.txt")]) == 1
     assert "f0_khz" not in capsys.readouterr().out
+
+
+def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    f = sweep()
+    write(tmp_path / "f0.txt", f, resonator(f, 170.0e3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert f0_post.main([]) == 0
+    value = float(capsys.readouterr().out.split("f0_khz = ")[1].split()[0])
+    assert value == pytest.approx(170.0, rel=2e-3)
