@@ -31,6 +31,9 @@ def main(argv=None):
     ap.add_argument("--swing", type=float, default=None,
                     help="differential swing of a settled bit, V (default $SIGNOFF_VDD)")
     ap.add_argument("--frac", type=float, default=0.2, help="undecided below frac x swing")
+    ap.add_argument("--g", type=float, default=loop.G_NOMINAL,
+                    help="the ideal loop's resonator term (default %(default).6g, the "
+                         "resonator mode in which the sine bench runs; 0 the textbook loop)")
     ap.add_argument("--file", default=None,
                     help="the deck's wrdata of the output (default $SIGNOFF_DIR/out.txt)")
     a = ap.parse_args(argv)
@@ -44,9 +47,9 @@ def main(argv=None):
         bits = bitwave.read_bits(path, a.t0, a.T, a.skip, a.n, swing, a.frac, nvec=1)
         fs = 1.0 / a.T
         (s,), (h3,), (h2,) = sndr.record_figures([bits], a.fin, fs, a.osr, orders=(3, 2))
-        ideal = sndr.sndr_db(sndr.ideal_bits(a.amp, a.fin, a.skip, a.n, a.T, a.t0),
+        ideal = sndr.sndr_db(sndr.ideal_bits(a.amp, a.fin, a.skip, a.n, a.T, a.t0, g=a.g),
                              a.fin, fs, a.osr)
-        spread = sndr.ideal_spread(a.amp, a.fin, a.skip, a.n, STARTS, a.T, a.t0, a.osr)
+        spread = sndr.ideal_spread(a.amp, a.fin, a.skip, a.n, STARTS, a.T, a.t0, a.osr, a.g)
     except (bitwave.WaveError, sndr.SndrError, loop.LoopError, ValueError) as e:
         print("sine_post.py: error: %s" % e, file=sys.stderr)
         return 1

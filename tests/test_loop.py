@@ -319,3 +319,237 @@ def test_fit_shape_rejects_a_loop_of_the_wrong_polarity():
         loop.fit_shape(-loop.TARGET)
     with pytest.raises(loop.LoopError, match="positive"):
         loop.fit_shape(np.zeros(6))
+
+
+# the resonator term
+
+def test_nominal_g_puts_the_zeros_at_f0():
+    assert loop.F0_NOMINAL == pytest.approx(180.42e3, abs=0.01e3)
+    assert loop.G_NOMINAL == pytest.approx(8.032e-4, abs=1e-7)
+    assert loop.g_of(loop.F0_NOMINAL) == loop.G_NOMINAL
+    assert loop.f0_of(loop.G_NOMINAL) == pytest.approx(loop.F0_NOMINAL, rel=1e-12)
+    # twice the frequency is four times the term; a loop of k2 0.5 resonates lower
+    assert loop.g_of(2 * loop.F0_NOMINAL) == pytest.approx(4 * loop.G_NOMINAL, rel=1e-12)
+    assert loop.f0_of(loop.G_NOMINAL, 0.5) == pytest.approx(loop.F0_NOMINAL / math.sqrt(2))
+    for bad in (0.0, -180e3, float("nan"), float("inf"), "180e3", None):
+        with pytest.raises(loop.LoopError):
+            loop.g_of(bad)
+    for bad in (0.0, -loop.G_NOMINAL):
+        with pytest.raises(loop.LoopError):
+            loop.f0_of(bad)
+
+
+@pytest.mark.parametrize("g, l40", [(loop.G_NOMINAL, 32.43), (0.0, 41.0),
+                                    (-loop.G_NOMINAL, 50.79)])
+def test_l40_tells_the_resonator_and_its_sign(g, l40):
+    # the right sign reads 32.4, the textbook loop 41, the wrong sign 50.8
+    assert loop.pulse_response(40, g=g)[40] == pytest.approx(l40, abs=0.01)
+
+
+def test_l40_follows_the_size_of_g():
+    l = [loop.pulse_response(40, g=r * loop.G_NOMINAL)[40] for r in (0.5, 1.0, 2.0)]
+    assert l[0] > l[1] + 3.0 and l[1] > l[2] + 5.0
+
+
+def test_pulse_response_known_answer_with_g():
+    # l[n] = k0 [n = 1] + k1 (S(n - tau) - S(n - tau - 1)) + k2 (R(...) - R(...)),
+    # S = sin(w t)/w and R = (1 - cos w t)/w^2 with w^2 = g k2
+    g, k = 0.01, (0.9, 2.1, 1.2)
+    w = math.sqrt(g * k[2])
+    S = lambda t: math.sin(w * t) / w           # noqa: E731
+    R = lambda t: (1 - math.cos(w * t)) / w ** 2  # noqa: E731
+    want = [k[0] + k[1] * S(0.5) + k[2] * R(0.5)]
+    want += [k[1] * (S(n - 0.5) - S(n - 1.5)) + k[2] * (R(n - 0.5) - R(n - 1.5))
+             for n in range(2, 7)]
+    assert loop.pulse_response(6, *k, g=g)[1:] == pytest.approx(want, rel=1e-12)
+    assert loop.pulse_response(6, *k, g=g)[0] == 0.0
+
+
+def test_g_zero_is_the_textbook_loop_exactly():
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9, t0=3e-9)
+    a = loop.simulate(inp, 2000)
+    b = loop.simulate(inp, 2000, g=0.0)
+    assert np.array_equal(a.y, b.y) and np.array_equal(a.x2, b.x2)
+    assert np.array_equal(loop.pulse_response(9, g=0), loop.pulse_response(9))
+    l = loop.pulse_response(6, 0.75, 2.07, 1.0)[1:]
+    assert loop.fit_shape(l, g=0.0) == loop.fit_shape(l)
+
+
+def rk_step(u, ncycles, g, sub=40, k0=loop.K0, k1=loop.K1, k2=loop.K2, tau=loop.TAU, bprev=1.0):
+    """Independent check: classical Runge-Kutta on `sub` steps a period of
+    dx1 = u - v - g x2, dx2 = k2 x1 - k1 v; the states a quarter and three
+    quarters into each period."""
+    h = 1.0 / sub
+    jt = int(round(tau * sub))
+    x1 = x2 = 0.0
+    bp = bprev
+    bits, ys, mid = [], [], []
+
+    def f(a, b, uu, v):
+        return uu - v - g * b, k2 * a - k1 * v
+
+    for n in range(ncycles):
+        y = x2 - k0 * bp
+        b = 1.0 if y >= 0 else -1.0
+        bits.append(b)
+        ys.append(y)
+        for j in range(sub):
+            if j in (sub // 4, 3 * sub // 4):
+                mid.append((x1, x2))
+            v = bp if j < jt else b
+            t = n + j * h
+            a1 = f(x1, x2, u(t), v)
+            a2 = f(x1 + h / 2 * a1[0], x2 + h / 2 * a1[1], u(t + h / 2), v)
+            a3 = f(x1 + h / 2 * a2[0], x2 + h / 2 * a2[1], u(t + h / 2), v)
+            a4 = f(x1 + h * a3[0], x2 + h * a3[1], u(t + h), v)
+            x1 += h / 6 * (a1[0] + 2 * a2[0] + 2 * a3[0] + a4[0])
+            x2 += h / 6 * (a1[1] + 2 * a2[1] + 2 * a3[1] + a4[1])
+        bp = b
+    return np.array(bits), np.array(ys), np.array(mid)
+
+
+@pytest.mark.parametrize("g, bprev", [(loop.G_NOMINAL, 1.0), (loop.G_NOMINAL, -1.0),
+                                      (-loop.G_NOMINAL, 1.0), (0.05, -1.0)])
+def test_exact_discretisation_with_g_matches_runge_kutta(g, bprev):
+    amp, f = 0.5, 87890.625
+    inp = loop.SineInput(amp, f, T=25e-9, t0=3e-9)
+    w, ph = 2 * math.pi * f * 25e-9, 2 * math.pi * f * 3e-9
+    r = loop.simulate(inp, 200, bprev=bprev, g=g)
+    b, y, mid = rk_step(lambda s: amp * math.sin(w * s + ph), 200, g, bprev=bprev)
+    assert np.max(np.abs(r.y - y)) < 1e-8
+    assert np.array_equal(r.b, b)
+    # between the edges too, before and after the DAC moves at tau
+    x1, x2 = r.fine_states(4)
+    mid = mid.reshape(200, 2, 2)
+    for col, k in ((1, 0), (3, 1)):
+        assert np.max(np.abs(x1[:, col] - mid[:, k, 0])) < 1e-8
+        assert np.max(np.abs(x2[:, col] - mid[:, k, 1])) < 1e-8
+
+
+def test_resonator_fine_states_hit_the_edges_and_tau():
+    r = loop.simulate(loop.SineInput(0.5, 87890.625, T=25e-9), 200, g=loop.G_NOMINAL)
+    x1, x2 = r.fine_states(32)
+    assert np.allclose(x1[:, 0], r.x1[:200], rtol=0, atol=1e-15)
+    assert np.allclose(x2[:, 0], r.x2[:200], rtol=0, atol=1e-15)
+    # tau joins a grid that misses it
+    assert r.fine_states(7)[0].shape == (200, 8)
+
+
+def test_sampled_input_through_the_resonator():
+    # linear between the edges: with a vanishing g the quadrature gives the
+    # textbook loop's exact integrals of the same samples
+    n = 400
+    u = 0.5 * np.sin(2 * math.pi * 87890.625 * 25e-9 * np.arange(n + 1)) + 0.01 * np.cos(np.arange(n + 1))
+    a = loop.simulate(loop.SampledInput(u), n, g=1e-15)
+    b = loop.simulate(loop.SampledInput(u), n)
+    assert np.max(np.abs(a.y - b.y)) < 1e-9
+    assert np.array_equal(a.b, b.b)
+    dc = loop.simulate(loop.SampledInput(np.full(n + 1, 0.3)), n, g=loop.G_NOMINAL)
+    assert np.array_equal(dc.b, loop.simulate(loop.SineInput(0.0, 1.0, dc=0.3), n,
+                                              g=loop.G_NOMINAL).b)
+    with pytest.raises(loop.LoopError):
+        loop.simulate(loop.SampledInput(np.zeros(10)), 10, g=loop.G_NOMINAL)
+
+
+def test_quadrature_is_the_analytic_integral():
+    # j1 = int_0^1 cos(w (1 - s)) u(n + s) ds and j2 = int_0^1 sin(w (1 - s))/w
+    # u(n + s) ds for u = sin(v (n + s)): the product-to-sum closed forms, their
+    # differences of cosines written as products so that they keep their digits
+    inp = loop.SineInput(1.0, 87890.625, T=25e-9)
+    v = inp.w
+    w = math.sqrt(loop.G_NOMINAL)
+    n = np.arange(0, 70000, 37, dtype=float)
+    j1, j2 = loop.resonant_integrals(inp, n, loop.G_NOMINAL)
+    p = v * n
+    lo, hi = math.sin((v - w) / 2) / (v - w), math.sin((v + w) / 2) / (v + w)
+    want1 = np.sin(p + (v + w) / 2) * lo + np.sin(p + (v - w) / 2) * hi
+    want2 = (np.cos(p + (v - w) / 2) * hi - np.cos(p + (v + w) / 2) * lo) / w
+    # within the rounding of the phase, which grows with it (j2's closed form
+    # loses a little more in its difference over w)
+    assert np.all(np.abs(j1 - want1) < 1e-15 * (10 + p))
+    assert np.all(np.abs(j2 - want2) < 5e-15 * (10 + p))
+    assert np.max(np.abs(j2[:30] - want2[:30])) < 1e-14
+    # a tone at the resonance itself, where the closed form divides by zero
+    at = loop.SineInput(1.0, loop.F0_NOMINAL, T=25e-9)
+    j1, _ = loop.resonant_integrals(at, np.array([0.0]), loop.G_NOMINAL)
+    assert j1[0] == pytest.approx(0.5 * math.sin(w), rel=1e-12)
+
+
+def test_batch_rows_with_g_equal_simulate_bit_for_bit():
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9, t0=10e-9)
+    x1 = np.array([0.0, 0.007, -0.004, 0.001])
+    x2 = np.array([0.0, -0.009, 0.002, 0.003])
+    k0 = np.array([loop.K0, 0.75, 0.9975, 0.8])
+    k1 = np.array([loop.K1, 2.046, 2.0, 2.1])
+    k2 = np.array([loop.K2, 0.999, 1.0, 1.05])
+    g = np.array([loop.G_NOMINAL, 0.0, 1.2 * loop.G_NOMINAL, -loop.G_NOMINAL])
+    b = loop.simulate_batch(inp, 3000, k0, k1, k2, bprev=-1.0, x1=x1, x2=x2, g=g)
+    for i in range(4):
+        r = loop.simulate(inp, 3000, k0[i], k1[i], k2[i], bprev=-1.0, x0=(x1[i], x2[i]), g=g[i])
+        assert np.array_equal(b[i], r.b)
+    rev = loop.simulate_batch(inp, 3000, k0[::-1], k1[::-1], k2[::-1], bprev=-1.0,
+                              x1=x1[::-1], x2=x2[::-1], g=g[::-1])
+    assert np.array_equal(rev, b[::-1])
+    # the resonator changes the bits
+    assert not np.array_equal(b[0], loop.simulate_batch(inp, 3000, x1=x1[0], x2=x2[0])[0])
+
+
+@pytest.mark.parametrize("g", [np.nan, np.inf, [0.0, 1e-3, 2e-3], "x"])
+def test_garbled_g_fails(g):
+    inp = loop.SineInput(0.5, 87890.625, T=25e-9)
+    with pytest.raises(loop.LoopError):
+        loop.simulate_batch(inp, 10, x1=np.zeros(2), x2=np.zeros(2), g=g)
+    if not isinstance(g, list):
+        with pytest.raises(loop.LoopError):
+            loop.simulate(inp, 10, g=g)
+        with pytest.raises(loop.LoopError):
+            loop.pulse_response(6, g=g)
+        with pytest.raises(loop.LoopError):
+            loop.fit_shape(loop.TARGET, g=g)
+
+
+def test_sndr_gains_from_the_resonator():
+    # -6 dBFS, 87.890625 kHz, 65,536 cycles after 256, SNDR of the mean
+    # spectrum over twelve perturbed starts: 73.64 dB with g nominal, 69.50
+    # without (seeds 2 to 4 read 73.31 to 73.55 and 69.43 to 69.46)
+    import sndr
+    x1, x2 = loop.perturbed_starts(12)
+    g = np.repeat([loop.G_NOMINAL, 0.0], 12)
+    b = sndr.ideal_records(0.5, 87890.625, 256, 65536, (np.tile(x1, 2), np.tile(x2, 2)), g=g)
+    res = sndr.averaged_parts(list(b[:12]), 87890.625)["sndr_db"]
+    text = sndr.averaged_parts(list(b[12:]), 87890.625)["sndr_db"]
+    assert res == pytest.approx(73.637, abs=0.01)
+    assert text == pytest.approx(69.502, abs=0.01)
+
+
+def test_sndr_over_the_g_window():
+    # 64 starts: within 0.5 dB of the best for g from 0.75 to 1.3 of nominal,
+    # about 0.9 dB lost at 0.6 and 1.5
+    import sndr
+    ratios = [0.6, 0.75, 1.0, 1.1, 1.3, 1.5]
+    x1, x2 = loop.perturbed_starts(64)
+    g = np.repeat(np.array(ratios) * loop.G_NOMINAL, 64)
+    b = sndr.ideal_records(0.5, 87890.625, 256, 65536, (np.tile(x1, 6), np.tile(x2, 6)), g=g)
+    s = {r: sndr.averaged_parts(list(b[64 * i:64 * (i + 1)]), 87890.625)["sndr_db"]
+         for i, r in enumerate(ratios)}
+    best = max(s.values())
+    assert s[1.0] == pytest.approx(73.356, abs=0.01)
+    assert best - s[0.75] < 0.5 and best - s[1.3] < 0.5
+    assert 0.7 < best - s[0.6] < 1.1 and 0.7 < best - s[1.5] < 1.1
+
+
+@pytest.mark.parametrize("k", [(0.875, 2.0, 1.0), (0.75, 2.07, 1.0), (1.2, 1.5, 0.4)])
+def test_fit_shape_with_g_recovers_known_k(k):
+    # the loop's resonance w0^2 = g k2 is what is held: the fitted loop's own g
+    # is that over its k2
+    w2 = loop.G_NOMINAL
+    l = loop.pulse_response(6, *k, g=w2 / k[2])[1:]
+    assert loop.fit_shape(l, g=w2) == pytest.approx(k, abs=1e-9)
+    assert loop.fit_shape(0.37 * l, g=w2) == pytest.approx([0.37 * v for v in k], abs=1e-9)
+    # read without the resonator the same l gives another k2
+    assert loop.fit_shape(l)[2] != pytest.approx(k[2], abs=1e-3)
+
+
+def test_fit_shape_with_g_rejects_the_wrong_polarity():
+    with pytest.raises(loop.LoopError, match="positive"):
+        loop.fit_shape(-loop.pulse_response(6, g=loop.G_NOMINAL)[1:], g=loop.G_NOMINAL)

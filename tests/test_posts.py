@@ -25,9 +25,9 @@ FIN = 87890.625
 SKIP, NREC = 64, 4096
 
 
-def circuit_bits(inp, ncycles):
+def circuit_bits(inp, ncycles, g=0.0):
     """Bits as read at edges 0..ncycles-1: the ideal loop's, one cycle late."""
-    r = loop.simulate(inp, ncycles)
+    r = loop.simulate(inp, ncycles, g=g)
     return np.concatenate(([1.0], r.b[:-1]))
 
 
@@ -46,7 +46,8 @@ def figures(capsys):
 @pytest.fixture(scope="module")
 def sine_wave(tmp_path_factory):
     d = tmp_path_factory.mktemp("sine")
-    b = circuit_bits(loop.SineInput(0.5, FIN, T=T, t0=T0), SKIP + NREC + 4)
+    # the sine bench runs in the resonator mode
+    b = circuit_bits(loop.SineInput(0.5, FIN, T=T, t0=T0), SKIP + NREC + 4, g=loop.G_NOMINAL)
     return str(write_wave(d / "out.txt", b)), b
 
 
@@ -59,9 +60,23 @@ def test_sine_known_answer(sine_wave, capsys):
     p = sndr.hann_psd(b[SKIP:SKIP + NREC])
     assert f["h3_dbc"] == pytest.approx(sndr.harmonic_dbc(p, NREC, FIN, 3), abs=0.01)
     assert f["h2_dbc"] == pytest.approx(sndr.harmonic_dbc(p, NREC, FIN, 2), abs=0.01)
-    assert f["ideal_db"] == pytest.approx(sndr.ideal_sndr_db(0.5, FIN, SKIP, NREC, T, T0), abs=1e-3)
+    assert f["ideal_db"] == pytest.approx(
+        sndr.ideal_sndr_db(0.5, FIN, SKIP, NREC, T, T0, g=loop.G_NOMINAL), abs=1e-3)
+    assert f["ideal_db"] == pytest.approx(75.272, abs=0.005)
+    assert 71.0 < f["sndr_db"] < 77.0
+
+
+def test_sine_textbook_loop_on_request(sine_wave, capsys):
+    # --g 0 gives the textbook loop's figures on the same record
+    path, _ = sine_wave
+    assert sine_post.main(sine_args(path, **{"--g": 0.0})) == 0
+    f = figures(capsys)
     assert f["ideal_db"] == pytest.approx(71.286, abs=0.005)
-    assert 67.0 < f["sndr_db"] < 72.5
+    assert f["ideal_sndr_median_db"] == pytest.approx(69.336, abs=0.005)
+    assert sine_post.main(sine_args(path)) == 0
+    assert figures(capsys)["ideal_sndr_median_db"] == pytest.approx(74.079, abs=0.005)
+    assert sine_post.main(sine_args(path, **{"--g": "nan"})) == 1
+    assert capsys.readouterr().out == ""
 
 
 SPREAD = ["ideal_sndr_median_db", "ideal_sndr_p05_db", "ideal_sndr_p95_db",
@@ -73,21 +88,23 @@ def test_sine_ideal_spread_known_answer(sine_wave, capsys):
     path, _ = sine_wave
     assert sine_post.main(sine_args(path)) == 0
     f = figures(capsys)
-    # 200 perturbed starts on the same input and record, each simulate()'s
+    # 200 perturbed starts on the same input and record, each simulate()'s in
+    # the resonator mode
     x1, x2 = loop.perturbed_starts(sine_post.STARTS)
     inp = loop.SineInput(0.5, FIN, T=T, t0=T0)
-    recs = [loop.simulate(inp, SKIP + NREC, x0=(a, b)).b[SKIP:] for a, b in zip(x1, x2)]
+    recs = [loop.simulate(inp, SKIP + NREC, x0=(a, b), g=loop.G_NOMINAL).b[SKIP:]
+            for a, b in zip(x1, x2)]
     s, h3, h2 = sndr.record_figures(recs, FIN, orders=(3, 2))
     want = list(sndr.spread(s)) + list(sndr.spread(h3)) + list(sndr.spread(h2))
     assert [f[k] for k in SPREAD] == pytest.approx(want, abs=0.01)
     # the unperturbed draw lies inside the range, and the range is a chaotic
-    # loop's few decibels (65.4 to 73.9 dB over 1,000 starts on this record)
+    # loop's few decibels (71.0 to 77.0 dB over 200 starts on this record)
     assert f["ideal_sndr_p05_db"] <= f["ideal_db"] <= f["ideal_sndr_p95_db"]
     assert f["ideal_sndr_p05_db"] < f["ideal_sndr_median_db"] < f["ideal_sndr_p95_db"]
     assert f["ideal_h3_p05_dbc"] < f["ideal_h3_median_dbc"] < f["ideal_h3_p95_dbc"]
     assert 2.0 < f["ideal_sndr_p95_db"] - f["ideal_sndr_p05_db"] < 8.0
-    assert 65.0 < f["ideal_sndr_p05_db"] and f["ideal_sndr_p95_db"] < 74.5
-    assert -85.0 < f["ideal_h3_p05_dbc"] and f["ideal_h3_p95_dbc"] < -65.0
+    assert 70.0 < f["ideal_sndr_p05_db"] and f["ideal_sndr_p95_db"] < 78.0
+    assert -88.0 < f["ideal_h3_p05_dbc"] and f["ideal_h3_p95_dbc"] < -70.0
 
 
 def test_sine_spread_follows_the_record(sine_wave, capsys):
@@ -103,7 +120,7 @@ def test_sine_spread_follows_the_record(sine_wave, capsys):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: one edge late moves this record's figure "
-                   "by 0.0025 dB only; the 1e-3 dB known answer above and the bit-level "
+                   "by 0.0023 dB only; the 1e-3 dB known answer above and the bit-level "
                    "shifted-stream test of tests/test_bitwave.py hold the edge")
 def test_sine_record_one_edge_late_reads_another_figure(sine_wave, capsys):
     # the circuit's bits lag the ideal loop's by one edge: reading one edge
@@ -116,12 +133,13 @@ def test_sine_record_one_edge_late_reads_another_figure(sine_wave, capsys):
 
 
 def test_sine_doubled_amplitude(tmp_path, capsys, sine_wave):
-    b = circuit_bits(loop.SineInput(0.25, FIN, T=T, t0=T0), SKIP + NREC + 4)
+    b = circuit_bits(loop.SineInput(0.25, FIN, T=T, t0=T0), SKIP + NREC + 4, g=loop.G_NOMINAL)
     p = str(write_wave(tmp_path / "out.txt", b))
     assert sine_post.main(sine_args(p, **{"--amp": 0.25})) == 0
     f = figures(capsys)
     assert f["sndr_db"] == pytest.approx(sndr.sndr_db(b[SKIP:SKIP + NREC], FIN), abs=1e-3)
-    assert f["ideal_db"] == pytest.approx(sndr.ideal_sndr_db(0.25, FIN, SKIP, NREC, T, T0), abs=1e-3)
+    assert f["ideal_db"] == pytest.approx(
+        sndr.ideal_sndr_db(0.25, FIN, SKIP, NREC, T, T0, g=loop.G_NOMINAL), abs=1e-3)
     # the bits read from the two files: 6 dB of signal apart
     full = bitwave.read_bits(sine_wave[0], T0, T, SKIP, NREC, 1.2)
     half = bitwave.read_bits(p, T0, T, SKIP, NREC, 1.2)

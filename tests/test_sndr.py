@@ -282,3 +282,78 @@ def test_cli_spread_and_shape(capsys):
     assert capsys.readouterr().out == ""
     assert sndr.main(["--fin", str(K9), "--shape", "0.875", "nan", "1", "--n", "4096"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# the resonator mode
+
+G = loop.G_NOMINAL
+
+
+def test_ideal_loop_with_the_resonator_known_figure():
+    # one start, 65,536 cycles after 256: 73.00 dB against the textbook 69.35
+    assert sndr.ideal_sndr_db(0.5, K9, 256, 65536, g=G) == pytest.approx(72.996, abs=0.005)
+    assert sndr.ideal_sndr_db(0.5, K9, 256, 65536, g=0.0) == pytest.approx(69.348, abs=0.005)
+    b = sndr.ideal_bits(0.5, K9, 256, N, g=G)
+    assert np.array_equal(b, loop.simulate(loop.SineInput(0.5, K9, T=1 / FS), 256 + N, g=G).b[256:])
+
+
+def test_records_with_g_are_simulate_s():
+    x1 = np.array([0.004, -0.008])
+    x2 = np.array([-0.002, 0.006])
+    recs = sndr.ideal_records(0.5, K9, 64, N, (x1, x2), T=25e-9, t0=10e-9, g=G)
+    inp = loop.SineInput(0.5, K9, T=25e-9, t0=10e-9)
+    for i in range(2):
+        assert np.array_equal(recs[i], loop.simulate(inp, 64 + N, x0=(x1[i], x2[i]), g=G).b[64:])
+
+
+def test_resonator_shape_loses_nothing_against_itself():
+    f = sndr.shape_loss((loop.K0, loop.K1, loop.K2), g=G, ideal_g=G)
+    assert f["shape_loss_db"] == 0.0
+    # the resonator loop over 64 averaged starts
+    assert f["ideal_sndr_db"] == pytest.approx(73.356, abs=0.005)
+
+
+def test_shape_loss_of_the_textbook_loop_against_the_resonator_both_orders():
+    a = sndr.shape_loss((loop.K0, loop.K1, loop.K2), g=0.0, ideal_g=G)
+    b = sndr.shape_loss((loop.K0, loop.K1, loop.K2), g=G, ideal_g=0.0)
+    assert a["shape_loss_db"] == pytest.approx(3.868, abs=0.005)
+    assert b["shape_loss_db"] == pytest.approx(-a["shape_loss_db"], abs=1e-12)
+    assert a["shape_sndr_db"] == pytest.approx(b["ideal_sndr_db"], abs=1e-12)
+
+
+def test_shape_loss_catches_a_resonator_of_the_wrong_sign_or_size():
+    wrong = sndr.shape_loss((loop.K0, loop.K1, loop.K2), g=-G, ideal_g=G)
+    assert wrong["shape_sndr_db"] == pytest.approx(65.359, abs=0.005)
+    assert wrong["shape_loss_db"] > 7.0
+    double = sndr.shape_loss((loop.K0, loop.K1, loop.K2), g=2 * G, ideal_g=G)
+    assert double["shape_loss_db"] == pytest.approx(2.960, abs=0.005)
+
+
+def test_resonator_shape_with_k0_low_loses_more_than_high():
+    # the landed ss_cold shape with the nominal resonance (g k2 held)
+    low = sndr.shape_loss((0.75, 2.046, 0.999), g=G / 0.999, ideal_g=G)
+    assert low["shape_loss_db"] == pytest.approx(1.894, abs=0.005)
+    high = sndr.shape_loss((0.9975, 2.0, 1.0), g=G, ideal_g=G)
+    assert high["shape_loss_db"] < 0.0
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, "x"])
+def test_shape_loss_rejects_a_garbled_g(bad):
+    with pytest.raises((sndr.SndrError, loop.LoopError, ValueError)):
+        sndr.shape_loss((0.875, 2.0, 1.0), g=bad, ideal_g=G, starts=2, n=N, skip=64)
+    with pytest.raises((sndr.SndrError, loop.LoopError, ValueError)):
+        sndr.shape_loss((0.875, 2.0, 1.0), g=G, ideal_g=bad, starts=2, n=N, skip=64)
+
+
+def test_cli_with_g(capsys):
+    assert sndr.main(["--ideal", "--fin", str(K9), "--skip", "64", "--n", "4096",
+                      "--t0", "10e-9", "--g", repr(G)]) == 0
+    assert capsys.readouterr().out.strip() == "ideal_db = 75.272"
+    assert sndr.main(["--fin", str(K9), "--shape", "0.875", "2", "1", "--n", "4096",
+                      "--g", repr(G), "--shape-g", "0"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    want = sndr.shape_loss((0.875, 2.0, 1.0), g=0.0, ideal_g=G, n=4096)
+    assert float(out["shape_loss_db"]) == pytest.approx(want["shape_loss_db"], abs=1e-3)
+    assert float(out["shape_loss_db"]) > 1.0
+    assert sndr.main(["--ideal", "--fin", str(K9), "--n", "4096", "--g", "nan"]) == 1
+    assert capsys.readouterr().out == ""

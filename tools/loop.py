@@ -9,6 +9,9 @@ import numpy as np
 K0, K1, K2, TAU = 0.875, 2.0, 1.0, 0.5
 TARGET = np.array([2.0, 3.0, 4.0, 5.0, 6.0, 7.0])   # l[1..6] of the ideal loop
 START_SEED, START_SPREAD = 1, 0.01                   # perturbed starts (doc/loop.md)
+F0_NOMINAL = 312.5e3 / math.sqrt(3.0)                # NTF zeros of the resonator mode, Hz
+G_NOMINAL = (2.0 * math.pi * F0_NOMINAL * 25e-9) ** 2
+GAUSS_POINTS = 12                                    # input integrals through the resonator
 
 
 class LoopError(ValueError):
@@ -32,11 +35,103 @@ def path_pulse(n, order, tau=TAU):
     raise LoopError("order must be 0, 1 or 2")
 
 
-def pulse_response(nmax=7, k0=K0, k1=K1, k2=K2, tau=TAU):
+def resonant_paths(n, w2, tau=TAU):
+    """The k1 and k2 paths of path_pulse (orders 1 and 2) with x2 fed back into
+    x1 as -g x2, w2 = g k2: the pulse through exp(A t) of the 2x2 loop."""
+    n = np.asarray(n, dtype=float)
+    a = np.clip(n - tau, 0.0, None)
+    b = np.clip(n - tau - 1.0, 0.0, None)
+    _, sa, ra = kernel(w2, a)
+    _, sb, rb = kernel(w2, b)
+    return sa - sb, ra - rb
+
+
+def pulse_response(nmax=7, k0=K0, k1=K1, k2=K2, tau=TAU, g=0.0):
     """l[0..nmax]: minus the comparator input at edge n after one unit DAC pulse
-    (the bit decided at edge 0)."""
+    (the bit decided at edge 0), g the resonator term."""
+    check_g(g)
     n = np.arange(nmax + 1)
-    return k2 * path_pulse(n, 2, tau) + k1 * path_pulse(n, 1, tau) + k0 * path_pulse(n, 0, tau)
+    if g == 0.0:
+        return k2 * path_pulse(n, 2, tau) + k1 * path_pulse(n, 1, tau) + k0 * path_pulse(n, 0, tau)
+    p1, p2 = resonant_paths(n, g * k2, tau)
+    return k2 * p2 + k1 * p1 + k0 * path_pulse(n, 0, tau)
+
+
+# resonator
+
+def check_g(g):
+    if not isinstance(g, (int, float, np.floating, np.integer)) or not math.isfinite(g):
+        raise LoopError("the resonator term g must be a finite number, not %r" % (g,))
+
+
+def g_of(f0, T=25e-9):
+    """g = (2 pi f0 T)^2: the resonator term that puts the NTF zeros of a loop
+    with k2 = 1 at +-f0 (Hz)."""
+    if not (isinstance(f0, (int, float)) and math.isfinite(f0) and f0 > 0
+            and math.isfinite(T) and T > 0):
+        raise LoopError("a resonance needs a positive frequency, not %r" % (f0,))
+    return (2.0 * math.pi * f0 * T) ** 2
+
+
+def f0_of(g, k2=K2, T=25e-9):
+    """The resonance in Hz of a loop with resonator term g > 0."""
+    if not (g > 0 and k2 > 0):
+        raise LoopError("a loop with g %r and k2 %r has no resonance" % (g, k2))
+    return math.sqrt(g * k2) / (2.0 * math.pi * T)
+
+
+def kernel(w2, t):
+    """C, S, R with exp(A t) = C I + S A for A = [[0, -g], [k2, 0]], w2 = g k2:
+    C = cos(w t), S = sin(w t)/w (its integral from 0) and R = (1 - cos w t)/w^2
+    (the integral of S), hyperbolic for w2 < 0 and 1, t, t^2/2 for w2 = 0."""
+    t = np.asarray(t, dtype=float)
+    if w2 > 0.0:
+        w = math.sqrt(w2)
+        return np.cos(w * t), np.sin(w * t) / w, 2.0 * np.sin(0.5 * w * t) ** 2 / w2
+    if w2 < 0.0:
+        w = math.sqrt(-w2)
+        return np.cosh(w * t), np.sinh(w * t) / w, 2.0 * np.sinh(0.5 * w * t) ** 2 / -w2
+    return np.ones_like(t), t.copy(), t * t / 2.0
+
+
+def period_map(k1, k2, g, tau):
+    """One clock period of the loop with x2 fed back as -g x2 into x1, exact:
+    x1' = c x1 + m12 x2 + j1 + ga1 bp + gb1 b,  x2' = m21 x1 + c x2 + k2 j2
+    + ga2 bp + gb2 b, with the previous bit bp on [0, tau) and the new bit b on
+    [tau, 1). Returns (c, m12, m21, ga1, ga2, gb1, gb2) as floats."""
+    k1, k2, g, tau = float(k1), float(k2), float(g), float(tau)
+    w2 = g * k2
+    c, s1, r1 = (float(v) for v in kernel(w2, 1.0))
+    _, sb, rb = (float(v) for v in kernel(w2, 1.0 - tau))
+    sa, ra = s1 - sb, r1 - rb
+    return (c, -g * s1, k2 * s1,
+            -sa + g * k1 * ra, -k1 * sa - k2 * ra,
+            -sb + g * k1 * rb, -k1 * sb - k2 * rb)
+
+
+def gauss_nodes(points=GAUSS_POINTS):
+    """Gauss-Legendre nodes and weights on [0, 1]."""
+    x, w = np.polynomial.legendre.leggauss(points)
+    return 0.5 * (x + 1.0), 0.5 * w
+
+
+def resonant_integrals(inp, n, w2, span=1.0):
+    """j1 = int_0^span C(span - r) u(n + r) dr and j2 = the same with S, the
+    input's share of x1 and (over k2) of x2 after span periods from edge n.
+    Gauss-Legendre quadrature on GAUSS_POINTS points: the integrand varies as
+    the tone and the resonance do, both far below a period, so twelve points
+    are exact within rounding up to half the clock rate."""
+    n, span = np.broadcast_arrays(np.asarray(n, dtype=float), np.asarray(span, dtype=float))
+    s, wt = gauss_nodes()
+    j1 = np.zeros(n.shape)
+    j2 = np.zeros(n.shape)
+    for sj, wj in zip(s, wt):
+        r = span * sj
+        c, sk, _ = kernel(w2, span - r)
+        u = inp.values(n + r)
+        j1 = j1 + (wj * span) * c * u
+        j2 = j2 + (wj * span) * sk * u
+    return j1, j2
 
 
 # inputs
@@ -52,6 +147,10 @@ class SineInput:
         self.amp, self.dc = float(amp), float(dc)
         self.w = 2.0 * math.pi * f * T              # radians per period
         self.ph = 2.0 * math.pi * f * t0
+
+    def values(self, t):
+        """u at t periods after the first edge."""
+        return self.dc + self.amp * np.sin(self.w * np.asarray(t, dtype=float) + self.ph)
 
     def integrals(self, n, s):
         """Single and double integral of u over [n, n + s] (s in periods)."""
@@ -78,6 +177,14 @@ class SampledInput:
             raise LoopError("sampled input: need a finite 1-D sequence of at least 2 samples")
         self.u = u
 
+    def values(self, t):
+        t = np.asarray(t, dtype=float)
+        if np.min(t) < 0.0 or np.max(t) > len(self.u) - 1:
+            raise LoopError("sampled input: %d samples cover only %d periods"
+                            % (len(self.u), len(self.u) - 1))
+        n = np.minimum(np.floor(t).astype(int), len(self.u) - 2)
+        return self.u[n] + (self.u[n + 1] - self.u[n]) * (t - n)
+
     def integrals(self, n, s):
         n = np.asarray(n)
         if np.max(n) + 1 > len(self.u) - 1:
@@ -95,9 +202,9 @@ class Run:
     """Result of simulate(): bits b[n] decided at edges n = 0..N-1, comparator
     input y[n], states x1, x2 at edges 0..N."""
 
-    def __init__(self, b, y, x1, x2, bprev, inp, k, tau):
+    def __init__(self, b, y, x1, x2, bprev, inp, k, tau, g=0.0):
         self.b, self.y, self.x1, self.x2 = b, y, x1, x2
-        self.bprev, self.inp, self.k, self.tau = bprev, inp, k, tau
+        self.bprev, self.inp, self.k, self.tau, self.g = bprev, inp, k, tau, g
 
     def fine_states(self, sub=32, skip=0):
         """x1, x2 on `sub` points per period (tau on the grid when sub*tau is an
@@ -113,6 +220,8 @@ class Run:
         bn = self.b[n][:, None]
         bp = np.concatenate(([self.bprev], self.b[:-1]))[n][:, None]
         S = s[None, :]
+        if self.g != 0.0:
+            return self._resonant_states(n, S, bp, bn)
         v1 = bp * np.minimum(S, tau) + bn * np.clip(S - tau, 0.0, None)
         v2 = bp * np.where(S <= tau, S * S / 2.0, tau * S - tau * tau / 2.0) \
             + bn * np.clip(S - tau, 0.0, None) ** 2 / 2.0
@@ -121,15 +230,41 @@ class Run:
         x2 = self.x2[n][:, None] + k2 * (self.x1[n][:, None] * S + u2 - v2) - k1 * v1
         return x1, x2
 
+    def _resonant_states(self, n, S, bp, bn):
+        # x(n + s) = exp(A s) x(n) + the DAC's two pieces + the input, each
+        # piece's integral of exp(A t) being S I + R A
+        _, k1, k2 = self.k
+        g, tau = self.g, self.tau
+        w2 = g * k2
+        c, sk, rk = kernel(w2, S)
+        _, sm, rm = kernel(w2, S - np.minimum(S, tau))
+        _, sd, rd = kernel(w2, np.clip(S - tau, 0.0, None))
+        pa, qa = sk - sm, rk - rm
+        j1, j2 = resonant_integrals(self.inp, n[:, None], w2, S)
+        x1n, x2n = self.x1[n][:, None], self.x2[n][:, None]
+        x1 = c * x1n - g * sk * x2n + j1 + bp * (-pa + g * k1 * qa) + bn * (-sd + g * k1 * rd)
+        x2 = k2 * sk * x1n + c * x2n + k2 * j2 + bp * (-k1 * pa - k2 * qa) \
+            + bn * (-k1 * sd - k2 * rd)
+        return x1, x2
 
-def simulate(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x0=(0.0, 0.0)):
-    """Simulate the ideal 1-bit loop for ncycles edges (exact discrete-time
-    equivalent). inp: SineInput or SampledInput. Returns a Run."""
+
+def check_run(tau, ncycles):
     if not (0.0 < tau < 1.0):
         raise LoopError("tau must lie between 0 and 1 period")
     ncycles = int(ncycles)
     if ncycles < 1:
         raise LoopError("ncycles must be at least 1")
+    return ncycles
+
+
+def simulate(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x0=(0.0, 0.0), g=0.0):
+    """Simulate the ideal 1-bit loop for ncycles edges (exact discrete-time
+    equivalent), g the resonator term (0 the textbook loop). inp: SineInput
+    or SampledInput. Returns a Run."""
+    ncycles = check_run(tau, ncycles)
+    check_g(g)
+    if g != 0.0:
+        return simulate_resonant(inp, ncycles, k0, k1, k2, tau, bprev, x0, float(g))
     n = np.arange(ncycles)
     du1, du2 = inp.integrals(n, np.ones(ncycles))
     du1 = du1.tolist()
@@ -158,24 +293,60 @@ def simulate(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x0=(0.0, 0.0
                (k0, k1, k2), tau)
 
 
-def simulate_batch(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x1=(0.0,), x2=(0.0,)):
+def simulate_resonant(inp, ncycles, k0, k1, k2, tau, bprev, x0, g):
+    c, m12, m21, ga1, ga2, gb1, gb2 = period_map(k1, k2, g, tau)
+    j1, j2 = resonant_integrals(inp, np.arange(ncycles), g * k2)
+    j1 = j1.tolist()
+    j2 = j2.tolist()
+    b = [0.0] * ncycles
+    y = [0.0] * ncycles
+    x1s = [0.0] * (ncycles + 1)
+    x2s = [0.0] * (ncycles + 1)
+    x1, x2 = float(x0[0]), float(x0[1])
+    bp = float(bprev)
+    x1s[0], x2s[0] = x1, x2
+    for i in range(ncycles):
+        yi = x2 - k0 * bp
+        bi = 1.0 if yi >= 0.0 else -1.0
+        x1n = c * x1 + m12 * x2 + j1[i] + ga1 * bp + gb1 * bi
+        x2 = m21 * x1 + c * x2 + k2 * j2[i] + ga2 * bp + gb2 * bi
+        x1 = x1n
+        b[i], y[i] = bi, yi
+        x1s[i + 1], x2s[i + 1] = x1, x2
+        bp = bi
+    return Run(np.array(b), np.array(y), np.array(x1s), np.array(x2s), float(bprev), inp,
+               (k0, k1, k2), tau, g)
+
+
+def simulate_batch(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x1=(0.0,), x2=(0.0,),
+                   g=0.0):
     """simulate() for many loops stepped together, one a row: the start states
-    x1, x2 and the coefficients (scalars or one a row) broadcast against each
-    other. Returns the bits, shape (rows, ncycles)."""
-    if not (0.0 < tau < 1.0):
-        raise LoopError("tau must lie between 0 and 1 period")
-    ncycles = int(ncycles)
-    if ncycles < 1:
-        raise LoopError("ncycles must be at least 1")
+    x1, x2, the coefficients and g (scalars or one a row) broadcast against
+    each other. Returns the bits, shape (rows, ncycles)."""
+    ncycles = check_run(tau, ncycles)
     try:
-        x1, x2, k0, k1, k2 = np.broadcast_arrays(*(np.array(v, dtype=float, ndmin=1)
-                                                   for v in (x1, x2, k0, k1, k2)))
-    except ValueError as e:
+        x1, x2, k0, k1, k2, g = np.broadcast_arrays(*(np.array(v, dtype=float, ndmin=1)
+                                                      for v in (x1, x2, k0, k1, k2, g)))
+    except (ValueError, TypeError) as e:
         raise LoopError("start states and coefficients do not broadcast: %s" % e)
     if x1.ndim != 1:
         raise LoopError("start states and coefficients must be scalars or one a row")
-    if not all(np.all(np.isfinite(v)) for v in (x1, x2, k0, k1, k2)):
-        raise LoopError("a start state or coefficient is not finite")
+    if not all(np.all(np.isfinite(v)) for v in (x1, x2, k0, k1, k2, g)):
+        raise LoopError("a start state, coefficient or g is not finite")
+    rows = (x1, x2, k0, k1, k2, g)
+    textbook = g == 0.0
+    if np.all(textbook):
+        b = batch_textbook(inp, ncycles, tau, bprev, *rows[:5])
+    elif not np.any(textbook):
+        b = batch_resonant(inp, ncycles, tau, bprev, *rows)
+    else:
+        b = np.empty((len(x1), ncycles))
+        b[textbook] = batch_textbook(inp, ncycles, tau, bprev, *(v[textbook] for v in rows[:5]))
+        b[~textbook] = batch_resonant(inp, ncycles, tau, bprev, *(v[~textbook] for v in rows))
+    return b
+
+
+def batch_textbook(inp, ncycles, tau, bprev, x1, x2, k0, k1, k2):
     n = np.arange(ncycles)
     du1, du2 = inp.integrals(n, np.ones(ncycles))
 
@@ -199,6 +370,32 @@ def simulate_batch(inp, ncycles, k0=K0, k1=K1, k2=K2, tau=TAU, bprev=1.0, x1=(0.
     return b.T.astype(float)
 
 
+def batch_resonant(inp, ncycles, tau, bprev, x1, x2, k0, k1, k2, g):
+    # each row's period map from the same scalar arithmetic as simulate(), and
+    # the input's integrals once for each resonance among the rows
+    maps = np.array([period_map(a, b, c, tau) for a, b, c in zip(k1, k2, g)])
+    c, m12, m21, ga1, ga2, gb1, gb2 = maps.T
+    w2 = g * k2
+    uniq, group = np.unique(w2, return_inverse=True)
+    J1 = np.empty((ncycles, len(uniq)))
+    J2 = np.empty((ncycles, len(uniq)))
+    for i, w in enumerate(uniq):
+        J1[:, i], J2[:, i] = resonant_integrals(inp, np.arange(ncycles), float(w))
+    b = np.empty((ncycles, len(x1)), dtype=np.int8)
+    bp = np.full(len(x1), float(bprev))
+    for i in range(ncycles):
+        y = x2 - k0 * bp
+        bi = np.where(y >= 0.0, 1.0, -1.0)
+        x1n = c * x1 + m12 * x2 + J1[i][group] + ga1 * bp + gb1 * bi
+        x2 = m21 * x1 + c * x2 + k2 * J2[i][group] + ga2 * bp + gb2 * bi
+        x1 = x1n
+        b[i] = bi
+        bp = bi
+    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
+        raise LoopError("a loop's states ran away: its coefficients give no stable loop")
+    return b.T.astype(float)
+
+
 def perturbed_starts(count, seed=START_SEED, spread=START_SPREAD):
     """Start states x1, x2 (normalised, FS units) drawn uniformly within
     +-spread: first count draws for x1, then count for x2."""
@@ -213,16 +410,23 @@ def perturbed_starts(count, seed=START_SEED, spread=START_SPREAD):
 
 # loop shape
 
-def fit_shape(l, tau=TAU):
-    """k0, k1, k2 of the ideal loop whose l[1..6] fits l best (least squares)."""
+def fit_shape(l, tau=TAU, g=0.0):
+    """k0, k1, k2 of the ideal loop whose l[1..6] fits l best (least squares).
+    g is the resonance to hold, (2 pi f0 T)^2, which is the loop's g at k2 = 1:
+    the fitted loop keeps g k2 at this value, so that the k's enter linearly
+    and an overall gain scales them alike. Its own g is this over its k2."""
     try:
         l = np.asarray(l, dtype=float)
     except (TypeError, ValueError):
         raise LoopError("l[1..6] must be six numbers")
     if l.shape != TARGET.shape or not np.all(np.isfinite(l)):
         raise LoopError("l[1..6] must be %d finite numbers" % len(TARGET))
+    check_g(g)
     n = np.arange(1, len(TARGET) + 1)
-    paths = np.column_stack([path_pulse(n, order, tau) for order in (0, 1, 2)])
+    if g == 0.0:
+        paths = np.column_stack([path_pulse(n, order, tau) for order in (0, 1, 2)])
+    else:
+        paths = np.column_stack((path_pulse(n, 0, tau),) + resonant_paths(n, float(g), tau))
     k, *_ = np.linalg.lstsq(paths, l, rcond=None)
     if not np.all(k > 0):
         raise LoopError("no loop shape: fitted k0 %.4g, k1 %.4g, k2 %.4g must all be positive "

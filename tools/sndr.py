@@ -123,23 +123,25 @@ def sndr_db(bits, fin, fs=FS, osr=OSR):
     return sndr_parts(check_bits(bits), fin, fs, osr)["sndr_db"]
 
 
-def ideal_bits(amp, fin, skip, n, T=1.0 / FS, t0=0.0, dc=0.0):
+def ideal_bits(amp, fin, skip, n, T=1.0 / FS, t0=0.0, dc=0.0, g=0.0):
     """Bits of the ideal loop (tools/loop.py) for u = dc + amp sin(2 pi fin t),
-    edge k at t0 + k T, returned for edges skip .. skip + n - 1."""
-    r = loop.simulate(loop.SineInput(amp, fin, T=T, t0=t0, dc=dc), skip + n)
+    edge k at t0 + k T, returned for edges skip .. skip + n - 1; g is the
+    resonator term (0 the textbook loop, loop.G_NOMINAL the resonator mode)."""
+    r = loop.simulate(loop.SineInput(amp, fin, T=T, t0=t0, dc=dc), skip + n, g=g)
     return r.b[skip:skip + n]
 
 
-def ideal_sndr_db(amp, fin, skip=256, n=65536, T=1.0 / FS, t0=0.0, osr=OSR):
-    return sndr_db(ideal_bits(amp, fin, skip, n, T, t0), fin, 1.0 / T, osr)
+def ideal_sndr_db(amp, fin, skip=256, n=65536, T=1.0 / FS, t0=0.0, osr=OSR, g=0.0):
+    return sndr_db(ideal_bits(amp, fin, skip, n, T, t0, g=g), fin, 1.0 / T, osr)
 
 
-def ideal_records(amp, fin, skip, n, starts, k=(loop.K0, loop.K1, loop.K2), T=1.0 / FS, t0=0.0):
+def ideal_records(amp, fin, skip, n, starts, k=(loop.K0, loop.K1, loop.K2), T=1.0 / FS, t0=0.0,
+                  g=0.0):
     """ideal_bits() from each start (x1, x2 arrays of one length), one record a
-    row; k may give each row its own coefficients."""
+    row; k and g may give each row its own coefficients."""
     x1, x2 = starts
     inp = loop.SineInput(amp, fin, T=T, t0=t0)
-    b = loop.simulate_batch(inp, skip + n, *k, x1=x1, x2=x2)
+    b = loop.simulate_batch(inp, skip + n, *k, x1=x1, x2=x2, g=g)
     return b[:, skip:skip + n]
 
 
@@ -166,10 +168,10 @@ def spread(values):
     return float(np.median(v)), float(np.percentile(v, 5)), float(np.percentile(v, 95))
 
 
-def ideal_spread(amp, fin, skip, n, starts, T=1.0 / FS, t0=0.0, osr=OSR):
+def ideal_spread(amp, fin, skip, n, starts, T=1.0 / FS, t0=0.0, osr=OSR, g=0.0):
     """Median, 5 and 95 % points of the ideal loop's SNDR, second and third
     harmonics, each record from its own perturbed start."""
-    records = ideal_records(amp, fin, skip, n, loop.perturbed_starts(starts), T=T, t0=t0)
+    records = ideal_records(amp, fin, skip, n, loop.perturbed_starts(starts), T=T, t0=t0, g=g)
     s, h3, h2 = record_figures(records, fin, 1.0 / T, osr, orders=(3, 2))
     out = {}
     for name, unit, values in (("sndr", "db", s), ("h3", "dbc", h3), ("h2", "dbc", h2)):
@@ -178,17 +180,20 @@ def ideal_spread(amp, fin, skip, n, starts, T=1.0 / FS, t0=0.0, osr=OSR):
     return out
 
 
-def shape_loss(k, starts=SHAPE_STARTS, amp=SHAPE_AMP, fin=SHAPE_FIN, skip=SHAPE_SKIP,
-               n=SHAPE_CYCLES, T=1.0 / FS):
-    """SNDR of the averaged spectrum of the ideal loop with coefficients k and of
-    the ideal loop itself, both from the same perturbed starts, and the loss."""
+def shape_loss(k, g=0.0, ideal_g=0.0, starts=SHAPE_STARTS, amp=SHAPE_AMP, fin=SHAPE_FIN,
+               skip=SHAPE_SKIP, n=SHAPE_CYCLES, T=1.0 / FS):
+    """SNDR of the averaged spectrum of the ideal loop with coefficients k and
+    resonator term g, and of the ideal loop itself (nominal k's, ideal_g:
+    loop.G_NOMINAL in the resonator mode, 0 in the textbook mode), both from
+    the same perturbed starts, and the loss."""
     k = tuple(float(v) for v in k)
     if len(k) != 3:
         raise SndrError("a loop shape is three coefficients k0, k1, k2")
     x1, x2 = loop.perturbed_starts(starts)
     both = [np.concatenate((np.full(starts, a), np.full(starts, b)))
             for a, b in zip(k, (loop.K0, loop.K1, loop.K2))]
-    b = ideal_records(amp, fin, skip, n, (np.tile(x1, 2), np.tile(x2, 2)), both, T)
+    gs = np.concatenate((np.full(starts, float(g)), np.full(starts, float(ideal_g))))
+    b = ideal_records(amp, fin, skip, n, (np.tile(x1, 2), np.tile(x2, 2)), both, T, g=gs)
     shape = averaged_parts(b[:starts], fin, 1.0 / T)["sndr_db"]
     ideal = averaged_parts(b[starts:], fin, 1.0 / T)["sndr_db"]
     return {"shape_sndr_db": shape, "ideal_sndr_db": ideal, "shape_loss_db": ideal - shape}
@@ -223,20 +228,28 @@ def main(argv=None):
     ap.add_argument("--shape", type=float, nargs=3, metavar=("K0", "K1", "K2"),
                     help="the ideal loop with these coefficients against the ideal loop, "
                          "averaged over %d perturbed starts" % SHAPE_STARTS)
+    ap.add_argument("--g", type=float, default=0.0,
+                    help="ideal loop: the resonator term g (0, the default, the textbook loop; "
+                         "%.6g the resonator mode)" % loop.G_NOMINAL)
+    ap.add_argument("--shape-g", type=float, default=None,
+                    help="the shape's own resonator term (default --g)")
     a = ap.parse_args(argv)
     try:
         if a.ideal or a.shape:
             if a.bits:
                 raise SndrError("give a bits file or the ideal loop, not both")
         if a.shape:
-            f = shape_loss(a.shape, SHAPE_STARTS, a.amp, a.fin, a.skip, a.n, 1.0 / a.fs)
+            shape_g = a.g if a.shape_g is None else a.shape_g
+            f = shape_loss(a.shape, shape_g, a.g, SHAPE_STARTS, a.amp, a.fin, a.skip, a.n,
+                           1.0 / a.fs)
             for name in ("shape_sndr_db", "ideal_sndr_db", "shape_loss_db"):
                 print("%s = %.3f" % (name, f[name]))
         elif a.ideal:
-            f = {"ideal_db": ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, a.t0, a.osr)}
+            f = {"ideal_db": ideal_sndr_db(a.amp, a.fin, a.skip, a.n, 1.0 / a.fs, a.t0, a.osr,
+                                           a.g)}
             if a.starts:
                 f.update(ideal_spread(a.amp, a.fin, a.skip, a.n, a.starts, 1.0 / a.fs, a.t0,
-                                      a.osr))
+                                      a.osr, a.g))
             for name, v in f.items():
                 print("%s = %.3f" % (name, v))
         else:
