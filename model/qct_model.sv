@@ -3,7 +3,8 @@
 // quillct real-number model: the loop as its circuit equations, in
 // differential volts (1 FS = the DAC's 0.5 V)
 //
-//   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v1 + e1)/Rd1 = (C1 + Cp1) de1/dt + C1 dx1/dt
+//   (u - e1)/Rin1 (1 + K3 ((u - e1)/2)^2) - (Vd1 v1 + e1)/Rd1 - (x2 + e1)/Rg
+//        = (C1 + Cp1) de1/dt + C1 dx1/dt
 //   dw1/dt = wp1 (A01 Vl1 tanh((e1 + vos1)/Vl1) - w1),   x1 = Vsat1 tanh(w1 / Vsat1)
 //   (x1 - e2)/R21 - (Vd2 v2 + e2)/Rd2 = (C2 + Cp2) de2/dt + C2 dx2/dt
 //   dw2/dt = wp2 (A02 Vl2 tanh((e2 + vos2)/Vl2) - w2),   x2 = Vsat2 tanh(w2 / Vsat2)
@@ -14,6 +15,9 @@
 //
 // The states keep the sign of the ideal loop (both integrators count up for
 // a positive input). Rd1, Rd2 and Rb include their DAC switch's resistance.
+// Rg, the resonator, brings x2 into int1's virtual ground beside DAC1, so x2
+// subtracts like v1 and the NTF zeros sit at w0^2 = 1/(Rg C1 R21 C2); Rg = 0
+// leaves it out (the textbook loop, mode pin low).
 // A slice whose delays differ by D = tdackr - tdackf gives, against their
 // mean, D less of vk's area at every transition whichever its way: -D/T of a
 // bit times the transition density, an even function of the input, hence a
@@ -24,11 +28,11 @@
 // (its differential current gm Vl tanh(e / Vl)).
 //
 // What each integrator does wrong, against its ideal C1 dx1/dt = u/Rin1 -
-// Vd1 v1/Rd1 and C2 dx2/dt = x1/R21 - Vd2 v2/Rd2, is an error current; over one
-// clock period, referred to the integrator's input resistor, it is the
-// input error of that cycle (+errs=FILE writes it):
+// Vd1 v1/Rd1 - x2/Rg and C2 dx2/dt = x1/R21 - Vd2 v2/Rd2, is an error current;
+// over one clock period, referred to the integrator's input resistor, it is
+// the input error of that cycle (+errs=FILE writes it):
 //
-//   eps1 = (1/(T/Rin1)) int( -e1 (1/Rin1 + 1/Rd1) + (u - e1)/Rin1 K3 ((u - e1)/2)^2 ) dt
+//   eps1 = (1/(T/Rin1)) int( -e1 (1/Rin1 + 1/Rd1 + 1/Rg) + (u - e1)/Rin1 K3 ((u - e1)/2)^2 ) dt
 //          - (C1 + Cp1) (e1(end) - e1(start)) Rin1/T        (input volts)
 //   eps2 = (1/(T/R21)) int( -e2 (1/R21 + 1/Rd2) ) dt
 //          - (C2 + Cp2) (e2(end) - e2(start)) R21/T         (x1 volts)
@@ -47,6 +51,8 @@ module qct_model (
   // first integrator
   real rin1 = 5.6e3, rd1 = 5.6e3, c1 = 15.94e-12, cp1 = 0.5e-12, k3 = 0.0;
   real a01 = 3000.0, vl1 = 0.1, vsat1 = 0.4, gbw1 = 100e6, vos1 = 0.0, vd1 = 0.5;
+  // the resonator, 0 for off
+  real rg = 0.0;
   // second integrator
   real r21 = 22.0e3, rd2 = 39.2e3, c2 = 1.99e-12, cp2 = 0.1e-12;
   real a02 = 1000.0, vl2 = 0.1, vsat2 = 0.4, gbw2 = 200e6, vos2 = 0.0, vd2 = 0.5;
@@ -84,13 +90,14 @@ module qct_model (
   // (vl tanh(e / vl) in input volts), output compressed by the stage's swing
   // (x = vsat tanh(w / vsat)), so that its gain a0 (1 - (x/vsat)^2) falls
   // towards the rails
-  real wp1, wp2, g_in1, g_d1, k_c1, g_21, g_d2, k_c2;
+  real wp1, wp2, g_in1, g_d1, g_g, k_c1, g_21, g_d2, k_c2;
 
   task automatic constants ();
     wp1 = 2.0 * 3.141592653589793 * gbw1 / a01;
     wp2 = 2.0 * 3.141592653589793 * gbw2 / a02;
     g_in1 = 1.0 / rin1;
     g_d1 = 1.0 / rd1;
+    g_g = rg > 0.0 ? 1.0 / rg : 0.0;
     k_c1 = 1.0 / (c1 + cp1);
     g_21 = 1.0 / r21;
     g_d2 = 1.0 / rd2;
@@ -105,7 +112,7 @@ module qct_model (
     th2 = $tanh(s2 / vsat2);
     d0 = wp1 * (a01 * vl1 * $tanh((s1 + vos1) / vl1) - s0);
     d1 = ((u - s1) * g_in1 * (1.0 + 0.25 * k3 * (u - s1) * (u - s1)) - (vd1 * v[1] + s1) * g_d1
-          - c1 * (1.0 - th1 * th1) * d0) * k_c1;
+          - (vsat2 * th2 + s1) * g_g - c1 * (1.0 - th1 * th1) * d0) * k_c1;
     d2 = wp2 * (a02 * vl2 * $tanh((s3 + vos2) / vl2) - s2);
     d3 = ((vsat1 * th1 - s3) * g_21 - (vd2 * v[2] + s3) * g_d2 - c2 * (1.0 - th2 * th2) * d2) * k_c2;
   endtask
@@ -113,7 +120,7 @@ module qct_model (
   // error currents of the two integrators at states (e1, e2) and input u,
   // their capacitive parts aside
   function automatic real err1 (input real e, u);
-    return -e * (g_in1 + g_d1) + (u - e) * g_in1 * 0.25 * k3 * (u - e) * (u - e);
+    return -e * (g_in1 + g_d1 + g_g) + (u - e) * g_in1 * 0.25 * k3 * (u - e) * (u - e);
   endfunction
 
   function automatic real err2 (input real e);
@@ -195,6 +202,7 @@ module qct_model (
     if ($value$plusargs("gbw1=%f", r)) gbw1 = r;
     if ($value$plusargs("vos1=%f", r)) vos1 = r;
     if ($value$plusargs("vd1=%f", r)) vd1 = r;
+    if ($value$plusargs("rg=%f", r)) rg = r;
     if ($value$plusargs("r21=%f", r)) r21 = r;
     if ($value$plusargs("rd2=%f", r)) rd2 = r;
     if ($value$plusargs("c2=%f", r)) c2 = r;
@@ -241,6 +249,7 @@ module qct_model (
     if (hmax > 0.25 / (2.0 * 3.141592653589793 * gbw1)) hmax = 0.25 / (2.0 * 3.141592653589793 * gbw1);
     if (hmax > 0.25 / (2.0 * 3.141592653589793 * gbw2)) hmax = 0.25 / (2.0 * 3.141592653589793 * gbw2);
 
+    if (!(rg >= 0.0)) $fatal(1, "qct_model: rg must be 0 (off) or a positive resistance");
     constants();
     w1 = 0.0; x1 = 0.0; e1 = 0.0; w2 = 0.0; x2 = 0.0; e2 = 0.0; y = 0.0; din_last = 0.0;
     // a slice switches only after the falling edge that retimes its bit

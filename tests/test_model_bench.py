@@ -288,9 +288,9 @@ MODEL = dict(rin1=5600.0, c1=15e-12, cp1=1e-12, rd1=5600.0, a01=3000.0, vl1=100.
              vsat2=100.0, gbw2=150e6, ra=6376.0, rb=33624.0, sw=0.0, sf=0.0)
 
 
-def _model_h3(tmp_path, k3):
+def _model_h3(tmp_path, k3, rg=0.0):
     exe = mb.compile_model(tmp_path)
-    q = dict(MODEL, k3=k3, errs=str(tmp_path / "errs.txt"))
+    q = dict(MODEL, k3=k3, rg=rg, errs=str(tmp_path / "errs.txt"))
     mb.run_model(exe, tmp_path, q, "bits", cycles=N, skip=256)
     return mb.circuit_h3(mb.read_errs(tmp_path / "errs.txt", N), FIN, q["rin1"] * q["c1"])
 
@@ -304,5 +304,96 @@ def test_model_errors_read_a_known_cubic(tmp_path):
 
 
 def test_model_errors_of_a_linear_loop_are_small(tmp_path):
-    h = _model_h3(tmp_path, 0.0)
+    # in the resonator mode: Rg's share of the virtual ground's current is an
+    # error like Rin1's and Rd1's, its x2 term is not
+    h = _model_h3(tmp_path, 0.0, rg=_rg(MODEL))
     assert 10 * math.log10(h["circuit"]) < -90.0
+
+
+# ------------------------------------------- the resonator
+
+F0 = 180.42e3
+
+
+def _step_c(c, r, rd, gbw):
+    # the capacitance that the model's step response reads (integrating_c)
+    return c + (1 / r + 1 / rd) / (2 * math.pi * gbw)
+
+
+def _rg(p, f0=F0):
+    return mb.rg_for(f0, _step_c(p["c1"], p["rin1"], p["rd1"], p["gbw1"]), p["r21"],
+                     _step_c(p["c2"], p["r21"], p["rd2"], p["gbw2"]))
+
+
+def test_rg_for_known_answer():
+    # w0^2 = 1/(Rg C1 R21 C2): 1.12 Mohm at 180.42 kHz, 15.94 pF, 21.9 kohm, 1.99 pF
+    rg = mb.rg_for(F0, 15.94e-12, 21.9e3, 1.99e-12)
+    assert rg == pytest.approx(1.0 / ((2 * math.pi * F0) ** 2 * 15.94e-12 * 21.9e3 * 1.99e-12))
+    assert rg == pytest.approx(1.120e6, rel=2e-3)
+    assert mb.rg_for(2 * F0, 15.94e-12, 21.9e3, 1.99e-12) == pytest.approx(rg / 4)
+    assert mb.rg_for(F0, 2 * 15.94e-12, 21.9e3, 1.99e-12) == pytest.approx(rg / 2)
+
+
+@pytest.mark.parametrize("bad", [0.0, -F0, float("nan"), float("inf"), None, "180e3"])
+def test_rg_for_rejects_garbled_input(bad):
+    with pytest.raises(sr.SpiceError):
+        mb.rg_for(bad, 15.94e-12, 21.9e3, 1.99e-12)
+    with pytest.raises(sr.SpiceError):
+        mb.rg_for(F0, 15.94e-12, bad, 1.99e-12)
+
+
+def test_model_resonance_lands_on_f0():
+    # ideal OTAs: the formula itself; the model's own OTAs with Rg from the
+    # steps' capacitance: within 0.2 %, and 4 % low from the bare capacitors
+    ideal = dict(MODEL, a01=1e7, a02=1e7, gbw1=1e13, gbw2=1e13)
+    assert mb.model_resonance(dict(ideal, rg=mb.rg_for(F0, ideal["c1"], ideal["r21"], ideal["c2"]))) \
+        == pytest.approx(F0, rel=2e-4)
+    assert mb.model_resonance(dict(MODEL, rg=_rg(MODEL))) == pytest.approx(F0, rel=2e-3)
+    bare = mb.rg_for(F0, MODEL["c1"], MODEL["r21"], MODEL["c2"])
+    assert mb.model_resonance(dict(MODEL, rg=bare)) / F0 - 1 == pytest.approx(-0.039, abs=0.003)
+    # twice Rg, 1/sqrt(2) the frequency
+    assert mb.model_resonance(dict(MODEL, rg=2 * _rg(MODEL))) == pytest.approx(F0 / math.sqrt(2),
+                                                                             rel=3e-3)
+
+
+def test_model_without_rg_has_no_resonance():
+    with pytest.raises(sr.SpiceError, match="no resonance"):
+        mb.model_resonance(dict(MODEL, rg=0.0))
+    with pytest.raises(sr.SpiceError, match="no resonance"):
+        mb.model_resonance(dict(MODEL))
+
+
+def _ring(tmp_path, exe, rg, name, n=1200):
+    # the DAC levels at zero, so that the loop is open, and a 1 mV input from
+    # the start: x2 rings about u Rg/Rin1
+    states = tmp_path / f"{name}_states.txt"
+    mb.run_model(exe, tmp_path, dict(MODEL, rg=rg, vd1=0.0, vd2=0.0, vd0=0.0, states=str(states)),
+                 name, cycles=n, amp=0.0, dc=0.002, skip=0)
+    return np.loadtxt(states)[:, 2]
+
+
+def test_model_rings_at_its_resonance(tmp_path):
+    exe = mb.compile_model(tmp_path)
+    rg = _rg(MODEL)
+    x = _ring(tmp_path, exe, rg, "ring")
+    z = x - x[200:].mean()
+    up = [k + z[k] / (z[k] - z[k + 1]) for k in range(len(z) - 1) if z[k] < 0 <= z[k + 1]]
+    assert len(up) == 6
+    f = 1 / (np.mean(np.diff(up)) * 25e-9)
+    assert f == pytest.approx(mb.model_resonance(dict(MODEL, rg=rg)), rel=3e-3)
+    assert f == pytest.approx(F0, rel=3e-3)
+    # x2 comes back with the sign of the DAC: it rings from zero about
+    # +u Rg/Rin1 (the mean over whole periods) up to twice that
+    whole = x[int(np.ceil(up[0])):int(np.ceil(up[-1]))].mean()
+    assert whole == pytest.approx(1e-3 * rg / MODEL["rin1"], rel=0.03)
+    assert x.max() == pytest.approx(2e-3 * rg / MODEL["rin1"], rel=0.05)
+    assert x.min() > -1e-3
+    # no Rg, no ring: x2 integrates the input's ramp away
+    flat = _ring(tmp_path, exe, 0.0, "flat")
+    assert np.all(np.diff(flat) > 0) and flat[-1] > 10 * x.max()
+
+
+def test_model_refuses_a_negative_rg(tmp_path):
+    exe = mb.compile_model(tmp_path)
+    with pytest.raises(sr.SpiceError, match="rg must be"):
+        mb.run_model(exe, tmp_path, dict(MODEL, rg=-1e6), "negative", cycles=16, skip=0)

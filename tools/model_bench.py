@@ -620,6 +620,49 @@ def dac_delays(header, folder, own, trimset, vdd):
 
 # ---------------------------------------------------------------- resonance
 
+def rg_for(f0, c1, r21, c2):
+    """The model's Rg that puts its resonance at f0 (Hz): w0^2 = 1/(Rg C1 R21 C2)."""
+    for name, v in (("f0", f0), ("c1", c1), ("r21", r21), ("c2", c2)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise sr.SpiceError(f"resonance: {name} = {v!r} must be a positive number")
+    return 1.0 / ((2 * math.pi * f0) ** 2 * c1 * r21 * c2)
+
+
+def model_transfer(p, f):
+    """|x2/u| of the model's equations (model/qct_model.sv) linearised about
+    their balanced state, the DACs static as in benches/f0.sp: states w1, e1,
+    w2, e2."""
+    wp1 = 2 * math.pi * p["gbw1"] / p["a01"]
+    wp2 = 2 * math.pi * p["gbw2"] / p["a02"]
+    gin, gd1, g21, gd2 = 1 / p["rin1"], 1 / p["rd1"], 1 / p["r21"], 1 / p["rd2"]
+    gg = 1 / p["rg"] if p.get("rg", 0.0) > 0 else 0.0
+    k1, k2 = 1 / (p["c1"] + p["cp1"]), 1 / (p["c2"] + p["cp2"])
+    c1, c2 = p["c1"], p["c2"]
+    a = np.array([
+        [-wp1, wp1 * p["a01"], 0.0, 0.0],
+        [k1 * c1 * wp1, -k1 * (gin + gd1 + gg + c1 * wp1 * p["a01"]), -k1 * gg, 0.0],
+        [0.0, 0.0, -wp2, wp2 * p["a02"]],
+        [k2 * g21, 0.0, k2 * c2 * wp2, -k2 * (g21 + gd2 + c2 * wp2 * p["a02"])]])
+    b = np.array([0.0, k1 * gin, 0.0, 0.0])
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    x = np.linalg.solve(s[:, None, None] * np.eye(4) - a, np.tile(b, (len(s), 1))[:, :, None])
+    return np.abs(x[:, 2, 0])
+
+
+def model_resonance(p):
+    """f0 of the model's own equations: the peak of |x2/u| over the f0
+    bench's sweep (400 points a decade, 10 kHz to 10 MHz), read as
+    benches/f0_post.py reads the transistors'."""
+    sys.path.insert(0, str(sr.ROOT / "benches"))
+    import f0_post
+    f = np.logspace(4, 7, 1201)
+    try:
+        f0, _ = f0_post.peak(f, model_transfer(p, f))
+    except ValueError as exc:
+        raise sr.SpiceError(f"the model's resonance: {exc}") from None
+    return f0
+
+
 def resonance(header, folder, own, trimset):
     """f0 in Hz of int1 and int2 through Rg (benches/f0.sp, resonator on) at
     the corner under test."""
@@ -760,6 +803,8 @@ def integrating_c(rc, r, rd, gbw):
 
 
 def parameters(header, folder, own, code1, code2, vref, vdd, trimset):
+    """The model's parameters at the corner under test, in the resonator mode:
+    its Rg puts the model's resonance where the transistors' is."""
     rc, ratio, lags = integrators(header, folder, own, code1, code2, vref)
     g2, vd0 = summing(header, folder, own)
     o1 = ota(header, folder, own, "qct_ota1", "qct_cmfb1", 21.9e3)
@@ -789,6 +834,19 @@ def parameters(header, folder, own, code1, code2, vref, vdd, trimset):
         "tsamp": c["tsamp"], "tcmp0": c["tdec"], **d,
         "sw": sw, "sf": sf,
     }
+    # Rg from the steps' RC, not from c1 and c2: above its own pole an OTA's
+    # virtual ground moves with its output's slope, which adds 3 to 5 % to
+    # each integrating capacitor at f0 (integrating_c)
+    f0 = resonance(header, folder, own, trimset)
+    p["rg"] = rg_for(f0, rc[0] / rin1, r21, rc[1] / r21)
+    fm = model_resonance(p)
+    print(f"resonance: transistors {f0 / 1e3:.3f} kHz (benches/f0.sp), model {fm / 1e3:.3f} kHz "
+          f"({(fm / f0 - 1) * 100:+.2f} %) with rg {p['rg'] / 1e6:.4f} Mohm")
+    print(f"resonance_khz = {f0 / 1e3:.3f}")
+    print(f"model_resonance_khz = {fm / 1e3:.3f}")
+    if abs(fm / f0 - 1) > 0.01:
+        raise sr.SpiceError(f"the model's resonance, {fm / 1e3:.3f} kHz, lies more than 1 % from "
+                            f"the transistors' {f0 / 1e3:.3f} kHz")
     return p, th, fl
 
 
@@ -798,9 +856,12 @@ def main():
     os.nice(10)
     ap = argparse.ArgumentParser(
         description="Gives the real-number model its parameters from short transistor runs at "
-                    "the corner under test, then runs it in Icarus with a -6 dBFS tone at "
-                    "87.890625 kHz, four seeded records with noise and one without, and prints "
-                    "sndr_db, quantisation_db, h2_dbc, h3_dbc and h3_circuit_dbc. The DAC "
+                    "the corner under test, its Rg from the transistors' resonance "
+                    "(benches/f0.sp), then runs it in Icarus with a -6 dBFS tone at "
+                    "87.890625 kHz: in the resonator mode four seeded records with noise and one "
+                    "without, and the textbook loop (Rg off) with the same four seeds. It prints "
+                    "sndr_db, quantisation_db, h2_dbc, h3_dbc and h3_circuit_dbc of the "
+                    "resonator mode and sndr_textbook_db. The DAC "
                     "slices' delays by direction come from benches/dacdelay.sp, the whole "
                     "modulator at a zero input. Under signoff "
                     "(signoff sim signoff/quillct.toml model) it takes signoff's netlists and "
@@ -840,19 +901,25 @@ def main():
     print(f"noise: .noise estimate, input-referred, {math.sqrt(th) * 1e6:.2f} uV thermal and "
           f"{math.sqrt(fl) * 1e6:.2f} uV flicker in band, injected as seeded noise of that density")
 
-    # the five records run side by side: each is one single-threaded vvp
+    # the nine records run side by side, each one single-threaded vvp: the
+    # resonator mode without noise and with each seed, and the textbook loop
+    # (rg 0) with the same seeds
     exe = compile_model(folder)
-    runs = [(dict(p, sw=0.0, sf=0.0), "bits_quiet")] + [
-        (dict(p, seed=s, errs=str(folder / f"errs_{s}.txt")), f"bits_{s}") for s in SEEDS]
+    runs = [(dict(p, sw=0.0, sf=0.0), "bits_quiet")]
+    runs += [(dict(p, seed=s, errs=str(folder / f"errs_{s}.txt")), f"bits_{s}") for s in SEEDS]
+    runs += [(dict(p, seed=s, rg=0.0), f"bits_textbook_{s}") for s in SEEDS]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = [pool.submit(run_model, exe, folder, params, name, a.cycles) for params, name in runs]
         bits = [j.result() for j in jobs]
     q = sndr.averaged_parts(bits[:1], FIN)
-    recs = bits[1:]
-    for s, b in zip(SEEDS, recs):
+    recs = bits[1:1 + len(SEEDS)]
+    text = bits[1 + len(SEEDS):]
+    for s, b, t in zip(SEEDS, recs, text):
         print(f"seed {s}: sndr_db {sndr.sndr_db(b, FIN):.3f}")
+        print(f"textbook loop, seed {s}: sndr_db {sndr.sndr_db(t, FIN):.3f}")
     m = sndr.averaged_parts(recs, FIN)
-    e = [peaks((folder / f"{name}.log").read_text()) for _, name in runs[1:]]
+    mt = sndr.averaged_parts(text, FIN)
+    e = [peaks((folder / f"{name}.log").read_text()) for _, name in runs[1:1 + len(SEEDS)]]
     print(f"virtual grounds, largest excursion over the seeds: e1 {max(x['e1'] for x in e) * 1e3:.3f} mV, "
           f"e2 {max(x['e2'] for x in e) * 1e3:.3f} mV")
     # the circuit's own third harmonic, mean power over the seeds
@@ -865,6 +932,7 @@ def main():
     print(f"h3_circuit_dbc = {dist['circuit']:.3f}")
     print(f"h2_dbc = {m['h2_dbc']:.3f}")
     print(f"h3_dbc = {m['h3_dbc']:.3f}")
+    print(f"sndr_textbook_db = {mt['sndr_db']:.4f}")
     print(f"sndr_db = {m['sndr_db']:.4f}")
 
 
