@@ -169,3 +169,55 @@ def test_shape_report_of_a_flipped_loop_prints_no_figure():
     assert "=" not in lines[0]
     assert shape_figures(impulse.shape_report(0.37 * np.arange(2.0, 8.0)))["shape_loss_db"] == \
         pytest.approx(0.0, abs=1e-3)
+
+
+# the loop shape in the resonator mode
+
+F0 = loop.F0_NOMINAL
+
+
+def test_resonator_shape_of_the_ideal_loop_loses_nothing():
+    l = 0.37 * loop.pulse_response(6, g=loop.G_NOMINAL)[1:]
+    lines = impulse.shape_lines(l, F0)
+    f = shape_figures(lines)
+    assert list(f) == ["shape_sndr_db", "ideal_sndr_db", "shape_loss_db", "k0", "k1", "k2", "g",
+                       "resonance_khz"]
+    # l's fitted gain to 2 .. 7 reads the resonator's 0.2 % as a gain, and g
+    # follows k2 so that g k2 stays at (2 pi f0 T)^2
+    assert (f["k0"], f["k1"], f["k2"]) == pytest.approx((0.875, 2.0, 1.0), rel=3e-3)
+    assert f["g"] * f["k2"] == pytest.approx(loop.G_NOMINAL, rel=1e-4)
+    assert f["resonance_khz"] == pytest.approx(180.422, abs=1e-3)
+    assert f["ideal_sndr_db"] == pytest.approx(73.356, abs=0.005)
+    assert abs(f["shape_loss_db"]) < 0.05
+    assert lines[0].startswith("loop shape fitted to l[1..6] with the resonance at 180.42 kHz: ")
+
+
+def test_resonator_shape_reads_a_resonance_off_its_place():
+    # the same loop judged with f0 1.5 times too high loses 4 dB; the fit with
+    # the right f0 does not
+    l = 0.37 * loop.pulse_response(6, g=loop.G_NOMINAL)[1:]
+    off = shape_figures(impulse.shape_lines(l, 1.5 * F0))
+    assert off["shape_loss_db"] == pytest.approx(4.123, abs=0.01)
+    assert off["g"] == pytest.approx(2.25 * loop.G_NOMINAL / off["k2"], rel=1e-4)
+
+
+def test_resonator_shape_with_l1_low():
+    # the landed ss_cold shape with the resonator: about 2 dB lost
+    l = 0.3 * loop.pulse_response(6, 0.75, 2.07, 1.0, g=loop.G_NOMINAL)[1:]
+    f = shape_figures(impulse.shape_lines(l, F0))
+    assert f["k0"] == pytest.approx(0.747, abs=2e-3)
+    assert f["shape_loss_db"] == pytest.approx(1.981, abs=0.01)
+
+
+@pytest.mark.parametrize("f0", [float("nan"), -F0, 0.0, float("inf")])
+def test_resonator_shape_with_a_garbled_resonance_fails(f0):
+    l = 0.37 * loop.pulse_response(6, g=loop.G_NOMINAL)[1:]
+    with pytest.raises(ValueError):
+        impulse.shape_lines(l, f0)
+    lines = impulse.shape_report(l, f0)
+    assert len(lines) == 1 and lines[0].startswith("loop shape: not fitted (")
+
+
+def test_resonator_shape_of_a_flipped_loop_prints_no_figure():
+    lines = impulse.shape_report(-0.37 * loop.pulse_response(6, g=loop.G_NOMINAL)[1:], F0)
+    assert len(lines) == 1 and "=" not in lines[0]

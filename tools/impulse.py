@@ -11,6 +11,7 @@ import spicerun as sr
 import trim
 import loop
 import loopresp
+import model_bench
 import sndr
 
 T = 25e-9
@@ -191,32 +192,50 @@ def path_responses(header, folder, code1, code2, own_leaves=False):
     return out
 
 
-def shape_lines(l):
-    """The loop-shape row's lines from a corner's l[1..6]."""
+def shape_lines(l, f0=None):
+    """The loop-shape row's lines from a corner's l[1..6] and, in the resonator
+    mode, its resonance f0 in Hz (None for the textbook loop)."""
     # the single-bit loop ignores an overall positive gain, so the k's are fitted
     # to l directly. Scaled by l's fitted gain they read beside 0.875, 2 and 1,
-    # and the perturbed starts are of the same size for both loops.
-    k = loop.fit_shape(l)
-    g, _ = loopresp.fit(l)
-    k = tuple(g * v for v in k)
-    f = sndr.shape_loss(k)
-    return [f"loop shape fitted to l[1..6]: k0 {k[0]:.4f}, k1 {k[1]:.4f}, k2 {k[2]:.4f}; "
-            f"{f['shape_sndr_db']:.2f} dB against the ideal loop's {f['ideal_sndr_db']:.2f} dB "
-            f"over {sndr.SHAPE_STARTS} averaged starts",
+    # and the perturbed starts are of the same size for both loops. The fit holds
+    # the measured resonance, g k2 = (2 pi f0 T)^2, which the gain leaves alone.
+    w2 = 0.0 if f0 is None else loop.g_of(f0, T)
+    k = loop.fit_shape(l, g=w2)
+    gain, _ = loopresp.fit(l)
+    k = tuple(gain * v for v in k)
+    if f0 is None:
+        f = sndr.shape_loss(k)
+        return [f"loop shape fitted to l[1..6]: k0 {k[0]:.4f}, k1 {k[1]:.4f}, k2 {k[2]:.4f}; "
+                f"{f['shape_sndr_db']:.2f} dB against the ideal loop's {f['ideal_sndr_db']:.2f} dB "
+                f"over {sndr.SHAPE_STARTS} averaged starts",
+                f"shape_sndr_db = {f['shape_sndr_db']:.3f}",
+                f"ideal_sndr_db = {f['ideal_sndr_db']:.3f}",
+                f"shape_loss_db = {f['shape_loss_db']:.3f}",
+                f"k0 = {k[0]:.5f}",
+                f"k1 = {k[1]:.5f}",
+                f"k2 = {k[2]:.5f}"]
+    g = w2 / k[2]
+    f = sndr.shape_loss(k, g=g, ideal_g=loop.G_NOMINAL)
+    return [f"loop shape fitted to l[1..6] with the resonance at {f0 / 1e3:.2f} kHz: "
+            f"k0 {k[0]:.4f}, k1 {k[1]:.4f}, k2 {k[2]:.4f}, g {g:.4e}; "
+            f"{f['shape_sndr_db']:.2f} dB against the ideal resonator loop's "
+            f"{f['ideal_sndr_db']:.2f} dB over {sndr.SHAPE_STARTS} averaged starts",
             f"shape_sndr_db = {f['shape_sndr_db']:.3f}",
             f"ideal_sndr_db = {f['ideal_sndr_db']:.3f}",
             f"shape_loss_db = {f['shape_loss_db']:.3f}",
             f"k0 = {k[0]:.5f}",
             f"k1 = {k[1]:.5f}",
-            f"k2 = {k[2]:.5f}"]
+            f"k2 = {k[2]:.5f}",
+            f"g = {g:.5e}",
+            f"resonance_khz = {f0 / 1e3:.3f}"]
 
 
-def shape_report(l):
+def shape_report(l, f0=None):
     """shape_lines, or one line without figures when no positive shape fits: the
     loop-response figures above it still stand, and the shape row reads as not
     measured."""
     try:
-        return shape_lines(l)
+        return shape_lines(l, f0)
     except ValueError as exc:
         return [f"loop shape: not fitted ({exc})"]
 
@@ -236,6 +255,7 @@ def main():
         trimset = int(float(os.environ["SIGNOFF_TRIMSET"]))
         hdr_corner = sr.signoff_header()
         hdr_trim = sr.signoff_header(temp=27, vdd=1.2)
+        hdr_f0 = hdr_corner
     else:
         folder = sr.ROOT / "build" / "impulse" / a.corner
         proc, res, cap = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "wcs", "wcs"),
@@ -243,6 +263,8 @@ def main():
         trimset = {"tt": 0, "ss": 1, "ff": 2}[a.corner]
         hdr_corner = sr.corner_header(proc, res, cap)
         hdr_trim = hdr_corner
+        hdr_f0 = sr.corner_header(proc, res, cap, params={"vcm": 0.6, "vrefp": 0.85,
+                                                          "vrefn": 0.35})
     own = not under_signoff
     table = trim.read_table(sr.ROOT / "benches" / "trim.inc")
     if trimset not in table:
@@ -279,7 +301,15 @@ def main():
     print(f"untrimmed_pct = {err_u:.4f}")
     print(f"code1 = {code1}")
     print(f"code2 = {code2}")
-    print("\n".join(shape_report(l)))
+
+    # the shape is judged in the resonator mode at the corner's own resonance;
+    # without one the shape row reads as not measured and the figures above stand
+    try:
+        f0 = model_bench.resonance(hdr_f0, folder, own, trimset)
+    except sr.SpiceError as exc:
+        print(f"loop shape: not fitted (no resonance: {exc})")
+        return
+    print("\n".join(shape_report(l, f0)))
 
 
 if __name__ == "__main__":
