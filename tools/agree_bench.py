@@ -110,8 +110,9 @@ def replay(header, folder, own, exe, p, code1, code2, bits):
 def main():
     argparse.ArgumentParser(
         description="Runs the model, with its parameters from the model bench's block runs made "
-                    "again, against the transistors at the corner under test, and prints "
-                    "dc_agree, loop_rms_pct and replay_pct. It runs only under signoff "
+                    "again, against the transistors at the corner under test, both in the "
+                    "resonator mode (the model's Rg from the transistors' f0 at that corner), "
+                    "and prints dc_agree, loop_rms_pct and replay_pct. It runs only under signoff "
                     "(signoff sim signoff/quillct.toml agree --corner CORNER), which sets "
                     "SIGNOFF_DIR and the corner's SIGNOFF_ variables.").parse_args()
     # below the transistor sine in the CPU's queue: signoff starts this bench beside
@@ -130,6 +131,8 @@ def main():
         raise ValueError(f"trimset {trimset} is not in benches/trim.inc")
     code1, code2 = table[trimset]
 
+    # the shipped mode on both sides: the transistor decks' mode pin is high,
+    # and the model's Rg puts its resonance at the corner's measured f0
     p, _, _ = mb.parameters(header, folder, own, code1, code2, vref, vdd, trimset)
     exe = mb.compile_model(folder)
 
