@@ -553,3 +553,12 @@ def test_fit_shape_with_g_recovers_known_k(k):
 def test_fit_shape_with_g_rejects_the_wrong_polarity():
     with pytest.raises(loop.LoopError, match="positive"):
         loop.fit_shape(-loop.pulse_response(6, g=loop.G_NOMINAL)[1:], g=loop.G_NOMINAL)
+
+
+def test_pulse_cli_with_g(capsys):
+    assert loop.main(["pulse", "--n", "40", "--g", repr(loop.G_NOMINAL)]) == 0
+    assert capsys.readouterr().out.splitlines()[40] == "l[40] = 32.4271"
+    assert loop.main(["pulse", "--n", "40", "--g=%r" % -loop.G_NOMINAL]) == 0
+    assert capsys.readouterr().out.splitlines()[40] == "l[40] = 50.793"
+    assert loop.main(["pulse", "--n", "40", "--g", "nan"]) == 1
+    assert capsys.readouterr().out == ""

@@ -545,6 +545,9 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("pulse", help="sampled pulse response of the ideal loop")
     p.add_argument("--n", type=int, default=8)
+    p.add_argument("--g", type=float, default=0.0,
+                   help="the resonator term (0 the textbook loop, %.4g the resonator mode)"
+                        % G_NOMINAL)
     s = sub.add_parser("scale", help="state peaks and component values")
     s.add_argument("--cycles", type=int, default=65536)
     s.add_argument("--amp", type=float, default=0.5, help="sine amplitude, FS (0.5 = -6 dBFS)")
@@ -564,7 +567,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         if a.cmd == "pulse":
-            l = pulse_response(a.n)
+            l = pulse_response(a.n, g=a.g)
             for i, v in enumerate(l):
                 print("l[%d] = %.6g" % (i, v))
         elif a.cmd == "scale":
