@@ -201,6 +201,7 @@ as the other benches, so the first integrator is its extraction.
 | sampling delay and decision time | comparator and flip-flop at 1 mV |
 | each DAC slice's delay for a rising and for a falling bit | the dacdelay bench's deck (the whole modulator at a zero input), area-equivalent delays from the clock pin's falling edge |
 | white and flicker noise densities | the .noise run of benches/noise.sp, injected as seeded noise |
+| Rg, the resonator | the resonance of benches/f0.sp (mode high), with the step responses' capacitances (doc/measurements.md, Model bench) |
 
 Four values are fixed in the model rather than measured: the comparator's
 offset (0, since the corners run without mismatch and its StrongARM stage is
@@ -234,9 +235,9 @@ pairs' curves in the model, its SNDR fell by 0.25 to 0.41 dB at the five
 corners against the model of f8667f8, whose OTAs took their input linearly.
 The circuit's own share is read from what each integrator does wrong. Over
 each clock period the model integrates the current that the first
-integrator's capacitor misses against its ideal u/Rin1 - Vd1 v/Rd1 (the
-virtual ground's drop across Rin1 and Rd1, the charge it holds, the Rin1
-arms' cubic term) and refers it to the input through Rin1; the second
+integrator's capacitor misses against its ideal u/Rin1 - Vd1 v/Rd1 - x2/Rg
+(the virtual ground's drop across Rin1, Rd1 and Rg, the charge it holds, the
+Rin1 arms' cubic term) and refers it to the input through Rin1; the second
 integrator's, referred through R21, is taken back to the input through the
 first integrator (times j 2 pi f Rin1 C1). The loop answers these errors as
 it answers its input, so their third harmonic against the input's

@@ -544,6 +544,16 @@ are from schematic-level ngspice runs unless a line says otherwise.
   bias whose current falls with temperature for OTA1) or a faster OTA1 at
   the same current, each a redesign inside the drawn first integrator with
   its CMFB.
+- **The model's resonance lay 2.7 to 5.3 % below the transistors' f0**
+  when its Rg was first set from w0^2 = 1/(Rg C1 R21 C2) with the model's c1
+  and c2 (the model's equations linearised, on the five corners' parameters
+  of the clean-clone CI run of 763440d, f0 held at 180.42 kHz). Those
+  capacitors have the OTA's share taken out (integrating_c), and the model's
+  own OTA adds it back in the loop: above the OTA's pole its virtual ground
+  moves with the output's slope, 3 to 5 % of each capacitor at f0. Fix: Rg
+  from the step responses' capacitances, RC1/Rin1 and RC2/R21, which put the
+  model 0.2 to 0.6 % low on the same parameters (0.32 % at tt in the hand run
+  of the model bench); the bench fails beyond 1 %.
 
 ## Loop shape and distortion at the cold corner
 

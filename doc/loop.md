@@ -23,10 +23,39 @@ DAC pulse, with its sign turned, is the sampled pulse response
 which is 0, 2, 3, 4, 5, 6, 7 for the ideal coefficients (`python3
 tools/loop.py pulse`), so L(z) = (2z - 1)/(z - 1)^2 and NTF = (1 - z^-1)^2.
 
+In the resonator mode, the product's default, Rg feeds x2 back into the first
+integrator beside the DAC, and
+
+    dx1/ds = u - v - g x2,   g = (2 pi f0 T)^2 for k2 = 1
+
+which moves the NTF zeros from DC to +-f0. g = 8.032e-4 puts them at
+312.5 kHz/sqrt(3) = 180.42 kHz (loop.G_NOMINAL), and g = 0 is the textbook
+loop. Only the product g k2 = (w0 T)^2 is fixed by the circuit, since an
+overall gain of k0, k1 and k2 with g divided by it leaves every bit alone.
+With w^2 = g k2, S(t) = sin(w t)/w and R(t) = (1 - cos w t)/w^2 the pulse
+response becomes
+
+    l[1] = k0 + k1 S(1/2) + k2 R(1/2)
+    l[n] = k1 (S(n - 1/2) - S(n - 3/2)) + k2 (R(n - 1/2) - R(n - 3/2))   (n >= 2)
+
+and l[40] reads 32.43 with g nominal, 41 for the textbook loop and 50.79
+with g of the wrong sign (S and R then hyperbolic). l[1..6] of the ideal
+resonator loop (`python3 tools/loop.py pulse --g 8.032e-4`) lies 0.53 % low at
+l[6], and 0.187 % rms off 2, 3 ... 7 after the loop-response figure's fitted
+gain (model, tools/loopresp.py's fit on those six values).
+
 The simulation is the loop's exact discrete-time equivalent. Within each
 period v holds the previous bit until tau and the new bit after it, and the
 input enters through its exact single and double integrals over the period:
-analytic for a sine, linear between samples for a sampled input. The DAC holds
+analytic for a sine, linear between samples for a sampled input. With g the
+period map is the matrix exponential of the 2x2 system, exp(A t) = C I + S A
+with A = [[0, -g], [k2, 0]] and C(t) = cos(w t), which gives the DAC's two
+pieces in closed form. The input's share, its integral through exp(A (1 - s))
+over the period, is taken by 12-point Gauss-Legendre quadrature, which is
+exact within rounding for any tone below half the clock rate (tests/test_loop.py
+compares it with the closed form of a sine, and the whole loop with a
+Runge-Kutta integration). g = 0 keeps the textbook arithmetic, so the
+textbook figures are unchanged to the last bit. The DAC holds
 +1 before the first edge unless another start bit is given. Many loops,
 each with its own start states and coefficients, are stepped together as
 rows of arrays. One row gives exactly the bits of the single loop.
@@ -62,7 +91,22 @@ The ideal loop's SNDR at -6 dBFS and 87.890625 kHz (model, `tools/sndr.py
 --ideal --amp 0.5 --fin 87890.625`) is 69.35 dB over 65,536 cycles after 256
 (`--skip 256 --n 65536`) and 71.29 dB on the sine bench's own record, 4,096
 cycles after 64 with the first rising edge at 10 ns (`--skip 64 --n 4096
---t0 10e-9`). Both start from zero states.
+--t0 10e-9`). Both start from zero states. In the resonator mode (`--g
+8.032e-4`) the same records read 73.00 and 75.27 dB.
+
+Over twelve perturbed starts (below) the mean spectrum reads 73.64 dB with g
+nominal and 69.50 dB without it (73.31 to 73.55 and 69.43 to 69.46 dB with
+seeds 2, 3 and 4). Over 64 starts the resonator loop reads as follows against
+g (model, tests/test_loop.py):
+
+| g / nominal | 0.6 | 0.75 | 1.0 | 1.1 | 1.3 | 1.5 |
+|---|---|---|---|---|---|---|
+| SNDR, dB | 72.48 | 73.00 | 73.36 | 73.42 | 73.17 | 72.60 |
+
+so SNDR stays within 0.5 dB of its best for g from 0.75 to 1.3 of nominal
+(f0 within -13 and +14 %) and loses 0.94 and 0.82 dB at 0.6 and 1.5. Twelve
+starts are too few for that window: with seed 1 they put g at 0.75 of
+nominal 0.72 dB below g at nominal.
 
 ## Perturbed starts
 
@@ -79,7 +123,9 @@ On the sine bench's record, 200 starts give the ideal loop a median SNDR of
 -72.94 dBc (-77.75 to -69.12 dBc). The unperturbed record's 71.29 dB is one
 draw near the top of that range (model, `tools/sndr.py --ideal --amp 0.5
 --fin 87890.625 --skip 64 --n 4096 --t0 10e-9 --starts 200`). Percentiles are
-linear between order statistics.
+linear between order statistics. The resonator loop (the same with `--g
+8.032e-4`) reads a median of 74.08 dB (71.04 to 76.96 dB) and a third harmonic
+of -79.60 dBc (-83.96 to -74.17 dBc) on that record.
 
 ## Sine bench
 
@@ -87,7 +133,9 @@ benches/sine_post.py reads the modulator's bits at the rising edges
 t0 + k T, k = skip .. skip + n - 1, as the document Measurements describes
 (section Reading the bits). The transient is
 noiseless, so sndr_db holds quantisation noise and distortion only. The ideal
-loop's figures are taken on the same input, skip and record length.
+loop's figures are taken on the same input, skip and record length, in the
+resonator mode in which the bench runs (g nominal; `--g 0` gives the textbook
+loop's).
 
 | figure | meaning |
 |---|---|
@@ -134,9 +182,18 @@ a line without figures, so the shape row reads as not measured, which fails
 it, while the bench's loop-response figures stand (a flipped loop then fails
 the impulse row, as its planted fault needs).
 
+In the resonator mode the fit holds the corner's own resonance: f0 from
+benches/f0.sp at the corner under test (tools/model_bench.py's resonance, mode
+high) gives g k2 = (2 pi f0 T)^2, the k's are fitted with it by the same least
+squares (they still enter linearly), and the fitted loop's g is
+(2 pi f0 T)^2 / k2 after the scaling by the gain. The bench prints g and
+resonance_khz beside the k's. Without a resonance (the f0 bench fails) the
+shape row reads as not measured and the loop-response figures stand.
+
 The fitted loop and the ideal loop then run from the same 64 perturbed
 starts on the model bench's tone: -6 dBFS at 87.890625 kHz, first edge at
-s = 0, 65,536 cycles after 256 of settling. Each figure is the SNDR of the
+s = 0, 65,536 cycles after 256 of settling. The ideal loop has the nominal
+k's and, in the resonator mode, g nominal. Each figure is the SNDR of the
 mean spectrum of its 64 records, and
 
     shape_loss_db = ideal_sndr_db - shape_sndr_db
@@ -162,11 +219,31 @@ With seeds 2, 3 and 4 in place of 1 (hand runs of the same function), the
 ideal loop reads 69.43 to 69.55 dB and the last shape's loss 1.70 to
 1.85 dB.
 
+In the resonator mode (model, `python3 tools/sndr.py --fin 87890.625 --g
+8.032e-4 --shape K0 K1 K2 --shape-g G`, G the shape's own g) the ideal loop
+reads 73.356 dB:
+
+| k0, k1, k2 | g / nominal | shape_sndr_db | shape_loss_db |
+|---|---|---|---|
+| 0.875, 2.0, 1.0 | 1 | 73.356 | 0.000 |
+| 0.9975, 2.0, 1.0 (k0 14 % high) | 1 | 73.685 | -0.329 |
+| 0.75, 2.046, 0.999 | 1/0.999 | 71.462 | 1.894 |
+| 0.875, 2.0, 1.0 | 2 | 70.397 | 2.960 |
+| 0.875, 2.0, 1.0 | 0 (textbook) | 69.489 | 3.868 |
+| 0.875, 2.0, 1.0 | -1 (wrong sign) | 65.359 | 7.998 |
+
 At tt, the transistors' l[1..6] (first integrator extracted, `signoff sim
 signoff/quillct.toml impulse --corner tt` on the tree after commit 3365e96)
 fit k0 0.8674, k1 2.0087 and k2 0.9972. The ideal loop of that shape reads
 69.53 dB against the ideal loop's 69.49 dB, a loss of -0.044 dB. The run took
 2.4 minutes, of which the two sets of 64 records took about two seconds.
+
+In the resonator mode at tt (schematic first integrator, `python3
+tools/impulse.py --corner tt` on 6fca4d4, 27 C, 1.2 V) l[1..6] read an error of
+0.485 % and, with the measured f0 of 184.32 kHz, fit k0 0.8942, k1 2.0018 and
+k2 1.0003, g 8.380e-4. The ideal loop of that shape reads 73.69 dB against the
+ideal resonator loop's 73.36 dB, a loss of -0.333 dB. The run took 2.8
+minutes, the f0 bench about 4 seconds of it.
 
 ## Fit of the per-path responses (schematic, design review R2)
 

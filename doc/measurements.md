@@ -59,6 +59,7 @@ in Icarus on the following records.
 | tone | 0.5 FS (-6.02 dBFS) at 87.890625 kHz, 144 periods in the record |
 | record | 65,536 cycles after 256 cycles of settling |
 | noise | seeds 11, 23, 37 and 53, and one record without noise |
+| modes | the resonator mode for every figure; the textbook loop (Rg 0) with the same four seeds for sndr_textbook_db |
 
 The noise bench's in-band thermal power divided by the band's width (1.8 to
 312.5 kHz) gives the model's white density, and its flicker power divided by
@@ -68,11 +69,50 @@ noise then holds the same in-band powers as the .noise estimate.
 | figure | definition |
 |---|---|
 | sndr_db | SNDR of the mean Hann spectrum of the four seeded records, with the bins of tools/sndr.py |
+| sndr_textbook_db | the same for the textbook loop's four seeded records |
+| resonance_khz | the transistors' resonance, f0 of benches/f0.sp at the corner under test |
+| model_resonance_khz | the model's own resonance with its Rg |
 | seed N: sndr_db | SNDR of one seeded record alone, printed for each seed |
 | quantisation_db | SNDR of the record without noise |
 | h3_dbc | third harmonic against the signal in the mean spectrum of the seeded records |
 | h2_dbc | second harmonic against the signal in the same spectrum |
 | h3_circuit_dbc | the circuit's own third harmonic, from the model's integrator errors, mean power over the four seeds |
+
+The model's Rg puts its resonance at the transistors' f0:
+
+    Rg = 1 / ((2 pi f0)^2 C1s R21 C2s),   C1s = RC1 / Rin1,   C2s = RC2 / R21
+
+where RC1 and RC2 are the integrators' step responses. Those hold each OTA's
+share beside its integrating capacitor, which the model's own OTA adds back
+(3 to 5 % of it at f0); from the bare capacitors the model's resonance would
+lie 2.7 to 5.3 % low. model_resonance_khz is the peak of |x2/u| of the
+model's equations linearised about their balanced state with the DACs static,
+as the f0 bench holds the transistors, over the same 400 points a decade read
+by benches/f0_post.py's peak. The bench fails if it lies more than 1 % from f0.
+
+The nine records run side by side, one vvp each. A record takes 2.2 minutes
+of one core alone (the textbook loop with seed 11 on the ss run's parameters,
+timed by hand), so the textbook loop's four add about 9 core-minutes to each
+corner's run.
+
+Hand runs outside signoff, with the schematic ip/ files at 27 C and 1.2 V
+(`python3 tools/model_bench.py --corner tt` and `--corner ss`, on 4c904ad):
+
+| figure | tt, typ passives | ss, wcs passives |
+|---|---|---|
+| sndr_db | 73.149 | 72.744 |
+| sndr_textbook_db | 69.666 | 69.617 |
+| quantisation_db | 73.271 | 73.029 |
+| h2_dbc | -99.874 | -97.476 |
+| h3_dbc | -83.976 | -83.789 |
+| h3_circuit_dbc | -96.329 | -93.782 |
+| resonance_khz (transistors) | 184.322 | 182.538 |
+| model_resonance_khz | 183.724 | 181.963 |
+| Rg, Mohm | 1.0887 | 1.0958 |
+| wall time, minutes | 9.0 | 6.1 |
+
+The tt run shared the machine with other work (nine records in 5.4 minutes,
+the block runs 3.6); the ss run's records took 2.8 minutes.
 
 For h3_circuit_dbc each seeded run writes, for every clock period, the mean
 input u and the two integrators' errors eps1 and eps2, and the last 65,536
@@ -129,7 +169,9 @@ dBc at 10 ps and -88 dBc at 4 ps, at -6 dBFS.
 
 The agree bench (tools/agree_bench.py) makes the model bench's block runs
 again at the corner under test and sets the model beside transistor runs of
-the same corner.
+the same corner. Both run in the resonator mode: the transistor decks' mode
+pin is high, and the model's Rg comes from the corner's f0 as in the model
+bench.
 
 | figure | definition |
 |---|---|
