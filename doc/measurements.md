@@ -173,6 +173,12 @@ the same corner. Both run in the resonator mode: the transistor decks' mode
 pin is high, and the model's Rg comes from the corner's f0 as in the model
 bench.
 
+A hand run at tt in the resonator mode (tools/agree_bench.py on 0b9fd96, with
+signoff's variables set by hand to the schematic leaf cells, the corner's
+header and trimset 0) read dc_agree 0.00109 FS (model -0.39886 and 0.39874
+against the transistors' -0.39983 and 0.39983), loop_rms_pct 1.437 and
+replay_pct 47.79 (x1 4.75 %), and took 24 minutes.
+
 | figure | definition |
 |---|---|
 | dc_agree | abs(model mean - transistor mean) of the triangular window over 256 bits after 64, at din = -0.4 and +0.4 FS, the larger of the two |
