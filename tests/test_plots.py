@@ -158,6 +158,22 @@ def test_level_data_checks_the_bench_figure(monkeypatch):
         plots.level_data("tt", {("tt", plots.LEVELS[0]): bits[:-1]}, f"seed 11: sndr_db {value:.3f}\n")
 
 
+def test_level_data_reads_the_mode_of_its_own(monkeypatch):
+    monkeypatch.setattr(plots, "LEVELS", (20 * math.log10(0.5),))
+    monkeypatch.setattr(plots, "CYCLES", 4096)
+    bits = ideal_records(1)[0]
+    value = sndr.sndr_db(bits, plots.FIN)
+    log = f"seed 11: sndr_db {value + 3.5:.3f}\ntextbook loop, seed 11: sndr_db {value:.3f}\n"
+    results = {("tt", plots.LEVELS[0], "textbook"): bits}
+    assert plots.level_data("tt", results, log, "textbook")[0] == pytest.approx(value)
+    with pytest.raises(plots.PlotError, match="in the bench"):
+        plots.level_data("tt", {("tt", plots.LEVELS[0]): bits}, log, "resonator")
+    with pytest.raises(plots.PlotError, match="0 lines"):
+        plots.seed_figure(f"seed 11: sndr_db {value:.3f}\n", 11, "tt", "textbook")
+    with pytest.raises(plots.PlotError, match="mode"):
+        plots.seed_figure(log, 11, "tt", "sideways")
+
+
 # spectrum
 
 def square(k, n=4096, sign=1):

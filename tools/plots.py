@@ -47,7 +47,9 @@ FS = sndr.FS
 PARAMETERS = ("rin1", "c1", "cp1", "k3", "rd1", "vd1", "a01", "vl1", "vsat1", "gbw1", "vos1",
               "r21", "c2", "cp2", "rd2", "vd2", "a02", "vl2", "vsat2", "gbw2", "vos2", "ra", "rb",
               "vd0", "tsamp", "tcmp0", "tdac1r", "tdac1f", "tdac2r", "tdac2f", "tdac0r", "tdac0f",
-              "sw", "sf")
+              "sw", "sf", "rg")
+# the two modes of the level sweep: the model's own Rg (mode high) and none
+MODES = ("resonator", "textbook")
 
 NUMBER = r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?"
 LOOP_PREFIX = "loop response l[1..6]:"
@@ -79,9 +81,12 @@ def figure(text, name, where):
     return number(lines[0].split("=", 1)[1], f"{where}: {name}")
 
 
-def seed_figure(text, seed, where):
-    """The model bench's figure of one seed, 'seed N: sndr_db value'."""
-    prefix = f"seed {seed}: sndr_db"
+def seed_figure(text, seed, where, mode="resonator"):
+    """The model bench's figure of one seed, 'seed N: sndr_db value', or
+    'textbook loop, seed N: sndr_db value' for the textbook loop."""
+    if mode not in MODES:
+        raise PlotError(f"{where}: no mode {mode!r}")
+    prefix = ("textbook loop, " if mode == "textbook" else "") + f"seed {seed}: sndr_db"
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith(prefix)]
     if len(lines) != 1:
         raise PlotError(f"{where}: {len(lines)} lines '{prefix} ...', one expected")
@@ -264,16 +269,21 @@ def simulate(signoff, bench, corner, reuse):
     return rc, seconds
 
 
-def level_run(corner, dbfs, reuse):
+def level_run(corner, dbfs, reuse, mode="resonator"):
     """The model bench's compiled model with its parameters at one input
-    level and seed. Returns (bits, seconds)."""
+    level and seed, in the resonator mode or with Rg off (the textbook loop).
+    Returns (bits, seconds)."""
     source = bench_folder("model", corner)
     where = relative(source / "parameters.txt")
     params = read_parameters(read(source / "parameters.txt"), where)
     exe = source / "model.vvp"
     if not exe.is_file():
         raise PlotError(f"{relative(exe)} is missing")
-    folder = BUILD / f"levels_{corner}"
+    if mode == "textbook":
+        params = dict(params, rg=0.0)
+    elif mode != "resonator":
+        raise PlotError(f"no mode {mode!r}")
+    folder = BUILD / f"levels_{corner}_{mode}"
     folder.mkdir(parents=True, exist_ok=True)
     name = f"bits_{dbfs:.2f}dBFS"
     out = folder / f"{name}.txt"
@@ -286,9 +296,9 @@ def level_run(corner, dbfs, reuse):
         bits = model_bench.run_model(exe, folder, dict(params, seed=LEVEL_SEED), name,
                                      amp=amplitude(dbfs))
     except (spicerun.SpiceError, sndr.SndrError, subprocess.TimeoutExpired) as exc:
-        raise PlotError(f"model {corner} at {dbfs:.2f} dBFS: {exc}")
+        raise PlotError(f"model {corner}, {mode}, at {dbfs:.2f} dBFS: {exc}")
     seconds = time.monotonic() - start
-    say(f"model {corner} at {dbfs:.2f} dBFS: {relative(out)} after {seconds:.0f} s")
+    say(f"model {corner}, {mode}, at {dbfs:.2f} dBFS: {relative(out)} after {seconds:.0f} s")
     return bits, seconds
 
 
@@ -307,17 +317,17 @@ def spectrum_data(worst, sndr_db):
     return {"corner": worst, "sndr_db": sndr_db, "f": f, "level": level}
 
 
-def level_data(corner, results, log_text):
+def level_data(corner, results, log_text, mode="resonator"):
     """SNDR at each level, with the bench's own level checked against the
-    bench's figure for the same seed."""
+    bench's figure for the same seed and mode."""
     values = []
     for dbfs in LEVELS:
-        bits = results[(corner, dbfs)]
+        bits = results[(corner, dbfs) if mode == "resonator" else (corner, dbfs, mode)]
         if len(bits) != CYCLES:
             raise PlotError(f"model {corner} at {dbfs:.2f} dBFS: {len(bits)} cycles, {CYCLES} expected")
         values.append(sndr.sndr_db(bits, FIN))
     at_bench = values[LEVELS.index(20 * math.log10(BENCH_AMP))]
-    printed = seed_figure(log_text, LEVEL_SEED, f"model {corner}")
+    printed = seed_figure(log_text, LEVEL_SEED, f"model {corner}", mode)
     if abs(at_bench - printed) > 0.001:
         raise PlotError(f"model {corner}: seed {LEVEL_SEED} at amplitude {BENCH_AMP} gives "
                         f"{at_bench:.3f} dB here, {printed:.3f} dB in the bench")
@@ -526,8 +536,9 @@ def main(argv=None):
         level_corners = ()
         if worst is not None:
             level_corners = ("tt",) if worst == "tt" else ("tt", worst)
-            levels = {(corner, dbfs): pool.submit(level_run, corner, dbfs, a.reuse)
-                      for corner in level_corners for dbfs in LEVELS}
+            levels = {(corner, dbfs) if mode == "resonator" else (corner, dbfs, mode):
+                      pool.submit(level_run, corner, dbfs, a.reuse, mode)
+                      for corner in level_corners for dbfs in LEVELS for mode in MODES}
 
         for key, future in runs.items():
             if key[0] != "model":
@@ -550,8 +561,10 @@ def main(argv=None):
 
     try:
         spectrum = spectrum_data(worst, figures[worst])
-        curves = [(f"{c}{' (worst)' if c == worst else ''}", level_data(c, bits, logs[c]))
-                  for c in level_corners]
+        curves = [(f"{c}{' (worst)' if c == worst else ''}, "
+                   f"{'resonator' if m == 'resonator' else 'textbook loop'}",
+                   level_data(c, bits, logs[c], m))
+                  for c in level_corners for m in MODES]
         loops = {c: loop_data(c) for c in CORNERS}
         noises = {c: noise_data(c) for c in CORNERS}
         sources = {key: describe(*key) for key in runs}
@@ -560,8 +573,8 @@ def main(argv=None):
         return 1
 
     level_runs = [f"vvp {relative(bench_folder('model', c) / 'model.vvp')} with its parameters.txt, "
-                  f"seed {LEVEL_SEED}, {len(LEVELS)} levels ({relative(BUILD / f'levels_{c}')})"
-                  for c in level_corners]
+                  f"seed {LEVEL_SEED}, {len(LEVELS)} levels, {m} ({relative(BUILD / f'levels_{c}_{m}')})"
+                  for c in level_corners for m in MODES]
     plot_spectrum(spectrum, [sources[("model", worst)] + f", bits_{{{','.join(map(str, SEEDS))}}}.txt"])
     plot_levels(curves, [sources[("model", c)] for c in level_corners] + level_runs)
     plot_loop(loops, [sources[("impulse", c)] for c in CORNERS])
