@@ -168,3 +168,50 @@ while benches/trim.inc, whose search runs on the schematic, holds code 7
 than its schematic, which takes trimset 3 across the half-step between the
 codes. The table's search does not read the extraction; this stays open
 (signoff/pending, crossing_trim_ss_bcs).
+
+## Resonator mode
+
+With Rg and its mode switch in the first integrator and the summing network's
+cross arms, the block benches ran again at all seven crossings in the
+resonator mode (mode high, the default of every deck): `make crossings
+CROSS_RUNS="f0 pm headroom noise startup offset modeswitch" CROSS_JOBS=2`
+on the circuits and benches of commit a96b7d0, 25 December 2026, first
+integrator extracted. The impulse and dc benches were not run again at the
+crossings.
+
+| figure | limit or budget | ss_bcs_cold | ss_bcs_hot | ff_wcs_hot | ff_wcs_cold | ff_cold_low | tt_low | tt_high | met |
+|---|---|---|---|---|---|---|---|---|---|
+| f0.f0_khz | 156.9 to 203.9 kHz | 184.45 | 178.57 | 178.19 | 185.63 | 185.44 | 183.15 | 184.40 | yes |
+| pm.ota1_deg | >= 55 deg | 72.9 | 73.3 | 79.2 | 72.8 | 71.9 | 76.6 | 75.0 | yes |
+| pm.cm1_deg | >= 55 deg | 68.0 | 65.4 | 73.4 | 78.2 | 68.1 | 70.9 | 73.1 | yes |
+| pm.ota2_deg | >= 55 deg | 84.5 | 84.7 | 90.6 | 92.6 | 84.5 | 87.5 | 89.6 | yes |
+| pm.cm2_deg | >= 55 deg | 78.1 | 79.2 | 83.9 | 83.9 | 78.1 | 80.9 | 81.8 | yes |
+| headroom.headroom_mv | >= 50 mV | 106.1 | 53.9 | 75.1 | 197.2 | 163.2 | 138.7 | 137.3 | yes |
+| noise.inband_uv | <= 16 uV | 9.92 | 13.49 | 14.58 | 10.74 | 9.91 | 11.94 | 11.86 | yes |
+| startup.t_us | <= 2 us | 0.070 | 0.068 | 0.053 | 0.039 | 0.049 | 0.059 | 0.045 | yes |
+| offset.offset_mv, no mismatch | <= 6 mV (20 seeds) | 0.101 | 0.055 | 0.024 | 0.0054 | 0.028 | 0.040 | 0.0091 | yes |
+
+The mode switch while the loop runs (benches/modeswitch.sp: textbook loop
+for 64.5 cycles, then the mode pin raised) was run at tt and ss_cold at
++-0.4 FS in the same pass. The bitstream's 256-cycle window mean after the
+switch lies 0.000048 to 0.000073 FS from the input, and every 64-cycle window
+from the first edge after the switch is within 0.02 FS of it (0 cycles). x2's
+mean moves by 4 to 24 mV when Rg comes in.
+
+The overload bench ran again in the resonator mode on the same tree
+(`signoff sim benches/crossings.toml overload --corner ss_cold,ff_hot -j
+8`, build/crossings/overload.log, first integrator extracted):
+
+| corner | din | xstart | err (FS) | recovery_cycles | x1 first zero (cycles) | x2 first zero (cycles) | met |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -0.4 | -1 | 0.000073 | 0 | 4.8 | 0.04 | yes |
+| ss_cold | -0.4 | +1 | 0.000048 | 4 | 14.3 | 0.04 | yes |
+| ss_cold | +0.4 | -1 | 0.000048 | 1 | 12.1 | 0.04 | yes |
+| ss_cold | +0.4 | +1 | 0.00017 | 0 | 4.9 | 0.04 | yes |
+| ff_hot | -0.4 | -1 | 0.000048 | 0 | 3.6 | 0.02 | yes |
+| ff_hot | -0.4 | +1 | 0.000073 | 4 | 14.4 | 0.02 | yes |
+| ff_hot | +0.4 | -1 | 0.00019 | 2 | 12.6 | 0.02 | yes |
+| ff_hot | +0.4 | +1 | 0.00019 | 0 | 4.7 | 0.02 | yes |
+
+Every run recovers within 4 cycles, as the textbook loop did above, and every
+DC error stays two orders of magnitude inside the row.

@@ -10,10 +10,13 @@ rising clock edge and the flip-flop passes the bit to the DACs on the falling
 edge, half a clock later at every corner. A direct path around the quantizer
 restores the loop that this delay would otherwise detune. A sinc-cubed
 decimator in synthesisable SystemVerilog turns the bitstream into 26-bit
-words.
+words. In the resonator mode, the default, a resistor from the second
+integrator back into the first moves the noise-transfer zeros from DC to
++-180.4 kHz.
 
 ```
  inp/inn --> Rin1 --> OTA1, C1 bank --x1--> R21 --> OTA2, C2 bank --x2--> Ra --+--> comparator (rising edge)
+              ^ ^ Rg (mode) <----------------------------------------+        |          |
               ^ DAC1 (Rd1)                   ^ DAC2 (Rd2)     DAC0 --> Rb ----+ y        |
               |                              |                  ^                       v
               +------------------------------+------------------+----- flip-flop (falling edge) --> out
@@ -31,6 +34,7 @@ words.
 | ck | in | 40 MHz clock, 50 % duty cycle |
 | t1_0, t1_1, t1_2 | in | static trim code of the C1 bank, t1_0 the least significant bit |
 | t2_0, t2_1, t2_2 | in | static trim code of the C2 bank |
+| mode | in | static; high (the default) puts Rg in, the resonator mode with NTF zeros at +-180.4 kHz; low leaves the textbook loop, NTF (1 - z^-1)^2 |
 | out, outb | out | the bit and its complement, each for a 1 pF load; out high is +1 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -181,6 +185,49 @@ holds the difference to 4 ps at every corner (row dac_skew). At ss, 125 C,
 71.86 dB, inside the ideal loop's -86.2 to -77.5 dBc on the same record
 (hand run on 87684a7 with abstol 1 nA, extracted int1), where a flip-flop
 whose q lagged qb by one inverter read -74.4 dBc.
+
+## Resonator mode
+
+With NTF = (1 - z^-1)^2 and one bit, the ideal loop reads 69.4 to 69.8 dB at
+-6 dBFS, whatever the circuits do. Moving the two NTF zeros from DC to +-f0,
+f0 = 312.5 kHz/sqrt(3) = 180.4 kHz (the optimum for a second-order loop),
+lowers the in-band quantisation noise by 3.5 dB. A resistor Rg from the second
+integrator's outputs back into the first integrator's virtual grounds does
+it, in the circuit's own signs:
+
+    dx1/dt = -(u - v)/(Rin1 C1) + x2/(Rg C1),  dx2/dt = -(x1/R21 + v/Rd2)/C2
+    w0^2 = 1/(Rg C1 R21 C2),  g = (w0 T)^2 = 8.0e-4,  Rg = 1.117 MOhm a side
+
+x2p goes to the virtual ground that Rd1's vp arm reaches, so that x2
+subtracts like the DAC. Wired the other way, as R21 takes x1, the feedback
+is positive and the ideal loop reads 65.4 dB; the loop response and the DC
+mean cannot tell the two apart, so the f0 bench measures the resonance on
+the transistors at every corner and fails where there is none (row f0, and
+the planted fault tests/faults/rg_wrong_sign.patch). Rg is rppd like Rin1,
+and C1 and C2 are the trimmed banks, so f0 follows the trim. SNDR stays within
+0.5 dB of its best for g from 0.75 to 1.3 of nominal (f0 within about
++-13 %) over 64 averaged starts of the ideal loop.
+
+Rg is one long rppd of 32 segments a side. The mode pin switches it through a
+transmission gate at the virtual-ground end, where the node sits at vcm and
+the gate's resistance holds still whatever x2 does: 4.28 kOhm at ss, -40 C,
+1.08 V (0.38 % of Rg), where at x2's end it would run from 0.97 to 6.41 kOhm
+over x2's 0.4 to 0.8 V (`make switches`, schematic). Mode high, the default
+and the mode of every locked row, is the resonator; mode low leaves the
+textbook loop, which keeps rows of its own (the model's SNDR at every corner
+and the DC mean at tt).
+
+The summing network carries cross arms (x2n to v0p, x2p to v0n, each Ra +
+Rb). Through Ra + Rb alone each direct-path DAC output drew a current that
+follows x2 from the reference its bit picks, and the references' source
+resistance handed the difference to int1's DAC slice as a resonator term of
+the wrong sign, 0.24 of Rg's (doc/failures.md, Resonator mode). The cross
+arms leave each DAC output only x2's common mode.
+
+Raising the mode pin while the loop runs disturbs nothing that the bitstream
+shows: at tt and ss_cold, at +-0.4 FS, every 64-cycle window mean from the
+first edge after the switch lies within 0.02 FS of the input
+(doc/crossings.md, Resonator mode).
 
 ## Real-number model
 

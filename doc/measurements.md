@@ -165,6 +165,36 @@ even function of the input, and appears as a second harmonic. The ideal loop
 with that error reads about -75 dBc of second harmonic at D = 20.7 ps, -83
 dBc at 10 ps and -88 dBc at 4 ps, at -6 dBFS.
 
+## Resonance
+
+The f0 bench (benches/f0.sp) holds the whole modulator with its clock pin low
+and both references at vcm, so the bits rest and every DAC slice puts vcm on
+both its outputs. The only loop left closed is that of the two integrators
+through Rg. An .ac sweep of 400 points a decade from 10 kHz to 10 MHz takes
+x2 against the differential input u, and benches/f0_post.py finds its peak.
+
+| figure | definition |
+|---|---|
+| f0_khz | the frequency of the largest |x2/u|, refined by a parabola through it and its two neighbours in log f and log |x2/u| (row f0, 180.4 kHz +-13 %) |
+
+The peak must lie inside the sweep and stand at least twice as high as the
+curve an octave below and above it; otherwise the script fails and the bench
+gives no figure. The textbook loop (mode low) and an open switch leave a
+double integrator, whose curve falls from the sweep's start, and x2 fed back
+with the wrong sign gives two real poles and no peak. With the wrong sign the
+operating point also runs to the rails, which the deck refuses (|x1| or |x2|
+above 0.1 V). The peak of a resonance of quality factor Q sits at f0 sqrt(1 -
+1/(2 Q^2)), within 0.05 % of f0 at the circuit's Q of about 23.
+
+## Mode switch
+
+The modeswitch bench (benches/modeswitch.sp, run by `make crossings`)
+starts the modulator at a DC input in the textbook loop, as the dc bench
+starts it, and a bench-only switch pulls the mode pin high 64.5 cycles
+later. benches/overload_post.py reads the bits from the first rising edge
+after the switch: err and recovery_cycles are defined as for the overload
+bench below, counted from that edge.
+
 ## Agreement figures
 
 The agree bench (tools/agree_bench.py) makes the model bench's block runs
