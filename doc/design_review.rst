@@ -463,9 +463,16 @@ Findings
      - medium
      - Resonator mode: NTF zeros at +-180.4 kHz by Rg from x2 into int1's
        virtual ground, default for every locked row, the textbook loop kept.
-     - Model bench in both modes at five corners.
-     - Not built yet: the resonator mode is a part of its own. The stretch row
-       sndr_model_typ (72 dB) is printed and missed.
+     - Model bench in both modes at five corners (model.sndr_db in the
+       resonator mode, the locked rows; sndr_textbook_db beside it, project
+       row sndr_model_textbook); dc bench in the textbook loop at tt (project
+       row dc_mean_textbook).
+     - Built: Rg (1.117 MOhm a side, 32 rppd segments) and its mode switch in
+       qct_int1, redrawn; the mode pin on qct_top, high by default. A
+       ``signoff sim`` of the model bench at tt on 09aedb9 (extracted int1)
+       read 73.56 dB in the resonator mode and 69.93 dB in the textbook loop,
+       so the stretch row sndr_model_typ (72 dB) is met there. The five
+       corners' figures are in the datasheet's performance table.
    * - T5
      - The resonator's sign was ambiguous and no row sees it
      - The sign-free equation wired like R21 (x2p to gn) gives positive
@@ -474,8 +481,20 @@ Findings
      - high
      - The equation in the circuit's signs (x2p to gp); f0 and its sign
        measured on transistors at every corner.
-     - Impulse bench's f0_khz row (180.4 kHz +-13 %).
-     - Not built yet: part of the resonator mode.
+     - f0 bench (benches/f0.sp, the whole modulator with its clock held and
+       its references at vcm, .ac from u to x2): project row f0, 180.4 kHz
+       +-13 %; the planted fault tests/faults/rg_wrong_sign.patch (x2n into
+       int1's x2p input).
+     - ``signoff sim`` of the f0 bench on a96b7d0 (extracted int1): 183.89
+       kHz tt, 177.24 ss_hot, 183.03 ss_cold, 186.44 ff_cold, 179.25 ff_hot;
+       178.19 to 185.63 kHz at the seven crossings (doc/crossings.md). With
+       the wrong sign (hand run of the deck on a patched copy, schematic) the
+       operating point ran to |x1| 1.09 V and |x2| 1.18 V, which the deck
+       refuses, and the textbook loop's curve has no peak, which the post
+       refuses (tests/test_f0_post.py): neither gives a figure. The first
+       f0 deck, which joined both references into one node, hid a coupling
+       that qct_top's own wiring showed at 160.3 kHz (doc/failures.md,
+       Resonator mode).
    * - T6
      - An rms comparison of increments cannot see distortion
      - -86 dBc is 0.003 % of int1's increments, 600 times below the 2 % row,
@@ -502,7 +521,12 @@ Findings
      - 64 starts, the same for both loops (tools/sndr.py, shape_loss;
        doc/loop.md, Loop shape): identical coefficients lose exactly 0 dB,
        (0.75, 2.046, 0.999) loses 1.56 dB, k0 14 % high -0.21 dB. The
-       measured g is not built yet: part of the resonator mode.
+       impulse bench now fits k0, k1 and k2 with the corner's own resonance
+       from the f0 bench (g k2 = (2 pi f0 T)^2) and compares with the ideal
+       resonator loop: -0.23 dB at tt (``signoff sim`` on 09aedb9, extracted
+       int1, f0 183.89 kHz). Over 64 starts the ideal loop stays within 0.5
+       dB of its best for g from 0.75 to 1.3 of nominal and loses 0.94 and
+       0.82 dB at 0.6 and 1.5 (model, doc/loop.md).
    * - T8
      - A mode switch at the x2 end of a T-network is multiplied
      - In a 100k/11k/100k T-network Ron counts 10 times; a 2u/0.5u gate at
@@ -510,8 +534,14 @@ Findings
        shaped noise into the band.
      - medium
      - Switch at the virtual-ground end, or one long rppd.
-     - Noise and model benches at ss_cold in the resonator mode.
-     - Not built yet: part of the resonator mode.
+     - Noise and model benches at ss_cold in the resonator mode; the mode
+       switch's Ron in benches/switches.sp (``make switches``).
+     - Rg is one long rppd and the switch sits at the virtual-ground end.
+       At ss, -40 C, 1.08 V the 4u/0.5u gate reads 4.28 kOhm at 0.6 V (0.38 %
+       of Rg) and would run from 0.97 to 6.41 kOhm over x2's 0.4 to 0.8 V
+       (schematic). Rg adds 0.54 uV of the 11.90 uV in-band noise at tt
+       (hand run of the noise deck, schematic int1); the noise bench includes
+       Rg at every corner.
    * - T9
      - "l[1] never below nominal" fails ideal corners and centring k0 uses
        the impulse margin
@@ -560,3 +590,14 @@ code's margins under the row's name, so every one is judged. The dc deck starts
 from x1 = x2 = 0 with the capacitors discharged, a state the loop passes
 through. The output buffer's supply current is part of the power figure, as
 every block shares one supply.
+
+The references' source resistance (50 ohm at the board) coupled x2 into the
+first integrator: through Ra + Rb each direct-path DAC output drew a current
+that follows x2 from the reference its bit picks, and int1's DAC slice, whose
+bit is always the other, handed the references' difference to the first
+integrator. It acted as a resonator term of the wrong sign, 0.24 of Rg's, in
+both modes; the f0 bench through qct_top read 160.3 kHz where a deck with one
+reference node read 184.3 kHz. Cross arms in qct_sum (x2n to v0p, x2p to
+v0n, each Ra + Rb) leave each DAC output only x2's common mode, and f0 reads
+184.2 kHz through qct_top (hand runs at tt, schematic; doc/failures.md,
+Resonator mode).
