@@ -5,8 +5,9 @@ quillct f0: the resonance of the first and second integrators through Rg (.ac, t
 * and Rg is the only one closed. The transfer from the differential input u to
 * x2 peaks at f0 = 1/(2 pi sqrt(Rg C1 R21 C2)) when x2 comes back with the sign
 * that makes negative feedback; the textbook loop (mode low), the wrong sign
-* and an open switch give no peak. benches/f0_post.py finds the peak and prints
-* f0_khz, or exits non-zero where there is none.
+* and an open switch give no peak. benches/f0_post.py finds the peak, or else
+* reads the resonance's sign and size from 1/(x2/u) below the peak's place, and
+* prints f0_khz, negative for the wrong sign.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
 .param resonator=1
 .lib cornerMOSlv.lib mos_tt
@@ -35,10 +36,15 @@ Rcm ncm vcm 50
 Rrp ncm vrefp 50
 Rrn ncm vrefn 50
 
-* differential input u about vcm
+* differential input u about vcm, with a bench-only servo (a 1e9 s low-pass,
+* open over the sweep) that moves the input's DC to hold x2 at 0: with x2 fed
+* back the wrong way the two integrators latch at the rails otherwise
 Vu nu 0 dc 0 ac 1
-Eip nip ncm nu 0 0.5
-Ein nin ncm nu 0 -0.5
+Bsv nsv 0 V = v(xtop.x2p) - v(xtop.x2n)
+Rsv nsv lsv 1e9
+Csv lsv 0 1
+Bip nip 0 V = v(ncm) + 0.5*v(nu) - 10*v(lsv)
+Bin nin 0 V = v(ncm) - 0.5*v(nu) + 10*v(lsv)
 Rip nip inp 50
 Rin nin inn 50
 
@@ -86,6 +92,8 @@ ac dec 400 10k 10meg
 let x2d = v(xtop.x2p) - v(xtop.x2n)
 let mx = mag(x2d)
 let px = ph(x2d)
-wrdata f0.txt mx px
+let xr = real(x2d)
+let xi = imag(x2d)
+wrdata f0.txt mx px xr xi
 .endc
 .end

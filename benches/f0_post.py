@@ -57,25 +57,70 @@ def peak(f, mag):
     return f0, top
 
 
+# the band of the signed fit: above the integrators' leaks, below the OTAs' poles
+FIT_BAND = (20e3, 500e3)
+
+
+def signed(f, h, band=FIT_BAND):
+    """f0 (Hz) with the resonance's sign from the complex x2/u. For two
+    integrators closed through Rg, 1/(x2/u) = (w^2 - s w0^2)/K, s = +1 when
+    x2 comes back as negative feedback and -1 for the wrong sign, so a line
+    fitted to Re(1/h) against w^2 over the band gives s w0^2 = -intercept /
+    slope, whatever the sign of K. Returns s sqrt(|s w0^2|)/(2 pi): negative
+    for the wrong sign, near 0 for the textbook loop (the leaks alone)."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape:
+        raise ResonanceError("need one sweep of frequencies and complex values")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
+        raise ResonanceError("a point of the sweep is not a number")
+    if np.any(h == 0):
+        raise ResonanceError("x2/u is zero at a point of the sweep")
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise ResonanceError("the sweep holds fewer than ten points in %.4g..%.4g Hz" % band)
+    w2 = (2 * math.pi * f[inside]) ** 2
+    y = (1 / h[inside]).real
+    a = np.column_stack([w2, np.ones_like(w2)])
+    (slope, intercept), *_ = np.linalg.lstsq(a, y, rcond=None)
+    if slope == 0:
+        raise ResonanceError("1/(x2/u) does not rise with frequency: no double integration")
+    spread = float(np.std(y - a @ [slope, intercept]) / np.std(y))
+    if not spread < 0.01:
+        raise ResonanceError("1/(x2/u) is not a line in w^2 over the band (%.2g of its spread left)"
+                             % spread)
+    w0sq = -intercept / slope
+    return math.copysign(math.sqrt(abs(w0sq)), w0sq) / (2 * math.pi)
+
+
 def read(path):
-    """frequency and |x2/u| from the deck's wrdata file (mx, then px)."""
-    f, (mag, _) = bitwave.read_wrdata(path, 2)
-    return f, mag
+    """frequency, |x2/u| and the complex x2/u from the deck's wrdata file (mx,
+    px, then its real and imaginary parts)."""
+    f, (mag, _, re, im) = bitwave.read_wrdata(path, 4)
+    return f, mag, re + 1j * im
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Reads f0.txt (benches/f0.sp) and prints f0_khz, the "
-                                             "frequency at which x2/u peaks, and its height")
+                                             "resonance with its sign from 1/(x2/u), and the peak "
+                                             "of |x2/u| where there is one")
     ap.add_argument("file", nargs="?", default=None,
                     help="wrdata file (default $SIGNOFF_DIR/f0.txt, else ./f0.txt)")
     a = ap.parse_args(argv)
     path = a.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "f0.txt")
     try:
-        f0, top = peak(*read(path))
+        f, mag, h = read(path)
+        f0 = signed(f, h)
     except ValueError as exc:
         print(f"f0_post: {exc}", file=sys.stderr)
         return 1
-    print(f"resonance: |x2/u| peaks at {top:.4g} ({20 * math.log10(top):.1f} dB)")
+    try:
+        top_f, top = peak(f, mag)
+        print(f"resonance: |x2/u| peaks at {top_f / 1e3:.3f} kHz, {top:.4g} ({20 * math.log10(top):.1f} dB)")
+    except ResonanceError as exc:
+        print(f"resonance: {exc}")
+    if f0 < 0:
+        print("resonance: x2 comes back with the wrong sign (two real poles)")
     print(f"f0_khz = {f0 / 1e3:.3f}")
     return 0
 

@@ -21,10 +21,19 @@ def resonator(f, f0, q=30.0, gain=200.0):
     return gain / np.abs(1 - x * x + 1j * x / q)
 
 
-def write(path, f, mag):
+def loop(f, f0, q=30.0, gain=2.5e14, sign=1):
+    """x2/u of two integrators closed through Rg: -K/(s^2 + s w0/Q + sign w0^2)."""
+    s = 2j * math.pi * f
+    w0 = 2 * math.pi * f0
+    return -gain / (s * s + s * w0 / q + sign * w0 * w0)
+
+
+def write(path, f, h):
+    h = np.asarray(h, dtype=complex)
     with open(path, "w") as out:
-        for a, b in zip(f, mag):
-            out.write(f" {a:.10e}  {b:.10e}  {a:.10e}  {0.0:.10e}\n")
+        for a, b in zip(f, h):
+            out.write(f" {a:.10e}  {abs(b):.10e}  {a:.10e}  {np.angle(b):.10e}"
+                      f"  {a:.10e}  {b.real:.10e}  {a:.10e}  {b.imag:.10e}\n")
 
 
 @pytest.mark.parametrize("f0", [180.4e3, 90.2e3, 160.0e3, 203.9e3])
@@ -93,13 +102,53 @@ def test_garbled_sweeps_fail(bad):
         f0_post.peak(f, mag)
 
 
+@pytest.mark.parametrize("f0", [180.4e3, 90.2e3, 203.9e3])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_signed_resonance_known(f0, polarity):
+    f = sweep()
+    assert f0_post.signed(f, polarity * loop(f, f0)) == pytest.approx(f0, rel=5e-3)
+    assert f0_post.signed(f, polarity * loop(f, f0, sign=-1)) == pytest.approx(-f0, rel=5e-3)
+
+
+def test_textbook_loop_reads_its_leaks_only():
+    f = sweep()
+    s = 2j * math.pi * f
+    leak = 2 * math.pi * 2e3
+    assert abs(f0_post.signed(f, -2.5e14 / ((s + leak) * (s + leak)))) < 5e3
+
+
+def test_signed_fit_refuses_what_is_no_double_integration(tmp_path):
+    f = sweep()
+    s = 2j * math.pi * f
+    with pytest.raises(f0_post.ResonanceError, match="not a line"):
+        f0_post.signed(f, 1e3 / (1 + s / (2 * math.pi * 1e5)) ** 4)
+    with pytest.raises(f0_post.ResonanceError):
+        f0_post.signed(f, 1e3 / (1 + s / (2 * math.pi * 1e5)))
+    with pytest.raises(f0_post.ResonanceError, match="fewer than ten"):
+        f0_post.signed(f[:40], loop(f[:40], 180.4e3))
+    h = loop(f, 180.4e3)
+    h[500] = np.nan
+    with pytest.raises(f0_post.ResonanceError, match="not a number"):
+        f0_post.signed(f, h)
+
+
 def test_main_prints_f0(tmp_path, capsys):
     f = sweep()
-    write(tmp_path / "f0.txt", f, resonator(f, 184.3e3))
+    write(tmp_path / "f0.txt", f, loop(f, 184.3e3))
     assert f0_post.main([str(tmp_path / "f0.txt")]) == 0
     out = capsys.readouterr().out
     value = float(out.split("f0_khz = ")[1].split()[0])
     assert value == pytest.approx(184.3, rel=2e-3)
+
+
+def test_main_prints_a_wrong_sign_as_negative(tmp_path, capsys):
+    f = sweep()
+    write(tmp_path / "f0.txt", f, loop(f, 184.3e3, sign=-1))
+    assert f0_post.main([str(tmp_path / "f0.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "wrong sign" in out
+    value = float(out.split("f0_khz = ")[1].split()[0])
+    assert value == pytest.approx(-184.3, rel=5e-3)
 
 
 def test_main_fails_on_missing_or_garbled_file(tmp_path, capsys):
@@ -111,7 +160,7 @@ def test_main_fails_on_missing_or_garbled_file(tmp_path, capsys):
 
 def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     f = sweep()
-    write(tmp_path / "f0.txt", f, resonator(f, 170.0e3))
+    write(tmp_path / "f0.txt", f, loop(f, 170.0e3))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert f0_post.main([]) == 0
     value = float(capsys.readouterr().out.split("f0_khz = ")[1].split()[0])
