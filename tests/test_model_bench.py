@@ -356,11 +356,10 @@ def test_model_resonance_lands_on_f0():
                                                                              rel=3e-3)
 
 
-def test_model_without_rg_has_no_resonance():
-    with pytest.raises(sr.SpiceError, match="no resonance"):
-        mb.model_resonance(dict(MODEL, rg=0.0))
-    with pytest.raises(sr.SpiceError, match="no resonance"):
-        mb.model_resonance(dict(MODEL))
+def test_model_without_rg_reads_its_leaks_only():
+    # no Rg: the integrators' leaks alone, far below the f0 row's 156.9 kHz
+    assert abs(mb.model_resonance(dict(MODEL, rg=0.0))) < 20e3
+    assert abs(mb.model_resonance(dict(MODEL))) < 20e3
 
 
 def _ring(tmp_path, exe, rg, name, n=1200):

@@ -629,7 +629,7 @@ def rg_for(f0, c1, r21, c2):
 
 
 def model_transfer(p, f):
-    """|x2/u| of the model's equations (model/qct_model.sv) linearised about
+    """x2/u of the model's equations (model/qct_model.sv) linearised about
     their balanced state, the DACs static as in benches/f0.sp: states w1, e1,
     w2, e2."""
     wp1 = 2 * math.pi * p["gbw1"] / p["a01"]
@@ -646,18 +646,18 @@ def model_transfer(p, f):
     b = np.array([0.0, k1 * gin, 0.0, 0.0])
     s = 2j * math.pi * np.asarray(f, dtype=float)
     x = np.linalg.solve(s[:, None, None] * np.eye(4) - a, np.tile(b, (len(s), 1))[:, :, None])
-    return np.abs(x[:, 2, 0])
+    return x[:, 2, 0]
 
 
 def model_resonance(p):
-    """f0 of the model's own equations: the peak of |x2/u| over the f0
-    bench's sweep (400 points a decade, 10 kHz to 10 MHz), read as
-    benches/f0_post.py reads the transistors'."""
+    """f0 of the model's own equations over the f0 bench's sweep (400 points
+    a decade, 10 kHz to 10 MHz), read with its sign as benches/f0_post.py
+    reads the transistors'."""
     sys.path.insert(0, str(sr.ROOT / "benches"))
     import f0_post
     f = np.logspace(4, 7, 1201)
     try:
-        f0, _ = f0_post.peak(f, model_transfer(p, f))
+        f0 = f0_post.signed(f, model_transfer(p, f))
     except ValueError as exc:
         raise sr.SpiceError(f"the model's resonance: {exc}") from None
     return f0
@@ -671,9 +671,12 @@ def resonance(header, folder, own, trimset):
     sub = Path(folder) / "f0"
     sr.run(bench_deck("f0", header, own, {"trimset": trimset, "resonator": 1}), sub, "f0")
     try:
-        f0, _ = f0_post.peak(*f0_post.read(str(sub / "f0.txt")))
+        f, _, h = f0_post.read(str(sub / "f0.txt"))
+        f0 = f0_post.signed(f, h)
     except ValueError as exc:
         raise sr.SpiceError(f"f0: {exc}") from None
+    if not f0 > 0:
+        raise sr.SpiceError(f"f0: {f0 / 1e3:.3f} kHz, no resonance of the right sign")
     return f0
 
 
