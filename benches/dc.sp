@@ -24,8 +24,11 @@ quillct dc: triangular-window bitstream mean at a DC input (transistors)
 .include benches/fixture.inc
 .include benches/start.inc
 * 100 ps largest step: a larger one let the comparator's latch flip within one
-* step, where the PSP devices found no Newton solution (doc/failures.md)
-.options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
+* step, where the PSP devices found no Newton solution (doc/failures.md).
+* abstol 1 nA and chgtol 1e-14 C: with the default 1 pA the time step collapsed
+* at the 100 pF reference pins at ff_cold and ff_hot (doc/failures.md,
+* Resonator mode)
+.options method=gear reltol=1e-3 vntol=5e-5 abstol=1e-9 chgtol=1e-14 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) v(dinref) i(vdd)
 .control
 * 64 + 256 cycles read, plus 8 cycles of margin: 328 T after tck0

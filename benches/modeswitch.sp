@@ -32,7 +32,7 @@ Vsw nsw 0 PWL(0 0 {tsw} 0 {tsw + 1n} 1)
 Ssw mode vdd nsw 0 pullup
 .model pullup sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* the step settings of benches/dc.sp
+* the step settings of benches/dc.sp, without its abstol and chgtol
 .options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) v(dinref) v(mode) v(xtop.x1p) v(xtop.x1n) v(xtop.x2p) v(xtop.x2n)
 .control

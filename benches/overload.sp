@@ -33,7 +33,7 @@ quillct overload: recovery of the whole modulator from both integrators at their
 .ic v(xtop.x2p)={xstart > 0 ? xhi : xlo} v(xtop.x2n)={xstart > 0 ? xlo : xhi}
 .ic v(xtop.cb)=0 v(xtop.xff.m)=0 v(xtop.xff.s)=0
 
-* the step settings of benches/dc.sp
+* the step settings of benches/dc.sp, without its abstol and chgtol
 .options method=gear reltol=1e-3 vntol=5e-5 rshunt=1e9 gmin=1e-10
 .save v(out) v(outb) v(dinref) v(xtop.x1p) v(xtop.x1n) v(xtop.x2p) v(xtop.x2n)
 .control

@@ -487,11 +487,14 @@ Findings
        int1's x2p input).
      - ``signoff sim`` of the f0 bench on a96b7d0 (extracted int1): 183.89
        kHz tt, 177.24 ss_hot, 183.03 ss_cold, 186.44 ff_cold, 179.25 ff_hot;
-       178.19 to 185.63 kHz at the seven crossings (doc/crossings.md). With
-       the wrong sign (hand run of the deck on a patched copy, schematic) the
-       operating point ran to |x1| 1.09 V and |x2| 1.18 V, which the deck
-       refuses, and the textbook loop's curve has no peak, which the post
-       refuses (tests/test_f0_post.py): neither gives a figure. The first
+       178.19 to 185.63 kHz at the seven crossings (doc/crossings.md). The
+       bench first read the peak of |x2/u|, and with the wrong sign its
+       operating point latched at the rails, so the fault gave no figure and
+       was not counted as caught (CI run of fa2435f). It now holds x2 at 0
+       by a bench-only servo and reads f0 with its sign from 1/(x2/u): 184.29
+       kHz at tt, -184.38 kHz with the fault's patch and 5.65 kHz with the
+       mode pin low (hand runs, schematic); 183.94 to 186.50 kHz at the five
+       corners (``signoff sim``, extracted int1). The first
        f0 deck, which joined both references into one node, hid a coupling
        that qct_top's own wiring showed at 160.3 kHz (doc/failures.md,
        Resonator mode).

@@ -117,52 +117,56 @@ network, the comparator, the flip-flop and the output buffer.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 87684a7
-(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026),
-whose circuits, benches and RTL are those of this release: transistor rows
-are ngspice with the first integrator extracted from its layout (capacitance
+Every figure below comes from the clean-clone CI run of commit fa2435f
+(`bash .ci/run`, `signoff run signoff/quillct.toml`, 25 December 2026), in
+the resonator mode unless a row names the textbook loop. Transistor rows are
+ngspice with the first integrator extracted from its layout (capacitance
 only) and every other block as schematic, at the five locked corners; model
 rows are the model bench's, with its block runs on the same netlists;
 agreement rows are the agree bench's; the decimator's rows are its Icarus
-bench and the kit's OpenROAD flow. That run failed two items that 8b70559
-mends without changing a circuit (doc/failures.md, Second harmonic at 125
-C): the planted model fault gave no figure, and the loop-shape row, met at
-every corner, was still listed as unmet. The clean-clone CI run of 8b70559
-passed (SIGNOFF OPEN, every failure on signoff/pending, the five planted
-faults caught) and read every row's figure the same. The devices are silent in a
-transient, so the transistor SNDR holds quantisation noise and distortion
-only. The noise row is a .noise estimate of the clocked loop filter with its
-DAC held in one state, and the model injects that density as seeded noise.
-Every corner's figure is in doc/datasheet.md.
+bench and the kit's OpenROAD flow. That run failed, and took 110 minutes on
+this 8-core machine. The dc deck stopped with 'Timestep too small' at the
+reference node at ff_cold +0.4 FS and ff_hot -0.4 FS, in the dc bench and
+inside the agree bench, so dc_mean, model_agree and the agreement rows had no
+value there, and the planted wrong-sign fault gave no figure where signoff
+needs a failing one. The later commits mend both (doc/failures.md, Resonator
+mode), shown by runs of the affected benches, not by a whole CI run. The
+devices are silent in a transient, so the transistor SNDR holds quantisation
+noise and distortion only. The noise row is a .noise estimate of the clocked
+loop filter with its DAC held in one state, and the model injects that
+density as seeded noise. Every corner's figure is in doc/datasheet.md.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 69.46 dB | ss, -40 C (tt 69.62; best 69.90 at ff, -40 C) | model, block runs on the extracted int1 |
-| sndr_model_typ (stretch) | 72 dB at tt | 69.62 dB | tt | model; not met |
-| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.0011 FS | ff, -40 C and 125 C (tt 0.00073) | model against extracted int1 |
-| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 67.49 dB (ideal loop on the same record: median 69.34 dB, 5 to 95 % 66.55 to 72.33 dB over 200 starts) | tt | extracted int1 |
-| third and second harmonics of the transistor sine (printed) | - | -71.3 dBc (ideal loop -77.8 to -69.1) and -77.8 dBc (ideal loop -86.2 to -77.5, median -81.7) | tt | extracted int1 |
+| sndr_model: -6 dBFS, 87.9 kHz, 65,536 cycles, 4 seeds | >= 68 dB | 72.67 dB | ss, 125 C (tt 73.56; best 73.56 at tt) | model, block runs on the extracted int1 |
+| sndr_model_typ (stretch) | 72 dB at tt | 73.56 dB | tt | model; met |
+| sndr_model_textbook (project's row): the textbook loop, mode low | >= 68 dB | 69.10 dB | ss, -40 C (tt 69.93) | model |
+| f0 (project's row): resonance of int1 and int2 through Rg | 156.9 to 203.9 kHz | 177.24 to 186.45 kHz | ss, 125 C to ff, -40 C (tt 183.89) | extracted int1 |
+| model_agree: abs(model - transistor) DC mean at +-0.4 FS | <= 0.005 FS | 0.00097 FS | ss, -40 C; no value at ff_cold and ff_hot | model against extracted int1 |
+| sndr_tran: -6 dBFS, 4,096 cycles | >= 64 dB at tt | 72.48 dB (ideal resonator loop on the same record: median 74.08 dB, 5 to 95 % 71.04 to 76.96 dB over 200 starts) | tt | extracted int1 |
+| third and second harmonics of the transistor sine (printed) | - | -77.7 dBc (ideal loop -83.96 to -74.17) and -89.8 dBc (ideal loop -101.6 to -92.4, median -97.0) | tt | extracted int1 |
 | power: supply and references | <= 4.4 mW at tt | 3.09 mW (supply 3.00 mW) | tt | extracted int1 |
-| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.0010 FS | ss, 125 C, din -0.4 | extracted int1 |
-| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 1.76 % | ff, 125 C (tt 0.47, ss, -40 C 0.62) | extracted int1 |
-| impulse_untrimmed (code 3, printed) | - | 8.74 % | ss, 125 C | extracted int1 |
-| shape_loss (project's row): SNDR lost by the ideal loop fitted to l[1..6], 64 starts | <= 0.3 dB | -0.037 dB | ss, -40 C (tt -0.219, best -0.380 at ss, 125 C) | extracted int1 |
-| dac_skew (project's row): DAC delay difference by direction, worst slice | <= 4 ps | 2.18 ps | ss, -40 C (tt 1.40) | extracted int1 |
-| offset: first integrator, 20 seeds | <= 6 mV | 0.91 mV | tt, seed 20 | extracted int1 |
-| pm_ota1 / pm_cm1 | >= 55 deg | 68.6 / 66.3 deg | ff, -40 C / ff, 125 C | extracted int1 |
-| pm_ota2 / pm_cm2 | >= 55 deg | 85.0 / 79.0 deg | ff, 125 C / ff, -40 C | extracted int1 |
+| dc_mean: abs(triangular-window mean - din), din = +-0.4 FS | <= 0.02 FS | 0.00032 FS | ss, 125 C and ff, 125 C; no value at ff_cold +0.4 and ff_hot -0.4 | extracted int1 |
+| dc_mean_textbook (project's row): the same, textbook loop | <= 0.02 FS at tt | 0.0010 FS | tt | extracted int1 |
+| impulse: loop response l[1..6] after trim, rms error | <= 5 % | 1.78 % | ff, 125 C (tt 0.46) | extracted int1 |
+| impulse_untrimmed (code 3, printed) | - | 8.64 % | ss, 125 C | extracted int1 |
+| shape_loss (project's row): SNDR lost by the ideal loop fitted to l[1..6] and the corner's f0, 64 starts | <= 0.3 dB | 0.244 dB | ss, -40 C (tt -0.230) | extracted int1 |
+| dac_skew (project's row): DAC delay difference by direction, worst slice | <= 4 ps | 1.94 ps | ss, -40 C (tt 1.13) | extracted int1 |
+| offset: first integrator, 20 seeds | <= 6 mV | 0.75 mV | tt, seed 12 | extracted int1 |
+| pm_ota1 / pm_cm1 | >= 55 deg | 68.8 / 66.1 deg | ff, -40 C / ff, 125 C | extracted int1 |
+| pm_ota2 / pm_cm2 | >= 55 deg | 85.1 / 79.0 deg | ff, 125 C / ff, -40 C | extracted int1 |
 | startup: bias settled after the supply ramp | <= 2 us | 0.073 us | ss, -40 C | extracted int1 |
-| noise (project's row): in-band, input-referred | <= 16 uV | 14.7 uV | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
+| noise (project's row): in-band, input-referred, Rg included | <= 16 uV | 14.7 uV | ss, 125 C (tt 11.9) | .noise estimate, extracted int1 |
 | headroom (project's row): worst VDS - VDSAT | >= 50 mV | 72.6 mV | ff, 125 C, OTA1 loads | schematic leaf cells |
-| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -90.0 dBc | ss, -40 C (tt -96.0, best -102.0 at ff, -40 C) | model |
-| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 2.11 % | ff, 125 C (tt 1.29, best 0.51 at ss, -40 C) | model against extracted int1; open |
-| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 65.1 % (x2; x1 8.9 to 15.7 %) | ff, -40 C (best 55.4 at ss, 125 C) | model against extracted int1; open |
+| distortion (project's row): the circuit's third harmonic at -6 dBFS, input-referred | <= -86 dBc | -89.6 dBc | ss, -40 C (tt -96.2) | model |
+| agree_loop (project's row): model l[1..6] against transistors' | <= 1 % | 1.56 % | ss, 125 C (tt 1.40, ss, -40 C 0.43); no value at ff_cold and ff_hot | model against extracted int1; open |
+| agree_replay (project's row): open-loop states, % of swing | <= 2 % | 45.9 % | tt (ss 39.6 to 39.7); no value at ff_cold and ff_hot | model against extracted int1; open |
 | decim_bench / decim_reset: wrong, missing or extra words; unknown outputs | 0 / 0 | 0 of 596 words / 0 | every ratio code | RTL in Icarus around the model |
 | decim_route: routing violations | 0 | 0 | | kit's OpenROAD flow |
 | decim_slack_slow / decim_slack_fast | >= 0 ns | 0.159 / 0.112 ns (hold) | slow / fast Liberty | routed decimator, 40 MHz, 5 % derate |
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
-CI run): KLayout DRC clean, LVS match, offset 0.50 mV worst over 20 seeds
+CI run): SIGNOFF PASS, KLayout DRC clean, LVS match, offset 0.78 mV worst over 20 seeds
 with its bias pins fed through rppd from vdd. Its layout is in
 doc/int1_layout.png (generated by layout/qct_int1_png.py), the decimator's in
 doc/decim_layout.png (generated by flow/layout_png.py).
@@ -201,14 +205,16 @@ that. signoff starts benches in the order of the locked rows, so the
 model's and the agreement bench's five runs each and the ten dc runs come
 before the sine, and the modulator runs on twenty-four slots so that the sine
 starts with them; the model, agreement, impulse and flow benches run at nice
-10. The clean-clone run of commit 8b70559 on this 8-core machine (`bash
-.ci/run` with an empty HOME) passed in 5,069 s (84 minutes), inside the 100
-minutes that CI aims to stay under: the spec rows took 3,849 s, the sine
-among them, and the five planted faults 1,155 s after them, while int1.toml
-ran beside on one slot. That of f7d1614 took 4,188 s; the model and
-agreement benches now run the dacdelay deck at each corner as well, and the
-fifth fault reruns the dacdelay bench. The clean-clone run of 8944459 took 4,937 s, the sine
-68 minutes from the start. The aim of 30 minutes is not met while the
+10. The clean-clone run of commit fa2435f on this 8-core machine (`bash
+.ci/run` with an empty HOME) took about 110 minutes and failed (see Results):
+the spec rows took 4,761 s, bounded by the agreement bench at 80 minutes
+rather than by the sine (65 minutes), and the six planted faults 1,677 s
+after them, the model fault's nine model records a corner the longest. That
+is past the 100 minutes that CI aims to stay under. The resonator mode added
+the textbook loop's four model records at every corner, in the model bench
+and in its planted fault, and the agreement bench's runs slowed beside them
+at nice 10. The clean-clone run of 8b70559, before the resonator mode, passed
+in 5,069 s (84 minutes). The aim of 30 minutes is not met while the
 transistor sine holds 4,096 cycles (doc/failures.md, CI).
 
 ## Layout of the repository

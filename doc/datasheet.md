@@ -59,14 +59,16 @@ that benches/trim.inc gives for its process and passives.
 
 ## Performance
 
-Each figure is an ngspice or Icarus run, all of them in the clean-clone CI
-run of commit 87684a7 (`signoff run signoff/quillct.toml`, 25 December
-2026), whose circuits, benches and RTL are those of this release. That run
-failed two items that 8b70559 mends without changing a circuit: the planted
-model fault gave no figure (the model bench's DAC-delay read wanted three
-rising and three falling bits where the planted slip left two), and the
-loop-shape row, met, was still listed as unmet. The clean-clone CI run of
-8b70559 passed and read the same figures. Transistor rows have the first integrator
+Every row is in the resonator mode (mode high), the default, unless it names
+the textbook loop. Each figure is an ngspice or Icarus run of the clean-clone
+CI run of commit fa2435f (`bash .ci/run`, `signoff run
+signoff/quillct.toml`, 25 December 2026). That run failed. The dc deck
+stopped with 'Timestep too small' at the reference node in two runs, ff_cold
+at +0.4 FS and ff_hot at -0.4 FS, inside the dc bench and inside the agree
+bench, so dc_mean, model_agree and the two agreement rows had no value at
+those corners. The planted wrong-sign fault gave no figure rather than a
+failing one. What mends each, and the runs that show it, are in
+doc/failures.md, Resonator mode. Transistor rows have the first integrator
 extracted from its layout (capacitance only) and every other block as
 schematic; model rows are the model bench's, its block runs on the same
 netlists; agreement rows are the agree bench's. The devices are silent in a
@@ -76,34 +78,43 @@ state, and the model injects it as seeded noise of that density.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 69.62 | 69.70 | 69.46 | 69.90 | 69.83 | model with block runs on the extracted int1 |
-| SNDR, quantisation only, one run (dB) | printed | 69.79 | 69.94 | 70.17 | 69.64 | 70.71 | model |
-| third harmonic, model (dBc) | printed | -78.1 | -79.4 | -80.6 | -81.2 | -79.9 | model; mostly the loop's own, see below |
-| second harmonic, model (dBc) | printed | -94.5 | -93.5 | -93.3 | -92.4 | -93.6 | model, each DAC slice's delays by direction from the dacdelay bench |
-| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -96.0 | -93.6 | -90.0 | -102.0 | -95.5 | model, see below |
-| SNDR stretch at tt (dB) | 72, stretch | 69.62 | | | | | model; not met |
-| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 67.49 | | | | | extracted int1; the ideal loop on the same record reads 66.55 to 72.33 dB (5 to 95 %, median 69.34) over 200 perturbed starts |
-| third harmonic of the transistor sine (dBc) | printed | -71.3 | | | | | extracted int1; the ideal loop on the same record -77.8 to -69.1 dBc (5 to 95 %, median -72.9) |
-| second harmonic of the transistor sine (dBc) | printed | -77.8 | | | | | extracted int1; the ideal loop on the same record -86.2 to -77.5 dBc (5 to 95 %, median -81.7) |
+| SNDR, -6 dBFS, 87.9 kHz, model, 4 seeds averaged (dB) | >= 68 | 73.56 | 72.67 | 72.80 | 73.51 | 72.93 | model with block runs on the extracted int1 |
+| SNDR, textbook loop (mode low), model (dB) | >= 68, project's | 69.93 | 70.04 | 69.10 | 69.69 | 69.54 | the same runs, Rg off |
+| SNDR stretch at tt (dB) | 72, stretch | 73.56 | | | | | model; met |
+| SNDR, quantisation only, one run (dB) | printed | 73.76 | 73.88 | 73.34 | 73.36 | 73.38 | model |
+| third harmonic, model (dBc) | printed | -83.6 | -82.6 | -83.1 | -85.6 | -83.3 | model; mostly the loop's own |
+| second harmonic, model (dBc) | printed | -98.7 | -97.6 | -97.0 | -100.9 | -98.6 | model, each DAC slice's delays by direction from the dacdelay bench |
+| third harmonic of the circuit alone, model (dBc) | <= -86, project's | -96.2 | -92.6 | -89.6 | -102.0 | -94.6 | model |
+| resonance f0 (kHz) | 156.9 to 203.9, project's | 183.89 | 177.24 | 183.03 | 186.45 | 179.25 | extracted int1, f0 bench, peak of x2/u |
+| the model's own resonance (kHz) | within 1 % of f0 | 183.29 | 176.22 | 182.47 | 186.03 | 178.11 | model |
+| SNDR, 4,096-cycle transistor sine (dB) | >= 64 at tt | 72.48 | | | | | extracted int1; the ideal resonator loop on the same record reads 71.04 to 76.96 dB (5 to 95 %, median 74.08) over 200 perturbed starts |
+| third harmonic of the transistor sine (dBc) | printed | -77.7 | | | | | extracted int1; the ideal loop on the same record -83.96 to -74.17 dBc (median -79.60) |
+| second harmonic of the transistor sine (dBc) | printed | -89.8 | | | | | extracted int1; the ideal loop on the same record -101.6 to -92.4 dBc (median -97.0): above its range |
 | power, supply and references (mW) | <= 4.4 at tt | 3.09 | | | | | extracted int1, sine run |
-| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.00056 / 0.00056 | 0.0010 / 0.00080 | 0.00080 / 0.00056 | 0.00068 / 0.00080 | 0.00080 / 0.00068 | extracted int1 |
-| model against transistors, DC mean (FS) | <= 0.005 | 0.00073 | 0.00048 | 0.00024 | 0.0011 | 0.0011 | model and extracted int1 |
-| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.47 | 1.07 | 0.62 | 1.00 | 1.76 | extracted int1 |
-| loop response at code 3 (%) | printed | 0.47 | 8.74 | 7.85 | 7.00 | 6.34 | extracted int1 |
-| loop shape: SNDR lost by the fitted ideal loop, 64 starts (dB) | <= 0.3, project's | -0.219 | -0.380 | -0.037 | -0.182 | -0.243 | extracted int1 |
-| DAC delay difference by direction, worst slice (ps) | <= 4, project's | 1.40 | 1.29 | 2.18 | 1.09 | 1.11 | extracted int1, dacdelay bench |
-| first-integrator offset, 20 seeds (mV) | <= 6 | 0.91 | | | | | extracted int1, mismatch at tt |
-| phase margin OTA1 / CMFB1 (deg) | >= 55 | 75.9 / 72.3 | 80.1 / 72.7 | 79.9 / 74.9 | 68.6 / 70.8 | 72.5 / 66.3 | extracted int1, worst of codes 0 and 7 |
-| phase margin OTA2 / CMFB2 (deg) | >= 55 | 88.5 / 81.3 | 89.9 / 83.2 | 90.0 / 82.4 | 86.2 / 79.0 | 85.0 / 79.7 | extracted int1 |
+| DC mean error at -0.4 / +0.4 FS (FS) | <= 0.02 | 0.000073 / 0.00019 | 0.00032 / 0.00032 | 0.000048 / 0.000048 | 0.000073 / no value | no value / 0.00032 | extracted int1 |
+| DC mean error, textbook loop, at -0.4 / +0.4 FS (FS) | <= 0.02 at tt, project's | 0.0010 / 0.0010 | | | | | extracted int1 |
+| model against transistors, DC mean (FS) | <= 0.005 | 0.00012 | 0.00024 | 0.00097 | no value | no value | model and extracted int1 |
+| loop response l[1..6] after trim, rms error (%) | <= 5 | 0.46 | 1.06 | 0.74 | 1.07 | 1.78 | extracted int1 |
+| loop response at code 3 (%) | printed | 0.46 | 8.64 | 7.71 | 6.96 | 6.34 | extracted int1 |
+| loop shape with the corner's f0: SNDR lost by the fitted ideal loop, 64 starts (dB) | <= 0.3, project's | -0.230 | -0.197 | 0.244 | -0.159 | -0.272 | extracted int1 |
+| DAC delay difference by direction, worst slice (ps) | <= 4, project's | 1.13 | 1.30 | 1.94 | 1.06 | 1.06 | extracted int1, dacdelay bench |
+| first-integrator offset, 20 seeds (mV) | <= 6 | 0.75 | | | | | extracted int1, mismatch at tt |
+| phase margin OTA1 / CMFB1 (deg) | >= 55 | 76.1 / 72.0 | 80.2 / 72.5 | 80.1 / 74.7 | 68.8 / 70.5 | 72.7 / 66.1 | extracted int1, worst of codes 0 and 7 |
+| phase margin OTA2 / CMFB2 (deg) | >= 55 | 88.6 / 81.3 | 90.0 / 83.2 | 90.1 / 82.4 | 86.3 / 79.0 | 85.1 / 79.8 | extracted int1 |
 | bias start-up after the supply ramp (us) | <= 2 | 0.051 | 0.070 | 0.073 | 0.038 | 0.052 | extracted int1 |
-| in-band noise, input-referred (uV) | <= 16, project's | 11.9 | 14.7 | 10.8 | 9.8 | 13.4 | .noise estimate, extracted int1 |
+| in-band noise, input-referred, Rg included (uV) | <= 16, project's | 11.9 | 14.7 | 10.9 | 9.8 | 13.4 | .noise estimate, extracted int1 |
 | worst VDS - VDSAT (mV) | >= 50, project's | 140.4 | 85.5 | 123.5 | 179.2 | 72.6 | schematic leaf cells |
-| model l[1..6] against transistors' (%) | <= 1, project's | 1.29 | 1.52 | 0.51 | 1.29 | 2.11 | model and extracted int1; unmet |
-| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 62.2 | 55.4 | 56.6 | 65.1 | 62.2 | model and extracted int1; unmet |
+| model l[1..6] against transistors' (%) | <= 1, project's | 1.40 | 1.56 | 0.43 | no value | no value | model and extracted int1; unmet |
+| open-loop replay, worse of x1 and x2 (% of swing) | <= 2, project's | 45.9 | 39.7 | 39.6 | no value | no value | model and extracted int1; unmet |
+
+"no value": the dc deck's time-step stop named above. The f0 row of that run
+is the peak of |x2/u|; the f0 bench now reads f0 with its sign from 1/(x2/u)
+(doc/measurements.md, Resonance), 183.94, 177.49, 183.06, 186.50 and 179.64
+kHz at the five corners in that order (`signoff sim`, extracted int1).
 
 The drawn first integrator alone (`signoff run signoff/int1.toml` in the same
 CI run) is clean in the kit's KLayout DRC, matches its schematic in LVS, and
-holds its offset to 0.50 mV over 20 seeds after extraction, with its bias pins
+holds its offset to 0.78 mV over 20 seeds after extraction, with its bias pins
 fed through rppd from vdd. The decimator gives no wrong, missing or extra
 word in 596 words at every ratio code and no unknown output after reset
 (`signoff sim signoff/quillct.toml decim`); routed through the kit's OpenROAD
@@ -201,9 +212,9 @@ it, in the circuit's own signs:
 x2p goes to the virtual ground that Rd1's vp arm reaches, so that x2
 subtracts like the DAC. Wired the other way, as R21 takes x1, the feedback
 is positive and the ideal loop reads 65.4 dB; the loop response and the DC
-mean cannot tell the two apart, so the f0 bench measures the resonance on
-the transistors at every corner and fails where there is none (row f0, and
-the planted fault tests/faults/rg_wrong_sign.patch). Rg is rppd like Rin1,
+mean cannot tell the two apart, so the f0 bench measures the resonance and
+its sign on the transistors at every corner, negative for the wrong sign
+(row f0, and the planted fault tests/faults/rg_wrong_sign.patch). Rg is rppd like Rin1,
 and C1 and C2 are the trimmed banks, so f0 follows the trim. SNDR stays within
 0.5 dB of its best for g from 0.75 to 1.3 of nominal (f0 within about
 +-13 %) over 64 averaged starts of the ideal loop.

@@ -808,3 +808,37 @@ are from schematic-level ngspice runs unless a line says otherwise.
   another branch. Fix: in the pm bench Rg's far end sits at vcm, as x2, an
   OTA output, is an AC ground at the crossovers; OTA2 then reads 92.4 and
   88.6 deg at codes 0 and 7.
+- **Two dc runs stopped at ff_cold and ff_hot** in the clean-clone CI run of
+  fa2435f: 'Timestep too small ... trouble with node "vrefp"' at 3.59 us
+  (ff_cold, +0.4 FS) and 4.34 us (ff_hot, -0.4 FS), in the dc bench and in
+  the agree bench's copy of the deck, so dc_mean, model_agree and both
+  agreement rows had no value at those corners. It is the stop that the
+  transistor sines met at 125 C and -40 C (Second harmonic at 125 C, above):
+  the resonator mode's loop takes other bit sequences and reaches another
+  hard point. Fix: abstol 1 nA and chgtol 1e-14 C in benches/dc.sp, the
+  options that carried the ss_hot sine through. With them the four ff runs
+  finish and read 0.000048 and 0.000194 FS at ff_cold (-0.4, +0.4) and
+  0.000194 and 0.000315 FS at ff_hot (`signoff sim signoff/quillct.toml dc
+  --corner ff_cold,ff_hot` on the tree of 519ff3f with the deck changed,
+  extracted int1); the other corners' runs are listed below. The overload
+  and mode-switch decks keep the former options, with which they ran.
+- **The planted wrong-sign fault gave no figure.** With x2 fed back the wrong
+  way the f0 deck's operating point latched at the rails and the deck
+  stopped, so the f0 row had no value. signoff counts a fault as caught only
+  when its row goes from pass to fail, so the fault failed in the same CI
+  run. Fix: a bench-only servo (a 1e9 s low-pass, open over the sweep) moves
+  the input's DC to hold x2 at 0, and benches/f0_post.py reads f0 with its
+  sign from 1/(x2/u), a line in w^2 whose intercept gives s w0^2. The peak
+  of |x2/u| is printed beside it. Hand runs at tt (schematic): 184.29 kHz
+  with the right sign against a peak at 184.21, -184.38 kHz with the fault's
+  patch, 5.65 kHz with the mode pin low (the integrators' leaks alone).
+  `signoff sim` at the five corners (the tree of 519ff3f with the new deck
+  and post, extracted int1): 183.94, 177.49,
+  183.06, 186.50 and 179.64 kHz, against peaks of 183.89 to 186.45 kHz in
+  the CI run.
+- **CI took about 110 minutes** in that run, past the 100 that it aims at:
+  the spec rows 4,761 s, bounded by the agree bench at about 80 minutes,
+  and the six faults 1,677 s. The textbook loop's four model records at
+  every corner, in the model bench and again in the planted model fault,
+  add about 9 core-minutes a corner, and the agree bench's runs at nice 10
+  slowed beside them. Not mended yet.

@@ -170,21 +170,23 @@ dBc at 10 ps and -88 dBc at 4 ps, at -6 dBFS.
 The f0 bench (benches/f0.sp) holds the whole modulator with its clock pin low
 and both references at vcm, so the bits rest and every DAC slice puts vcm on
 both its outputs. The only loop left closed is that of the two integrators
-through Rg. An .ac sweep of 400 points a decade from 10 kHz to 10 MHz takes
-x2 against the differential input u, and benches/f0_post.py finds its peak.
+through Rg. A bench-only servo, a 1e9 s low-pass that is open over the
+sweep, moves the input's DC to hold x2 at 0, since with x2 fed back the wrong
+way the two integrators would latch at the rails. An .ac sweep of 400 points
+a decade from 10 kHz to 10 MHz takes x2 against the differential input u, and
+benches/f0_post.py reads it. For two integrators closed through Rg
+
+    1/(x2/u) = (w^2 - s w0^2)/K,   s = +1 for negative feedback, -1 for the wrong sign
 
 | figure | definition |
 |---|---|
-| f0_khz | the frequency of the largest |x2/u|, refined by a parabola through it and its two neighbours in log f and log |x2/u| (row f0, 180.4 kHz +-13 %) |
+| f0_khz | s sqrt(abs(s w0^2))/(2 pi), from a line fitted to Re(1/(x2/u)) against w^2 over 20 to 500 kHz (s w0^2 = -intercept/slope); negative for the wrong sign (row f0, 180.4 kHz +-13 %) |
 
-The peak must lie inside the sweep and stand at least twice as high as the
-curve an octave below and above it; otherwise the script fails and the bench
-gives no figure. The textbook loop (mode low) and an open switch leave a
-double integrator, whose curve falls from the sweep's start, and x2 fed back
-with the wrong sign gives two real poles and no peak. With the wrong sign the
-operating point also runs to the rails, which the deck refuses (|x1| or |x2|
-above 0.1 V). The peak of a resonance of quality factor Q sits at f0 sqrt(1 -
-1/(2 Q^2)), within 0.05 % of f0 at the circuit's Q of about 23.
+The fit must leave less than 1 % of the values' spread, or the script fails.
+The textbook loop (mode low) and an open switch leave the integrators' leaks
+alone, a few kHz. The peak of |x2/u| is printed beside f0 where there is one;
+a peak of quality factor Q sits at f0 sqrt(1 - 1/(2 Q^2)), within 0.05 % of
+f0 at the circuit's Q of about 23.
 
 ## Mode switch
 
