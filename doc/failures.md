@@ -820,8 +820,12 @@ are from schematic-level ngspice runs unless a line says otherwise.
   finish and read 0.000048 and 0.000194 FS at ff_cold (-0.4, +0.4) and
   0.000194 and 0.000315 FS at ff_hot (`signoff sim signoff/quillct.toml dc
   --corner ff_cold,ff_hot` on the tree of 519ff3f with the deck changed,
-  extracted int1); the other corners' runs are listed below. The overload
-  and mode-switch decks keep the former options, with which they ran.
+  extracted int1). At tt, ss_hot and ss_cold the same deck reads 0.000073
+  and 0.000194, 0.000315 and 0.000315, 0.000048 and 0.000048 FS, and the
+  textbook loop at tt 0.001042 at both inputs (`signoff sim ... dc --corner
+  tt,ss_hot,ss_cold`, same tree), with no stop. The agree bench, which runs
+  the same deck, was not run again. The overload and mode-switch decks keep
+  the former options, with which they ran.
 - **The planted wrong-sign fault gave no figure.** With x2 fed back the wrong
   way the f0 deck's operating point latched at the rails and the deck
   stopped, so the f0 row had no value. signoff counts a fault as caught only
@@ -832,6 +836,9 @@ are from schematic-level ngspice runs unless a line says otherwise.
   of |x2/u| is printed beside it. Hand runs at tt (schematic): 184.29 kHz
   with the right sign against a peak at 184.21, -184.38 kHz with the fault's
   patch, 5.65 kHz with the mode pin low (the integrators' leaks alone).
+  The planted fault reads -184.12, -177.40, -183.31, -186.75 and -179.40 kHz
+  at tt, ss_hot, ss_cold, ff_cold and ff_hot (`signoff run ... --only
+  faults` on the same tree), below the row's 156.9 kHz.
   `signoff sim` at the five corners (the tree of 519ff3f with the new deck
   and post, extracted int1): 183.94, 177.49,
   183.06, 186.50 and 179.64 kHz, against peaks of 183.89 to 186.45 kHz in
