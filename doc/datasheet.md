@@ -122,36 +122,38 @@ flow it has no routing violation and a worst slack of 0.159 ns at the slow
 Liberty corner and 0.112 ns at the fast one, both set by hold
 (`signoff sim signoff/quillct.toml decim_flow`).
 
-The plots below are written by `make plots` (tools/plots.py) from its own
-signoff sim runs under build/plots, on commit 885b72f, before the cold-corner
-redesign (doc/failures.md, Loop shape and distortion at the cold corner);
-they were not drawn again, and the table above supersedes their figures. The
-model's spectrum
-at tt, the corner with the lowest model SNDR (69.28 dB, with ss_hot 0.03 dB
-above it), is the average of the model bench's four seeded records, 65,536
-points with a Hann window.
+The plots below are written by `make plots REUSE=1` (tools/plots.py). Its
+model, impulse and noise runs are those of the clean-clone CI run of
+fa2435f, copied into build/plots, and the level sweep ran the model bench's
+compiled model with that run's parameters. The model's spectrum at ss_hot,
+the corner with the lowest model SNDR (72.67 dB), is the average of the
+model bench's four seeded records, 65,536 points with a Hann window, in the
+resonator mode.
 
 ![model spectrum at tt](model_spectrum.png)
 
 SNDR against input level comes from one seed (11) a level, 65,536 cycles
-after 256, with the parameters of the model bench's run at tt, which is also
-the worst corner. It peaks at -6 dBFS (69.50 dB on this seed) and falls to
-57.2 dB at -1 dBFS.
+after 256, in both modes, at tt and at ss_hot, the worst corner. At tt the
+resonator mode peaks at -6 dBFS (73.48 dB on this seed) and reads 72.20 dB
+at -3 dBFS and 62.95 dB at -1 dBFS; the textbook loop reads 70.45, 67.96 and
+57.15 dB there. At ss_hot the two modes read 72.24 and 70.09 dB at -6 dBFS.
+From -70 to -12 dBFS the resonator mode reads 2.7 to 7.1 dB above the
+textbook loop at both corners, one seed a level.
 
 ![model SNDR against level](model_sndr_level.png)
 
 The transistors' loop response after trim at every corner (impulse bench,
-extracted int1), scaled by each corner's fitted gain, lies against the ideal
-2, 3, 4 ... 7; on 885b72f the largest error was l[1] at ss_cold, -5 %. In
-the CI run of 87684a7 l[1] reads +1.0 % at tt, +1.8 % at ss_hot, 0.0 % at
-ss_cold, +1.6 % at ff_cold and +3.3 % at ff_hot after the fitted gain.
+extracted int1, in the resonator mode), scaled by each corner's fitted gain,
+lies against the ideal 2, 3, 4 ... 7 (the ideal resonator loop itself lies
+0.19 % rms off them).
 
 ![loop response l[1..6]](loop_response.png)
 
 The input-referred noise density is the .noise estimate of the loop filter
-with its DAC held in one state (noise bench, extracted int1). Its flicker
-corner lies near 4 kHz at tt, where the model bench's fit gives
-1.72e-12 V2 of flicker at 1 Hz against a white floor of 4.24e-16 V2/Hz.
+with its DAC held in one state (noise bench, extracted int1, Rg included).
+At tt the model bench's fit gives 1.86e-12 V2 of flicker at 1 Hz against a
+white floor of 4.25e-16 V2/Hz (CI run of fa2435f), a flicker corner near
+4.4 kHz.
 
 ![noise density](noise_density.png)
 
