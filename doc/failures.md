@@ -837,8 +837,10 @@ are from schematic-level ngspice runs unless a line says otherwise.
   with the right sign against a peak at 184.21, -184.38 kHz with the fault's
   patch, 5.65 kHz with the mode pin low (the integrators' leaks alone).
   The planted fault reads -184.12, -177.40, -183.31, -186.75 and -179.40 kHz
-  at tt, ss_hot, ss_cold, ff_cold and ff_hot (`signoff run ... --only
-  faults` on the same tree), below the row's 156.9 kHz.
+  at tt, ss_hot, ss_cold, ff_cold and ff_hot, below the row's 156.9 kHz, in
+  the patched runs of `signoff run ... --only faults` on the same tree. That
+  run stopped at its 60-minute time-out before any verdict, on a machine
+  shared with other runs, so the fault's catch is not shown by signoff yet.
   `signoff sim` at the five corners (the tree of 519ff3f with the new deck
   and post, extracted int1): 183.94, 177.49,
   183.06, 186.50 and 179.64 kHz, against peaks of 183.89 to 186.45 kHz in
