@@ -5,9 +5,9 @@ quillct f0: the resonance of the first and second integrators through Rg (.ac, t
 * and Rg is the only one closed. The transfer from the differential input u to
 * x2 peaks at f0 = 1/(2 pi sqrt(Rg C1 R21 C2)) when x2 comes back with the sign
 * that makes negative feedback; the textbook loop (mode low), the wrong sign
-* and an open switch give no peak. benches/f0_post.py finds the peak, or else
-* reads the resonance's sign and size from 1/(x2/u) below the peak's place, and
-* prints f0_khz, negative for the wrong sign.
+* and an open switch give no peak. benches/f0_post.py reads f0 with its sign
+* from a line fitted to Re(1/(x2/u)) against w^2 over 20 to 500 kHz and prints
+* f0_khz, negative for the wrong sign, with the peak of |x2/u| beside it.
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 trimset=0
 .param resonator=1
 .lib cornerMOSlv.lib mos_tt
@@ -81,8 +81,8 @@ let dx1 = abs(v(xtop.x1p) - v(xtop.x1n))
 let dx2 = abs(v(xtop.x2p) - v(xtop.x2n))
 let q = v(xtop.q)
 echo "op: |x1| $&dx1 V, |x2| $&dx2 V, q $&q V"
-* in the resonator mode x2 carries int1's offset times Rg/(Rin1 || Rd1): a
-* state far off its balance would read a curve of the wrong gains
+* a state far off its balance (the servo failed, a latch at a rail) would read
+* a curve of the wrong gains
 if dx1 > 0.1 or dx2 > 0.1
   echo "Error: operating point off its balanced state: no figure"
   quit 1
